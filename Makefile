@@ -1,0 +1,59 @@
+KIT ?= sky130A
+JOBS ?=
+BUILD := build
+
+CELLS_sky130A := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1
+CORNERS_sky130A := tt_025C_1v80 hot_1v2 cold_1v2
+SIGNOFF_sky130A := signoff/sky130-ci.toml
+SAMPLE_sky130A := irvex_sky130A_tt_025C_1v80.lib
+
+IRVEX := tclsh bin/irvex
+JOBS_OPTION := $(if $(JOBS),-jobs $(JOBS))
+STEP = @printf '\n== %s\n' '$(1)'; date +%s > $(BUILD)/.step
+TIME = @printf '== %s took %s s\n' '$(1)' $$(( $$(date +%s) - $$(cat $(BUILD)/.step) ))
+
+.PHONY: lib fit merge check test signoff samples map pending
+
+lib: fit merge
+
+fit:
+	$(IRVEX) fit -kit $(KIT) -cells {$(CELLS_$(KIT))} -corners {$(CORNERS_$(KIT))} $(JOBS_OPTION)
+
+merge:
+	$(IRVEX) merge -kit $(KIT) -corners {$(CORNERS_$(KIT))}
+
+# The committed sample is rebuilt by every CI run; signoff's rebuilt check compares the two.
+samples: merge
+	cp $(BUILD)/lib/$(KIT)/tt_025C_1v80/$(SAMPLE_$(KIT)) lib/samples/
+
+map:
+	$(IRVEX) map -kit $(KIT) -corners {$(CORNERS_$(KIT))} -netlist tests/cases/parity4.v
+
+pending:
+	$(IRVEX) pending signoff/pending
+
+test:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run $(SIGNOFF_$(KIT)) | tee $(BUILD)/signoff-$(KIT).txt
+	@tail -n 1 $(BUILD)/signoff-$(KIT).txt | grep -q '^SIGNOFF PASS' || { echo "signoff did not pass: $$(tail -n 1 $(BUILD)/signoff-$(KIT).txt)"; exit 1; }
+
+check:
+	@mkdir -p $(BUILD)
+	$(call STEP,tcltest)
+	@$(MAKE) --no-print-directory test
+	$(call TIME,tcltest)
+	$(call STEP,characterisation)
+	@$(MAKE) --no-print-directory lib
+	$(call TIME,characterisation)
+	$(call STEP,yosys map)
+	@$(MAKE) --no-print-directory map
+	$(call TIME,yosys map)
+	$(call STEP,pending)
+	@$(MAKE) --no-print-directory pending
+	$(call TIME,pending)
+	$(call STEP,signoff)
+	@$(MAKE) --no-print-directory signoff
+	$(call TIME,signoff)
+	@tail -n 1 $(BUILD)/signoff-$(KIT).txt

@@ -1,0 +1,36 @@
+dict set kit name sky130A
+dict set kit signoff_kit sky130hd
+dict set kit library sky130_fd_sc_hd
+dict set kit liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+dict set kit netlist [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+dict set kit lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+dict set kit models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+dict set kit sections {tt tt ss ss ff ff}
+dict set kit spiceinit {
+    set ngbehavior=hsa
+    set ng_nomodcheck
+}
+
+# SUPPLIES
+# Every supply and bias pin follows the corner: "vdd" or ground.
+dict set kit supplies {VPWR vdd VPB vdd VGND 0 VNB 0}
+
+# KIT CORNERS
+dict set kit corners {
+    tt_025C_1v80 {process tt temp 25 vdd 1.8}
+    ss_100C_1v60 {process ss temp 100 vdd 1.6}
+    ff_n40C_1v95 {process ff temp -40 vdd 1.95}
+}
+
+# The models are qualified from -40 to 125 C; hotter corners are extrapolated.
+dict set kit qualified_temps {-40 125}
+
+# INDEX REFINEMENT
+# Every interval of the kit's 7x7 index is split at its midpoint on both axes, and those of the
+# inverters twice, because the kit's index cannot be interpolated within the arcs bound at
+# tt_025C_1v80. The figures are in doc/characterisation.rst.
+dict set kit index_halvings {
+    default 1
+    sky130_fd_sc_hd__inv_1 2
+    sky130_fd_sc_hd__inv_8 2
+}

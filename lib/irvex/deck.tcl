@@ -1,0 +1,233 @@
+namespace eval ::irvex::deck {
+    # Window sizing and accuracy of every transient
+    variable window_factor 6
+    variable self_capacitance 2e-15
+    variable steps 800
+    variable retries 4
+    variable settle_fraction 0.01
+    variable start 1e-11
+}
+
+proc ::irvex::deck::fill {template fields} {
+    set path [file join $::irvex::root decks $template]
+    set text [::irvex::read_file $path]
+    set mapping {}
+    dict for {name value} $fields {
+        lappend mapping @$name@ $value
+    }
+    set text [string map $mapping $text]
+    if {[regexp {@[A-Z_]+@} $text missing]} {
+        ::irvex::fail DECK "template $template left $missing unfilled"
+    }
+    return $text
+}
+
+proc ::irvex::deck::spiceinit {kit} {
+    set lines [list "set num_threads=1"]
+    foreach line [split [dict get $kit spiceinit] \n] {
+        set line [string trim $line]
+        if {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc ::irvex::deck::number {value} {
+    format %.6g $value
+}
+
+# Ramp from 0 to 100 % whose threshold-to-threshold time, derated, equals the index slew
+proc ::irvex::deck::ramp_factor {header} {
+    set thresholds [dict get $header thresholds]
+    set swing_rise [expr {[dict get $thresholds slew_upper_threshold_pct_rise] - [dict get $thresholds slew_lower_threshold_pct_rise]}]
+    set swing_fall [expr {[dict get $thresholds slew_upper_threshold_pct_fall] - [dict get $thresholds slew_lower_threshold_pct_fall]}]
+    if {$swing_rise != $swing_fall} {
+        ::irvex::fail DECK "rise and fall slew thresholds differ ($swing_rise and $swing_fall %), which one ramp cannot serve"
+    }
+    expr {[dict get $header slew_derate] * 100.0 / $swing_rise}
+}
+
+# NETLIST PARTS
+
+proc ::irvex::deck::netlist_fields {kit corner header cell cell_dict} {
+    set vdd [dict get $corner vdd]
+    set ports [::irvex::kit::ports $kit $cell]
+    set supplies {}
+    set inputs {}
+    set instance_ports {}
+    set load_lines {}
+    foreach port $ports {
+        if {[dict exists $kit supplies $port]} {
+            set level [dict get $kit supplies $port]
+            if {$level eq "vdd"} {
+                lappend supplies "v_$port $port 0 {vdd}"
+            } else {
+                lappend supplies "v_$port $port 0 $level"
+            }
+            lappend instance_ports $port
+            continue
+        }
+        if {![dict exists $cell_dict pins $port]} {
+            ::irvex::fail CELL "$cell netlist port $port is neither a supply of the kit nor a Liberty pin"
+        }
+        set direction [dict get $cell_dict pins $port direction]
+        switch -- $direction {
+            input {
+                lappend inputs ".param low_$port=0 high_$port=0"
+                lappend inputs "v_$port $port 0 pwl(0 {low_$port} {td} {low_$port} {td+ramp} {high_$port} {td+wrise} {high_$port} {td+wrise+ramp} {low_$port})"
+            }
+            output {
+                lappend load_lines ".param load_$port=0 probe_$port=1e12"
+                lappend load_lines "cload_$port $port 0 {load_$port}"
+                lappend load_lines "rprobe_$port $port probe_$port {probe_$port}"
+                lappend load_lines "vprobe_$port probe_$port 0 {vdd/2}"
+            }
+            default {
+                ::irvex::fail CELL "$cell pin $port has direction $direction, which this release does not characterise"
+            }
+        }
+        lappend instance_ports $port
+    }
+    dict create \
+        CELL $cell CORNER [dict get $corner name] \
+        MODELS [dict get $kit models] SECTION [::irvex::kit::model_section $kit $corner] \
+        NETLIST [dict get $kit netlist] TEMP [dict get $corner temp] VDD [number $vdd] \
+        TD [number $::irvex::deck::start] RAMP [number [ramp_factor $header]] \
+        SUPPLIES [join $supplies \n] INPUTS [join $inputs \n] \
+        INSTANCE "x_cell [join $instance_ports] $cell" LOADS [join $load_lines \n]
+}
+
+# CASE BLOCKS
+
+# One case is one side state and one output; the related input rises in the first window and falls in the second.
+proc ::irvex::deck::case_block {index case corner header inputs slews loads measures} {
+    variable window_factor
+    variable self_capacitance
+    variable steps
+    variable retries
+    variable settle_fraction
+    set vdd [dict get $corner vdd]
+    set related [dict get $case related]
+    set output [dict get $case output]
+    set side [dict get $case side]
+
+    set sides {}
+    foreach pin $inputs {
+        if {$pin eq $related} {
+            lappend sides "alterparam low_$pin = 0" "alterparam high_$pin = [number $vdd]"
+        } elseif {[dict exists $side $pin]} {
+            set level [expr {[dict get $side $pin] ? $vdd : 0.0}]
+            lappend sides "alterparam low_$pin = [number $level]" "alterparam high_$pin = [number $level]"
+        } else {
+            ::irvex::fail DECK "case $index gives no level for input $pin"
+        }
+    }
+    set state [join [lmap {pin value} $side {string cat $pin = $value}] ", "]
+    if {$state eq ""} {
+        set state "no side inputs"
+    }
+    if {[dict get $case sense] eq "positive_unate"} {
+        set level_up $vdd
+        set level_down 0
+    } else {
+        set level_up 0
+        set level_down $vdd
+    }
+    fill case.sp [dict create \
+        CASE $index RELATED $related OUTPUT $output STATE $state \
+        SIDES [join $sides \n] PROBE probe_$output PROBE_SOURCE vprobe_$output \
+        SOURCE v_$related VDD [number $vdd] SLEWS [join [lmap value $slews {number $value}]] \
+        LOADS [join [lmap value $loads {number $value}]] RAMP [number [ramp_factor $header]] \
+        WINDOW $window_factor SELF [number $self_capacitance] LOAD load_$output STEPS $steps \
+        TD [number $::irvex::deck::start] LEVEL_UP [number $level_up] LEVEL_DOWN [number $level_down] \
+        SETTLE [number [expr {$settle_fraction * $vdd}]] RETRIES $retries MEASURES $measures]
+}
+
+proc ::irvex::deck::threshold {header name vdd} {
+    number [expr {[dict get $header thresholds $name] / 100.0 * $vdd}]
+}
+
+# Delay and slew of both output edges; "up" is the window in which the related input rises.
+proc ::irvex::deck::arc_measures {index case corner header} {
+    set vdd [dict get $corner vdd]
+    set related [dict get $case related]
+    set output [dict get $case output]
+    set in_rise [threshold $header input_threshold_pct_rise $vdd]
+    set in_fall [threshold $header input_threshold_pct_fall $vdd]
+    if {[dict get $case sense] eq "positive_unate"} {
+        set up rise
+        set down fall
+    } else {
+        set up fall
+        set down rise
+    }
+    set lines {}
+    foreach {window input_edge input_level edge} [list up rise $in_rise $up down fall $in_fall $down] {
+        set out_level [threshold $header output_threshold_pct_$edge $vdd]
+        set lower [threshold $header slew_lower_threshold_pct_$edge $vdd]
+        set upper [threshold $header slew_upper_threshold_pct_$edge $vdd]
+        lappend lines "  meas tran delay_$window trig v($related) val=$input_level $input_edge=1 targ v($output) val=$out_level $edge=1"
+        if {$edge eq "rise"} {
+            lappend lines "  meas tran slew_$window trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1"
+        } else {
+            lappend lines "  meas tran slew_$window trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
+        }
+    }
+    lappend lines "  echo irvex_point $index \$s \$c \$&delay_up \$&slew_up \$&delay_down \$&slew_down \$tries"
+    join $lines \n
+}
+
+proc ::irvex::deck::charge_measures {index case} {
+    set related [dict get $case related]
+    set lines {}
+    lappend lines "  meas tran charge_up integ i(v_$related) from=[number $::irvex::deck::start] to=\$t1"
+    lappend lines "  meas tran charge_down integ i(v_$related) from=\$t1 to=\$stop"
+    lappend lines "  echo irvex_charge $index \$s \$c \$&charge_up \$&charge_down \$tries"
+    join $lines \n
+}
+
+# DECKS
+
+proc ::irvex::deck::input_pins {cell_dict} {
+    set pins {}
+    dict for {pin data} [dict get $cell_dict pins] {
+        if {[dict get $data direction] eq "input"} {
+            lappend pins $pin
+        }
+    }
+    return $pins
+}
+
+# Every case of one related pin, with the index slews and loads of its groups
+proc ::irvex::deck::arc {kit corner header cell cell_dict cases slews loads} {
+    set fields [netlist_fields $kit $corner $header $cell $cell_dict]
+    set inputs [input_pins $cell_dict]
+    set blocks {}
+    set related {}
+    foreach case $cases {
+        set index [llength $blocks]
+        lappend related [dict get $case related]
+        lappend blocks [case_block $index $case $corner $header $inputs $slews $loads \
+            [arc_measures $index $case $corner $header]]
+    }
+    if {[llength [lsort -unique $related]] != 1} {
+        ::irvex::fail DECK "an arc deck takes one related pin, not [lsort -unique $related]"
+    }
+    dict set fields RELATED [lindex $related 0]
+    dict set fields CASES [join $blocks \n]
+    fill arc.sp $fields
+}
+
+proc ::irvex::deck::capacitance {kit corner header cell cell_dict cases slew load} {
+    set fields [netlist_fields $kit $corner $header $cell $cell_dict]
+    set inputs [input_pins $cell_dict]
+    set blocks {}
+    foreach case $cases {
+        set index [llength $blocks]
+        lappend blocks [case_block $index $case $corner $header $inputs [list $slew] [list $load] \
+            [charge_measures $index $case]]
+    }
+    dict set fields CASES [join $blocks \n]
+    fill capacitance.sp $fields
+}

@@ -1,0 +1,138 @@
+namespace eval ::irvex::kit {
+    variable cache
+    array set cache {}
+}
+
+proc ::irvex::kit::load {name} {
+    variable cache
+    if {[info exists cache($name)]} {
+        return $cache($name)
+    }
+    if {![regexp {^[A-Za-z0-9][A-Za-z0-9_-]*$} $name]} {
+        ::irvex::fail KIT "unknown kit '$name'"
+    }
+    set path [file join $::irvex::root kits $name.tcl]
+    if {![file exists $path]} {
+        set known [lsort [lmap file [glob -nocomplain -directory [file join $::irvex::root kits] *.tcl] {file rootname [file tail $file]}]]
+        ::irvex::fail KIT "unknown kit '$name' (known: [join $known {, }])"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        ::irvex::fail KIT "PDK_ROOT is not set"
+    }
+    set kit [dict create]
+    source $path
+    foreach key {liberty netlist lef models} {
+        if {![file readable [dict get $kit $key]]} {
+            ::irvex::fail KIT "kit $name: cannot read its $key file [dict get $kit $key]"
+        }
+    }
+    set cache($name) $kit
+    return $kit
+}
+
+# CORNERS
+
+proc ::irvex::kit::supply_name {vdd} {
+    set text [format %.2f $vdd]
+    regsub {0$} $text {} text
+    string map {. v} $text
+}
+
+proc ::irvex::kit::temperature_name {temp} {
+    switch -- $temp {
+        -40 { return cold }
+        27 { return room }
+        125 { return hot }
+        default {
+            if {$temp < 0} {
+                return tm[expr {-$temp}]
+            }
+            return hot$temp
+        }
+    }
+}
+
+proc ::irvex::kit::grid_corner {kit temp vdd} {
+    if {![string is integer -strict $temp] || $temp < -55 || $temp > 175} {
+        ::irvex::fail ARGS "temperature '$temp' is not a whole number of degrees from -55 to 175"
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0.0 || $vdd > 2.0} {
+        ::irvex::fail ARGS "supply '$vdd' is not a voltage above 0 and up to 2.0"
+    }
+    set name [temperature_name $temp]_[supply_name $vdd]
+    dict create name $name process tt temp $temp vdd [expr {double($vdd)}] \
+        extrapolated [extrapolated $kit $temp]
+}
+
+proc ::irvex::kit::extrapolated {kit temp} {
+    lassign [dict get $kit qualified_temps] low high
+    expr {$temp < $low || $temp > $high}
+}
+
+proc ::irvex::kit::corner {kit name} {
+    if {[dict exists $kit corners $name]} {
+        set corner [dict get $kit corners $name]
+        dict set corner name $name
+        dict set corner extrapolated [extrapolated $kit [dict get $corner temp]]
+        return $corner
+    }
+    if {[regexp {^(cold|room|hot|hot([0-9]+)|tm([0-9]+))_([0-9])v([0-9]{1,2})$} $name -> word hot minus whole fraction]} {
+        switch -glob -- $word {
+            cold { set temp -40 }
+            room { set temp 27 }
+            hot { set temp 125 }
+            hot* { set temp $hot }
+            tm* { set temp -$minus }
+        }
+        set corner [grid_corner $kit $temp $whole.$fraction]
+        if {[dict get $corner name] ne $name} {
+            ::irvex::fail ARGS "corner '$name' should be written [dict get $corner name]"
+        }
+        return $corner
+    }
+    ::irvex::fail ARGS "unknown corner '$name' for kit [dict get $kit name]"
+}
+
+proc ::irvex::kit::model_section {kit corner} {
+    set process [dict get $corner process]
+    if {![dict exists $kit sections $process]} {
+        ::irvex::fail KIT "kit [dict get $kit name] has no model section for process '$process'"
+    }
+    dict get $kit sections $process
+}
+
+# The netlist's port order is the order the deck must connect.
+proc ::irvex::kit::ports {kit cell} {
+    set text [::irvex::kit::netlist_text $kit]
+    if {![regexp -line -nocase "^\\.subckt\\s+[regsub -all {[][$^.+*?(){}|\\]} $cell {\\&}]\\s+(.*)$" $text -> ports]} {
+        ::irvex::fail CELL "kit [dict get $kit name] netlist has no subcircuit $cell"
+    }
+    regexp -all -inline {\S+} $ports
+}
+
+proc ::irvex::kit::netlist_text {kit} {
+    variable cache
+    set key netlist:[dict get $kit netlist]
+    if {![info exists cache($key)]} {
+        set cache($key) [::irvex::read_file [dict get $kit netlist]]
+    }
+    return $cache($key)
+}
+
+proc ::irvex::kit::area {kit cell} {
+    variable cache
+    set key lef:[dict get $kit lef]
+    if {![info exists cache($key)]} {
+        set cache($key) [::irvex::read_file [dict get $kit lef]]
+    }
+    set text $cache($key)
+    set start [string first "\nMACRO $cell\n" $text]
+    if {$start < 0} {
+        ::irvex::fail CELL "kit [dict get $kit name] LEF has no macro $cell"
+    }
+    set end [string first "\nEND $cell" $text $start]
+    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $start $end] -> width height]} {
+        ::irvex::fail CELL "kit [dict get $kit name] LEF macro $cell has no SIZE"
+    }
+    expr {$width * $height}
+}

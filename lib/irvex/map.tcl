@@ -1,0 +1,63 @@
+namespace eval ::irvex::map {}
+
+# Maps a design onto one written library with Yosys; returns the cell counts of the mapped netlist.
+proc ::irvex::map::run {liberty netlist top folder} {
+    if {[auto_execok yosys] eq ""} {
+        ::irvex::fail TOOL "yosys is not on PATH"
+    }
+    foreach path [list $liberty $netlist] {
+        if {![file readable $path]} {
+            ::irvex::fail FILE "cannot read $path"
+        }
+    }
+    file mkdir $folder
+    set out [file join $folder $top.mapped.v]
+    set log [file join $folder yosys.log]
+    file delete $out
+    set script [string map [list @LIBERTY@ [file normalize $liberty] @CELLS@ [file join $::irvex::root yosys neutral_cells.v] \
+        @NETLIST@ [file normalize $netlist] @TOP@ $top @OUT@ $out] [::irvex::read_file [file join $::irvex::root yosys map.ys]]]
+    ::irvex::write_file [file join $folder map.ys] $script
+
+    # abc hangs under a long TMPDIR, so it gets /tmp.
+    set saved [array get ::env TMPDIR]
+    set ::env(TMPDIR) /tmp
+    set failed [catch {exec yosys -q -l $log -s [file join $folder map.ys] 2>@1} message]
+    array unset ::env TMPDIR
+    array set ::env $saved
+    if {$failed} {
+        ::irvex::fail MAP "yosys failed on $netlist with $liberty: [string trim $message] (log $log)"
+    }
+
+    # ABC's scorr step says this of every design without flip-flops; it is no remark on the library.
+    set text [::irvex::read_file $log]
+    foreach line [split $text \n] {
+        if {[string match -nocase "*warning*" $line] && ![string match "ABC: Warning: The network is combinational*" $line]} {
+            ::irvex::fail MAP "yosys warned: [string trim $line] (log $log)"
+        }
+    }
+    set library_cells [library_cells $liberty]
+    set mapped [::irvex::read_file $out]
+    if {[regexp -line {^\s*(always|assign\s+.*[~&|^?].*;)} $mapped line]} {
+        ::irvex::fail MAP "the mapped $top keeps logic outside cells: '[string trim $line]'"
+    }
+    set counts [dict create]
+    foreach {match type} [regexp -all -inline -line {^\s*(\S+)\s+\S+\s*(?:/\*.*?\*/)?\s*\($} $mapped] {
+        if {$type eq "module"} {
+            continue
+        }
+        dict incr counts [string trimleft $type \\]
+    }
+    if {[dict size $counts] == 0} {
+        ::irvex::fail MAP "the mapped $top holds no cell (log $log)"
+    }
+    dict for {type count} $counts {
+        if {$type ni $library_cells} {
+            ::irvex::fail MAP "the mapped $top keeps $count of $type, which is not a cell of $liberty"
+        }
+    }
+    return $counts
+}
+
+proc ::irvex::map::library_cells {liberty} {
+    lmap {match name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} [::irvex::read_file $liberty]] {set name}
+}

@@ -1,0 +1,69 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib irvex irvex.tcl]
+configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irvex-tests-[pid]]
+file mkdir [temporaryDirectory]
+
+set kit [::irvex::kit::load sky130A]
+
+# INDEX
+
+test characterise-1.1 {halving puts a midpoint in every interval} -body {
+    ::irvex::characterise::halve {1 3 7}
+} -result {1 2.0 3 5.0 7}
+
+test characterise-1.2 {the kit's default halving and a cell's own} -body {
+    set groups [list [dict create index_1 {1 3} index_2 {10 30}]]
+    set local $kit
+    dict set local index_halvings {default 1 special_cell 2}
+    list [dict get [lindex [::irvex::characterise::extend_index $local other_cell $groups] 0] index_1] \
+        [dict get [lindex [::irvex::characterise::extend_index $local special_cell $groups] 0] index_2]
+} -result {{1 2.0 3} {10 15.0 20.0 25.0 30}}
+
+test characterise-1.3 {a kit without halvings keeps its index} -body {
+    set local $kit
+    dict unset local index_halvings
+    ::irvex::characterise::extend_index $local any_cell [list [dict create index_1 {1 3} index_2 {10 30}]]
+} -result {{index_1 {1 3} index_2 {10 30}}}
+
+test characterise-1.4 {a group's index is found inside the measured index} -body {
+    ::irvex::characterise::positions {0.01 1.5} 1e-9 {1e-11 5e-10 1.5e-9}
+} -result {0 2}
+
+test characterise-1.5 {a group point missing from the measured index is refused} -body {
+    ::irvex::characterise::positions {0.02} 1e-9 {1e-11 1.5e-9}
+} -returnCodes error -match glob -result {irvex: index point 0.02 is missing*}
+
+test characterise-1.6 {a sub-table keeps rows as slews and columns as loads} -body {
+    ::irvex::characterise::submatrix {{a b c} {d e f} {g h i}} {0 2} {1 2}
+} -result {{b c} {h i}}
+
+# PLAN
+
+test characterise-2.1 {xor2_1 has two cases for each input} -body {
+    set plan [::irvex::characterise::prepare $kit sky130_fd_sc_hd__xor2_1]
+    list [dict keys [dict get $plan cases]] [dict size [dict get $plan cases A]] [llength [dict get $plan slews]] [llength [dict get $plan loads]]
+} -result {{A B} 2 13 13}
+
+test characterise-2.2 {inv_8 takes its twice-split index} -body {
+    set plan [::irvex::characterise::prepare $kit sky130_fd_sc_hd__inv_8]
+    list [llength [dict get $plan slews]] [llength [dict get $plan loads]]
+} -result {25 25}
+
+# FAILED RUNS
+
+test characterise-3.1 {a window that does not settle leaves no fragment} -body {
+    set build [makeDirectory failed_build]
+    set ::irvex::deck::window_factor 0.01
+    set ::irvex::deck::retries 0
+    set corner [::irvex::kit::corner $kit tt_025C_1v80]
+    set result [::irvex::characterise::run $build $kit [list $corner] sky130_fd_sc_hd__inv_1 2]
+    list [llength [dict get $result failures]] [string match *irvex_unsettled* [lindex [dict get $result failures] 0 2]] \
+        [file exists [::irvex::characterise::fragment_path $build $kit $corner sky130_fd_sc_hd__inv_1]]
+} -cleanup {
+    set ::irvex::deck::window_factor 6
+    set ::irvex::deck::retries 4
+} -result {1 1 0}
+
+cleanupTests
+file delete -force [temporaryDirectory]

@@ -1,0 +1,79 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib irvex irvex.tcl]
+configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irvex-tests-[pid]]
+file mkdir [temporaryDirectory]
+
+set irvex [file join $::irvex::root bin irvex]
+set build [makeDirectory cli_build]
+
+# Runs the command as a shell would; returns the exit code and what it printed.
+proc irvex {args} {
+    set code [catch {exec [info nameofexecutable] $::irvex {*}$args 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list $status $output]
+    }
+    return [list 0 $output]
+}
+
+# BAD INPUT
+
+test cli-1.1 {an unknown kit exits non-zero with its name} -body {
+    irvex fit -kit nokit -cells {sky130_fd_sc_hd__inv_1} -corners tt_025C_1v80 -build $build
+} -match glob -result {1 {irvex: unknown kit 'nokit'*}}
+
+test cli-1.2 {an unknown cell exits non-zero with its name} -body {
+    irvex fit -kit sky130A -cells {sky130_fd_sc_hd__nokit_1} -corners tt_025C_1v80 -build $build
+} -match glob -result {1 {irvex: *sky130_fd_sc_hd__nokit_1*}}
+
+test cli-1.3 {an empty cell list exits non-zero} -body {
+    irvex fit -kit sky130A -cells {} -corners tt_025C_1v80 -build $build
+} -match glob -result {1 {irvex: -cells is empty}}
+
+test cli-1.4 {a garbled cell list exits non-zero} -body {
+    lassign [irvex fit -kit sky130A -cells "\{sky130_fd_sc_hd__inv_1" -corners tt_025C_1v80 -build $build] status output
+    list $status [string match {irvex: unbalanced braces*} $output]
+} -result {1 1}
+
+test cli-1.5 {an unknown option exits non-zero} -body {
+    irvex fit -kit sky130A -cell sky130_fd_sc_hd__inv_1 -build $build
+} -match glob -result {1 {irvex: unknown option '-cell'*}}
+
+test cli-1.6 {temperatures without supplies exit non-zero} -body {
+    irvex fit -kit sky130A -cells sky130_fd_sc_hd__inv_1 -temps {-40 27} -build $build
+} -match glob -result {1 {irvex: -temps and -vdd go together}}
+
+test cli-1.7 {a garbled supply exits non-zero} -body {
+    irvex fit -kit sky130A -cells sky130_fd_sc_hd__inv_1 -temps 27 -vdd {1.2 1.x} -build $build
+} -match glob -result {1 {irvex: supply '1.x'*}}
+
+test cli-1.8 {a repeated cell exits non-zero} -body {
+    irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_1} -corners tt_025C_1v80 -build $build
+} -match glob -result {1 {irvex: -cells repeats an entry*}}
+
+test cli-1.9 {an unknown command exits non-zero} -body {
+    irvex nokit
+} -match glob -result {2 {irvex: unknown command 'nokit'*}}
+
+test cli-1.10 {bad input writes nothing} -body {
+    irvex fit -kit sky130A -cells {sky130_fd_sc_hd__nokit_1} -corners tt_025C_1v80 -build $build
+    glob -nocomplain -directory $build *
+} -result {}
+
+# SHELL WORDS
+
+test cli-2.1 {a list split by the shell is joined again} -body {
+    ::irvex::shell_words [list -cells "\{a" b "c\}" -kit x]
+} -result {-cells {a b c} -kit x}
+
+# LOOKUP
+
+test cli-3.1 {lookup of a two-sense pin asks for the sense} -body {
+    irvex lookup -lib [file join $::irvex::root lib samples irvex_sky130A_tt_025C_1v80.lib] -cell sky130_fd_sc_hd__xor2_1 \
+        -pin X -related A -table cell_rise -slew 0.1n -load 5f
+} -match glob -result {1 {irvex: * has 2 timing groups related to A; name the timing sense}}
+
+cleanupTests
+file delete -force [temporaryDirectory]

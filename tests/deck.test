@@ -1,0 +1,86 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib irvex irvex.tcl]
+
+set kit [::irvex::kit::load sky130A]
+set header [::irvex::liberty::read_header [dict get $kit liberty]]
+set cell sky130_fd_sc_hd__xor2_1
+set cell_dict [::irvex::liberty::read_cell [dict get $kit liberty] $cell]
+set corner [::irvex::kit::corner $kit hot_1v2]
+set cases [list \
+    [dict create related A output X side {B 0} sense positive_unate] \
+    [dict create related A output X side {B 1} sense negative_unate]]
+
+# RAMP
+
+test deck-1.1 {a 20 to 80 % slew of 0.6 ns is a full ramp of 1 ns} -body {
+    format %.6g [expr {0.6e-9 * [::irvex::deck::ramp_factor $header]}]
+} -result 1e-09
+
+test deck-1.2 {a derate of 0.6 with 20 to 80 % thresholds ramps over the index slew} -body {
+    set derated $header
+    dict set derated slew_derate 0.6
+    ::irvex::deck::ramp_factor $derated
+} -result 1.0
+
+test deck-1.3 {unequal rise and fall swings are refused} -body {
+    set uneven $header
+    dict set uneven thresholds slew_upper_threshold_pct_fall 90
+    ::irvex::deck::ramp_factor $uneven
+} -returnCodes error -match glob -result {irvex: rise and fall slew thresholds differ*}
+
+# ARC DECK
+
+test deck-2.1 {the arc deck loads the models once and sets the temperature} -body {
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11 1.5e-9} {5e-16 7.7e-14}]
+    list [regexp -all -line {^\.lib } $text] [regexp -all -line {^\.include } $text] \
+        [regexp -all -line {^\.temp 125$} $text] [string first "* irvex arc $cell related A at hot_1v2" $text]
+} -result {1 1 1 0}
+
+test deck-2.2 {the side input is held at the rail its state names} -body {
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
+    list [regexp {CASE 0: A to X, B=0\nalterparam low_A = 0\nalterparam high_A = 1.2\nalterparam low_B = 0\nalterparam high_B = 0\n} $text] \
+        [regexp {CASE 1: A to X, B=1\nalterparam low_A = 0\nalterparam high_A = 1.2\nalterparam low_B = 1.2\nalterparam high_B = 1.2\n} $text]
+} -result {1 1}
+
+test deck-2.3 {the output edges follow the sense} -body {
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
+    list [regexp {meas tran delay_up trig v\(A\) val=0.6 rise=1 targ v\(X\) val=0.6 rise=1} $text] \
+        [regexp {meas tran delay_up trig v\(A\) val=0.6 rise=1 targ v\(X\) val=0.6 fall=1} $text] \
+        [regexp {meas tran slew_up trig v\(X\) val=0.96 fall=1 targ v\(X\) val=0.24 fall=1} $text]
+} -result {1 1 1}
+
+test deck-2.4 {the instance follows the netlist's port order} -body {
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
+    regexp -line -inline {^x_cell .*$} $text
+} -result {{x_cell A B VGND VNB VPB VPWR X sky130_fd_sc_hd__xor2_1}}
+
+test deck-2.5 {a deck of two related pins is refused} -body {
+    set other [list [lindex $cases 0] [dict create related B output X side {A 0} sense positive_unate]]
+    ::irvex::deck::arc $kit $corner $header $cell $cell_dict $other {1e-11} {5e-16}
+} -returnCodes error -match glob -result {irvex: an arc deck takes one related pin*}
+
+test deck-2.6 {a case with no level for a side input is refused} -body {
+    ::irvex::deck::arc $kit $corner $header $cell $cell_dict [list [dict create related A output X side {} sense positive_unate]] {1e-11} {5e-16}
+} -returnCodes error -result {irvex: case 0 gives no level for input B}
+
+test deck-2.7 {no subcircuit of ours carries m=} -body {
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
+    regexp -nocase -line {^x\S*\s.*\sm=} $text
+} -result 0
+
+# TEMPLATES
+
+test deck-3.1 {a field left unfilled is refused} -body {
+    ::irvex::deck::fill arc.sp {CELL x}
+} -returnCodes error -match glob -result {irvex: template arc.sp left @*@ unfilled}
+
+test deck-3.2 {a missing template is refused} -body {
+    ::irvex::deck::fill nokit.sp {}
+} -returnCodes error -match glob -result {irvex: cannot read *nokit.sp}
+
+test deck-3.3 {every run has one ngspice thread} -body {
+    lindex [split [::irvex::deck::spiceinit $kit] \n] 0
+} -result {set num_threads=1}
+
+cleanupTests

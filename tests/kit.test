@@ -1,0 +1,92 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib irvex irvex.tcl]
+
+set kit [::irvex::kit::load sky130A]
+
+# LOADING
+
+test corners-1.1 {an unknown kit is refused by name} -body {
+    ::irvex::kit::load nokit
+} -returnCodes error -match glob -result {irvex: unknown kit 'nokit' (known: *sky130A*)}
+
+test corners-1.2 {a kit name with a path in it is refused} -body {
+    ::irvex::kit::load ../kits/sky130A
+} -returnCodes error -match glob -result {irvex: unknown kit*}
+
+test corners-1.3 {the sky130A files are readable} -body {
+    lmap key {liberty netlist lef models} {file readable [dict get $kit $key]}
+} -result {1 1 1 1}
+
+# CORNER NAMES
+
+test corners-2.1 {grid corners are named by temperature and supply} -body {
+    lmap {temp vdd} {-40 0.6 27 0.9 125 1.2 150 1.8 125 1.0 27 1.05} {
+        dict get [::irvex::kit::grid_corner $kit $temp $vdd] name
+    }
+} -result {cold_0v6 room_0v9 hot_1v2 hot150_1v8 hot_1v0 room_1v05}
+
+test corners-2.2 {a grid corner name reads back to its temperature and supply} -body {
+    set corner [::irvex::kit::corner $kit hot150_1v8]
+    list [dict get $corner temp] [dict get $corner vdd] [dict get $corner process] [dict get $corner extrapolated]
+} -result {150 1.8 tt 1}
+
+test corners-2.3 {kit corners come from the kit file} -body {
+    set corner [::irvex::kit::corner $kit ss_100C_1v60]
+    list [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] [::irvex::kit::model_section $kit $corner]
+} -result {ss 100 1.6 ss}
+
+test corners-2.4 {125 C is the last qualified temperature} -body {
+    list [dict get [::irvex::kit::grid_corner $kit 125 1.2] extrapolated] \
+        [dict get [::irvex::kit::grid_corner $kit 126 1.2] extrapolated] \
+        [dict get [::irvex::kit::grid_corner $kit -40 1.2] extrapolated] \
+        [dict get [::irvex::kit::grid_corner $kit -41 1.2] extrapolated]
+} -result {0 1 0 1}
+
+test corners-2.5 {an unknown corner is refused} -body {
+    ::irvex::kit::corner $kit warm_1v2
+} -returnCodes error -result {irvex: unknown corner 'warm_1v2' for kit sky130A}
+
+test corners-2.6 {a corner written two ways is refused} -body {
+    ::irvex::kit::corner $kit hot_1v20
+} -returnCodes error -result {irvex: corner 'hot_1v20' should be written hot_1v2}
+
+test corners-2.7 {a supply just past 2 V is refused} -body {
+    ::irvex::kit::grid_corner $kit 27 2.01
+} -returnCodes error -match glob -result {irvex: supply '2.01' *}
+
+test corners-2.8 {a supply of 2 V is taken} -body {
+    dict get [::irvex::kit::grid_corner $kit 27 2.0] name
+} -result room_2v0
+
+test corners-2.9 {a garbled temperature is refused} -body {
+    ::irvex::kit::grid_corner $kit 2x7 1.2
+} -returnCodes error -match glob -result {irvex: temperature '2x7' *}
+
+test corners-2.10 {a temperature just past 175 C is refused} -body {
+    ::irvex::kit::grid_corner $kit 176 1.2
+} -returnCodes error -match glob -result {irvex: temperature '176' *}
+
+# CELL VIEWS
+
+test corners-3.1 {area comes from the LEF size} -body {
+    format %.4f [::irvex::kit::area $kit sky130_fd_sc_hd__xor2_1]
+} -result [format %.4f [expr {3.22 * 2.72}]]
+
+test corners-3.2 {the netlist gives the port order} -body {
+    ::irvex::kit::ports $kit sky130_fd_sc_hd__xor2_1
+} -result {A B VGND VNB VPB VPWR X}
+
+test corners-3.3 {a cell missing from the netlist is refused} -body {
+    ::irvex::kit::ports $kit sky130_fd_sc_hd__nokit_1
+} -returnCodes error -match glob -result {irvex: kit sky130A netlist has no subcircuit sky130_fd_sc_hd__nokit_1}
+
+test corners-3.4 {a cell missing from the LEF is refused} -body {
+    ::irvex::kit::area $kit sky130_fd_sc_hd__nokit_1
+} -returnCodes error -match glob -result {irvex: kit sky130A LEF has no macro *}
+
+test corners-3.5 {a macro name that only starts like the cell is not taken} -body {
+    format %.4f [::irvex::kit::area $kit sky130_fd_sc_hd__inv_1]
+} -result [format %.4f [expr {1.38 * 2.72}]]
+
+cleanupTests
