@@ -12,9 +12,14 @@ JOBS_OPTION := $(if $(JOBS),-jobs $(JOBS))
 STEP = @printf '\n== %s\n' '$(1)'; date +%s > $(BUILD)/.step
 TIME = @printf '== %s took %s s\n' '$(1)' $$(( $$(date +%s) - $$(cat $(BUILD)/.step) ))
 
-.PHONY: lib fit merge check test signoff samples map pending
+.PHONY: lib fit merge check test signoff samples map pending tools
 
-lib: fit merge
+lib: tools fit merge
+
+# The machine image carries these; a missing one stops the job here with its name.
+tools:
+	@for tool in tclsh ngspice sta yosys signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
 
 fit:
 	$(IRVEX) fit -kit $(KIT) -cells {$(CELLS_$(KIT))} -corners {$(CORNERS_$(KIT))} $(JOBS_OPTION)
@@ -39,7 +44,7 @@ signoff:
 	signoff run $(SIGNOFF_$(KIT)) | tee $(BUILD)/signoff-$(KIT).txt
 	@tail -n 1 $(BUILD)/signoff-$(KIT).txt | grep -q '^SIGNOFF PASS' || { echo "signoff did not pass: $$(tail -n 1 $(BUILD)/signoff-$(KIT).txt)"; exit 1; }
 
-check:
+check: tools
 	@mkdir -p $(BUILD)
 	$(call STEP,tcltest)
 	@$(MAKE) --no-print-directory test

@@ -71,18 +71,21 @@ The deck as committed is the 125 C run. The -40 C and 27 C rows used the same de
 Period and read window
 ~~~~~~~~~~~~~~~~~~~~~~
 
-- The period is a whole number of noise steps and at least 1.5 times the slower output's 50 % delay at the corner.
-- The read window starts on a noise step, no earlier than 1.5 times the slower output's settling time, and runs to
-  the end of the period. Its length is a whole number of noise steps.
-- The delay and the settling time are measured with the study's own output loads, or with heavier ones.
+- The settling time is measured with the study's own A edge (a 0.5 ns straight segment, as the noise source draws
+  it) and the study's own output loads, from the start of the period until the slower output is within 10 % of its
+  final rail.
+- The read window starts on the first noise step at or after 1.5 times that settling time and is four noise steps
+  (2 ns) long.
+- The period is the window's start plus its length, and at least 1.5 times the slower output's 50 % delay.
 
-At hot_0v9 this gives a read window from 5.5 ns to 7.5 ns and a period of 7.5 ns (15 noise steps).
+With the 0.5 ns edge, SUM at hot_0v9 settles 3.84 ns after the period starts, so the window runs from 6.0 ns to
+8.0 ns and the period is 8.0 ns (16 noise steps).
 
 The window starts this late because noise on A also slows the output edges. In a scratch run with a 6 ns period and
-a window from 4.0 ns (1.16 times the settling time), SUM counted 19 errors and COUT 3 in 20,000 periods at sigma
-0.2 V. Every error that we inspected (12, from two seeds) followed a falling A and fell between 4.0 and 5.4 ns, so
-these were late edges, not noise that passed through. Reads at the end of the same periods counted none at
-either output, and so did 10,000 periods on new seeds with the window from 5.5 ns.
+a window from 4.0 ns (1.16 times the settling time of the 50 ps edge), SUM counted 19 errors and COUT 3 in 20,000
+periods at sigma 0.2 V. Every error that we inspected (12, from two seeds) followed a falling A and fell between 4.0
+and 5.4 ns, so these were late edges, not noise that passed through. Reads at the end of the same periods counted
+none at either output.
 
 Read phase
 ~~~~~~~~~~
@@ -117,6 +120,11 @@ Every study case runs the same deck a second time with the noise amplitude set t
 and for the read phases. That run must count zero errors at both outputs. Any error there means the period or the
 window is too short, and the case fails with its counts. It is never reported as a rate.
 
+A noise-off run cannot see an edge that the noise itself makes late. The study therefore counts errors in two
+classes, the periods in which A changed and those in which A kept its value, and reports both. The per-output rates
+are taken from the periods in which A kept its value. When the two classes of one output disagree (their 95 %
+intervals are apart), the case fails with both counts, because the window is then too early.
+
 The scratch runs show why this is needed. With the paper's 2 ns period and the noise off, reads at the end of
 each period counted the following in 2000 periods.
 
@@ -128,24 +136,41 @@ hot_0v9     491 (24.6 %)   0
 =========== ============== ===============
 
 At hot_0v9 those two rates have disjoint intervals (0.227 to 0.265 against 0 to 0.0019), so the 2 ns period
-reports a per-output difference with no noise present. With the 7.5 ns period and the 5.5 ns window, the noise-off
+reports a per-output difference with no noise present. With a 7.5 ns period and a window from 5.5 ns, the noise-off
 run counted no errors at either output in 2000 periods.
 
-Sample count and expected result
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Sigma and sample count
+~~~~~~~~~~~~~~~~~~~~~~
 
-The sample count is chosen from the predicted per-output rates so that the two 95 % intervals can separate. With
-the noise on (sigma 0.2 V) and the 5.5 ns window, the scratch runs counted no errors at either output in 10,000
-periods. The noise steps of 0.5 ns are far shorter than the fa_1 delays at hot_0v9, so both outputs filter
-nearly all of the noise. Unless the built study measures two separate rates, the case stands on signoff/pending as
-a listed miss with both rates.
+The rates at sigma 0.2 V are too small to measure. Equation (3) with T_n = 0.5 ns and the delays at hot_0v9 gives
+sigma_eq of 0.094 V at COUT and 0.084 V at SUM, so the predicted rates are 8.2e-7 and 3.7e-8. Separating them would
+take about 1.1e7 periods, and the scratch runs counted no error at either output in 10,000.
+
+- The study takes the smallest sigma, in steps of 0.1 V from 0.2 V, whose predicted rates give two 95 % intervals
+  that are apart at their expected counts within 2000 periods. The run at sigma 0.2 V is kept and reported as
+  information.
+- When no sigma up to 0.6 V qualifies, the study fails with a named error and never runs an unbounded sample.
+- The prediction needs fa_1's T_s at hot_0v9 for input transitions of 0.5 to 2 ns, so the CI fit sample holds fa_1
+  at 125 C with those slews.
+
+At hot_0v9 and sigma 0.5 V, a scratch run of 1999 periods (window from 5.5 ns) counted 89 COUT errors (0.036 to
+0.055) and 40 SUM errors (0.015 to 0.027), against predicted rates of 0.028 and 0.016. Counting only the periods in
+which A kept its value, COUT had 42 of 983 (0.032 to 0.057) and SUM 15 of 983 (0.009 to 0.025), still apart. At
+sigma 0.4 V the counts were 21 and 9, whose intervals overlap.
+
+CI
+~~
+
+One study case with its noise-off run takes about 750 s on one core, so make check runs the two on two cores. That
+adds about 6.5 minutes to the CI budget of "irvex architecture" (section "CI").
 
 Runs behind these figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The delays and settling times come from tests/cases/fa1_settle.sp, as above.
 - The pure-delay rates are calculated from equation (1) as described under "Read phase".
-- The error counts come from scratch fa_1 transients at hot_0v9 and room_0v9. A took a seeded random value each
+- The error counts come from scratch fa_1 transients at hot_0v9 and room_0v9, the sigma 0.4 and 0.5 V counts from a
+  second set of scratch runs with two fa_1 cells (B and CIN at 01 and at 10). A took a seeded random value each
   period and carried seeded Gaussian noise every 0.5 ns, both in one PWL source. Each output drove an inv_1 whose
   output carried 10 fF. The inv_1 input is a lighter load than the 10 fF of the settling deck, so the windows of
   those runs err on the late side. The generator that wrote those decks is not in the repository, so these counts

@@ -1,0 +1,129 @@
+Characterisation
+================
+
+``irvex fit`` measures the delay and output slew of every timing arc of a cell, and the rise and fall capacitance of
+every input, in ngspice 45 with the kit's own device models and cell netlist. It writes one Liberty fragment for each
+cell and corner, and ``irvex merge`` joins the fragments of a corner into one library. No value is read from the kit's
+Liberty tables. From the kit's Liberty we read only the units, thresholds, slew derate, each cell's index, pins,
+functions and arc split.
+
+Arcs and side states
+--------------------
+
+For each output and related input we enumerate the side-input states in which the input toggles the output. Each
+state gives the sense of its arc. A timing group of the kit holds the states that its ``when`` allows and that
+match its ``timing_sense``, and a ``non_unate`` group holds the states of both senses. A table entry is the slowest
+of the group's states at that slew and load, and the slew entry is the output slew of that same state.
+
+sky130_fd_sc_hd writes no ``when`` on its timing groups, so xor2_1 has one ``positive_unate`` and one
+``negative_unate`` group for each input, each with a single state.
+
+Decks
+-----
+
+decks/arc.sp characterises one cell, one corner and one related pin, and decks/capacitance.sp every input of one
+cell at one corner. Both load the models once, set the temperature with ``.temp``, and run the cases of
+decks/case.sp in their ``.control`` block with ``alterparam`` and ``reset``. Each ngspice run has one thread and its
+own folder under build/runs/KIT/CORNER/CELL/.
+
+For each case (one side state and one output) the deck works as follows.
+
+1. A DC sweep of the related input, with the output tied to V_dd/2 through 1 ohm, gives the drive current for each
+   edge. The tie is 1e12 ohm during the transients.
+2. For each slew and load, one transient drives the related input up at 10 ps and down one window later. The ramp
+   is a straight line whose time between the slew thresholds, derated, equals the index slew.
+3. Each window is two ramps plus 6 C V_dd / I_on, with C the load plus 2 fF. The time step is at most the sum of the
+   two windows over 800.
+4. When the output is not within 1 % of V_dd of its rail at the end of either window, both windows double and the
+   transient runs again, at most four times. A point that is still unsettled fails the run.
+5. The delay is measured from the input threshold to the output threshold, and the slew between the slew thresholds,
+   each in its own window.
+
+A run fails when ngspice reports an error, a failed measure or an unsettled window, or when a measure line is
+missing, repeated, off the index or not a number. A failed run leaves no fragment for its cell and corner, and
+``irvex fit`` exits non-zero after the other jobs end, printing the run folder.
+
+The input capacitance is the charge drawn from the input source over its swing, divided by V_dd, with the output
+loaded by the middle index load and the input ramp at the middle index slew. The rise and fall values come from the
+two windows, and ``capacitance`` is their mean.
+
+Index
+-----
+
+We write the kit's index with every interval split at its midpoint on both axes. The inverters get a second split,
+so their tables are 25 by 25 where the other cells have 13 by 13. Every table size has its own template
+(irvex_delay_13x13, irvex_delay_25x25), because ABC refuses a table whose index is longer than its template's.
+
+The splits come from a study of our own tables. We characterised each cell on an index split once more than the
+written one, interpolated the written index at the new points and compared the result with the new points, against
+the arcs bound of 5 % or 2 ps. The study scripts were one-off and are not in the repository, because the
+between-point figures that gate a release come from signoff's arcs check.
+
+================== ============ ============== ==========================
+cell and corner    index        share of bound worst point
+================== ============ ============== ==========================
+inv_1, tt          kit 7 by 7   3.29           fall delay, 1.075 ns, 2.45 fF
+inv_1, tt          13 by 13     0.99           fall delay, 0.863 ns, 1.89 fF
+inv_8, tt          kit 7 by 7   3.42           fall delay, 1.075 ns, 14.6 fF
+inv_8, tt          13 by 13     1.16           fall delay, 1.288 ns, 37.4 fF
+xor2_1, tt         kit 7 by 7   1.29           fall delay, 1.075 ns, 0.83 fF
+xor2_1, tt         13 by 13     0.42           fall delay, 0.863 ns, 0.66 fF
+buf_1, tt          13 by 13     0.35           rise delay, 0.863 ns, 0.69 fF
+nand2_1, tt        13 by 13     0.64           fall delay, 0.863 ns, 0.70 fF
+three cells, hot   13 by 13     0.47 at most
+three cells, cold  13 by 13     0.47 at most
+================== ============ ============== ==========================
+
+The corners are tt_025C_1v80, hot_1v2 and cold_1v2, and the three cells are inv_1, inv_8 and xor2_1.
+inv_1 at 0.99 of the bound leaves no margin, so both inverters take the second split.
+
+Results
+-------
+
+The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1 and nand2_1 at tt_025C_1v80, hot_1v2 (125 C, 1.2 V)
+and cold_1v2 (-40 C, 1.2 V). buf_1 and nand2_1 are in it because ABC cannot map with a library that has no buffer and
+no two-input NAND: it stopped with "only 2 cell classes" on inv_1, inv_8 and xor2_1, and crashed (status B) once
+nor3_4 was added, as it also did on the kit's own tables of those four cells.
+
+The figures below come from ``make check`` in a clean clone of this release, whose ``signoff run
+signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 237 arc items. signoff compares one grid point and one point
+between grid points of each table, at each corner. The worst item of each cell, as a share of its bound of 5 % or
+2 ps, is given below with the table value and ngspice's.
+
+========= ================================================ ===== ========== ============ =========
+cell      worst item                                       share table (ps) ngspice (ps) error
+========= ================================================ ===== ========== ============ =========
+inv_1     hot_1v2 fall slew, between points                0.15  85.80      86.46        -0.76 %
+inv_8     tt_025C_1v80 fall slew, between points           0.25  413.29     418.52       -1.25 %
+xor2_1    hot_1v2 B to X negative rise slew, between       0.996 101.10     96.30        +4.98 %
+buf_1     cold_1v2 rise delay, on the grid                 0.21  4977.61    5029.29      -1.03 %
+nand2_1   tt_025C_1v80 B fall delay, between points        0.35  417.04     424.39       -1.73 %
+========= ================================================ ===== ========== ============ =========
+
+The median error against the kit's tt_025C_1v80 tables is 10.70 % (signoff reference, bound 25 %). hot_1v2 and
+cold_1v2 are not compared, because the kit ships no library at those corners.
+
+The input capacitance of inv_1 at tt_025C_1v80 is 2.0578 fF rising and 2.0545 fF falling. The small-signal input
+capacitance integrated along the DC transfer curve, from a second ngspice deck (tests/capacitance.test), gives
+2.0576 fF. The input charge of a capacitive network depends only on its end states, so the two must agree, and they
+do within 0.2 %.
+
+The characterisation took 200 s of wall time on 8 workers, within a make check of 4 min 5 s. Summed over its 36
+ngspice runs, 154 s went to loading the models and 421 s to the case loops of transients and DC probes, so 73 % of
+the ngspice time was spent in the case loops.
+
+History of stacked nodes
+------------------------
+
+The delay of a cell with a floating node in its stack depends on how long the state before the edge was held. Our
+deck holds that state for one window, which is sized from the point's own load. Two single-cell runs show the
+effect.
+
+- xor2_1 at hot_1v2, B falling with A high, 374 ps input slew and 0.66 fF: the rise delay is 258 ps after a 0.3 ns
+  hold, 271 ps after 1 ns, 282 ps after 100 ns and 285 ps from the DC operating point. signoff's run gives 285 ps,
+  and our interpolated table 272 ps.
+- nor3_4 at cold_1v2, A falling with B and C low, 45.6 ps input slew and 1.10 fF: our table gives 458 ps, signoff's
+  run 535 ps and a start from the DC operating point 594 ps.
+
+xor2_1 passes signoff with the item above at 0.996 of its bound, so its margin is thin. nor3_4 misses at cold_1v2
+(-14.5 % on A to Y and -5.8 % on B to Y), so it is not in the CI sample and stands on signoff/pending.

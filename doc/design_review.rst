@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan ("irvex architecture") was reviewed before any design work, and a second set of cases was raised against it
+later. The changes that the second set asked for, in doc/fit.rst and doc/noise.rst, were then reviewed once more
+before any of them is built. The table keeps every finding that held, with its fix and the test, run or pending row
+that covers it. A row whose part is not built yet names its signoff/pending row.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A whole-table alpha-power fit of sky130 xor2_1 at 27 C over 0.6 to 1.8 V missed unseen points by 62 to 106 %.
+     - serious
+     - Fit each arc, temperature and load over the region the noise model reads, on supplies above the pull-up
+       threshold, dropping the lowest supply while the fit misses.
+     - not built: brief:fit:alpha-power
+   * - 2
+     - With one supply per temperature, Vth and alpha are not determined.
+     - serious
+     - At least three supplies per temperature, or a named error.
+     - not built: brief:fit:alpha-power, brief:fit:cold-supplies
+   * - 3
+     - At cold_0v6, inv_1 delays run to 299 us and slews to 477 us, past any fixed window and the kit's 1.5 ns index.
+     - serious
+     - Windows sized from the drive current with a count-limited retry, one edge per window, the step a fixed share
+       of the window. Index extension below the pull-up threshold.
+     - windows: decks/case.sp, tests/characterise.test (characterise-3.1) and the CI run at cold_1v2. Index
+       extension not built: brief:fit:subthreshold
+   * - 4
+     - At the default noise corners 1 - p is 0.0004 to 0.02, so a deck with no noise passes the 0.03 bound.
+     - serious
+     - Mark only discriminating cases, add sigma 0.4 and a low-supply case.
+     - not built: brief:noise:command
+   * - 5
+     - A non_unate group with no ``when`` held no state, and STA timed IHP xor2_1 with the 139 ps default arc
+       against the 86 ps state that the deck plays.
+     - serious
+     - A non_unate group holds the states of both senses. sta/path.tcl turns off the default arcs.
+     - tests/arcs.test (the IHP xor2_1 groups). The STA part is not built: brief:path:command
+   * - 6
+     - At T_n = 10 ps both fa_1 outputs filter the noise completely, so the study cannot show two rates.
+     - serious
+     - Use the second document's setting of 0.5 ns noise steps and sigma 0.2 V.
+     - not built: brief:noise:fa1-outputs, with the rules of rows 13, 14 and 16 to 19
+   * - 7
+     - Plain and extracted builds of tt_025C_1v80 wrote the same files.
+     - serious
+     - The netlist mode is part of every path and library name.
+     - plain builds write build/lib/sky130A/. The extracted mode is not built: brief:kit:extracted
+   * - 8
+     - The CI budget was 20 to 30 minutes short.
+     - serious
+     - Budget from measured times, and make check prints each step's time.
+     - make check prints every step's time. The CI run of this release took 4 min 5 s on 8 cores
+       (doc/characterisation.rst).
+   * - 9
+     - At -tn 50p on IHP cold_1v2, equation (3) amplified the noise by sqrt(50/18).
+     - moderate
+     - sigma_eq = sigma sqrt(min(1, T_n / T_s)).
+     - not built: brief:noise:propagator
+   * - 10
+     - Yosys cannot read parity4.v, which instantiates the kit-neutral XOR2 and INV.
+     - moderate
+     - Read behavioural XOR2 and INV first, flatten, then map with abc -liberty.
+     - yosys/neutral_cells.v, tests/map.test and make map in every CI run
+   * - 11
+     - A noise period of 178.5 T_n read the output between samples, at 1/sqrt(2) of the noise RMS.
+     - moderate
+     - The period is a whole number of T_n and the output is read at a sample time.
+     - not built: brief:noise:command
+   * - 12
+     - ``option temp`` followed by ``reset`` in a ``.control`` loop left the 27 C delays at every temperature.
+     - moderate
+     - Every deck sets ``.temp``, one temperature a deck.
+     - decks/arc.sp and decks/capacitance.sp, tests/deck.test (deck-2.1)
+
+Second set of cases
+-------------------
+
+Each case was run on this machine before its rule was written. The runs are given in doc/noise.rst and doc/fit.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - The fa_1 outputs are read at a noise sample time, so two pure delays of 0.5 and 0.75 ns see 0.200 and
+       0.141 V RMS and give error rates of 0.0122 and 0.00073, whose 95 % intervals at 2000 samples separate
+       with no filtering at all.
+     - serious
+     - Read both outputs at one seeded random instant, uniform over a read window of whole noise steps.
+     - not built: brief:noise:fa1-read-phase
+   * - 14
+     - With the paper's 2 ns period and the noise off, fa_1 at 0.9 V counted 1037 SUM and 888 COUT errors in 2000
+       periods at 27 C, and 491 SUM errors and none at COUT at 125 C.
+     - serious
+     - Run at hot_0v9 with a period of at least 1.5 times the slower output's delay, a read window after 1.5 times
+       its settling time, and a noise-off run that must count no errors.
+     - not built: brief:noise:fa1-settling
+   * - 15
+     - At -40 C only 1.2 and 1.8 V of the requirements' grid lie above the pull-up threshold (1.031 V at 50 mV),
+       so every cell would be refused there, and at 27 C and 125 C no supply could be dropped after a miss.
+     - serious
+     - Fit-only supplies of 1.35 and 1.65 V for sky130A, apart from the unseen points, and a -40 C fit in CI.
+     - not built: brief:fit:cold-supplies
+
+Review of the changes
+---------------------
+
+The rules of rows 13 to 15 were reviewed once before any of them is built, with short ngspice runs of fa_1 at
+hot_0v9. doc/noise.rst holds the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - At sigma 0.2 V and T_n = 0.5 ns, equation (3) leaves predicted rates of 8.2e-7 (COUT) and 3.7e-8 (SUM),
+       which need about 1.1e7 periods to separate. At sigma 0.5 V the same deck separates them in 1999 periods.
+     - serious
+     - Take the smallest sigma whose predicted rates separate within 2000 periods, fail with a named error when
+       none up to 0.6 V does, and keep sigma 0.2 V as information.
+     - not built: brief:noise:fa1-sigma
+   * - 17
+     - With the window from 4.0 ns the noise-off run counts nothing, yet at sigma 0.4 V SUM counts 23 errors in
+       1016 periods after a change of A against 1 in 983 without, because the noise makes edges late.
+     - moderate
+     - Count the periods with and without a change of A apart, take the rates from the latter, and fail when the
+       two classes disagree.
+     - not built: brief:noise:fa1-late-edges
+   * - 18
+     - One study case with its noise-off run takes about 750 s on one core, which the CI budget lacks, and no fit or
+       table gives fa_1's T_s at hot_0v9.
+     - moderate
+     - A make check step on two cores (about 6.5 minutes), and fa_1 at 125 C in the CI fit sample.
+     - not built: brief:noise:fa1-ci
+   * - 19
+     - Settling was measured with a 50 ps edge, but the study's A edge is a 0.5 ns segment, after which SUM settles
+       3.84 ns into the period, so the window must start at 6.0 ns, not 5.5 ns. No rule gave the 7.5 ns period.
+     - minor
+     - Measure settling with the study's own edge from the period start, fix the window at four noise steps and
+       take the period as the window's end.
+     - not built: brief:noise:fa1-settling
+

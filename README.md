@@ -9,9 +9,11 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 | command | what it does |
 |---|---|
 | `make lib KIT=sky130A` | the main job: characterises the CI sample and merges one library per corner into build/lib/KIT/CORNER/ |
-| `make check` | the tests: tcltest, a fresh characterisation, `signoff run` and the pending list |
+| `make check` | the tests: tcltest, a fresh characterisation, a Yosys map of tests/cases/parity4.v onto every library written, the pending list and `signoff run` |
 
-Both set themselves up on a fresh machine of this project's kind. `bash .ci/run` installs the Debian packages and then runs `make check`.
+The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1 and nand2_1 at tt_025C_1v80, hot_1v2 and cold_1v2. lib/samples/ holds its tt_025C_1v80 library, which `make samples` rebuilds and signoff compares with every fresh build.
+
+Both run as they are on a fresh machine of this project's kind, whose image carries every tool below, and both stop with the tool's name when one is missing. `bash .ci/run` also installs the Debian packages (tcl and make) and then runs `make check`.
 
 `irvex fit` takes the kit, the cells and either named corners or a grid of temperatures and supplies:
 
@@ -19,6 +21,7 @@ Both set themselves up on a fresh machine of this project's kind. `bash .ci/run`
 bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1} -corners {tt_025C_1v80 hot_1v2}
 bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1} -temps {-40 125} -vdd {1.2 1.8}
 bin/irvex merge -kit sky130A
+bin/irvex map -kit sky130A -corners {tt_025C_1v80} -netlist tests/cases/parity4.v
 bin/irvex lookup -lib build/lib/sky130A/hot_1v2/irvex_sky130A_hot_1v2.lib -cell sky130_fd_sc_hd__inv_1 -pin Y -related A -table cell_rise -slew 0.1n -load 5f
 ```
 
