@@ -2,9 +2,10 @@
 .lib "@MODELS@" @SECTION@
 .include "@NETLIST@"
 .temp @TEMP@
-.option reltol=1e-4
+* At -40 C gmin, not leakage, sets part of the DC voltage of a floating stack node, so it is fixed here.
+.option reltol=1e-4 gmin=1e-12
 
-.param vdd=@VDD@ slew=1e-11 wrise=1e-9 wfall=1e-9 td=@TD@
+.param vdd=@VDD@ slew=1e-11 td=@TD@
 .param ramp={slew*@RAMP@}
 
 * SUPPLIES

@@ -30,14 +30,18 @@ For each case (one side state and one output) the deck works as follows.
 
 1. A DC sweep of the related input, with the output tied to V_dd/2 through 1 ohm, gives the drive current for each
    edge. The tie is 1e12 ohm during the transients.
-2. For each slew and load, one transient drives the related input up at 10 ps and down one window later. The ramp
-   is a straight line whose time between the slew thresholds, derated, equals the index slew.
-3. Each window is two ramps plus 6 C V_dd / I_on, with C the load plus 2 fF. The time step is at most the sum of the
-   two windows over 800.
-4. When the output is not within 1 % of V_dd of its rail at the end of either window, both windows double and the
+2. For each slew and load, each edge of the related input runs in its own transient, which starts from the DC
+   operating point of the state before the edge. The input moves at 10 ps along a straight ramp whose time between
+   the slew thresholds, derated, equals the index slew.
+3. The window is two ramps plus 6 C V_dd / I_on, with C the load plus 2 fF, and the time step is at most the window
+   over 800.
+4. When the output is not within 1 % of V_dd of its rail at the end of the window, the window doubles and the
    transient runs again, at most four times. A point that is still unsettled fails the run.
-5. The delay is measured from the input threshold to the output threshold, and the slew between the slew thresholds,
-   each in its own window.
+5. The delay is measured from the input threshold to the output threshold, and the slew between the slew
+   thresholds.
+
+Every deck sets gmin to 1e-12 explicitly. At -40 C part of the DC voltage of a floating stack node comes from gmin
+rather than leakage, so the value must not be left to a default.
 
 A run fails when ngspice reports an error, a failed measure or an unsettled window, or when a measure line is
 missing, repeated, off the index or not a number. A failed run leaves no fragment for its cell and corner, and
@@ -45,7 +49,7 @@ missing, repeated, off the index or not a number. A failed run leaves no fragmen
 
 The input capacitance is the charge drawn from the input source over its swing, divided by V_dd, with the output
 loaded by the middle index load and the input ramp at the middle index slew. The rise and fall values come from the
-two windows, and ``capacitance`` is their mean.
+two transients, and ``capacitance`` is their mean.
 
 Index
 -----
@@ -115,15 +119,34 @@ the ngspice time was spent in the case loops.
 History of stacked nodes
 ------------------------
 
-The delay of a cell with a floating node in its stack depends on how long the state before the edge was held. Our
-deck holds that state for one window, which is sized from the point's own load. Two single-cell runs show the
-effect.
+The delay of a cell with a floating node in its stack depends on how long the state before the edge was held. The
+first deck drove the input up and then down in one transient, so the falling edge came after a hold of one window,
+which is sized from the point's own load. We now start every edge from the DC operating point, which is the state
+after an unlimited hold. It is reproducible, it does not depend on the table point, and it is the slow end of the
+range.
 
-- xor2_1 at hot_1v2, B falling with A high, 374 ps input slew and 0.66 fF: the rise delay is 258 ps after a 0.3 ns
-  hold, 271 ps after 1 ns, 282 ps after 100 ns and 285 ps from the DC operating point. signoff's run gives 285 ps,
-  and our interpolated table 272 ps.
-- nor3_4 at cold_1v2, A falling with B and C low, 45.6 ps input slew and 1.10 fF: our table gives 458 ps, signoff's
-  run 535 ps and a start from the DC operating point 594 ps.
+tests/cases/xor2_hold.sp shows the effect on xor2_1 at hot_1v2, with B falling while A is high, a 374 ps input slew
+and 0.66 fF.
 
-xor2_1 passes signoff with the item above at 0.996 of its bound, so its margin is thin. nor3_4 misses at cold_1v2
-(-14.5 % on A to Y and -5.8 % on B to Y), so it is not in the CI sample and stands on signoff/pending.
+============== ========== =========
+hold           delay (ps) slew (ps)
+============== ========== =========
+1 ns           270.6      102.2
+10 ns          278.3      98.4
+100 ns         282.1      96.7
+DC             284.9      95.8
+============== ========== =========
+
+signoff's run at this point gives 284.8 ps and 96.3 ps. With the one-transient deck our table sat at 271.7 ps and
+101.1 ps there, at 0.996 of the bound, and with DC starts the item is gone from the worst list.
+
+nor3_4 still misses. At cold_1v2, with A falling, B and C low, a 45.6 ps slew and 1.1 fF, its rise delay is 511.6 ps
+after a 1 ns hold, 549.2 ps after 10 ns, 584.0 ps after 1 us and 593.6 ps from the DC operating point. signoff's run
+gives 535.4 ps, which a hold of about 4 ns would give. Our one-transient table gave 457.5 ps (-14.5 %) and the DC
+start gives 593.8 ps (+10.9 %), so nor3_4 stays out of the CI sample and on signoff/pending. With gmin at 1e-15
+instead of 1e-12 its DC start moves to 606.6 ps. These nor3_4 figures come from single-cell runs that carried the
+state across the hold with ``.ic``, and those decks are not in the repository.
+
+A table from DC starts is the slow end of the history range. A cell that toggled shortly before, as in a hold check
+or the noise study's short periods, switches faster than its table says. For xor2_1 the two ends differ by up to
+12 % at the CI corners.

@@ -3,7 +3,7 @@ Design review
 
 The plan ("irvex architecture") was reviewed before any design work, and a second set of cases was raised against it
 later. The changes that the second set asked for, in doc/fit.rst and doc/noise.rst, were then reviewed once more
-before any of them is built. The table keeps every finding that held, with its fix and the test, run or pending row
+before any of them is built, and so was the change of the arc deck to one edge per transient. The table keeps every finding that held, with its fix and the test, run or pending row
 that covers it. A row whose part is not built yet names its signoff/pending row.
 
 Plan review
@@ -161,4 +161,55 @@ hot_0v9. doc/noise.rst holds the fixes.
      - Measure settling with the study's own edge from the period start, fix the window at four noise steps and
        take the period as the window's end.
      - not built: brief:noise:fa1-settling
+
+Review of the deck change
+-------------------------
+
+The arc deck first measured both edges in one transient. The change to one transient per edge, each from the DC
+operating point, was reviewed with ngspice runs of the CI cells and of nor3_4 before it was built.
+doc/characterisation.rst holds the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - The change does not bring nor3_4 within the bound at cold_1v2. Its A to Y rise delay at 45.6 ps and 1.1 fF
+       moves from 457.5 ps (-14.5 %) to 593.8 ps (+10.9 %) against signoff's 535.4 ps.
+     - serious
+     - None in the deck. nor3_4 is left out of the written library and listed with both errors.
+     - brief:fit:nor3_4
+   * - 21
+     - At -40 C the DC voltage of a floating nor3_4 stack node is 0.598 V with the default gmin and 0.510 V with
+       1e-15, which moves the delay by 2.2 %.
+     - moderate
+     - Fix gmin at 1e-12 in every deck and say so in the note.
+     - decks/arc.sp and decks/capacitance.sp, doc/characterisation.rst
+   * - 22
+     - A step of the sum of both windows over 800 is too coarse for the faster edge. nor3_4's slew at cold
+       (202 ps, 41 fF) came out 4.1 % high and buf_1's delay at cold 1.6 % low against converged runs.
+     - moderate
+     - Each transient takes a step of at most its own window over 800.
+     - lib/irvex/deck.tcl (steps), the signoff arcs check in every CI run
+   * - 23
+     - A table from DC starts is the slow end of the history range. nor3_4 at cold (10 ps, 0.5 fF) switches in 378 ps
+       one window after the opposite edge and in 558 ps from DC.
+     - moderate
+     - State the limit where tables are read for recently toggled cells.
+     - doc/characterisation.rst (History of stacked nodes)
+   * - 24
+     - The figure of 577 ps after a 10 us hold was a step artefact. With the state carried by ``.ic`` it is 592.0 ps.
+     - minor
+     - Figures corrected.
+     - doc/characterisation.rst
+   * - 25
+     - The capacitance deck shares the case template, and its charge limits assumed one transient of two windows.
+     - minor
+     - Each transient integrates the input charge over its own window.
+     - decks/edge.sp, tests/capacitance.test
 

@@ -39,9 +39,16 @@ test deck-2.1 {the arc deck loads the models once and sets the temperature} -bod
 
 test deck-2.2 {the side input is held at the rail its state names} -body {
     set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
-    list [regexp {CASE 0: A to X, B=0\nalterparam low_A = 0\nalterparam high_A = 1.2\nalterparam low_B = 0\nalterparam high_B = 0\n} $text] \
-        [regexp {CASE 1: A to X, B=1\nalterparam low_A = 0\nalterparam high_A = 1.2\nalterparam low_B = 1.2\nalterparam high_B = 1.2\n} $text]
+    list [regexp {CASE 0: A to X, B=0\nalterparam from_B = 0\nalterparam to_B = 0\n} $text] \
+        [regexp {CASE 1: A to X, B=1\nalterparam from_B = 1.2\nalterparam to_B = 1.2\n} $text]
 } -result {1 1}
+
+test deck-2.2b {each edge starts from the DC point of the level before it} -body {
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict [lrange $cases 0 0] {1e-11} {5e-16}]
+    list [regexp {UP EDGE FROM THE DC OPERATING POINT\n  alterparam from_A = 0\n  alterparam to_A = 1.2\n} $text] \
+        [regexp {DOWN EDGE FROM THE DC OPERATING POINT\n  alterparam from_A = 1.2\n  alterparam to_A = 0\n} $text] \
+        [regexp -all {\n   tran } $text]
+} -result {1 1 2}
 
 test deck-2.3 {the output edges follow the sense} -body {
     set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]

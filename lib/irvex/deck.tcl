@@ -74,8 +74,8 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_dict} {
         set direction [dict get $cell_dict pins $port direction]
         switch -- $direction {
             input {
-                lappend inputs ".param low_$port=0 high_$port=0"
-                lappend inputs "v_$port $port 0 pwl(0 {low_$port} {td} {low_$port} {td+ramp} {high_$port} {td+wrise} {high_$port} {td+wrise+ramp} {low_$port})"
+                lappend inputs ".param from_$port=0 to_$port=0"
+                lappend inputs "v_$port $port 0 pwl(0 {from_$port} {td} {from_$port} {td+ramp} {to_$port})"
             }
             output {
                 lappend load_lines ".param load_$port=0 probe_$port=1e12"
@@ -100,13 +100,9 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_dict} {
 
 # CASE BLOCKS
 
-# One case is one side state and one output; the related input rises in the first window and falls in the second.
-proc ::irvex::deck::case_block {index case corner header inputs slews loads measures} {
-    variable window_factor
-    variable self_capacitance
-    variable steps
-    variable retries
-    variable settle_fraction
+# One case is one side state and one output. Each edge of the related input runs in its own transient from the
+# DC operating point of the state before it, so no table point depends on how long a previous state was held.
+proc ::irvex::deck::case_block {index case corner header inputs slews loads measures report} {
     set vdd [dict get $corner vdd]
     set related [dict get $case related]
     set output [dict get $case output]
@@ -115,40 +111,49 @@ proc ::irvex::deck::case_block {index case corner header inputs slews loads meas
     set sides {}
     foreach pin $inputs {
         if {$pin eq $related} {
-            lappend sides "alterparam low_$pin = 0" "alterparam high_$pin = [number $vdd]"
-        } elseif {[dict exists $side $pin]} {
-            set level [expr {[dict get $side $pin] ? $vdd : 0.0}]
-            lappend sides "alterparam low_$pin = [number $level]" "alterparam high_$pin = [number $level]"
-        } else {
+            continue
+        }
+        if {![dict exists $side $pin]} {
             ::irvex::fail DECK "case $index gives no level for input $pin"
         }
+        set level [expr {[dict get $side $pin] ? $vdd : 0.0}]
+        lappend sides "alterparam from_$pin = [number $level]" "alterparam to_$pin = [number $level]"
     }
     set state [join [lmap {pin value} $side {string cat $pin = $value}] ", "]
     if {$state eq ""} {
         set state "no side inputs"
     }
-    if {[dict get $case sense] eq "positive_unate"} {
-        set level_up $vdd
-        set level_down 0
-    } else {
-        set level_up 0
-        set level_down $vdd
-    }
+    set rising [expr {[dict get $case sense] eq "positive_unate"}]
+    set up [edge_block up 0 $vdd [expr {$rising ? $vdd : 0}] $index $case $corner $header [dict get $measures up]]
+    set down [edge_block down $vdd 0 [expr {$rising ? 0 : $vdd}] $index $case $corner $header [dict get $measures down]]
     fill case.sp [dict create \
         CASE $index RELATED $related OUTPUT $output STATE $state \
         SIDES [join $sides \n] PROBE probe_$output PROBE_SOURCE vprobe_$output \
         SOURCE v_$related VDD [number $vdd] SLEWS [join [lmap value $slews {number $value}]] \
-        LOADS [join [lmap value $loads {number $value}]] RAMP [number [ramp_factor $header]] \
-        WINDOW $window_factor SELF [number $self_capacitance] LOAD load_$output STEPS $steps \
-        TD [number $::irvex::deck::start] LEVEL_UP [number $level_up] LEVEL_DOWN [number $level_down] \
-        SETTLE [number [expr {$settle_fraction * $vdd}]] RETRIES $retries MEASURES $measures]
+        LOADS [join [lmap value $loads {number $value}]] LOAD load_$output \
+        UP $up DOWN $down REPORT $report]
+}
+
+proc ::irvex::deck::edge_block {edge from to level index case corner header measures} {
+    variable window_factor
+    variable self_capacitance
+    variable steps
+    variable retries
+    variable settle_fraction
+    set vdd [dict get $corner vdd]
+    fill edge.sp [dict create \
+        EDGE $edge LABEL [string toupper $edge] CASE $index RELATED [dict get $case related] OUTPUT [dict get $case output] \
+        FROM [number $from] TO [number $to] LEVEL [number $level] VDD [number $vdd] \
+        RAMP [number [ramp_factor $header]] WINDOW $window_factor SELF [number $self_capacitance] \
+        STEPS $steps TD [number $::irvex::deck::start] SETTLE [number [expr {$settle_fraction * $vdd}]] \
+        RETRIES $retries MEASURES $measures]
 }
 
 proc ::irvex::deck::threshold {header name vdd} {
     number [expr {[dict get $header thresholds $name] / 100.0 * $vdd}]
 }
 
-# Delay and slew of both output edges; "up" is the window in which the related input rises.
+# Delay and slew of the output edge in each transient; "up" is the one in which the related input rises.
 proc ::irvex::deck::arc_measures {index case corner header} {
     set vdd [dict get $corner vdd]
     set related [dict get $case related]
@@ -162,29 +167,33 @@ proc ::irvex::deck::arc_measures {index case corner header} {
         set up fall
         set down rise
     }
-    set lines {}
+    set measures [dict create]
     foreach {window input_edge input_level edge} [list up rise $in_rise $up down fall $in_fall $down] {
         set out_level [threshold $header output_threshold_pct_$edge $vdd]
         set lower [threshold $header slew_lower_threshold_pct_$edge $vdd]
         set upper [threshold $header slew_upper_threshold_pct_$edge $vdd]
+        set lines {}
         lappend lines "  meas tran delay_$window trig v($related) val=$input_level $input_edge=1 targ v($output) val=$out_level $edge=1"
         if {$edge eq "rise"} {
             lappend lines "  meas tran slew_$window trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1"
         } else {
             lappend lines "  meas tran slew_$window trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
         }
+        lappend lines "  set delay_$window = \"\$&delay_$window\"" "  set slew_$window = \"\$&slew_$window\""
+        dict set measures $window [join $lines \n]
     }
-    lappend lines "  echo irvex_point $index \$s \$c \$&delay_up \$&slew_up \$&delay_down \$&slew_down \$tries"
-    join $lines \n
+    list $measures "  echo irvex_point $index \$s \$c \$delay_up \$slew_up \$delay_down \$slew_down \$tries"
 }
 
 proc ::irvex::deck::charge_measures {index case} {
     set related [dict get $case related]
-    set lines {}
-    lappend lines "  meas tran charge_up integ i(v_$related) from=[number $::irvex::deck::start] to=\$t1"
-    lappend lines "  meas tran charge_down integ i(v_$related) from=\$t1 to=\$stop"
-    lappend lines "  echo irvex_charge $index \$s \$c \$&charge_up \$&charge_down \$tries"
-    join $lines \n
+    set measures [dict create]
+    foreach window {up down} {
+        dict set measures $window [join [list \
+            "  meas tran charge_$window integ i(v_$related) from=[number $::irvex::deck::start] to=\$stop" \
+            "  set charge_$window = \"\$&charge_$window\""] \n]
+    }
+    list $measures "  echo irvex_charge $index \$s \$c \$charge_up \$charge_down \$tries"
 }
 
 # DECKS
@@ -208,8 +217,8 @@ proc ::irvex::deck::arc {kit corner header cell cell_dict cases slews loads} {
     foreach case $cases {
         set index [llength $blocks]
         lappend related [dict get $case related]
-        lappend blocks [case_block $index $case $corner $header $inputs $slews $loads \
-            [arc_measures $index $case $corner $header]]
+        lassign [arc_measures $index $case $corner $header] measures report
+        lappend blocks [case_block $index $case $corner $header $inputs $slews $loads $measures $report]
     }
     if {[llength [lsort -unique $related]] != 1} {
         ::irvex::fail DECK "an arc deck takes one related pin, not [lsort -unique $related]"
@@ -225,8 +234,8 @@ proc ::irvex::deck::capacitance {kit corner header cell cell_dict cases slew loa
     set blocks {}
     foreach case $cases {
         set index [llength $blocks]
-        lappend blocks [case_block $index $case $corner $header $inputs [list $slew] [list $load] \
-            [charge_measures $index $case]]
+        lassign [charge_measures $index $case] measures report
+        lappend blocks [case_block $index $case $corner $header $inputs [list $slew] [list $load] $measures $report]
     }
     dict set fields CASES [join $blocks \n]
     fill capacitance.sp $fields

@@ -1,0 +1,32 @@
+  * @LABEL@ EDGE FROM THE DC OPERATING POINT
+  alterparam from_@RELATED@ = @FROM@
+  alterparam to_@RELATED@ = @TO@
+  let window = 2*$s*@RAMP@ + @WINDOW@*($c + @SELF@)*@VDD@/$drive_@EDGE@
+  set window = "$&window"
+  set tries_@EDGE@ = 0
+  set settled = 0
+  while $settled = 0
+   reset
+   let step = $window/@STEPS@
+   let stop = @TD@ + $window
+   let finish = stop + 2*step
+   set step = "$&step"
+   set stop = "$&stop"
+   set finish = "$&finish"
+   tran $step $finish
+   meas tran end find v(@OUTPUT@) at=$stop
+   if abs(end - @LEVEL@) < @SETTLE@
+    set settled = 1
+   else
+    let tries = $tries_@EDGE@ + 1
+    set tries_@EDGE@ = "$&tries"
+    if $tries_@EDGE@ > @RETRIES@
+     echo irvex_unsettled @CASE@ @EDGE@ $s $c
+     set settled = 1
+    end
+    let window = 2*$window
+    set window = "$&window"
+   end
+  end
+@MEASURES@
+  destroy all
