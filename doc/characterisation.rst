@@ -90,31 +90,32 @@ no two-input NAND: it stopped with "only 2 cell classes" on inv_1, inv_8 and xor
 nor3_4 was added, as it also did on the kit's own tables of those four cells.
 
 The figures below come from ``make check`` in a clean clone of this release, whose ``signoff run
-signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 237 arc items. signoff compares one grid point and one point
-between grid points of each table, at each corner. The worst item of each cell, as a share of its bound of 5 % or
-2 ps, is given below with the table value and ngspice's.
+signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 216 table items and 21 capacitance items. signoff compares one
+grid point and one point between grid points of each table, at each corner. The worst item of each cell, as a share
+of its bound of 5 % or 2 ps, is given below with the table value and ngspice's.
 
 ========= ================================================ ===== ========== ============ =========
 cell      worst item                                       share table (ps) ngspice (ps) error
 ========= ================================================ ===== ========== ============ =========
-inv_1     hot_1v2 fall slew, between points                0.15  85.80      86.46        -0.76 %
-inv_8     tt_025C_1v80 fall slew, between points           0.25  413.29     418.52       -1.25 %
-xor2_1    hot_1v2 B to X negative rise slew, between       0.996 101.10     96.30        +4.98 %
-buf_1     cold_1v2 rise delay, on the grid                 0.21  4977.61    5029.29      -1.03 %
-nand2_1   tt_025C_1v80 B fall delay, between points        0.35  417.04     424.39       -1.73 %
+inv_1     hot_1v2 fall slew, between points                0.17  85.71      86.46        -0.86 %
+inv_8     tt_025C_1v80 fall slew, between points           0.26  413.04     418.52       -1.31 %
+xor2_1    cold_1v2 B to X negative fall slew, between      0.21  83.63      84.53        -1.06 %
+buf_1     cold_1v2 rise delay, on the grid                 0.21  4977.60    5029.29      -1.03 %
+nand2_1   tt_025C_1v80 B fall delay, between points        0.35  417.07     424.39       -1.73 %
 ========= ================================================ ===== ========== ============ =========
 
-The median error against the kit's tt_025C_1v80 tables is 10.70 % (signoff reference, bound 25 %). hot_1v2 and
+The median error against the kit's tt_025C_1v80 tables is 10.72 % (signoff reference, bound 25 %). hot_1v2 and
 cold_1v2 are not compared, because the kit ships no library at those corners.
 
-The input capacitance of inv_1 at tt_025C_1v80 is 2.0578 fF rising and 2.0545 fF falling. The small-signal input
+The input capacitance of inv_1 at tt_025C_1v80 is 2.0563 fF rising and 2.0560 fF falling. The small-signal input
 capacitance integrated along the DC transfer curve, from a second ngspice deck (tests/capacitance.test), gives
 2.0576 fF. The input charge of a capacitive network depends only on its end states, so the two must agree, and they
-do within 0.2 %.
+do within 0.1 %.
 
-The characterisation took 200 s of wall time on 8 workers, within a make check of 4 min 5 s. Summed over its 36
-ngspice runs, 154 s went to loading the models and 421 s to the case loops of transients and DC probes, so 73 % of
-the ngspice time was spent in the case loops.
+The characterisation took 338 s of wall time on 8 workers, within a make check of 6 min 30 s. Summed over its 36
+ngspice runs, 142 s went to loading the models and 764 s to the case loops of transients and DC probes, so 84 % of
+the ngspice time was spent in the case loops. On a machine with two cores the same 906 s of ngspice time needs
+about 8 minutes.
 
 History of stacked nodes
 ------------------------
