@@ -60,8 +60,9 @@ so their tables are 25 by 25 where the other cells have 13 by 13. Every table si
 
 The splits come from a study of our own tables. We characterised each cell on an index split once more than the
 written one, interpolated the written index at the new points and compared the result with the new points, against
-the arcs bound of 5 % or 2 ps. The study scripts were one-off and are not in the repository, because the
-between-point figures that gate a release come from signoff's arcs check.
+the arcs bound of 5 % or 2 ps. The study ran on the first deck, which measured both edges in one transient (see
+"History of stacked nodes"). Its scripts were one-off and are not in the repository, because the between-point
+figures that gate a release come from signoff's arcs check.
 
 ================== ============ ============== ==========================
 cell and corner    index        share of bound worst point
