@@ -90,7 +90,7 @@ and cold_1v2 (-40 C, 1.2 V). buf_1 and nand2_1 are in it because ABC cannot map 
 no two-input NAND: it stopped with "only 2 cell classes" on inv_1, inv_8 and xor2_1, and crashed (status B) once
 nor3_4 was added, as it also did on the kit's own tables of those four cells.
 
-The figures below come from ``make check`` in a clean clone of this release, whose ``signoff run
+The figures below come from ``make check`` in a clean clone of commit d75f050, whose ``signoff run
 signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 216 table items and 21 capacitance items. signoff compares one
 grid point and one point between grid points of each table, at each corner. The worst item of each cell, as a share
 of its bound of 5 % or 2 ps, is given below with the table value and ngspice's.
@@ -113,7 +113,7 @@ capacitance integrated along the DC transfer curve, from a second ngspice deck (
 2.0576 fF. The input charge of a capacitive network depends only on its end states, so the two must agree, and they
 do within 0.1 %.
 
-The characterisation took 338 s of wall time on 8 workers, within a make check of 6 min 30 s. Summed over its 36
+In that run the characterisation took 338 s of wall time on 8 workers, within a make check of 6 min 30 s. Summed over its 36
 ngspice runs, 142 s went to loading the models and 764 s to the case loops of transients and DC probes, so 84 % of
 the ngspice time was spent in the case loops. On a machine with two cores the same 906 s of ngspice time needs
 about 8 minutes.

@@ -61,7 +61,7 @@ Plan review
      - The CI budget was 20 to 30 minutes short.
      - serious
      - Budget from measured times, and make check prints each step's time.
-     - make check prints every step's time. The CI run of this release took 6 min 30 s on 8 cores
+     - make check prints every step's time. The CI run of commit d75f050 took 6 min 30 s on 8 cores
        (doc/characterisation.rst).
    * - 9
      - At -tn 50p on IHP cold_1v2, equation (3) amplified the noise by sqrt(50/18).
