@@ -22,7 +22,7 @@ Decks
 -----
 
 decks/arc.sp characterises one cell, one corner and one related pin, and decks/capacitance.sp every input of one
-cell at one corner. Both load the models once, set the temperature with ``.temp``, and run the cases of
+cell at one corner. Both take their netlist and control block from decks/cell.sp, load the models once, set the temperature with ``.temp``, and run the cases of
 decks/case.sp in their ``.control`` block with ``alterparam`` and ``reset``. Each ngspice run has one thread and its
 own folder under build/runs/KIT/CORNER/CELL/.
 

@@ -82,7 +82,7 @@ Plan review
      - ``option temp`` followed by ``reset`` in a ``.control`` loop left the 27 C delays at every temperature.
      - moderate
      - Every deck sets ``.temp``, one temperature a deck.
-     - decks/arc.sp and decks/capacitance.sp, tests/deck.test (deck-2.1)
+     - decks/cell.sp, which decks/arc.sp and decks/capacitance.sp share, and tests/deck.test (deck-2.1)
 
 Second set of cases
 -------------------
@@ -189,7 +189,7 @@ doc/characterisation.rst holds the result.
        1e-15, which moves the delay by 2.2 %.
      - moderate
      - Fix gmin at 1e-12 in every deck and say so in the note.
-     - decks/arc.sp and decks/capacitance.sp, doc/characterisation.rst
+     - decks/cell.sp and doc/characterisation.rst
    * - 22
      - A step of the sum of both windows over 800 is too coarse for the faster edge. nor3_4's slew at cold
        (202 ps, 41 fF) came out 4.1 % high and buf_1's delay at cold 1.6 % low against converged runs.

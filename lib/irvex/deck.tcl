@@ -225,6 +225,7 @@ proc ::irvex::deck::arc {kit corner header cell cell_dict cases slews loads} {
     }
     dict set fields RELATED [lindex $related 0]
     dict set fields CASES [join $blocks \n]
+    dict set fields BODY [fill cell.sp $fields]
     fill arc.sp $fields
 }
 
@@ -238,5 +239,6 @@ proc ::irvex::deck::capacitance {kit corner header cell cell_dict cases slew loa
         lappend blocks [case_block $index $case $corner $header $inputs [list $slew] [list $load] $measures $report]
     }
     dict set fields CASES [join $blocks \n]
+    dict set fields BODY [fill cell.sp $fields]
     fill capacitance.sp $fields
 }
