@@ -15,13 +15,16 @@
    set finish = "$&finish"
    tran $step $finish
    meas tran end find v(@OUTPUT@) at=$stop
-   if abs(end - @LEVEL@) < @SETTLE@
+   let distance = abs(end - @LEVEL@)
+   set distance = "$&distance"
+   echo irvex_window @CASE@ @EDGE@ $s $c $window $step $drive_@EDGE@ $distance
+   if distance < @SETTLE@
     set settled = 1
    else
     let tries = $tries_@EDGE@ + 1
     set tries_@EDGE@ = "$&tries"
     if $tries_@EDGE@ > @RETRIES@
-     echo irvex_unsettled @CASE@ @EDGE@ $s $c
+     echo irvex_unsettled @CASE@ @EDGE@ $s $c $distance
      set settled = 1
     end
     let window = 2*$window

@@ -3,7 +3,8 @@ Characterisation
 
 ``irvex fit`` measures the delay and output slew of every timing arc of a cell, and the rise and fall capacitance of
 every input, in ngspice 45 with the kit's own device models and cell netlist. It writes one Liberty fragment for each
-cell and corner, and ``irvex merge`` joins the fragments of a corner into one library. No value is read from the kit's
+cell and corner, and a manifest of the cells it ran at each corner. ``irvex merge`` joins the fragments of exactly those
+cells into one library, so a fragment that an earlier run left behind is named and never merged. No value is read from the kit's
 Liberty tables. From the kit's Liberty we read only the units, thresholds, slew derate, each cell's index, pins,
 functions and arc split.
 
@@ -37,6 +38,13 @@ For each case (one side state and one output) the deck works as follows.
    over 800.
 4. When the output is not within 1 % of V_dd of its rail at the end of the window, the window doubles and the
    transient runs again, at most four times. A point that is still unsettled fails the run.
+
+Every transient logs an ``irvex_window`` line with its window, step, drive current and the output's distance from
+its rail at the end of the window, and an ``irvex_unsettled`` line ends with that distance, so a failed point shows
+how far it was from settling. tests/limits.test holds these limits to their values. It runs one inv_1 point that
+settles on its fourth doubling and fails with three allowed, one that settles just inside the 1 % and one just past
+it, one window against its formula, and a halved step at one point of inv_1 and xor2_1 at cold_1v2, which moves no
+delay or slew by more than 0.25 %.
 5. The delay is measured from the input threshold to the output threshold, and the slew between the slew
    thresholds.
 
@@ -44,12 +52,19 @@ Every deck sets gmin to 1e-12 explicitly. At -40 C part of the DC voltage of a f
 rather than leakage, so the value must not be left to a default.
 
 A run fails when ngspice reports an error, a failed measure or an unsettled window, or when a measure line is
-missing, repeated, off the index or not a number. A failed run leaves no fragment for its cell and corner, and
+missing, repeated, off the index or not a number, or names a case or a retry count that is not a whole number in
+range. A failed run leaves no fragment for its cell and corner, and
 ``irvex fit`` exits non-zero after the other jobs end, printing the run folder.
 
 The input capacitance is the charge drawn from the input source over its swing, divided by V_dd, with the output
-loaded by the middle index load and the input ramp at the middle index slew. The rise and fall values come from the
-two transients, and ``capacitance`` is their mean.
+loaded by the middle index load and the input ramp at the middle index slew. Each input is measured in the first
+side state in which it toggles an output. The rise and fall values come from the two transients, and
+``capacitance`` is their mean. ngspice gives the source's charge as negative on a rising input and positive on a
+falling one, and a charge of any other sign fails the run, because it means a swapped edge or a broken integral.
+
+``irvex fit`` prints the ngspice time summed over its decks, split into model loading and case loops, from the two
+``rusage`` marks of each deck log. When a log lacks either mark, the figures are printed as not measured, and a sum
+larger than the pool's wall time times its workers fails the command.
 
 Index
 -----

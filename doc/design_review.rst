@@ -3,8 +3,11 @@ Design review
 
 The plan ("irvex architecture") was reviewed before any design work, and a second set of cases was raised against it
 later. The changes that the second set asked for, in doc/fit.rst and doc/noise.rst, were then reviewed once more
-before any of them is built, and so was the change of the arc deck to one edge per transient. The table keeps every finding that held, with its fix and the test, run or pending row
-that covers it. A row whose part is not built yet names its signoff/pending row.
+before any of them is built, and so was the change of the arc deck to one edge per transient. The plan's changes
+after the first landing had a review of their own.
+
+The tables keep every finding that held, with its fix. The last column names only a test or run that covers the
+failing case. Where none does, it says "not covered" and names the signoff/pending row that keeps the case open.
 
 Plan review
 -----------
@@ -23,40 +26,41 @@ Plan review
      - serious
      - Fit each arc, temperature and load over the region the noise model reads, on supplies above the pull-up
        threshold, dropping the lowest supply while the fit misses.
-     - not built: brief:fit:alpha-power
+     - not covered, not built: irvex:fit:alpha-power
    * - 2
      - With one supply per temperature, Vth and alpha are not determined.
      - serious
      - At least three supplies per temperature, or a named error.
-     - not built: brief:fit:alpha-power, brief:fit:cold-supplies
+     - not covered, not built: irvex:fit:alpha-power, irvex:fit:cold-supplies
    * - 3
      - At cold_0v6, inv_1 delays run to 299 us and slews to 477 us, past any fixed window and the kit's 1.5 ns index.
      - serious
      - Windows sized from the drive current with a count-limited retry, one edge per window, the step a fixed share
        of the window. Index extension below the pull-up threshold.
-     - windows: decks/case.sp, tests/characterise.test (characterise-3.1) and the CI run at cold_1v2. Index
-       extension not built: brief:fit:subthreshold
+     - not covered. The windows have not run below the pull-up threshold, because cold_1v2 lies above it, and
+       the index extension is not built: irvex:fit:subthreshold
    * - 4
      - At the default noise corners 1 - p is 0.0004 to 0.02, so a deck with no noise passes the 0.03 bound.
      - serious
      - Mark only discriminating cases, add sigma 0.4 and a low-supply case.
-     - not built: brief:noise:command
+     - not covered, not built: irvex:noise:command
    * - 5
      - A non_unate group with no ``when`` held no state, and STA timed IHP xor2_1 with the 139 ps default arc
        against the 86 ps state that the deck plays.
      - serious
      - A non_unate group holds the states of both senses. sta/path.tcl turns off the default arcs.
-     - tests/arcs.test (the IHP xor2_1 groups). The STA part is not built: brief:path:command
+     - tests/arcs.test (kit-1.6, the IHP xor2_1 groups). The STA part is not covered, not built:
+       irvex:path:command
    * - 6
      - At T_n = 10 ps both fa_1 outputs filter the noise completely, so the study cannot show two rates.
      - serious
      - Use the second document's setting of 0.5 ns noise steps and sigma 0.2 V.
-     - not built: brief:noise:fa1-outputs, with the rules of rows 13, 14 and 16 to 19
+     - not covered, not built: irvex:noise:fa1-outputs, with the rules of rows 13, 14 and 16 to 19
    * - 7
      - Plain and extracted builds of tt_025C_1v80 wrote the same files.
      - serious
      - The netlist mode is part of every path and library name.
-     - plain builds write build/lib/sky130A/. The extracted mode is not built: brief:kit:extracted
+     - not covered, because the extracted mode is not built: irvex:kit:extracted
    * - 8
      - The CI budget was 20 to 30 minutes short.
      - serious
@@ -67,7 +71,7 @@ Plan review
      - At -tn 50p on IHP cold_1v2, equation (3) amplified the noise by sqrt(50/18).
      - moderate
      - sigma_eq = sigma sqrt(min(1, T_n / T_s)).
-     - not built: brief:noise:propagator
+     - not covered, not built: irvex:noise:propagator
    * - 10
      - Yosys cannot read parity4.v, which instantiates the kit-neutral XOR2 and INV.
      - moderate
@@ -77,7 +81,7 @@ Plan review
      - A noise period of 178.5 T_n read the output between samples, at 1/sqrt(2) of the noise RMS.
      - moderate
      - The period is a whole number of T_n and the output is read at a sample time.
-     - not built: brief:noise:command
+     - not covered, not built: irvex:noise:command
    * - 12
      - ``option temp`` followed by ``reset`` in a ``.control`` loop left the 27 C delays at every temperature.
      - moderate
@@ -104,20 +108,20 @@ Each case was run on this machine before its rule was written. The runs are give
        with no filtering at all.
      - serious
      - Read both outputs at one seeded random instant, uniform over a read window of whole noise steps.
-     - not built: brief:noise:fa1-read-phase
+     - not covered, not built: irvex:noise:fa1-read-phase
    * - 14
      - With the paper's 2 ns period and the noise off, fa_1 at 0.9 V counted 1037 SUM and 888 COUT errors in 2000
        periods at 27 C, and 491 SUM errors and none at COUT at 125 C.
      - serious
      - Run at hot_0v9 with a period of at least 1.5 times the slower output's delay, a read window after 1.5 times
        its settling time, and a noise-off run that must count no errors.
-     - not built: brief:noise:fa1-settling
+     - not covered, not built: irvex:noise:fa1-settling
    * - 15
      - At -40 C only 1.2 and 1.8 V of the requirements' grid lie above the pull-up threshold (1.031 V at 50 mV),
        so every cell would be refused there, and at 27 C and 125 C no supply could be dropped after a miss.
      - serious
      - Fit-only supplies of 1.35 and 1.65 V for sky130A, apart from the unseen points, and a -40 C fit in CI.
-     - not built: brief:fit:cold-supplies
+     - not covered, not built: irvex:fit:cold-supplies
 
 Review of the changes
 ---------------------
@@ -140,27 +144,27 @@ hot_0v9. doc/noise.rst holds the fixes.
      - serious
      - Take the smallest sigma whose predicted rates separate within 2000 periods, fail with a named error when
        none up to 0.6 V does, and keep sigma 0.2 V as information.
-     - not built: brief:noise:fa1-sigma
+     - not covered, not built: irvex:noise:fa1-sigma
    * - 17
      - With the window from 4.0 ns the noise-off run counts nothing, yet at sigma 0.4 V SUM counts 23 errors in
        1016 periods after a change of A against 1 in 983 without, because the noise makes edges late.
      - moderate
      - Count the periods with and without a change of A apart, take the rates from the latter, and fail when the
        two classes disagree.
-     - not built: brief:noise:fa1-late-edges
+     - not covered, not built: irvex:noise:fa1-late-edges
    * - 18
      - One study case with its noise-off run takes about 750 s on one core, which the CI budget lacks, and no fit or
        table gives fa_1's T_s at hot_0v9.
      - moderate
      - A make check step on two cores (about 6.5 minutes), and fa_1 at 125 C in the CI fit sample.
-     - not built: brief:noise:fa1-ci
+     - not covered, not built: irvex:noise:fa1-ci
    * - 19
      - Settling was measured with a 50 ps edge, but the study's A edge is a 0.5 ns segment, after which SUM settles
        3.84 ns into the period, so the window must start at 6.0 ns, not 5.5 ns. No rule gave the 7.5 ns period.
      - minor
      - Measure settling with the study's own edge from the period start, fix the window at four noise steps and
        take the period as the window's end.
-     - not built: brief:noise:fa1-settling
+     - not covered, not built: irvex:noise:fa1-settling
 
 Review of the deck change
 -------------------------
@@ -183,33 +187,86 @@ doc/characterisation.rst holds the result.
        moves from 457.5 ps (-14.5 %) to 593.8 ps (+10.9 %) against signoff's 535.4 ps.
      - serious
      - None in the deck. nor3_4 is left out of the written library and listed with both errors.
-     - brief:fit:nor3_4
+     - irvex:fit:nor3_4
    * - 21
      - At -40 C the DC voltage of a floating nor3_4 stack node is 0.598 V with the default gmin and 0.510 V with
        1e-15, which moves the delay by 2.2 %.
      - moderate
      - Fix gmin at 1e-12 in every deck and say so in the note.
-     - decks/cell.sp and doc/characterisation.rst
+     - tests/deck.test (deck-2.9, gmin in the arc and capacitance decks)
    * - 22
      - A step of the sum of both windows over 800 is too coarse for the faster edge. nor3_4's slew at cold
        (202 ps, 41 fF) came out 4.1 % high and buf_1's delay at cold 1.6 % low against converged runs.
      - moderate
      - Each transient takes a step of at most its own window over 800.
-     - lib/irvex/deck.tcl (steps), the signoff arcs check in every CI run
+     - tests/limits.test (limits-4.1 halves the step at one point of inv_1 and xor2_1 at cold_1v2 and bounds the
+       change at 0.25 %, limits-1.1 checks the step of one point against its formula)
    * - 23
      - A table from DC starts is the slow end of the history range. nor3_4 at cold (10 ps, 0.5 fF) switches in 378 ps
        one window after the opposite edge and in 558 ps from DC.
      - moderate
      - State the limit where tables are read for recently toggled cells.
-     - doc/characterisation.rst (History of stacked nodes)
+     - not covered. The limit is stated in doc/characterisation.rst, from decks that no test runs:
+       irvex:fit:history-rule
    * - 24
      - The figure of 577 ps after a 10 us hold was a step artefact. With the state carried by ``.ic`` it is 592.0 ps.
      - minor
      - Figures corrected.
-     - doc/characterisation.rst
+     - not covered, because the ``.ic`` decks are not in the repository: irvex:fit:history-rule
    * - 25
      - The capacitance deck shares the case template, and its charge limits assumed one transient of two windows.
      - minor
      - Each transient integrates the input charge over its own window.
-     - decks/edge.sp, tests/capacitance.test
+     - tests/capacitance.test (capacitance-1.2, 1.3 and 2.1 to 2.3). Pin B of nand2_1 falls short of its DC charge
+       within the window, a listed miss: test:capacitance.test:capacitance-2.4
+
+Review of the plan changes after the first landing
+--------------------------------------------------
+
+The pending rule, the job scheduling and the deck history were changed in the plan after the first landing, and the
+changes were reviewed with cases worked through them before any was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - The pending rule judged a row by words in its key. A missed path written as irvex:left-out:parity4/hot_1v0
+       passed, and so did a failing gate test listed as test:fit.test:fit-2.1 and a fit dropped in CI with no row.
+     - serious
+     - A fixed table of the accuracy gates with their signoff checks and ``gate`` tcltest cases. One left-out form
+       with a number, accepted only while the part is absent. An absent part with no row fails. Left-out CI cells
+       are signed off in a side build, and a row whose part now passes fails.
+     - tests/pending.test (pending-2.1 to 2.15 for the gates, 3.1 to 3.11 for the left-out forms) and the pending
+       step of make check
+   * - 27
+     - The hold sweep for stacked cells finds only the DC point again. nor3_4's A to Y rise at cold_1v2 took 608 ps
+       from DC and 461 to 585 ps after holds of 0.1 to 100 ns, and the bench then gave 535 ps.
+     - serious
+     - One history rule for every cell, the sign-off bench's, read from the decks it leaves.
+     - not covered, not built: irvex:fit:history-rule
+   * - 28
+     - The CI budget counted one transient for both edges, so the sample's cost doubles with one edge a transient.
+     - serious
+     - A budget rebuilt from the measured sample, a 45 minute ceiling, and a sample that shrinks by cells only.
+     - make check prints each step's time (row 8 gives the run)
+   * - 29
+     - Splitting a deck could change its values, if a point's window came from the point before it.
+     - serious
+     - Every window sized from its own point, and a test that a deck written whole and split gives identical
+       values.
+     - not covered. limits-1.1 checks one window against its own point's formula, and the split is not built:
+       irvex:fit:scheduling
+   * - 30
+     - The scheduling ratio could not fail for scheduling, because any pool that never idles finishes within the
+       summed time over the workers plus the longest deck.
+     - moderate
+     - The ratio of wall time to summed time over the workers plus one model load, decks split by share and ranked
+       by cost, and a planner test that fails with splitting off.
+     - not covered, not built: irvex:fit:scheduling
 

@@ -5,62 +5,205 @@ configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR)
 file mkdir [temporaryDirectory]
 
 set kit [::irvex::kit::load sky130A]
-set cell sky130_fd_sc_hd__inv_1
 set corner [::irvex::kit::corner $kit tt_025C_1v80]
+set vdd [dict get $corner vdd]
 set build [makeDirectory capacitance_build]
+set template [file join [file dirname [file normalize [info script]]] cases input_ac.sp]
 
 # The input charge of a capacitive network depends only on its end states, so the charge drawn
 # over one transient edge must equal the small-signal capacitance integrated along the DC
 # transfer curve from one rail to the other.
 
+# Pins A and B of nand2_1 differ by 2.2 % in the sample library, so a swap moves each pin by about
+# that much. We hold every edge to 0.5 %, less than a quarter of that. Every edge that ends in its DC
+# state agreed within 0.1 %, most of which is the trapezoid rule over 60 steps.
+set bound 0.005
+
 # CHARGE OVER SWING
-set plan [::irvex::characterise::prepare $kit $cell]
-set folders [::irvex::characterise::write_decks $build $kit $corner $plan]
-set folder [lsearch -inline $folders *capacitance]
-::irvex::pool::run [list $folder] 1
-set measured [::irvex::characterise::capacitances $build $kit $corner $plan]
+proc charge_over_swing {cell} {
+    global kit corner build
+    set plan [::irvex::characterise::prepare $kit $cell]
+    set folder [lsearch -inline [::irvex::characterise::write_decks $build $kit $corner $plan] *capacitance]
+    set status [::irvex::pool::run [list $folder] 1]
+    if {[dict get $status $folder] != 0} {
+        error "ngspice exited [dict get $status $folder] in $folder"
+    }
+    list $plan [::irvex::characterise::capacitances $build $kit $corner $plan]
+}
 
 # ADMITTANCE ALONG THE TRANSFER CURVE
-set vdd [dict get $corner vdd]
 set steps 60
-set biases [lmap k [lsearch -all [lrepeat [expr {$steps + 1}] x] x] {format %.6g [expr {$vdd * $k / double($steps)}]}]
-set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] @TEMP@ [dict get $corner temp] \
-    @VDD@ $vdd @LOAD@ [::irvex::characterise::middle [dict get $plan loads]] @BIASES@ [join $biases]] \
-    [::irvex::read_file [file join [file dirname [info script]] cases input_ac.sp]]]
-set ac_folder [file join $build ac]
-::irvex::write_file [file join $ac_folder deck.sp] $text
-::irvex::write_file [file join $ac_folder .spiceinit] [::irvex::deck::spiceinit $kit]
-set status [::irvex::pool::run [list $ac_folder] 1]
-set log [::irvex::read_file [file join $ac_folder deck.log]]
-set curve {}
-foreach {line bias value} [regexp -all -inline -line {^irvex_ac (\S+) (\S+)$} $log] {
-    lappend curve $value
-}
-set integral 0.0
-foreach low [lrange $curve 0 end-1] high [lrange $curve 1 end] {
-    set integral [expr {$integral + ($low + $high) / 2.0 * $vdd / $steps}]
-}
-set small_signal [expr {$integral / $vdd}]
-puts "charge over swing: [dict get $measured A rise] rise, [dict get $measured A fall] fall; integrated admittance: $small_signal"
 
-test capacitance-1.1 {the admittance deck ran at every bias} -body {
-    list [dict get $status $ac_folder] [llength $curve]
-} -result [list 0 [expr {$steps + 1}]]
+# The related input sweeps from rail to rail while each side input stays at its level in the capacitance deck.
+proc admittance_curve {plan case} {
+    global kit corner build vdd steps template
+    set cell [dict get $plan cell]
+    set related [dict get $case related]
+    set load [::irvex::deck::number [::irvex::characterise::middle [dict get $plan loads]]]
 
-test capacitance-1.2 {rise capacitance agrees with the integrated admittance within 3 %} -body {
-    set rise [dict get $measured A rise]
-    expr {abs($rise / $small_signal - 1.0) < 0.03 ? "agrees" : "rise $rise against $small_signal"}
+    set sides {}
+    dict for {pin level} [dict get $case side] {
+        lappend sides "v_$pin $pin 0 dc [::irvex::deck::number [expr {$level ? $vdd : 0.0}]]"
+    }
+    set loads {}
+    dict for {pin data} [dict get $plan cell_dict pins] {
+        if {[dict get $data direction] eq "output"} {
+            lappend loads "cload_$pin $pin 0 $load"
+        }
+    }
+    set biases {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        lappend biases [::irvex::deck::number [expr {$vdd * $k / double($steps)}]]
+    }
+
+    set fields [::irvex::deck::netlist_fields $kit $corner [dict get $plan header] $cell [dict get $plan cell_dict]]
+    set fields [dict merge $fields [dict create RELATED $related SIDES [join $sides \n] LOADS [join $loads \n] \
+        BIASES [join $biases]]]
+    set mapping {}
+    dict for {name value} $fields {
+        lappend mapping @$name@ $value
+    }
+    set text [string map $mapping [::irvex::read_file $template]]
+    if {[regexp {@[A-Z_]+@} $text missing]} {
+        error "$template left $missing unfilled"
+    }
+
+    set folder [file join $build admittance $cell $related]
+    ::irvex::write_file [file join $folder deck.sp] $text
+    ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
+    set status [::irvex::pool::run [list $folder] 1]
+    if {[dict get $status $folder] != 0} {
+        error "ngspice exited [dict get $status $folder] in $folder"
+    }
+    set log [file join $folder deck.log]
+    set text [::irvex::read_file $log]
+    ::irvex::measure::check_log $text $log
+    set curve {}
+    foreach {line bias value} [regexp -all -inline -line {^irvex_ac (\S+) (\S+)$} $text] {
+        if {![string is double -strict $value]} {
+            error "$log: admittance '$value' at $bias V is not a number"
+        }
+        lappend curve $value
+    }
+    return $curve
+}
+
+proc integrate {curve} {
+    global vdd steps
+    set integral 0.0
+    foreach low [lrange $curve 0 end-1] high [lrange $curve 1 end] {
+        set integral [expr {$integral + ($low + $high) / 2.0 * $vdd / $steps}]
+    }
+    expr {$integral / $vdd}
+}
+
+proc agreement {value reference} {
+    global bound
+    set error [expr {$value / $reference - 1.0}]
+    expr {abs($error) < $bound ? "agrees" : [format "%.5g against %.5g, %+.2f %%" $value $reference [expr {100.0 * $error}]]}
+}
+
+set measured [dict create]
+set curves [dict create]
+set small_signal [dict create]
+foreach cell {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {
+    lassign [charge_over_swing $cell] plan capacitances
+    foreach case [::irvex::characterise::capacitance_cases $plan] {
+        set pin [dict get $case related]
+        set curve [admittance_curve $plan $case]
+        dict set measured $cell $pin [dict get $capacitances $pin]
+        dict set curves $cell $pin $curve
+        dict set small_signal $cell $pin [integrate $curve]
+        puts [format "%s %s charge over swing: %.6g rise, %.6g fall; integrated admittance: %.6g" $cell $pin \
+            [dict get $capacitances $pin rise] [dict get $capacitances $pin fall] [integrate $curve]]
+    }
+}
+
+# INV_1
+
+test capacitance-1.1 {every admittance deck ran at every bias} -body {
+    lmap {cell pin} {sky130_fd_sc_hd__inv_1 A sky130_fd_sc_hd__nand2_1 A sky130_fd_sc_hd__nand2_1 B} {
+        llength [dict get $curves $cell $pin]
+    }
+} -result [lrepeat 3 [expr {$steps + 1}]]
+
+test capacitance-1.2 {inv_1 rise capacitance agrees with the integrated admittance} -body {
+    agreement [dict get $measured sky130_fd_sc_hd__inv_1 A rise] [dict get $small_signal sky130_fd_sc_hd__inv_1 A]
 } -result agrees
 
-test capacitance-1.3 {fall capacitance agrees with the integrated admittance within 3 %} -body {
-    set fall [dict get $measured A fall]
-    expr {abs($fall / $small_signal - 1.0) < 0.03 ? "agrees" : "fall $fall against $small_signal"}
+test capacitance-1.3 {inv_1 fall capacitance agrees with the integrated admittance} -body {
+    agreement [dict get $measured sky130_fd_sc_hd__inv_1 A fall] [dict get $small_signal sky130_fd_sc_hd__inv_1 A]
 } -result agrees
 
 test capacitance-1.4 {the value is that of a 0.15 um inverter gate, in farads} -body {
-    set rise [dict get $measured A rise]
+    set rise [dict get $measured sky130_fd_sc_hd__inv_1 A rise]
     expr {$rise > 1e-15 && $rise < 4e-15}
 } -result 1
+
+# NAND2_1
+
+test capacitance-2.1 {nand2_1 A rise capacitance agrees with its integrated admittance, B high} -body {
+    agreement [dict get $measured sky130_fd_sc_hd__nand2_1 A rise] [dict get $small_signal sky130_fd_sc_hd__nand2_1 A]
+} -result agrees
+
+test capacitance-2.2 {nand2_1 A fall capacitance agrees with its integrated admittance, B high} -body {
+    agreement [dict get $measured sky130_fd_sc_hd__nand2_1 A fall] [dict get $small_signal sky130_fd_sc_hd__nand2_1 A]
+} -result agrees
+
+test capacitance-2.3 {nand2_1 B rise capacitance agrees with its integrated admittance, A high} -body {
+    agreement [dict get $measured sky130_fd_sc_hd__nand2_1 B rise] [dict get $small_signal sky130_fd_sc_hd__nand2_1 B]
+} -result agrees
+
+# B falls with A high, and leakage alone lifts the stack node between the two NMOS. The deck stops once Y has
+# settled, with that node at 1.15 V against 1.41 V at DC, so the charge drawn falls short of the DC-to-DC value.
+test capacitance-2.4 {nand2_1 B fall capacitance agrees with its integrated admittance, A high} -body {
+    agreement [dict get $measured sky130_fd_sc_hd__nand2_1 B fall] [dict get $small_signal sky130_fd_sc_hd__nand2_1 B]
+} -result agrees
+
+test capacitance-2.5 {each nand2_1 pin set against the other's admittance is off by more than the bound} -body {
+    set caught {}
+    foreach {pin other} {A B B A} {
+        foreach edge {rise fall} {
+            set error [expr {[dict get $measured sky130_fd_sc_hd__nand2_1 $pin $edge] / [dict get $small_signal sky130_fd_sc_hd__nand2_1 $other] - 1.0}]
+            lappend caught [expr {abs($error) > $bound ? "caught" : [format "%s %s %+.2f %%" $pin $edge [expr {100.0 * $error}]]}]
+        }
+    }
+    set caught
+} -result {caught caught caught caught}
+
+# SIGN OF THE CHARGE
+
+set written [makeDirectory written_build]
+set inverter [::irvex::characterise::prepare $kit sky130_fd_sc_hd__inv_1]
+
+# One charge line as the capacitance deck echoes it, at the deck's middle slew and load
+proc written_log {up down} {
+    global written kit corner inverter
+    set folder [::irvex::characterise::run_folder $written $kit $corner sky130_fd_sc_hd__inv_1 capacitance]
+    set slew [::irvex::deck::number [::irvex::characterise::middle [dict get $inverter slews]]]
+    set load [::irvex::deck::number [::irvex::characterise::middle [dict get $inverter loads]]]
+    ::irvex::write_file [file join $folder deck.log] "irvex_charge 0 $slew $load $up $down 0\n"
+    ::irvex::characterise::capacitances $written $kit $corner $inverter
+}
+
+test capacitance-3.1 {a negative charge up and a positive charge down give the charge over V_dd} -body {
+    set result [written_log -3.7e-15 3.6e-15]
+    list [format %.4g [dict get $result A rise]] [format %.4g [dict get $result A fall]]
+} -result {2.056e-15 2e-15}
+
+test capacitance-3.2 {a positive charge on the rising edge fails} -body {
+    written_log 3.7e-15 3.6e-15
+} -returnCodes error -errorCode {IRVEX MEASURE} -match glob \
+    -result {irvex: */sky130_fd_sc_hd__inv_1/capacitance/deck.log: input A drew 3.7e-15 C on its rise edge, where the charge must be negative}
+
+test capacitance-3.3 {a negative charge on the falling edge fails} -body {
+    written_log -3.7e-15 -3.6e-15
+} -returnCodes error -errorCode {IRVEX MEASURE} -match glob \
+    -result {irvex: */sky130_fd_sc_hd__inv_1/capacitance/deck.log: input A drew -3.6e-15 C on its fall edge, where the charge must be positive}
+
+test capacitance-3.4 {no charge on an edge fails} -body {
+    written_log -3.7e-15 0
+} -returnCodes error -errorCode {IRVEX MEASURE} -match glob -result {irvex: *: input A drew 0.0 C on its fall edge, *}
 
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -38,6 +38,22 @@ test characterise-1.6 {a sub-table keeps rows as slews and columns as loads} -bo
     ::irvex::characterise::submatrix {{a b c} {d e f} {g h i}} {0 2} {1 2}
 } -result {{b c} {h i}}
 
+test characterise-1.7 {the middle of an odd index is its centre point} -body {
+    ::irvex::characterise::middle {1e-11 5e-11 1e-10 5e-10 1.5e-9}
+} -result 1e-10
+
+test characterise-1.8 {the middle of an even index is the upper of its two centre points} -body {
+    ::irvex::characterise::middle {1e-15 2e-15 4e-15 8e-15}
+} -result 4e-15
+
+test characterise-1.9 {a one-point index is its own middle} -body {
+    ::irvex::characterise::middle {5e-10}
+} -result 5e-10
+
+test characterise-1.10 {an empty index has no middle} -body {
+    ::irvex::characterise::middle {}
+} -returnCodes error -errorCode {IRVEX ARC} -result {irvex: an empty index has no middle point}
+
 # PLAN
 
 test characterise-2.1 {xor2_1 has two cases for each input} -body {
@@ -64,6 +80,51 @@ test characterise-3.1 {a window that does not settle leaves no fragment} -body {
     set ::irvex::deck::window_factor 6
     set ::irvex::deck::retries 4
 } -result {1 1 0}
+
+# TIME FIGURES
+
+# Two rusage marks as ngspice 45 prints them: after the model load and at the end of the control block.
+proc deck_log {name marks} {
+    set folder [makeDirectory $name]
+    set lines {"Circuit: * irvex arc"}
+    foreach mark $marks {
+        lappend lines "Total elapsed time (seconds) = $mark " "Total DRAM available = 24103.809 MB."
+    }
+    ::irvex::write_file [file join $folder deck.log] [join $lines \n]\n
+    return $folder
+}
+
+test characterise-4.1 {the marks of every log are summed} -body {
+    set times [::irvex::characterise::ngspice_times [list [deck_log one {4.867 36.565}] [deck_log two {5.133 12.435}]]]
+    list [dict get $times measured] [format %.3f [dict get $times loading]] [format %.3f [dict get $times simulating]] \
+        [format %.3f [dict get $times total]]
+} -result {1 10.000 39.000 49.000}
+
+test characterise-4.2 {a log without its two marks leaves the figures unmeasured} -body {
+    set folders [list [deck_log whole {4.867 36.565}] [deck_log single {4.9}] [deck_log none {}] [makeDirectory absent]]
+    set times [::irvex::characterise::ngspice_times $folders]
+    list [dict get $times measured] [lmap log [dict get $times unmeasured] {file tail [file dirname $log]}] \
+        [::irvex::characterise::time_lines $times]
+} -match glob -result {0 {single none absent} {{ngspice time summed over decks: not measured, because 3 deck logs lack their two rusage marks (first: *single/deck.log)}}}
+
+test characterise-4.3 {a garbled or backward mark leaves the figures unmeasured} -body {
+    lmap marks {{4.867 3x.5} {36.5 4.8} {4.8 36.5 40.1}} {
+        dict get [::irvex::characterise::ngspice_times [list [deck_log garbled {*}[list $marks]]]] measured
+    }
+} -result {0 0 0}
+
+test characterise-4.4 {measured figures are printed with their split} -body {
+    ::irvex::characterise::time_lines [dict create measured 1 loading 10.0 simulating 39.0 total 49.0]
+} -result {{ngspice time summed over decks: 10.0 s loading models, 39.0 s in the case loops of transients and DC probes}}
+
+test characterise-4.5 {a sum just past the wall time times the workers fails} -body {
+    set times [dict create measured 1 loading 10.0 simulating 30.1 total 40.1]
+    ::irvex::characterise::check_times $times 20.0 2
+} -returnCodes error -result {irvex: ngspice time summed over decks is 40.1 s, more than the pool's 20.0 s of wall time on 2 workers (40.0 s)}
+
+test characterise-4.6 {a sum just inside the wall time times the workers passes} -body {
+    ::irvex::characterise::check_times [dict create measured 1 loading 10.0 simulating 29.9 total 39.9] 20.0 2
+} -result {}
 
 cleanupTests
 file delete -force [temporaryDirectory]

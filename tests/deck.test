@@ -76,6 +76,18 @@ test deck-2.7 {no subcircuit of ours carries m=} -body {
     regexp -nocase -line {^x\S*\s.*\sm=} $text
 } -result 0
 
+test deck-2.8 {each transient echoes its window and the output's distance from its rail} -body {
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict [lrange $cases 0 0] {1e-11} {5e-16}]
+    list [regexp -all {\n   echo irvex_window 0 (up|down) \$s \$c \$window \$step \$drive_(up|down) \$distance\n} $text] \
+        [regexp -all {\n     echo irvex_unsettled 0 (up|down) \$s \$c \$distance\n} $text]
+} -result {2 2}
+
+test deck-2.9 {gmin is fixed at 1e-12 in the arc and capacitance decks} -body {
+    set arc [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
+    set capacitance [::irvex::deck::capacitance $kit $corner $header $cell $cell_dict [lrange $cases 0 0] 1e-11 5e-16]
+    list [regexp -all -line {^\.option .*\mgmin=1e-12\M} $arc] [regexp -all -line {^\.option .*\mgmin=1e-12\M} $capacitance]
+} -result {1 1}
+
 # TEMPLATES
 
 test deck-3.1 {a field left unfilled is refused} -body {

@@ -67,6 +67,33 @@ test corners-2.10 {a temperature just past 175 C is refused} -body {
     ::irvex::kit::grid_corner $kit 176 1.2
 } -returnCodes error -match glob -result {irvex: temperature '176' *}
 
+test corners-2.11 {a temperature just below -55 C is refused and -55 C is taken} -body {
+    list [catch {::irvex::kit::grid_corner $kit -56 1.2} message] $message \
+        [dict get [::irvex::kit::grid_corner $kit -55 1.2] name]
+} -result {1 {irvex: temperature '-56' is not a whole number of degrees from -55 to 175} tm55_1v2}
+
+test corners-2.12 {a supply of 0 V or below is refused} -body {
+    lmap vdd {0 0.0 -1.2} {
+        catch {::irvex::kit::grid_corner $kit 27 $vdd} message
+        set message
+    }
+} -result {{irvex: supply '0' is not a voltage above 0 and up to 2.0} {irvex: supply '0.0' is not a voltage above 0 and up to 2.0} {irvex: supply '-1.2' is not a voltage above 0 and up to 2.0}}
+
+# A supply is run at its own value but merged under its name, so the two must agree.
+test corners-2.13 {a supply that its name would round is refused} -body {
+    lmap vdd {1.234 1.005 0.004} {
+        catch {::irvex::kit::grid_corner $kit 27 $vdd} message
+        set message
+    }
+} -result {{irvex: supply '1.234' would be named 1v23, which reads back as 1.23 V; give the supply in steps of 10 mV} {irvex: supply '1.005' would be named 1v0, which reads back as 1.0 V; give the supply in steps of 10 mV} {irvex: supply '0.004' would be named 0v0, which reads back as 0.0 V; give the supply in steps of 10 mV}}
+
+test corners-2.14 {every supply of both grids reads back from its name} -body {
+    lmap vdd {0.6 0.8 0.9 1.0 1.05 1.2 1.35 1.5 1.65 1.8} {
+        set corner [::irvex::kit::corner $kit [dict get [::irvex::kit::grid_corner $kit 125 $vdd] name]]
+        expr {[dict get $corner vdd] == $vdd}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+
 # CELL VIEWS
 
 test corners-3.1 {area comes from the LEF size} -body {

@@ -504,6 +504,84 @@ test libwrite-4.4 {OpenSTA looks up the written tables as table::lookup does} -b
     set mismatches
 } -result {}
 
+test libwrite-3.19 {an area with the noise of its width times height is written in six digits} -body {
+    set cell [inverter]
+    dict set cell area [expr {3.22 * 2.72}]
+    regexp -inline {area : [^;]*;} [::irvex::libwrite::cell $cell]
+} -result {{area : 8.7584;}}
+
+# LOOKUP OF A WRITTEN TABLE
+
+# Three slews by four loads, with no two corners equal, so a swap of the axes or of an edge shows.
+proc lookup_cell {} {
+    global pg_pins
+    set slews {1e-11 3e-10 1.5e-9}
+    set loads {5e-16 2e-14 8e-14 1.8e-13}
+    set rise {{2e-11 5e-11 1.2e-10 3.1e-10} {7e-11 9.5e-11 1.7e-10 3.6e-10} {2.1e-10 2.4e-10 3.3e-10 5.2e-10}}
+    set arc [dict create related_pin A timing_sense negative_unate timing_type combinational when "" \
+        template del_1_7_7 index_1 $slews index_2 $loads \
+        cell_rise $rise cell_fall [scaled_table $rise 0.5] \
+        rise_transition [scaled_table $rise 2.0] fall_transition [scaled_table $rise 3.0]]
+    dict create name irvex_test_lookup area 3.7536 footprint "" pg_pins $pg_pins \
+        units {time 1e-9 capacitance 1e-12} \
+        pins [dict create A [input_pin 2.3e-15] Y [output_pin (!A) [list $arc]]]
+}
+
+set lookup_library [library lookup_table tt_025C_1v80 25 1.8 0 [list [lookup_cell]]]
+
+proc lookup {table slew load args} {
+    ::irvex::library::lookup $::lookup_library irvex_test_lookup Y A "" $table $slew $load {*}$args
+}
+
+proc near {value expected} {
+    expr {abs($value - $expected) <= 1e-9 * abs($expected) ? "agrees" : "$value against $expected"}
+}
+
+# Slew 0.2 ns lies 19/29 of the way from 0.01 to 0.3 ns and load 10 fF 19/39 of the way from 0.5 to 20 fF, so
+# the value is (10*20*20 + 10*19*50 + 19*20*70 + 19*19*95) / (29*39) = 74395 / 1131 ps.
+test libwrite-6.1 {a point off the grid on both axes gives the hand bilinear value} -body {
+    near [lookup cell_rise 0.2n 10f] [expr {74395.0 / 1131 * 1e-12}]
+} -result agrees
+
+# Slew 1.0 ns lies 7/12 of the way from 0.3 to 1.5 ns and load 150 fF 7/10 of the way from 80 to 180 fF, so
+# the value is (5*3*170 + 5*7*360 + 7*3*330 + 7*7*520) / 120 = 47560 / 120 ps.
+test libwrite-6.2 {a point in the last interval of both axes gives the hand bilinear value} -body {
+    near [lookup cell_rise 1.0e-9 1.5e-13] [expr {47560.0 / 120 * 1e-12}]
+} -result agrees
+
+test libwrite-6.3 {each table of the arc is its own} -body {
+    lmap {table factor} {cell_fall 0.5 rise_transition 2.0 fall_transition 3.0} {
+        near [lookup $table 0.2n 10f] [expr {$factor * 74395.0 / 1131 * 1e-12}]
+    }
+} -result {agrees agrees agrees}
+
+test libwrite-6.4 {the four corners come back in seconds} -body {
+    lmap {slew load expected} {10p 0.5f 2e-11 1.5n 180f 5.2e-10 1.5n 0.5f 2.1e-10 10p 180f 3.1e-10} {
+        near [lookup cell_rise $slew $load] $expected
+    }
+} -result {agrees agrees agrees agrees}
+
+test libwrite-6.5 {the command takes and prints SI units} -body {
+    set output [exec [info nameofexecutable] [file join $::irvex::root bin irvex] lookup -lib $lookup_library \
+        -cell irvex_test_lookup -pin Y -related A -table cell_rise -slew 0.2n -load 10f]
+    near $output [expr {74395.0 / 1131 * 1e-12}]
+} -result agrees
+
+test libwrite-6.6 {a table related to another pin is refused} -body {
+    ::irvex::library::lookup $lookup_library irvex_test_lookup Y B "" cell_rise 0.2n 10f
+} -returnCodes error -result {irvex: irvex_test_lookup pin Y has no cell_rise table related to B}
+
+test libwrite-6.7 {a sense the cell does not have is refused} -body {
+    lookup cell_rise 0.2n 10f
+    ::irvex::library::lookup $lookup_library irvex_test_lookup Y A positive_unate cell_rise 0.2n 10f
+} -returnCodes error -result {irvex: irvex_test_lookup pin Y has no cell_rise table related to A with positive_unate}
+
+test libwrite-6.8 {an unknown table, cell or garbled point is refused} -body {
+    list [catch {lookup rise_power 0.2n 10f} one] $one \
+        [catch {::irvex::library::lookup $lookup_library irvex_test_nokit Y A "" cell_rise 0.2n 10f} two] $two \
+        [catch {lookup cell_rise 0.2x 10f} three] $three
+} -result {1 {irvex: irvex_test_lookup pin Y has no rise_power table related to A} 1 {irvex: no cell irvex_test_nokit} 1 {irvex: not a number: '0.2x'}}
+
 # MERGE AND FILES
 
 test libwrite-5.1 {merge puts cells in name order and closes the library} -body {
@@ -617,6 +695,50 @@ test libwrite-5.14 {write_file that cannot write keeps the old file} -body {
     file mkdir $path.tmp
     list [catch {::irvex::libwrite::write_file $path replacement} message] $message [::irvex::read_file $path]
 } -match glob -result {1 {irvex: cannot write *blocked.lib*} previous}
+
+# MERGE OF A RUN
+
+# A build with fragments of the inverter and the XOR at tt_025C_1v80, of which the last fit ran only those named.
+proc run_build {name cells} {
+    global work
+    set build [file join $work $name]
+    set kit [::irvex::kit::load sky130A]
+    set corner [::irvex::kit::corner $kit tt_025C_1v80]
+    foreach cell [list [inverter] [xor2]] {
+        set path [::irvex::characterise::fragment_path $build $kit $corner [dict get $cell name]]
+        ::irvex::write_file $path [string map {del_1_7_7 irvex_delay_3x3} [::irvex::libwrite::cell $cell]]
+    }
+    ::irvex::library::write_manifest $build $kit $corner $cells
+    list $build $kit $corner
+}
+
+test libwrite-7.1 {merge takes the cells of the last fit and names a stale fragment} -body {
+    lassign [run_build stale irvex_test_inv] build kit corner
+    lassign [::irvex::library::merge $build $kit $corner] path stale
+    set text [::irvex::read_file $path]
+    list [lmap {match name} [regexp -all -inline {\n    cell \("([^"]+)"\)} $text] {set name}] $stale
+} -result {irvex_test_inv irvex_test_xor2}
+
+test libwrite-7.2 {a cell of the last fit with no fragment fails the merge} -body {
+    lassign [run_build missing {irvex_test_inv irvex_test_and2}] build kit corner
+    ::irvex::library::merge $build $kit $corner
+} -returnCodes error -match glob -result {irvex: irvex_test_and2 was characterised at tt_025C_1v80 in the last fit but has no fragment *}
+
+test libwrite-7.3 {a build with no manifest is refused} -body {
+    lassign [run_build unlisted irvex_test_inv] build kit corner
+    file delete [::irvex::library::manifest_path $build $kit $corner]
+    ::irvex::library::merge $build $kit $corner
+} -returnCodes error -match glob -result {irvex: no manifest *: run irvex fit for tt_025C_1v80 first}
+
+test libwrite-7.4 {a garbled or empty manifest is refused} -body {
+    lassign [run_build garbled irvex_test_inv] build kit corner
+    set path [::irvex::library::manifest_path $build $kit $corner]
+    ::irvex::write_file $path "irvex_test_inv\nirvex test xor2\n"
+    set one [catch {::irvex::library::merge $build $kit $corner} first]
+    ::irvex::write_file $path "\n"
+    set two [catch {::irvex::library::merge $build $kit $corner} second]
+    list $one $first $two $second
+} -match glob -result {1 {irvex: *manifest: 'irvex test xor2' is not a cell name, or is repeated} 1 {irvex: *manifest names no cell}}
 
 file delete -force $work
 cleanupTests

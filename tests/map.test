@@ -29,7 +29,11 @@ test map-1.4 {a missing netlist fails} -body {
     ::irvex::map::run $sample [file join $cases nokit.v] nokit [file join [temporaryDirectory] missing]
 } -returnCodes error -match glob -result {irvex: cannot read *nokit.v}
 
-foreach folder {parity4 register garbled and2} {
+test map-1.6 {a real Yosys warning fails the map} -body {
+    ::irvex::map::run $sample [file join $cases implicit.v] implicit [file join [temporaryDirectory] implicit]
+} -returnCodes error -match glob -result {irvex: yosys warned: *implicit.v:4: Warning: Identifier `\\n1' is implicitly declared.*}
+
+foreach folder {parity4 register garbled and2 implicit} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests

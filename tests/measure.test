@@ -34,6 +34,16 @@ test measure-1.3 {a negative delay of a slow ramp is kept} -body {
     dict get [::irvex::measure::parse $text deck.log point $names 1 $slews $loads] 0 1 0 delay_up
 } -result -4.7e-12
 
+test measure-1.4 {a slew just past zero is taken} -body {
+    set text [string map {"9.0E-12" "1e-30"} $complete]
+    dict get [::irvex::measure::parse $text deck.log point $names 1 $slews $loads] 0 0 0 slew_up
+} -result 1e-30
+
+test measure-1.5 {the window lines of each transient are passed over} -body {
+    set text "$complete\nirvex_window 0 up 1e-11 5e-16 2.41446E-10 3.01807E-13 8.64918E-05 3.83058E-09"
+    dict size [dict get [::irvex::measure::parse $text deck.log point $names 1 $slews $loads] 0]
+} -result 2
+
 # FAILED OR GARBLED LOGS
 
 test measure-2.1 {a failed measure fails the run} -body {
@@ -85,6 +95,22 @@ test measure-2.11 {an empty log fails} -body {
 test measure-2.12 {a line of another kind fails} -body {
     ::irvex::measure::parse "$complete\nirvex_charge 0 1e-11 5e-16 1E-15 1E-15 0" deck.log point $names 1 $slews $loads
 } -returnCodes error -match glob -result {*unexpected line*}
+
+test measure-2.13 {an unknown irvex line fails} -body {
+    ::irvex::measure::parse "$complete\nirvex_drive 0 up 8.64918E-05" deck.log point $names 1 $slews $loads
+} -returnCodes error -match glob -result {*unexpected line 'irvex_drive 0 up 8.64918E-05'}
+
+test measure-2.14 {a negative case fails} -body {
+    ::irvex::measure::parse "$complete\nirvex_point -1 1e-11 5e-16 1E-11 1E-11 1E-11 1E-11 0" deck.log point $names 1 $slews $loads
+} -returnCodes error -match glob -result {*case '-1' is not one of the deck's 1 cases}
+
+test measure-2.15 {a negative count of tries fails} -body {
+    ::irvex::measure::parse [string map {"6.8E-11 0" "6.8E-11 -1"} $complete] deck.log point $names 1 $slews $loads
+} -returnCodes error -match glob -result {*tries '-1' is not a whole number of at least 0}
+
+test measure-2.16 {a fractional count of tries fails} -body {
+    ::irvex::measure::parse [string map {"6.8E-11 0" "6.8E-11 1.5"} $complete] deck.log point $names 1 $slews $loads
+} -returnCodes error -match glob -result {*tries '1.5' is not a whole number of at least 0}
 
 # INDEX MATCH
 

@@ -4,14 +4,67 @@ source [file join [file dirname [file normalize [info script]]] .. lib irvex irv
 configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irvex-tests-[pid]]
 file mkdir [temporaryDirectory]
 
+set inverter sky130_fd_sc_hd__inv_1
+set nand sky130_fd_sc_hd__nand2_1
+set nor sky130_fd_sc_hd__nor3_4
+
+# A tests folder whose fit.test, path.test and noise.test hold the given gate cases, and an empty signoff folder
+proc context {{gates {}} {configurations {}}} {
+    set folder [makeDirectory context[incr ::contexts]]
+    set tests [file join $folder tests]
+    set signoff [file join $folder signoff]
+    file mkdir $tests $signoff
+    foreach file {fit.test path.test noise.test} {
+        set text "test [file rootname $file]-1.1 {an ordinary case} -body {expr 1} -result 1\n"
+        foreach name [expr {[dict exists $gates $file] ? [dict get $gates $file] : {}}] {
+            append text "test $name {a gate case} -constraints gate -body {expr 1} -result 1\n"
+        }
+        ::irvex::write_file [file join $tests $file] $text
+    }
+    foreach name $configurations {
+        ::irvex::write_file [file join $signoff $name] "include = \"signoff/sky130.limits.toml\"\n"
+    }
+    dict create tests $tests signoff $signoff
+}
+
+# The CI run of three corners with nand2_1 merged everywhere, inv_1 missing at cold_1v2 and nor3_4 left out
+proc with_run {context} {
+    global inverter nand nor
+    dict set context run [dict create cells [list $inverter $nand $nor] corners {tt_025C_1v80 hot_1v2 cold_1v2} \
+        libraries [dict create \
+            tt_025C_1v80 [dict create $inverter A-Y $nand {A-Y B-Y}] \
+            hot_1v2 [dict create $inverter A-Y $nand {A-Y}] \
+            cold_1v2 [dict create $nand {A-Y B-Y}]]]
+    dict set context side [dict create \
+        $nor/tt_025C_1v80 {passed 0 share 2.18 error 10.9 item delay/A-Y/rise} \
+        $nor/hot_1v2 {passed 1 share 0.4 error -2.0 item slew/B-Y/fall} \
+        $nor/cold_1v2 {passed 0 share 1.2 error 6.0 item delay/A-Y/rise}]
+    return $context
+}
+
+proc judge {text context} {
+    lassign [::irvex::pending::judge [::irvex::pending::parse $text pending] $context] verdicts
+    lmap verdict $verdicts {dict get $verdict status}
+}
+
+# Parts of the run that no row covers
+proc missing {text context} {
+    lindex [::irvex::pending::judge [::irvex::pending::parse $text pending] $context] 1
+}
+
+proc message {text context} {
+    lassign [::irvex::pending::judge [::irvex::pending::parse $text pending] $context] verdicts
+    dict get [lindex $verdicts 0] message
+}
+
 # ROWS
 
 test pending-1.1 {rows are keys and reasons, comments and blank lines aside} -body {
-    ::irvex::pending::parse "# open items\n\nbrief:noise:command  not built yet\nsky130-ci:liberty:inv_2/hot_1v2/present  12 % off\n" pending
-} -result {{brief:noise:command {not built yet} 3} {sky130-ci:liberty:inv_2/hot_1v2/present {12 % off} 4}}
+    ::irvex::pending::parse "# open items\n\nirvex:noise:command  not built yet\nsky130-ci:liberty:inv_2/hot_1v2/present  12 % off\n" pending
+} -result {{irvex:noise:command {not built yet} 3} {sky130-ci:liberty:inv_2/hot_1v2/present {12 % off} 4}}
 
 test pending-1.2 {a row with no reason is refused} -body {
-    ::irvex::pending::parse "brief:noise:command\n" pending
+    ::irvex::pending::parse "irvex:noise:command\n" pending
 } -returnCodes error -match glob -result {irvex: pending:1: a row is a key and a reason*}
 
 test pending-1.3 {a key with no check is refused} -body {
@@ -19,29 +72,251 @@ test pending-1.3 {a key with no check is refused} -body {
 } -returnCodes error -match glob -result {irvex: pending:1: key 'noise' is not NAME:CHECK*}
 
 test pending-1.4 {a row that starts with a blank is refused} -body {
-    ::irvex::pending::parse "  brief:noise  not built yet\n" pending
+    ::irvex::pending::parse "  irvex:noise  not built yet\n" pending
 } -returnCodes error -match glob -result {irvex: pending:1: *}
 
-# ACCURACY ROWS
+# GATES
 
-test pending-2.1 {a missed arc may not stand on the list} -body {
-    ::irvex::pending::accuracy_rows [::irvex::pending::parse "brief:path  not built\nsky130-ci:arcs:inv_8/tt_025C_1v80  34 %\n" pending]
-} -result {{sky130-ci:arcs:inv_8/tt_025C_1v80 {34 %} 2}}
+test pending-2.1 {a missed arc fails whatever its prefix} -body {
+    judge "sky130-ci:arcs:inv_8/tt_025C_1v80  34 %\nirvex:arcs:inv_8  not built yet\nsky130-ci:arcs  tool: wrong\n" [context]
+} -result {fail fail fail}
 
-test pending-2.2 {a missed kit median may not stand on the list} -body {
-    llength [::irvex::pending::accuracy_rows [::irvex::pending::parse "sky130-ci:reference  26 %\n" pending]]
-} -result 1
+test pending-2.2 {a signoff row of another check stands} -body {
+    judge "sky130-ci:liberty:tt_025C_1v80/opensta  tool: reads a warning into a note\nsky130-ci:rebuilt  sample not rebuilt yet\n" [context]
+} -result {ok ok}
 
-test pending-2.3 {a left-out cell may stand on the list} -body {
-    ::irvex::pending::accuracy_rows [::irvex::pending::parse "sky130-ci:liberty:inv_8/tt_025C_1v80/present  34 % between points\n" pending]
-} -result {}
+test pending-2.3 {a missed kit median fails, as check or as goal} -body {
+    set context [context]
+    list [judge "sky130-ci:reference  26 %\nsky130-ci:goals:kit_median_error_tt_025C_1v80_pct  30 %\n" $context] \
+        [message "sky130-ci:reference  26 %\n" $context]
+} -result {{fail fail} {names the accuracy gate kit-median (median error against the kit's tables, 25 %), which never stands on the list}}
 
-test pending-2.4 {the command fails on an accuracy row and on a missing list} -body {
-    set file [makeFile "sky130-ci:arcs  off\n" pending_accuracy]
-    set irvex [file join $::irvex::root bin irvex]
-    list [catch {exec [info nameofexecutable] $irvex pending $file 2>@1}] \
-        [catch {exec [info nameofexecutable] $irvex pending [file join [temporaryDirectory] nokit] 2>@1}]
+test pending-2.4 {a goal that is no accuracy figure stands} -body {
+    judge "sky130-ci:goals:area_um2  12 % over, the cells are still the kit's\n" [context]
+} -result ok
+
+test pending-2.5 {a missed extracted median fails in any wording} -body {
+    set context [context]
+    list [judge "sky130-extracted:reference  14 %\nsky130-extracted:median  14 %\n" $context] \
+        [message "sky130-extracted:reference  14 %\n" $context]
+} -result {{fail fail} {names the accuracy gate extracted-median (median error against the kit's tables on extracted netlists, 10 %), which never stands on the list}}
+
+test pending-2.6 {the extracted run stands as not built until its configuration exists} -body {
+    set row "irvex:kit:extracted  the extracted netlists are not built yet\n"
+    list [judge $row [context]] [judge $row [context {} sky130-extracted.toml]]
+} -result {ok fail}
+
+test pending-2.7 {a missed unseen point fails as a signoff-style row or as a listed gate case} -body {
+    judge "sky130-ci:unseen:inv_1/hot_1v2  7 %\ntest:fit.test:fit-2.1  misses by 7 %\n" [context {fit.test fit-2.1}]
+} -result {fail fail}
+
+test pending-2.8 {the fit stands as not built until fit.test holds a gate case} -body {
+    set row "irvex:fit:alpha-power  the alpha-power fit is not built yet\n"
+    list [judge $row [context]] [judge $row [context {fit.test fit-2.1}]]
+} -result {ok fail}
+
+test pending-2.9 {a missed path fails in the signoff form and in the left-out form} -body {
+    judge "sky130-ci:paths:parity4/hot_1v2  12 %\nirvex:left-out:parity4/hot_1v2  12 %\n" [with_run [context]]
+} -result {fail fail}
+
+test pending-2.10 {irvex path stands as not built until path.test holds a gate case} -body {
+    set row "irvex:path:command  irvex path is not built yet\n"
+    list [judge $row [context]] [judge $row [context {path.test path-3.1}]]
+} -result {ok fail}
+
+test pending-2.11 {a listed noise case fails only when it is a gate case} -body {
+    set context [context {noise.test noise-3.1}]
+    list [judge "test:noise.test:noise-3.1  p off by 0.04\n" $context] [judge "test:noise.test:noise-1.1  erf off\n" $context]
+} -result {fail ok}
+
+test pending-2.12 {irvex noise stands as not built until noise.test holds a gate case} -body {
+    set row "irvex:noise:command  irvex noise is not built yet\n"
+    list [judge $row [context]] [judge $row [context {noise.test noise-3.1}]]
+} -result {ok fail}
+
+test pending-2.13 {a gate constraint is found among others and on a later line} -body {
+    set folder [makeDirectory gate_cases]
+    set text "test sample-1.1 {plain} -body {expr 1} -result 1\n"
+    append text "test sample-1.2 {gate among others} -constraints {unix gate} -body {expr 1} -result 1\n"
+    append text "test sample-1.3 {gate on a later line} -body {\n    expr 1\n} -constraints gate -result \[list 1 \[expr {2}\]\]\n"
+    append text "test sample-1.4 {another constraint} -constraints {unix} -body {expr 1} -result 1\n"
+    ::irvex::write_file [file join $folder sample.test] $text
+    ::irvex::pending::gate_cases $folder
+} -result {sample.test {sample-1.2 sample-1.3}}
+
+test pending-2.14 {a test file cut short is refused} -body {
+    set folder [makeDirectory cut_cases]
+    ::irvex::write_file [file join $folder cut.test] "test cut-1.1 {cut} -constraints gate -body \{\n"
+    ::irvex::pending::gate_cases $folder
+} -returnCodes error -match glob -result {irvex: *cut.test: ends inside an unfinished command}
+
+test pending-2.15 {the project's own test cases are read} -body {
+    set cases [::irvex::pending::gate_cases [file join $::irvex::root tests]]
+    list [dict exists $cases pending.test] [dict exists $cases kit.test]
 } -result {1 1}
+
+# LEFT-OUT PARTS
+
+test pending-3.1 {a left-out cell absent from its library stands with its fresh error} -body {
+    set context [with_run [context]]
+    set text "irvex:left-out:$nor/tt_025C_1v80  +10.9 % at A to Y rise\nirvex:left-out:$nor/hot_1v2  -2 %\nirvex:left-out:$nor/cold_1v2  6 %\nirvex:left-out:$inverter/cold_1v2  5.5 %\n"
+    list [judge $text $context] [message $text $context]
+} -result {{ok fail ok fail} {fresh: +10.9 % at delay/A-Y/rise, 2.18 of the bound}}
+
+test pending-3.2 {a left-out cell that signoff now passes fails} -body {
+    message "irvex:left-out:$nor/hot_1v2  -2 %\n" [with_run [context]]
+} -result {fresh: -2.0 % at slew/B-Y/fall, 0.40 of the bound, and signoff passed the cell there: put it back into the library and remove the row}
+
+test pending-3.3 {a left-out cell present in its library fails} -body {
+    set row "irvex:left-out:$nand/tt_025C_1v80  6 %\n"
+    list [judge $row [with_run [context]]] [message $row [with_run [context]]]
+} -result {fail {sky130_fd_sc_hd__nand2_1 is in the merged library of tt_025C_1v80}}
+
+test pending-3.4 {a left-out part without its error as a number fails} -body {
+    judge "irvex:left-out:$nor/tt_025C_1v80  misses at A to Y rise\nirvex:left-out:$nor/tt_025C_1v80  about 10 %\n" [with_run [context]]
+} -result {fail fail}
+
+test pending-3.5 {a left-out cell with no fresh figure fails} -body {
+    set context [with_run [context]]
+    dict unset context side $nor/cold_1v2
+    set without [with_run [context]]
+    dict unset without side
+    list [message "irvex:left-out:$nor/cold_1v2  6 %\n" $context] [message "irvex:left-out:$nor/cold_1v2  6 %\n" $without]
+} -result {{the side sign-off report has no arcs item of sky130_fd_sc_hd__nor3_4 at cold_1v2} {no side sign-off report, so the left-out cell has no fresh error}}
+
+test pending-3.6 {a left-out part with no run to judge it fails} -body {
+    message "irvex:left-out:$nor/cold_1v2  6 %\n" [context]
+} -result {no run was given, so the part's absence cannot be judged}
+
+test pending-3.7 {a left-out arc stands while the library lacks it} -body {
+    judge "irvex:left-out:$nand/hot_1v2/B-Y  7 %\nirvex:left-out:$nand/tt_025C_1v80/B-Y  7 %\n" [with_run [context]]
+} -result {ok fail}
+
+test pending-3.8 {signoff's left-out form is judged the same way} -body {
+    set text "sky130-ci:liberty:$nor/cold_1v2/present  6 %\nsky130-ci:liberty:$nand/cold_1v2/present  6 %\nsky130-ci:liberty:$nor/tt_025C_1v80/present  present\n"
+    judge $text [with_run [context]]
+} -result {ok fail fail}
+
+test pending-3.9 {a left-out corner stands only while its library is not merged} -body {
+    set context [with_run [context]]
+    dict unset context run libraries cold_1v2
+    judge "irvex:left-out:cold_1v2  12 %\nirvex:left-out:hot_1v2  12 %\n" $context
+} -result {ok fail}
+
+test pending-3.10 {a part of the run missing with no row fails} -body {
+    set context [with_run [context]]
+    set rows "irvex:left-out:$nor/tt_025C_1v80  10.9 %\nirvex:left-out:$nor/cold_1v2  6 %\n"
+    list [missing $rows $context] [missing "${rows}sky130-ci:liberty:$inverter/cold_1v2/present  5 %\n" $context]
+} -result {{sky130_fd_sc_hd__nor3_4/hot_1v2 sky130_fd_sc_hd__inv_1/cold_1v2} sky130_fd_sc_hd__nor3_4/hot_1v2}
+
+test pending-3.11 {a part that is no cell and corner of the run fails} -body {
+    judge "irvex:left-out:$nor/ss_100C_1v60  9 %\nirvex:left-out:$nor/cold_1v2/A-Y/rise  9 %\n" [with_run [context]]
+} -result {fail fail}
+
+# ROWS OF OUR OWN
+
+test pending-4.1 {a part not built yet and a tool row stand} -body {
+    judge "irvex:peer:charlib  irvex peer charlib is not built yet\nirvex:kit:ihp-osdi  tool: signoff cannot load the kit's OSDI files\n" [context]
+} -result {ok ok}
+
+test pending-4.2 {a row of ours in other words fails} -body {
+    set context [context]
+    list [judge "irvex:fit:unseen-inv_1  misses by 7 %\n" $context] [message "irvex:fit:unseen-inv_1  misses by 7 %\n" $context]
+} -result {fail {a row of ours says that its part is not built yet, starts with tool:, or is irvex:left-out:CELL/CORNER[/ARC]}}
+
+test pending-4.3 {a key with a check that signoff does not have fails} -body {
+    message "sky130-ci:median  14 %\n" [context]
+} -result {'median' is not a check of signoff, and a row of our own starts with irvex:}
+
+test pending-4.4 {a listed test that is no FILE:NAME fails} -body {
+    judge "test:capacitance.test  off\ntest:capacitance.test:capacitance-1.2  off\n" [context]
+} -result {fail ok}
+
+# SIDE REPORT
+
+proc side_report {items} {
+    set path [makeFile "" side[incr ::reports].json]
+    set texts [lmap item $items {
+        lassign $item name status table ngspice
+        if {$table eq ""} {
+            format {{"name": "%s", "status": "%s", "text": "capacitance"}} $name $status
+        } else {
+            format {{"name": "%s", "status": "%s", "text": "", "gate": true, "table_ps": %s, "ngspice_ps": [%s]}} \
+                $name $status $table [join $ngspice {, }]
+        }
+    }]
+    ::irvex::write_file $path "{\"verdict\": \"FAIL\", \"checks\": {\"arcs\": {\"status\": \"fail\", \"items\": \[[join $texts {, }]\]}}}"
+    return $path
+}
+
+# 110 against 100 ps is +10 %, twice the 5 % bound. 38 against 40 ps is -5 %, once the bound. 20.5 against 20 ps
+# is 0.5 ps, a quarter of the 2 ps floor.
+test pending-5.1 {the worst item of a cell and corner is taken by its share of the bound, in either order} -body {
+    set items {
+        {nor/cold_1v2/delay/A-Y/rise fail 110.0 {100.0 100.0}}
+        {nor/cold_1v2/slew/A-Y/rise pass 38.0 {40.0 40.0}}
+        {nor/cold_1v2/capacitance/A pass}
+        {nor/tt_025C_1v80/delay/A-Y/fall pass 20.5 {20.0 20.0}}
+    }
+    set forward [::irvex::pending::side_figures [side_report $items]]
+    set backward [::irvex::pending::side_figures [side_report [lreverse $items]]]
+    lmap figures [list $forward $backward] {
+        set cold [dict get $figures nor/cold_1v2]
+        set typical [dict get $figures nor/tt_025C_1v80]
+        list [dict get $cold item] [format %.2f [dict get $cold error]] [format %.3f [dict get $cold share]] [dict get $cold passed] \
+            [format %.2f [dict get $typical error]] [format %.3f [dict get $typical share]] [dict get $typical passed]
+    }
+} -result {{delay/A-Y/rise 10.00 2.000 0 2.50 0.250 1} {delay/A-Y/rise 10.00 2.000 0 2.50 0.250 1}}
+
+test pending-5.2 {a small delay is judged against the 2 ps floor and the nearest ngspice value} -body {
+    set figures [::irvex::pending::side_figures [side_report {{cell/hot_1v2/delay/A-Y/rise pass 13.0 {10.0 12.0}}}]]
+    list [format %.2f [dict get $figures cell/hot_1v2 error]] [format %.2f [dict get $figures cell/hot_1v2 share]]
+} -result {8.33 0.50}
+
+test pending-5.3 {a missing, garbled or incomplete report fails} -body {
+    set garbled [makeFile "\{\"checks\": " garbled.json]
+    set empty [makeFile "\{\"checks\": \{\}\}" empty.json]
+    lmap path [list [file join [temporaryDirectory] nokit.json] $garbled $empty] {
+        catch {::irvex::pending::side_figures $path} message
+        lindex [split $message \n] 0
+    }
+} -match glob -result {{irvex: no side sign-off report *} {irvex: * is not a signoff report*} {irvex: * has no arcs items}}
+
+# RUN FROM A BUILD
+
+test pending-6.1 {the parts of a merged library are its cells and arcs} -body {
+    set parts [::irvex::pending::library_parts [file join $::irvex::root lib samples irvex_sky130A_tt_025C_1v80.lib]]
+    list [dict get $parts $nand] [dict get $parts sky130_fd_sc_hd__xor2_1] [dict exists $parts $nor]
+} -result {{A-Y B-Y} {A-X B-X} 0}
+
+test pending-6.2 {a run reads the merged library of each corner it finds} -body {
+    set build [makeDirectory run_build]
+    set kit [::irvex::kit::load sky130A]
+    set path [::irvex::library::path $build $kit [::irvex::kit::corner $kit tt_025C_1v80]]
+    file mkdir [file dirname $path]
+    file copy -force [file join $::irvex::root lib samples irvex_sky130A_tt_025C_1v80.lib] $path
+    set run [::irvex::pending::run $build $kit {tt_025C_1v80 hot_1v2} [list $nand $nor]]
+    list [dict keys [dict get $run libraries]] [dict get $run libraries tt_025C_1v80 $inverter]
+} -result {tt_025C_1v80 A-Y}
+
+# COMMAND
+
+test pending-7.1 {the command fails on an accuracy row and on a missing list, and passes a clean one} -body {
+    set irvex [file join $::irvex::root bin irvex]
+    set accuracy [makeFile "sky130-ci:arcs  off\n" pending_accuracy]
+    set clean [makeFile "irvex:peer:charlib  not built yet\n" pending_clean]
+    list [catch {exec [info nameofexecutable] $irvex pending $accuracy 2>@1}] \
+        [catch {exec [info nameofexecutable] $irvex pending [file join [temporaryDirectory] nokit] 2>@1}] \
+        [catch {exec [info nameofexecutable] $irvex pending $clean 2>@1}]
+} -result {1 1 0}
+
+test pending-7.2 {the command judges a run from its build} -body {
+    set irvex [file join $::irvex::root bin irvex]
+    set list [makeFile "irvex:peer:charlib  not built yet\n" pending_run]
+    catch {exec [info nameofexecutable] $irvex pending $list -kit sky130A -corners {tt_025C_1v80} \
+        -cells [list $nand $nor] -build [file join [temporaryDirectory] run_build] 2>@1} output
+    lindex [split $output \n] end-1
+} -result {irvex: sky130_fd_sc_hd__nor3_4/tt_025C_1v80 is a part of the run, missing from its merged library, and no row leaves it out}
 
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -105,6 +105,9 @@ proc ::irvex::characterise::write_decks {build kit corner plan} {
 }
 
 proc ::irvex::characterise::middle {values} {
+    if {[llength $values] == 0} {
+        ::irvex::fail ARC "an empty index has no middle point"
+    }
     lindex $values [expr {[llength $values] / 2}]
 }
 
@@ -168,15 +171,23 @@ proc ::irvex::characterise::capacitances {build kit corner plan} {
     set cases [capacitance_cases $plan]
     set slew [middle [dict get $plan slews]]
     set load [middle [dict get $plan loads]]
-    set points [::irvex::measure::parse [read_log $folder] [file join $folder deck.log] charge \
+    set log [file join $folder deck.log]
+    set points [::irvex::measure::parse [read_log $folder] $log charge \
         {charge_up charge_down} [llength $cases] [list $slew] [list $load]]
     set vdd [dict get $corner vdd]
     set result [dict create]
     set index 0
     foreach case $cases {
-        set rise [expr {abs([dict get $points $index 0 0 charge_up]) / $vdd}]
-        set fall [expr {abs([dict get $points $index 0 0 charge_down]) / $vdd}]
-        dict set result [dict get $case related] [dict create rise $rise fall $fall]
+        set pin [dict get $case related]
+        # ngspice counts a source's current from its plus node through the source, so the source draws a negative
+        # charge while it lifts the gate and a positive one while it pulls the gate down. Any other sign is a fault.
+        foreach {edge window sign} {rise up -1 fall down 1} {
+            set charge [dict get $points $index 0 0 charge_$window]
+            if {$sign * $charge <= 0.0} {
+                ::irvex::fail MEASURE "$log: input $pin drew $charge C on its $edge edge, where the charge must be [expr {$sign < 0 ? "negative" : "positive"}]"
+            }
+            dict set result $pin $edge [expr {$sign * $charge / $vdd}]
+        }
         incr index
     }
     return $result
@@ -275,6 +286,7 @@ proc ::irvex::characterise::run {build kit corners cells workers} {
     set folders {}
     set owned [dict create]
     foreach corner $corners {
+        ::irvex::library::write_manifest $build $kit $corner $cells
         dict for {cell plan} $plans {
             file delete -force [fragment_path $build $kit $corner $cell]
             set written [write_decks $build $kit $corner $plan]
@@ -286,19 +298,6 @@ proc ::irvex::characterise::run {build kit corners cells workers} {
     set started [clock milliseconds]
     set status [::irvex::pool::run $folders $workers]
     set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    set loading 0.0
-    set simulating 0.0
-    foreach folder $folders {
-        if {[catch {::irvex::read_file [file join $folder deck.log]} log]} {
-            continue
-        }
-        set marks [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)} $log]
-        if {[llength $marks] == 4} {
-            set loading [expr {$loading + [lindex $marks 1]}]
-            set simulating [expr {$simulating + [lindex $marks 3] - [lindex $marks 1]}]
-        }
-    }
 
     set failures {}
     foreach corner $corners {
@@ -324,5 +323,55 @@ proc ::irvex::characterise::run {build kit corners cells workers} {
             }
         }
     }
-    dict create failures $failures seconds $elapsed decks [llength $folders] loading $loading simulating $simulating
+    dict create failures $failures seconds $elapsed decks [llength $folders] times [ngspice_times $folders]
+}
+
+# TIME FIGURES
+
+# Sums the two rusage marks of every deck log: the first follows the model load, the last ends the run.
+# A log without both leaves every sum unmeasured, because a partial sum would read as a faster run.
+proc ::irvex::characterise::ngspice_times {folders} {
+    set loading 0.0
+    set total 0.0
+    set unmeasured {}
+    foreach folder $folders {
+        set log [file join $folder deck.log]
+        if {[catch {::irvex::read_file $log} text]} {
+            lappend unmeasured $log
+            continue
+        }
+        set marks [lmap {match value} [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)\s*$} $text] {set value}]
+        if {[llength $marks] != 2 || ![::irvex::table::finite [lindex $marks 0]] || ![::irvex::table::finite [lindex $marks 1]]
+                || [lindex $marks 0] < 0 || [lindex $marks 1] < [lindex $marks 0]} {
+            lappend unmeasured $log
+            continue
+        }
+        set loading [expr {$loading + [lindex $marks 0]}]
+        set total [expr {$total + [lindex $marks 1]}]
+    }
+    if {[llength $unmeasured] > 0} {
+        return [dict create measured 0 unmeasured $unmeasured]
+    }
+    dict create measured 1 loading $loading simulating [expr {$total - $loading}] total $total
+}
+
+proc ::irvex::characterise::time_lines {times} {
+    if {![dict get $times measured]} {
+        set logs [dict get $times unmeasured]
+        return [list "ngspice time summed over decks: not measured, because [llength $logs] deck logs lack their two rusage marks (first: [lindex $logs 0])"]
+    }
+    list [format "ngspice time summed over decks: %.1f s loading models, %.1f s in the case loops of transients and DC probes" \
+        [dict get $times loading] [dict get $times simulating]]
+}
+
+# No pool of N workers can hold more than N decks at once, so a larger sum means the marks are misread.
+proc ::irvex::characterise::check_times {times wall workers} {
+    if {![dict get $times measured]} {
+        return
+    }
+    set limit [expr {$wall * $workers}]
+    if {[dict get $times total] > $limit} {
+        ::irvex::fail TIME [format "ngspice time summed over decks is %.1f s, more than the pool's %.1f s of wall time on %d workers (%.1f s)" \
+            [dict get $times total] $wall $workers $limit]
+    }
 }

@@ -59,7 +59,11 @@ proc ::irvex::kit::grid_corner {kit temp vdd} {
     if {![string is double -strict $vdd] || $vdd <= 0.0 || $vdd > 2.0} {
         ::irvex::fail ARGS "supply '$vdd' is not a voltage above 0 and up to 2.0"
     }
-    set name [temperature_name $temp]_[supply_name $vdd]
+    set supply [supply_name $vdd]
+    if {[string map {v .} $supply] != $vdd} {
+        ::irvex::fail ARGS "supply '$vdd' would be named $supply, which reads back as [string map {v .} $supply] V; give the supply in steps of 10 mV"
+    }
+    set name [temperature_name $temp]_$supply
     dict create name $name process tt temp $temp vdd [expr {double($vdd)}] \
         extrapolated [extrapolated $kit $temp]
 }

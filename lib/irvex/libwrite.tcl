@@ -296,7 +296,7 @@ proc ::irvex::libwrite::cell {cell} {
     }
 
     set text "    cell ([quoted "cell name" $name]) \{\n"
-    append text "        area : $area;\n"
+    append text "        area : [number $area];\n"
     if {[dict exists $cell footprint] && [dict get $cell footprint] ne ""} {
         append text "        cell_footprint : [quoted footprint [dict get $cell footprint]];\n"
     }

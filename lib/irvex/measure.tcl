@@ -35,6 +35,9 @@ proc ::irvex::measure::parse {text log kind names cases slews loads} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq "irvex_window"} {
+            continue
+        }
         if {[lindex $fields 0] ne "irvex_$kind"} {
             ::irvex::fail MEASURE "$log:$number: unexpected line '$line'"
         }
@@ -43,6 +46,9 @@ proc ::irvex::measure::parse {text log kind names cases slews loads} {
         set tries [lindex $fields end]
         if {![string is integer -strict $case] || $case < 0 || $case >= $cases} {
             ::irvex::fail MEASURE "$log:$number: case '$case' is not one of the deck's $cases cases"
+        }
+        if {![regexp {^[0-9]+$} $tries]} {
+            ::irvex::fail MEASURE "$log:$number: tries '$tries' is not a whole number of at least 0"
         }
         set i [nearest $slews $slew]
         set j [nearest $loads $load]

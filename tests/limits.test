@@ -1,0 +1,183 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib irvex irvex.tcl]
+configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irvex-tests-[pid]]
+file mkdir [temporaryDirectory]
+
+set kit [::irvex::kit::load sky130A]
+set header [::irvex::liberty::read_header [dict get $kit liberty]]
+set corner [::irvex::kit::corner $kit cold_1v2]
+set names {delay_up slew_up delay_down slew_down}
+set inverter sky130_fd_sc_hd__inv_1
+set inverter_case [dict create related A output Y side {} sense negative_unate]
+set xor sky130_fd_sc_hd__xor2_1
+set xor_case [dict create related A output X side {B 1} sense negative_unate]
+
+# The window and settle tests share one inv_1 point at cold_1v2, where the load term of each window is at
+# least 68 times its ramp term.
+set slew 1e-11
+set load 2.54232e-14
+
+proc write_point {name cell case slew load} {
+    global kit header corner
+    set cell_dict [::irvex::liberty::read_cell [dict get $kit liberty] $cell]
+    set folder [makeDirectory $name]
+    ::irvex::write_file [file join $folder deck.sp] \
+        [::irvex::deck::arc $kit $corner $header $cell $cell_dict [list $case] [list $slew] [list $load]]
+    ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
+    return $folder
+}
+
+proc run_decks {folders} {
+    set status [::irvex::pool::run $folders 3]
+    lmap folder $folders {
+        if {[dict get $status $folder] != 0} {
+            error "ngspice exited [dict get $status $folder] in $folder"
+        }
+        ::irvex::read_file [file join $folder deck.log]
+    }
+}
+
+proc parse_point {log slew load} {
+    ::irvex::measure::parse $log deck.log point $::names 1 [list $slew] [list $load]
+}
+
+# Each edge's transients in order, as {window step drive distance}
+proc windows {log} {
+    set result [dict create]
+    foreach {line edge window step drive distance} \
+            [regexp -all -inline -line {^irvex_window 0 (up|down) \S+ \S+ (\S+) (\S+) (\S+) (\S+)$} $log] {
+        dict lappend result $edge [list $window $step $drive $distance]
+    }
+    return $result
+}
+
+proc save_settings {} {
+    lmap name {window_factor retries steps} {set ::irvex::deck::$name}
+}
+
+proc restore_settings {saved} {
+    lassign $saved ::irvex::deck::window_factor ::irvex::deck::retries ::irvex::deck::steps
+}
+
+# WINDOW
+
+test limits-1.1 {the first window is two ramps plus 6 (C + 2 fF) V_dd / I_on, over 800 steps} -body {
+    set log [lindex [run_decks [list [write_point window $inverter $inverter_case $slew $load]]] 0]
+    set result {}
+    dict for {edge transients} [windows $log] {
+        lassign [lindex $transients 0] window step drive
+        # The kit's slew thresholds are 20 and 80 % with no derate, so the ramp lasts the slew over 0.6.
+        set hand [expr {2 * $slew / 0.6 + 6 * ($load + 2e-15) * 1.2 / $drive}]
+        lappend result $edge \
+            [expr {abs($window / $hand - 1) < 2e-5 ? "window agrees" : "window $window against $hand"}] \
+            [expr {abs($step / ($hand / 800) - 1) < 2e-5 ? "step agrees" : "step $step against [expr {$hand / 800}]"}]
+    }
+    set result
+} -result {up {window agrees} {step agrees} down {window agrees} {step agrees}}
+
+# DOUBLINGS
+
+# With a window factor of 0.095 the rising output of this point is 0.150 V from its rail after the
+# third doubling and 0.000241 V after the fourth, found by running the point at factors from 0.065 to 0.14.
+test limits-2.1 {a point that settles on the last allowed doubling is measured} -setup {
+    set saved [save_settings]
+    set ::irvex::deck::window_factor 0.095
+} -body {
+    set log [lindex [run_decks [list [write_point doublings_allowed $inverter $inverter_case $slew $load]]] 0]
+    set points [parse_point $log $slew $load]
+    set transients [windows $log]
+    list [dict get $points 0 0 0 tries] [llength [dict get $transients up]] [llength [dict get $transients down]]
+} -cleanup {
+    restore_settings $saved
+} -result {7 4 5}
+
+test limits-2.2 {a point that needs one doubling more than allowed fails as unsettled} -setup {
+    set saved [save_settings]
+    set ::irvex::deck::window_factor 0.095
+    set ::irvex::deck::retries 3
+} -body {
+    set log [lindex [run_decks [list [write_point doublings_short $inverter $inverter_case $slew $load]]] 0]
+    parse_point $log $slew $load
+} -cleanup {
+    restore_settings $saved
+} -returnCodes error -match glob -result {*irvex_unsettled 0 down 1e-11 2.54232e-14 *}
+
+# SETTLE TOLERANCE
+
+# The tolerance is 1 % of 1.2 V, so 0.012 V. The factors were found by running the point without retries
+# at factors from 1.18 to 1.24. At 1.22 the falling output ends 0.01158 V from its rail, and at 1.21 it
+# ends 0.01238 V away while the rising output is inside.
+test limits-3.1 {an output that ends just inside the tolerance settles} -setup {
+    set saved [save_settings]
+    set ::irvex::deck::window_factor 1.22
+    set ::irvex::deck::retries 0
+} -body {
+    set log [lindex [run_decks [list [write_point tolerance_inside $inverter $inverter_case $slew $load]]] 0]
+    set points [parse_point $log $slew $load]
+    set worst 0.0
+    dict for {edge transients} [windows $log] {
+        set worst [expr {max($worst, [lindex $transients 0 3])}]
+    }
+    list [dict get $points 0 0 0 tries] [expr {$worst > 0.0114 && $worst < 0.012 ? "just inside" : "ends $worst V away"}]
+} -cleanup {
+    restore_settings $saved
+} -result {0 {just inside}}
+
+test limits-3.2 {an output that ends just past the tolerance fails as unsettled} -setup {
+    set saved [save_settings]
+    set ::irvex::deck::window_factor 1.21
+    set ::irvex::deck::retries 0
+} -body {
+    set log [lindex [run_decks [list [write_point tolerance_past $inverter $inverter_case $slew $load]]] 0]
+    set failed [catch {parse_point $log $slew $load} message]
+    set unsettled [regexp -all -inline -line {^irvex_unsettled 0 (\S+) \S+ \S+ (\S+)$} $log]
+    set result [list $failed [string match *irvex_unsettled* $message]]
+    foreach {line edge distance} $unsettled {
+        lappend result $edge [expr {$distance > 0.012 && $distance < 0.0126 ? "just past" : "ends $distance V away"}]
+    }
+    set result
+} -cleanup {
+    restore_settings $saved
+} -result {1 1 up {just past}}
+
+# STEP
+
+# Halving the step moves a value by half its step error when that error is of first order, and by three
+# quarters when it is of second order. A bound of 0.25 % on the move therefore sees any step error above
+# 0.5 %, far below the 4 % that signoff's bound of 5 % or 2 ps would let through. The largest move we
+# measured at these points is 0.080 %, on the xor2_1 fall slew, so the bound is three times that. At a
+# 1.5 ns slew and 0.5 fF the window is mostly ramp, so the output edge spans the fewest steps.
+test limits-4.1 {halving the step moves no delay or slew of inv_1 or xor2_1 by more than 0.25 %} -setup {
+    set saved [save_settings]
+} -body {
+    set slow 1.5e-9
+    set small 5e-16
+    set folders [list [write_point step_inverter $inverter $inverter_case $slow $small] \
+        [write_point step_xor $xor $xor_case $slow $small]]
+    set product $::irvex::deck::steps
+    set ::irvex::deck::steps 1600
+    lappend folders [write_point step_inverter_halved $inverter $inverter_case $slow $small] \
+        [write_point step_xor_halved $xor $xor_case $slow $small]
+    set points [lmap log [run_decks $folders] {
+        dict get [parse_point $log $slow $small] 0 0 0
+    }]
+    set moves {}
+    foreach cell [list $inverter $xor] coarse [lrange $points 0 1] fine [lrange $points 2 3] {
+        foreach name $::names {
+            set before [dict get $coarse $name]
+            set after [dict get $fine $name]
+            set move [expr {($after - $before) / $before * 100}]
+            puts [format "%s %s: %.5g s at %d steps, %.5g s at 1600, %+.3f %%" $cell $name $before $product $after $move]
+            if {abs($move) > 0.25} {
+                lappend moves "$cell $name [format %+.3f $move] %"
+            }
+        }
+    }
+    set moves
+} -cleanup {
+    restore_settings $saved
+} -result {}
+
+cleanupTests
+file delete -force [temporaryDirectory]

@@ -9,11 +9,11 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 | command | what it does |
 |---|---|
 | `make lib KIT=sky130A` | the main job: characterises the CI sample and merges one library per corner into build/lib/KIT/CORNER/ |
-| `make check` | the tests: tcltest, a fresh characterisation, a Yosys map of tests/cases/parity4.v onto every library written, the pending list and `signoff run` |
+| `make check` | the tests: tcltest, a fresh characterisation, the side build of any left-out cell, a Yosys map of tests/cases/parity4.v onto every library written, the pending check and `signoff run` |
 
-The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1 and nand2_1 at tt_025C_1v80, hot_1v2 and cold_1v2. lib/samples/ holds its tt_025C_1v80 library, which `make samples` rebuilds and signoff compares with every fresh build.
+The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1 and nor3_4 at tt_025C_1v80, hot_1v2 and cold_1v2. lib/samples/ holds its tt_025C_1v80 library, which `make samples` rebuilds and signoff compares with every fresh build.
 
-Both run as they are on a fresh machine of this project's kind, whose image carries every tool below, and both stop with the tool's name when one is missing. `bash .ci/run` also installs the Debian packages (tcl and make) and then runs `make check`.
+Both run as they are on a fresh machine of this project's kind, whose image carries every tool below, and both stop with the tool's name when one is missing. `bash .ci/run` also installs the Debian packages (tcl, tcllib and make) and then runs `make check`.
 
 `irvex fit` takes the kit, the cells and either named corners or a grid of temperatures and supplies:
 
@@ -21,6 +21,7 @@ Both run as they are on a fresh machine of this project's kind, whose image carr
 bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1} -corners {tt_025C_1v80 hot_1v2}
 bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1} -temps {-40 125} -vdd {1.2 1.8}
 bin/irvex merge -kit sky130A
+bin/irvex pending signoff/pending -kit sky130A -corners {tt_025C_1v80 hot_1v2 cold_1v2} -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4}
 bin/irvex map -kit sky130A -corners {tt_025C_1v80} -netlist tests/cases/parity4.v
 bin/irvex lookup -lib build/lib/sky130A/hot_1v2/irvex_sky130A_hot_1v2.lib -cell sky130_fd_sc_hd__inv_1 -pin Y -related A -table cell_rise -slew 0.1n -load 5f
 ```
@@ -29,13 +30,21 @@ Grid corners are named by temperature (cold for -40 C, room for 27 C, hot for 12
 
 ## Tools
 
-The project needs these tools of the machine image: tclsh 8.6 with tcltest, ngspice 45, OpenSTA (`sta`), Yosys, the process kits under `$PDK_ROOT`, and `signoff`.
+The project needs these tools of the machine image: tclsh 8.6 with tcltest and tcllib (json), ngspice 45, OpenSTA (`sta`), Yosys, the process kits under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off. `make check` runs `signoff run signoff/sky130-ci.toml` on the libraries it has just built, and only a last line of SIGNOFF PASS is signed off. The limits in signoff/*.limits.toml are the specification's locked limits, copied unchanged.
 
 ## Open items
 
-signoff/pending lists every part of the requirements that is not built yet and every figure not met. `make check` prints it and fails when an accuracy check stands on it.
+signoff/pending lists every part of the requirements that is not built yet and every figure not met. `make check` prints it through `irvex pending`, which fails on:
+
+- a row that names an accuracy gate (arcs, kit median, extracted median, unseen points, whole paths, noise p) by its signoff check, its goal or one of its tcltest cases marked with the `gate` constraint, whatever the row's prefix or words;
+- a "not built yet" row of a gate that is built;
+- a left-out part that is in its merged library, that gives no measured error, or that signoff now passes in the side build;
+- a cell and corner of the run that is missing from its merged library with no row that leaves it out;
+- a row of ours that neither says "not built yet", starts with "tool:", nor has the form irvex:left-out:CELL/CORNER[/ARC].
+
+A tcltest case that implements a gate carries `-constraints gate`, and its file sets `testConstraint gate 1`. A cell of the CI sample whose model misses goes into `LEFT_OUT_KIT` in the Makefile and onto the list as irvex:left-out:CELL/CORNER with its error. `make side` still characterises it under build/side and runs `signoff run --only arcs` on it there, and the pending check prints that fresh error beside its row.
 
 ## Documents
 
