@@ -286,7 +286,7 @@ test pending-5.3 {a missing, garbled or incomplete report fails} -body {
 
 test pending-6.1 {the parts of a merged library are its cells and arcs} -body {
     set parts [::irvex::pending::library_parts [file join $::irvex::root lib samples irvex_sky130A_tt_025C_1v80.lib]]
-    list [dict get $parts $nand] [dict get $parts sky130_fd_sc_hd__xor2_1] [dict exists $parts $nor]
+    list [dict get $parts $nand] [dict get $parts sky130_fd_sc_hd__xor2_1] [dict exists $parts sky130_fd_sc_hd__a21oi_2]
 } -result {{A-Y B-Y} {A-X B-X} 0}
 
 test pending-6.2 {a run reads the merged library of each corner it finds} -body {
@@ -295,7 +295,7 @@ test pending-6.2 {a run reads the merged library of each corner it finds} -body 
     set path [::irvex::library::path $build $kit [::irvex::kit::corner $kit tt_025C_1v80]]
     file mkdir [file dirname $path]
     file copy -force [file join $::irvex::root lib samples irvex_sky130A_tt_025C_1v80.lib] $path
-    set run [::irvex::pending::run $build $kit {tt_025C_1v80 hot_1v2} [list $nand $nor]]
+    set run [::irvex::pending::run $build $kit {tt_025C_1v80 hot_1v2} [list $nand sky130_fd_sc_hd__a21oi_2]]
     list [dict keys [dict get $run libraries]] [dict get $run libraries tt_025C_1v80 $inverter]
 } -result {tt_025C_1v80 A-Y}
 
@@ -314,9 +314,9 @@ test pending-7.2 {the command judges a run from its build} -body {
     set irvex [file join $::irvex::root bin irvex]
     set list [makeFile "irvex:peer:charlib  not built yet\n" pending_run]
     catch {exec [info nameofexecutable] $irvex pending $list -kit sky130A -corners {tt_025C_1v80} \
-        -cells [list $nand $nor] -build [file join [temporaryDirectory] run_build] 2>@1} output
+        -cells [list $nand sky130_fd_sc_hd__a21oi_2] -build [file join [temporaryDirectory] run_build] 2>@1} output
     lindex [split $output \n] end-1
-} -result {irvex: sky130_fd_sc_hd__nor3_4/tt_025C_1v80 is a part of the run, missing from its merged library, and no row leaves it out}
+} -result {irvex: sky130_fd_sc_hd__a21oi_2/tt_025C_1v80 is a part of the run, missing from its merged library, and no row leaves it out}
 
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -76,8 +76,8 @@ proc ::irvex::library::read_manifest {build kit corner} {
     return $cells
 }
 
-# Merges exactly the cells of the last fit at this corner; returns the library path and any other
-# fragment found beside them, which an earlier run left and which is not merged.
+# Merges exactly the cells of the last fit at this corner. Any other fragment in the folder was left by an
+# earlier run, and is returned beside the library path instead of being merged.
 proc ::irvex::library::merge {build kit corner} {
     set header [::irvex::liberty::read_header [dict get $kit liberty]]
     set folder [file join $build cells [dict get $kit name] [dict get $corner name]]

@@ -421,7 +421,7 @@ proc ::irvex::pending::unlisted_parts {verdicts context} {
     return $missing
 }
 
-# Judges every row; the context holds the tests and signoff folders, the gate cases, and optionally the
+# Judges every row. The context holds the tests and signoff folders and the gate cases, and it may hold the
 # run (cells, corners and the parts of each merged library) and the side figures of left-out cells.
 proc ::irvex::pending::judge {rows context} {
     if {![dict exists $context cases]} {
