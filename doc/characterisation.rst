@@ -100,13 +100,14 @@ inv_1 at 0.99 of the bound leaves no margin, so both inverters take the second s
 Results
 -------
 
-The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1 and nand2_1 at tt_025C_1v80, hot_1v2 (125 C, 1.2 V)
-and cold_1v2 (-40 C, 1.2 V). buf_1 and nand2_1 are in it because ABC cannot map with a library that has no buffer and
-no two-input NAND: it stopped with "only 2 cell classes" on inv_1, inv_8 and xor2_1, and crashed (status B) once
-nor3_4 was added, as it also did on the kit's own tables of those four cells.
+The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1 and nor3_4 at tt_025C_1v80, hot_1v2 (125 C,
+1.2 V) and cold_1v2 (-40 C, 1.2 V). buf_1 and nand2_1 are in it because ABC cannot map with a library that has no
+buffer and no two-input NAND. It stopped with "only 2 cell classes" on inv_1, inv_8 and xor2_1, and crashed (status B)
+on those three with nor3_4, as it also did on the kit's own tables of those four cells. With all six cells the map of
+parity4 runs cleanly.
 
-The figures below come from ``make check`` in a clean clone of commit d75f050, whose ``signoff run
-signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 216 table items and 21 capacitance items. signoff compares one
+The figures below come from ``bash .ci/run`` in a clean clone of commit d53ad12, whose ``signoff run
+signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 288 table items and 30 capacitance items. signoff compares one
 grid point and one point between grid points of each table, at each corner. The worst item of each cell, as a share
 of its bound of 5 % or 2 ps, is given below with the table value and ngspice's.
 
@@ -118,20 +119,37 @@ inv_8     tt_025C_1v80 fall slew, between points           0.26  413.04     418.
 xor2_1    cold_1v2 B to X negative fall slew, between      0.21  83.63      84.53        -1.06 %
 buf_1     cold_1v2 rise delay, on the grid                 0.21  4977.60    5029.29      -1.03 %
 nand2_1   tt_025C_1v80 B fall delay, between points        0.35  417.07     424.39       -1.73 %
+nor3_4    cold_1v2 A fall slew, between points             0.18  63.03      63.60        -0.91 %
 ========= ================================================ ===== ========== ============ =========
 
-The median error against the kit's tt_025C_1v80 tables is 10.72 % (signoff reference, bound 25 %). hot_1v2 and
-cold_1v2 are not compared, because the kit ships no library at those corners.
+The five cells of the first landing give the same worst items as in its run of commit d75f050. The median error
+against the kit's tt_025C_1v80 tables is 12.42 % with nor3_4 (signoff reference, bound 25 %), against 10.72 %
+without it. hot_1v2 and cold_1v2 are not compared, because the kit ships no library at those corners.
 
-The input capacitance of inv_1 at tt_025C_1v80 is 2.0563 fF rising and 2.0560 fF falling. The small-signal input
-capacitance integrated along the DC transfer curve, from a second ngspice deck (tests/capacitance.test), gives
-2.0576 fF. The input charge of a capacitive network depends only on its end states, so the two must agree, and they
-do within 0.1 %.
+tests/capacitance.test compares each input's capacitance with the small-signal input capacitance integrated along the
+DC transfer curve, from a second ngspice deck (tests/cases/input_ac.sp) with the same side inputs. The input charge of
+a capacitive network depends only on its end states, so the two must agree once every node has reached its DC level.
+The bound is 0.5 %, under a quarter of the 2.2 % between the two pins of nand2_1, so a swap of A and B is seen. The
+values at tt_025C_1v80 in the same run are:
 
-In that run the characterisation took 338 s of wall time on 8 workers, within a make check of 6 min 30 s. Summed over its 36
-ngspice runs, 142 s went to loading the models and 764 s to the case loops of transients and DC probes, so 84 % of
-the ngspice time was spent in the case loops. On a machine with two cores the same 906 s of ngspice time needs
-about 8 minutes.
+================== ========= ========= ========== ========== ==========
+cell and pin       rise (fF) fall (fF) integrated rise error fall error
+================== ========= ========= ========== ========== ==========
+inv_1 A            2.05634   2.05597   2.0576     -0.06 %    -0.08 %
+nand2_1 A, B high  2.05629   2.05674   2.05673    -0.02 %    0.00 %
+nand2_1 B, A high  2.02176   1.99916   2.0212     +0.03 %    -1.09 %
+================== ========= ========= ========== ========== ==========
+
+nand2_1 B falling misses and stands on signoff/pending as a listed test case. B falls while A is high, so only
+leakage lifts the node between the two NMOS devices, and when Y has settled that node is at 1.15 V against 1.41 V at
+DC. The charge drawn within the window therefore grows with the window, and the written fall capacitance of B is the
+window's value. The admittance deck probes at 1 kHz, because at 100 kHz the same node cannot follow the bias and B
+integrates 0.4 % low.
+
+In that run the characterisation took 454 s of wall time on 8 workers, within a ``bash .ci/run`` of 9 min 12 s.
+Summed over its 48 ngspice runs, 210 s went to loading the models and 1221 s to the case loops of transients and DC
+probes. The summed 1431 s on 8 workers would need 179 s with no idle worker. The pool still waits on one deck at a
+time, which is listed as irvex:fit:scheduling.
 
 History of stacked nodes
 ------------------------
@@ -157,12 +175,17 @@ DC             284.9      95.8
 signoff's run at this point gives 284.8 ps and 96.3 ps. With the one-transient deck our table sat at 271.7 ps and
 101.1 ps there, at 0.996 of the bound, and with DC starts the item is gone from the worst list.
 
-nor3_4 still misses. At cold_1v2, with A falling, B and C low, a 45.6 ps slew and 1.1 fF, its rise delay is 511.6 ps
-after a 1 ns hold, 549.2 ps after 10 ns, 584.0 ps after 1 us and 593.6 ps from the DC operating point. signoff's run
-gives 535.4 ps, which a hold of about 4 ns would give. Our one-transient table gave 457.5 ps (-14.5 %) and the DC
-start gives 593.8 ps (+10.9 %), so nor3_4 stays out of the CI sample and on signoff/pending. With gmin at 1e-15
-instead of 1e-12 its DC start moves to 606.6 ps. These nor3_4 figures come from single-cell runs that carried the
-state across the hold with ``.ic``, and those decks are not in the repository.
+nor3_4 was left out of the first landing. At cold_1v2, with A falling, B and C low, a 45.6 ps slew and 1.1 fF, its
+rise delay is 511.6 ps after a 1 ns hold, 549.2 ps after 10 ns, 584.0 ps after 1 us and 593.6 ps from the DC
+operating point. The sign-off bench of that time gave 535.4 ps, which a hold of about 4 ns would give, so our DC start
+(593.8 ps) was 10.9 % slow. With gmin at 1e-15 instead of 1e-12 its DC start moves to 606.6 ps. These nor3_4 hold
+figures come from single-cell runs that carried the state across the hold with ``.ic``, and those decks are not in
+the repository.
+
+The arcs decks of signoff 1.6c, which ``signoff run`` leaves under build/signoff/sky130-ci/models/CELL/CORNER/, start
+every transient from the DC operating point of the input's first level, as ours do. In the run of commit d53ad12
+signoff gives 593.6 ps at that nor3_4 point against our 593.8 ps, and nor3_4 passes at all three CI corners, so it is
+back in the sample.
 
 A table from DC starts is the slow end of the history range. A cell that toggled shortly before, as in a hold check
 or the noise study's short periods, switches faster than its table says. For xor2_1 the two ends differ by up to

@@ -65,8 +65,8 @@ Plan review
      - The CI budget was 20 to 30 minutes short.
      - serious
      - Budget from measured times, and make check prints each step's time.
-     - make check prints every step's time. The CI run of commit d75f050 took 6 min 30 s on 8 cores
-       (doc/characterisation.rst).
+     - make check prints every step's time. ``bash .ci/run`` on a clean clone of commit d53ad12 took 9 min 12 s on
+       8 cores (doc/characterisation.rst).
    * - 9
      - At -tn 50p on IHP cold_1v2, equation (3) amplified the noise by sqrt(50/18).
      - moderate
@@ -186,8 +186,10 @@ doc/characterisation.rst holds the result.
      - The change does not bring nor3_4 within the bound at cold_1v2. Its A to Y rise delay at 45.6 ps and 1.1 fF
        moves from 457.5 ps (-14.5 %) to 593.8 ps (+10.9 %) against signoff's 535.4 ps.
      - serious
-     - None in the deck. nor3_4 is left out of the written library and listed with both errors.
-     - irvex:fit:nor3_4
+     - None in the deck. nor3_4 was left out of the written library. The arcs decks of signoff 1.6c start every
+       edge from the DC point as ours do, and give 593.6 ps here against our 593.8 ps, so nor3_4 is back in the
+       library.
+     - the signoff arcs check of every CI run, which holds this item (the run of commit d53ad12)
    * - 21
      - At -40 C the DC voltage of a floating nor3_4 stack node is 0.598 V with the default gmin and 0.510 V with
        1e-15, which moves the delay by 2.2 %.
