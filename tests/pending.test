@@ -232,6 +232,12 @@ test pending-4.4 {a listed test that is no FILE:NAME fails} -body {
     judge "test:capacitance.test  off\ntest:capacitance.test:capacitance-1.2  off\n" [context]
 } -result {fail ok}
 
+# A row of ours that says "not built yet" is judged by its key alone, so one that excuses a built gate under a
+# key of its own still stands. This case holds the rule that such a row must fail.
+test pending-4.5 {a not-built row under another key of a built gate fails} -body {
+    judge "irvex:fit:unseen-inv_1  the unseen points of inv_1 at hot_1v2 are not built yet\n" [context {fit.test fit-2.1}]
+} -result fail
+
 # SIDE REPORT
 
 proc side_report {items} {
