@@ -7,7 +7,7 @@ file mkdir [temporaryDirectory]
 set irvex [file join $::irvex::root bin irvex]
 set build [makeDirectory cli_build]
 
-# Runs the command as a shell would; returns the exit code and what it printed.
+# Command run as from a shell
 proc irvex {args} {
     set code [catch {exec [info nameofexecutable] $::irvex {*}$args 2>@1} output options]
     if {$code} {

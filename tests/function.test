@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. lib irvex irvex.tcl]
 
-# Truth table of a parsed function over the given pins, first pin most significant
+# Count the first pin as the most significant bit of the truth table.
 proc truth {text pins} {
     set tree [::irvex::function::parse $text]
     set count [llength $pins]
@@ -21,20 +21,20 @@ proc truth {text pins} {
 
 # OPERATORS
 
-test parse-1.1 {prefix and postfix not} -body {
+test operator-1.1 {prefix and postfix not} -body {
     list [::irvex::function::parse !A] [::irvex::function::parse A'] [::irvex::function::parse "!A'"]
 } -result {{not {pin A}} {not {pin A}} {not {not {pin A}}}}
 
-test parse-1.2 {and as &, * and juxtaposition} -body {
+test operator-1.2 {and as &, * and juxtaposition} -body {
     list [::irvex::function::parse A&B] [::irvex::function::parse A*B] [::irvex::function::parse "A B"] \
         [::irvex::function::parse (A)(B)]
 } -result {{and {pin A} {pin B}} {and {pin A} {pin B}} {and {pin A} {pin B}} {and {pin A} {pin B}}}
 
-test parse-1.3 {or as | and +, xor as ^} -body {
+test operator-1.3 {or as | and +, xor as ^} -body {
     list [::irvex::function::parse A|B] [::irvex::function::parse A+B] [::irvex::function::parse A^B]
 } -result {{or {pin A} {pin B}} {or {pin A} {pin B}} {xor {pin A} {pin B}}}
 
-test parse-1.4 {constants, brackets and pin names with digits} -body {
+test operator-1.4 {constants, brackets and pin names with digits} -body {
     list [::irvex::function::parse 0] [::irvex::function::parse 1] [::irvex::function::parse ((A1))] \
         [::irvex::function::parse "TE_B & A\[0\]"]
 } -result {{const 0} {const 1} {pin A1} {and {pin TE_B} {pin {A[0]}}}}

@@ -2,8 +2,8 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. lib irvex irvex.tcl]
 
-set sky130_lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
-set ihp_lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set sky130_library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+set ihp_library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
 
 set written {}
 proc library_file {text} {
@@ -24,8 +24,8 @@ proc arc_summary {cell output} {
 
 # MADE-UP LIBRARY
 
-set small_lib [file join [file dirname [file normalize [info script]]] cases small.lib]
-set small_text [::irvex::read_file $small_lib]
+set small_library [file join [file dirname [file normalize [info script]]] cases small.lib]
+set small_text [::irvex::read_file $small_library]
 set small_header [string range $small_text 0 [string first "    cell (" $small_text]-1]
 
 proc variant {map} {
@@ -113,24 +113,24 @@ test parse-2.10 {a stray backslash fails} -body {
 # HEADER
 
 test header-1.1 {units in SI} -body {
-    set header [::irvex::liberty::read_header $small_lib]
+    set header [::irvex::liberty::read_header $small_library]
     list [dict get $header library] [dict get $header time_unit] [dict get $header capacitance_unit] \
         [dict get $header voltage_unit] [dict get $header current_unit] [dict get $header leakage_power_unit] \
         [dict get $header pulling_resistance_unit]
 } -result {small_lib 1e-12 1e-15 0.001 1e-6 1e-9 {}}
 
 test header-1.2 {unit attributes as written} -body {
-    dict get [::irvex::liberty::read_header $small_lib] text_units
+    dict get [::irvex::liberty::read_header $small_library] text_units
 } -result {time_unit 1ps voltage_unit 1mV current_unit 1uA leakage_power_unit 1nW capacitive_load_unit {1 ff}}
 
 test header-1.3 {thresholds, derate defaulting to 1.0, delay model and transition} -body {
-    set header [::irvex::liberty::read_header $small_lib]
+    set header [::irvex::liberty::read_header $small_library]
     list [dict get $header thresholds] [dict get $header slew_derate] \
         [dict get $header delay_model] [dict get $header default_max_transition]
 } -result {{input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 30 slew_lower_threshold_pct_fall 30 slew_upper_threshold_pct_rise 70 slew_upper_threshold_pct_fall 70} 1.0 table_lookup 1500}
 
 test header-1.4 {templates with their variables and index} -body {
-    dict get [::irvex::liberty::read_header $small_lib] templates
+    dict get [::irvex::liberty::read_header $small_library] templates
 } -result {delay_2x3 {variable_1 input_net_transition variable_2 total_output_net_capacitance index_1 {10 100} index_2 {1 2 4}} hold_2 {variable_1 related_pin_transition index_1 {5 50}}}
 
 test header-1.5 {garbled cells after the header are not read} -body {
@@ -181,35 +181,35 @@ test header-2.8 {a missing file fails} -body {
 # CELLS
 
 test cell-1.1 {name, area, footprint and power pins} -body {
-    set cell [::irvex::liberty::read_cell $small_lib small_inv]
+    set cell [::irvex::liberty::read_cell $small_library small_inv]
     list [dict get $cell name] [dict get $cell area] [dict get $cell footprint] [dict get $cell pg_pins]
 } -result {small_inv 3.75 inv {{name VDD pg_type primary_power voltage_name VDD related_bias_pin {} physical_connection {}} {name VSS pg_type primary_ground voltage_name VSS related_bias_pin {} physical_connection {}}}}
 
 test cell-1.2 {pins in kit order with their attributes} -body {
-    set cell [::irvex::liberty::read_cell $small_lib small_inv]
+    set cell [::irvex::liberty::read_cell $small_library small_inv]
     list [dict keys [dict get $cell pins]] [dict remove [dict get $cell pins Y] timing] [dict get $cell pins A]
 } -result {{Y A} {direction output function !A three_state {} related_power_pin VDD related_ground_pin VSS} {direction input function {} three_state {} related_power_pin {} related_ground_pin {} timing {}}}
 
 test cell-1.3 {arc index from the cell_rise table} -body {
-    dict get [::irvex::liberty::read_cell $small_lib small_inv] pins Y timing
+    dict get [::irvex::liberty::read_cell $small_library small_inv] pins Y timing
 } -result {{related_pin A timing_sense negative_unate timing_type combinational when {} template delay_2x3 index_1 {11 101} index_2 {1.5 2.5 4.5}}}
 
 test cell-1.4 {no table values or capacitances are returned} -body {
-    set cell [::irvex::liberty::read_cell $small_lib small_inv]
+    set cell [::irvex::liberty::read_cell $small_library small_inv]
     list [string first 9.125 $cell] [string first 8.125 $cell] [string first 0.00437 $cell]
 } -result {-1 -1 -1}
 
 test cell-1.5 {template index, a pin list and a related pin list} -body {
-    set cell [::irvex::liberty::read_cell $small_lib small_and2]
+    set cell [::irvex::liberty::read_cell $small_library small_and2]
     list [dict keys [dict get $cell pins]] [dict get $cell pins X timing]
 } -result {{X A B} {{related_pin A timing_sense positive_unate timing_type {} when 1 template delay_2x3 index_1 {10 100} index_2 {1 2 4}} {related_pin B timing_sense positive_unate timing_type {} when 1 template delay_2x3 index_1 {10 100} index_2 {1 2 4}}}}
 
 test cell-2.1 {an unknown cell fails} -body {
-    ::irvex::liberty::read_cell $small_lib small_nand2
+    ::irvex::liberty::read_cell $small_library small_nand2
 } -returnCodes error -match glob -result {irvex: no cell small_nand2 in *}
 
 test cell-2.2 {a cell name is matched whole, not as a prefix} -body {
-    ::irvex::liberty::read_cell $small_lib small_in
+    ::irvex::liberty::read_cell $small_library small_in
 } -returnCodes error -match glob -result {irvex: no cell small_in in *}
 
 test cell-2.3 {an unclosed cell fails with its line in the file} -body {
@@ -240,39 +240,39 @@ test cell-3.2 {a forgotten file is read again} -body {
 
 # KIT LIBRARIES
 
-test kit-1.1 {sky130 header} -body {
-    set header [::irvex::liberty::read_header $sky130_lib]
+test liberty-kit-1.1 {sky130 header} -body {
+    set header [::irvex::liberty::read_header $sky130_library]
     list [dict get $header library] [dict get $header time_unit] [dict get $header capacitance_unit] \
         [dict get $header text_units capacitive_load_unit] [dict get $header thresholds slew_upper_threshold_pct_rise] \
         [dict get $header slew_derate] [dict get $header templates del_1_7_7 variable_2]
 } -result {sky130_fd_sc_hd__tt_025C_1v80 1e-9 1e-12 {1.0000000000 pf} 80.00000000 1.0000000000 total_output_net_capacitance}
 
-test kit-1.2 {sky130 xor2_1 has two groups for each related pin and no condition} -body {
-    set cell [::irvex::liberty::read_cell $sky130_lib sky130_fd_sc_hd__xor2_1]
+test liberty-kit-1.2 {sky130 xor2_1 has two groups for each related pin and no condition} -body {
+    set cell [::irvex::liberty::read_cell $sky130_library sky130_fd_sc_hd__xor2_1]
     list [dict keys [dict get $cell pins]] [arc_summary $cell X] \
         [dict get [lindex [dict get $cell pins X timing] 0] index_2] [llength [dict get $cell pg_pins]]
 } -result {{A B X} {{A positive_unate {}} {A negative_unate {}} {B positive_unate {}} {B negative_unate {}}} {0.0005000000 0.0011573800 0.0026790600 0.0062013800 0.0143547000 0.0332277000 0.0769143000} 4}
 
-test kit-1.3 {IHP header} -body {
-    set header [::irvex::liberty::read_header $ihp_lib]
+test liberty-kit-1.3 {IHP header} -body {
+    set header [::irvex::liberty::read_header $ihp_library]
     list [dict get $header library] [dict get $header current_unit] [dict get $header text_units capacitive_load_unit] \
         [dict get $header templates TIMING_DELAY_7x7ds1 index_1]
 } -result {sg13g2_stdcell_typ_1p20V_25C 1e-6 {1 pf} {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}}
 
-test kit-1.4 {IHP xor2_1 writes a non_unate group without when beside the conditional ones} -body {
-    arc_summary [::irvex::liberty::read_cell $ihp_lib sg13g2_xor2_1] X
+test liberty-kit-1.4 {IHP xor2_1 writes a non_unate group without when beside the conditional ones} -body {
+    arc_summary [::irvex::liberty::read_cell $ihp_library sg13g2_xor2_1] X
 } -result {{A positive_unate !B} {A non_unate {}} {A negative_unate B} {B positive_unate !A} {B non_unate {}} {B negative_unate A}}
 
-test kit-1.5 {a kit cell name that is not there fails} -body {
-    ::irvex::liberty::read_cell $sky130_lib sky130_fd_sc_hd__xor2_7
+test liberty-kit-1.5 {a kit cell name that is not there fails} -body {
+    ::irvex::liberty::read_cell $sky130_library sky130_fd_sc_hd__xor2_7
 } -returnCodes error -match glob -result {irvex: no cell sky130_fd_sc_hd__xor2_7 in *}
 
 # Each must stay well under a second on the 12 MB sky130 file.
-test kit-2.1 {reading the sky130 header and xor2_1 is fast} -body {
-    ::irvex::liberty::forget $sky130_lib
-    set header_time [lindex [time {::irvex::liberty::read_header $sky130_lib}] 0]
-    ::irvex::liberty::forget $sky130_lib
-    set cell_time [lindex [time {::irvex::liberty::read_cell $sky130_lib sky130_fd_sc_hd__xor2_1}] 0]
+test liberty-kit-2.1 {reading the sky130 header and xor2_1 is fast} -body {
+    ::irvex::liberty::forget $sky130_library
+    set header_time [lindex [time {::irvex::liberty::read_header $sky130_library}] 0]
+    ::irvex::liberty::forget $sky130_library
+    set cell_time [lindex [time {::irvex::liberty::read_cell $sky130_library sky130_fd_sc_hd__xor2_1}] 0]
     list [expr {$header_time < 500000}] [expr {$cell_time < 500000}]
 } -result {1 1}
 

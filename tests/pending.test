@@ -8,7 +8,7 @@ set inverter sky130_fd_sc_hd__inv_1
 set nand sky130_fd_sc_hd__nand2_1
 set nor sky130_fd_sc_hd__nor3_4
 
-# A tests folder whose fit.test, path.test and noise.test hold the given gate cases, and an empty signoff folder
+# Tests and signoff folders
 proc context {{gates {}} {configurations {}}} {
     set folder [makeDirectory context[incr ::contexts]]
     set tests [file join $folder tests]
@@ -27,7 +27,7 @@ proc context {{gates {}} {configurations {}}} {
     dict create tests $tests signoff $signoff
 }
 
-# The CI run of three corners with nand2_1 merged everywhere, inv_1 missing at cold_1v2 and nor3_4 left out
+# Run of three corners
 proc with_run {context} {
     global inverter nand nor
     dict set context run [dict create cells [list $inverter $nand $nor] corners {tt_025C_1v80 hot_1v2 cold_1v2} \
@@ -47,7 +47,7 @@ proc judge {text context} {
     lmap verdict $verdicts {dict get $verdict status}
 }
 
-# Parts of the run that no row covers
+# Parts no row covers
 proc missing {text context} {
     lindex [::irvex::pending::judge [::irvex::pending::parse $text pending] $context] 1
 }
@@ -255,8 +255,8 @@ proc side_report {items} {
     return $path
 }
 
-# 110 against 100 ps is +10 %, twice the 5 % bound. 38 against 40 ps is -5 %, once the bound. 20.5 against 20 ps
-# is 0.5 ps, a quarter of the 2 ps floor.
+# Place the items at twice the bound (110 against 100 ps), at the bound (38 against 40 ps) and at a quarter
+# of the floor (20.5 against 20 ps), so the share decides which item is worst.
 test pending-5.1 {the worst item of a cell and corner is taken by its share of the bound, in either order} -body {
     set items {
         {nor/cold_1v2/delay/A-Y/rise fail 110.0 {100.0 100.0}}

@@ -7,7 +7,7 @@ proc close_enough {expected actual} {
 }
 customMatch close close_enough
 
-# Nine unequal values that lie on no plane, so a missing cross term shows
+# Keep the nine values off any plane, so a missing cross term shows.
 set slews {0.1 0.3 0.7}
 set loads {1 2 4}
 set grid {{1 2 5} {3 7 8} {6 4 11}}

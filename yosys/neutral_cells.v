@@ -1,4 +1,4 @@
-// Kit-neutral cells that the test designs instantiate.
+// Kit-neutral test cells
 module XOR2 (input wire A, input wire B, output wire X);
     assign X = A ^ B;
 endmodule

@@ -5,8 +5,8 @@ namespace eval ::irvex::function {
 
 # PARSING
 
-# Precedence follows OpenSTA. The nots ! and ' bind tightest, then ^,
-# then & * and juxtaposition, then | and +.
+# Bind operators as OpenSTA does, with ^ above & and juxtaposition, so a
+# function means the same here as in STA.
 proc ::irvex::function::parse {text} {
     set tokens {}
     foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_.\[\]]*|[0-9]+|[!'&*|+^()]|[^\sA-Za-z0-9_!'&*|+^()]} $text] {
@@ -30,8 +30,8 @@ proc ::irvex::function::parse {text} {
     return $tree
 }
 
-proc ::irvex::function::Or {text tokens positionVar} {
-    upvar 1 $positionVar position
+proc ::irvex::function::Or {text tokens position_name} {
+    upvar 1 $position_name position
     set tree [And $text $tokens position]
     while {[lindex $tokens $position] in {| +}} {
         incr position
@@ -40,8 +40,8 @@ proc ::irvex::function::Or {text tokens positionVar} {
     return $tree
 }
 
-proc ::irvex::function::And {text tokens positionVar} {
-    upvar 1 $positionVar position
+proc ::irvex::function::And {text tokens position_name} {
+    upvar 1 $position_name position
     set tree [Xor $text $tokens position]
     while 1 {
         set token [lindex $tokens $position]
@@ -55,8 +55,8 @@ proc ::irvex::function::And {text tokens positionVar} {
     return $tree
 }
 
-proc ::irvex::function::Xor {text tokens positionVar} {
-    upvar 1 $positionVar position
+proc ::irvex::function::Xor {text tokens position_name} {
+    upvar 1 $position_name position
     set tree [Not $text $tokens position]
     while {[lindex $tokens $position] eq "^"} {
         incr position
@@ -65,15 +65,15 @@ proc ::irvex::function::Xor {text tokens positionVar} {
     return $tree
 }
 
-proc ::irvex::function::Not {text tokens positionVar} {
-    upvar 1 $positionVar position
+proc ::irvex::function::Not {text tokens position_name} {
+    upvar 1 $position_name position
     set token [lindex $tokens $position]
     if {$token eq "!"} {
         incr position
         return [list not [Not $text $tokens position]]
     }
 
-    # Operand
+    # Operand or bracketed group
     incr position
     if {$token eq "("} {
         set tree [Or $text $tokens position]
@@ -173,8 +173,8 @@ proc ::irvex::function::text {tree} {
         }
     }
 
-    # Operands of lower precedence, and a right operand of equal
-    # precedence, are bracketed so the text parses back to the same tree.
+    # Bracket operands of lower precedence and a right operand of equal
+    # precedence, so the text parses back to the same tree.
     lassign $tree kind left right
     set level [dict get $precedence $kind]
     set left_text [text $left]

@@ -1,13 +1,14 @@
 namespace eval ::irvex::liberty {
-    variable files      ;# normalized path -> whole file text
-    variable headers    ;# normalized path -> header dict
-    variable cells      ;# normalized path, cell name -> cell dict
+    # Caches by normalized path
+    variable files
+    variable headers
+    variable cells
     array set files {}
     array set headers {}
     array set cells {}
 
-    # Comment, string, line continuation, punctuation, word, then the
-    # openings of an unterminated comment or string and a stray backslash.
+    # Match the opening of an unterminated comment or string and a stray
+    # backslash last, so the parser reports them instead of skipping them.
     variable token_pattern {/\*(?:[^*]|\*+[^*/])*\*+/|"(?:[^"\\]|\\.)*"|\\[ \t]*\r?\n|[{}();:,]|(?:[^\s{}();:,"\\/]|/(?!\*))+|/\*|"|\\}
 
     variable threshold_names {
@@ -27,7 +28,7 @@ proc ::irvex::liberty::parse {text {first_line 1}} {
     lindex [Statements $text $source 0] 0
 }
 
-# Line of a character index, counted only when an error is reported
+# Line number of an error
 proc ::irvex::liberty::LineAt {source index} {
     set offset [dict get $source offset]
     if {[dict exists $source variable]} {
@@ -55,12 +56,12 @@ proc ::irvex::liberty::Unquote {token} {
     return $token
 }
 
-# Returns {statements next_token_index}. With first_only set, parsing
-# stops after the first complete top-level statement.
+# Stop after the first top-level statement when first_only is set, so the
+# text that follows a cell group is never parsed.
 proc ::irvex::liberty::Statements {text source first_only} {
     variable token_pattern
 
-    # Tokens
+    # Tokens and their positions
     set tokens {}
     set positions {}
     foreach range [regexp -all -inline -indices $token_pattern $text] {
@@ -88,7 +89,7 @@ proc ::irvex::liberty::Statements {text source first_only} {
     }
     set count [llength $tokens]
 
-    # Statements
+    # Statements and groups
     set stack {}
     set body {}
     set i 0
@@ -138,7 +139,7 @@ proc ::irvex::liberty::Statements {text source first_only} {
             SyntaxError $source $position "expected ':' or '(' after $name"
         }
 
-        # Arguments
+        # Argument list
         set arguments {}
         set j [expr {$i + 2}]
         set expect_value 1
@@ -226,7 +227,7 @@ proc ::irvex::liberty::Numbers {label text} {
     return $numbers
 }
 
-# Unit text such as 1ns or 1kohm, in SI units of BASE
+# Unit text in SI
 proc ::irvex::liberty::UnitScale {label text base} {
     variable prefixes
     if {![regexp {^\s*([-+0-9.eE]+)\s*([A-Za-z]*)\s*$} $text -> number unit]
@@ -275,8 +276,8 @@ proc ::irvex::liberty::Text {key} {
     return ::irvex::liberty::files($key)
 }
 
-# The header ends at the first cell group. It is read in blocks so that
-# the cell data of a large library is never loaded for it.
+# Read the header in blocks up to the first cell group, so the cell data
+# of a large library is never loaded for it.
 proc ::irvex::liberty::HeaderText {key} {
     variable files
     if {[info exists files($key)]} {
@@ -331,7 +332,7 @@ proc ::irvex::liberty::read_header {path} {
     set body [dict get $library body]
     set header [dict create library [lindex [dict get $library args] 0]]
 
-    # Units
+    # Units in SI
     set text_units {}
     foreach {name base required} {
         time_unit s 1 voltage_unit V 1 current_unit A 1
@@ -361,7 +362,7 @@ proc ::irvex::liberty::read_header {path} {
     dict set text_units capacitive_load_unit $arguments
     dict set header text_units $text_units
 
-    # Thresholds
+    # Threshold percentages
     set thresholds {}
     foreach name $threshold_names {
         set value [Simple $body $name]
@@ -381,7 +382,7 @@ proc ::irvex::liberty::read_header {path} {
     }
     dict set header slew_derate $derate
 
-    # Templates
+    # Table templates
     set templates {}
     foreach group [Find $body group lu_table_template] {
         set name [lindex [dict get $group args] 0]
@@ -411,7 +412,8 @@ proc ::irvex::liberty::read_header {path} {
 
 # CELLS
 
-# Offset of the cell group header, found by a plain string search
+# Search for the plain cell name and match the group header only around each
+# hit, which keeps a cell of a large library quick to find.
 proc ::irvex::liberty::CellOffset {variable cell} {
     upvar #0 $variable text
     set escaped [regsub -all {[][{}()*+?.\\^$|]} $cell {\\&}]
@@ -443,8 +445,7 @@ proc ::irvex::liberty::read_cell {path cell} {
         ::irvex::fail CELL "no cell $cell in $key"
     }
 
-    # The group ends before the next cell header, or at the end of the
-    # library for the last cell.
+    # Cell group range
     if {[regexp -indices -line -start [expr {$offset + 4}] {^\s*cell\s*\(} $text next]} {
         set end [expr {[lindex $next 0] - 1}]
     } else {
@@ -498,7 +499,7 @@ proc ::irvex::liberty::read_cell {path cell} {
     return $result
 }
 
-# One arc for each related pin of a timing group
+# Arcs of a timing group
 proc ::irvex::liberty::Arcs {key cell group} {
     set body [dict get $group body]
     set arc [dict create]
@@ -506,7 +507,7 @@ proc ::irvex::liberty::Arcs {key cell group} {
         dict set arc $attribute [Simple $body $attribute]
     }
 
-    # Index of the first table present
+    # Index of first table
     set table ""
     foreach name {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint} {
         set table [lindex [Find $body group $name] 0]

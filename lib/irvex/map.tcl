@@ -1,6 +1,6 @@
 namespace eval ::irvex::map {}
 
-# Maps a design onto one written library with Yosys; returns the cell counts of the mapped netlist.
+# Mapping with Yosys
 proc ::irvex::map::run {liberty netlist top folder} {
     if {[auto_execok yosys] eq ""} {
         ::irvex::fail TOOL "yosys is not on PATH"
@@ -28,7 +28,8 @@ proc ::irvex::map::run {liberty netlist top folder} {
         ::irvex::fail MAP "yosys failed on $netlist with $liberty: [string trim $message] (log $log)"
     }
 
-    # ABC's scorr step says this of every design without flip-flops; it is no remark on the library.
+    # Pass over the warning that the network is combinational, which ABC's scorr step gives for every
+    # design without flip-flops.
     set text [::irvex::read_file $log]
     foreach line [split $text \n] {
         if {[string match -nocase "*warning*" $line] && ![string match "ABC: Warning: The network is combinational*" $line]} {

@@ -2,9 +2,8 @@ package require json
 
 namespace eval ::irvex::pending {
     # ACCURACY GATES
-    # A gate is judged by signoff checks (CHECK or CHECK:ITEM patterns of a row key), by the tcltest cases
-    # that carry the gate constraint in its test file, or by a signoff configuration of its own. While it is
-    # not built, one row stands for it. Rows are matched to gates by key, never by their words.
+    # Match rows to gates by key and never by their words, so a miss fails however it is worded. While a
+    # gate is not built, the one row named in it stands for it.
     variable gates {
         extracted-median {
             about "median error against the kit's tables on extracted netlists, 10 %"
@@ -33,7 +32,7 @@ namespace eval ::irvex::pending {
         }
     }
 
-    # Checks of signoff that a row may name
+    # Signoff checks
     variable signoff_checks {
         lock logic liberty arcs reference spec rebuilt goals faults
         drc abutment lvs pex lef original routed
@@ -42,7 +41,7 @@ namespace eval ::irvex::pending {
 
 # ROWS
 
-# Rows of signoff/pending as {key reason line}
+# Rows of signoff/pending
 proc ::irvex::pending::parse {text path} {
     set rows {}
     set number 0
@@ -64,7 +63,7 @@ proc ::irvex::pending::parse {text path} {
 
 # GATE CASES
 
-# Words of one Tcl command as its parser splits them, with braces and quotes taken off and nothing substituted
+# Split words as the Tcl parser does but substitute nothing, so a test file is read without running it.
 proc ::irvex::pending::words {command} {
     set words {}
     set length [string length $command]
@@ -126,7 +125,7 @@ proc ::irvex::pending::words {command} {
     }
 }
 
-# Names of the test cases in each file of the folder whose constraints hold "gate", wherever the option stands
+# Gate cases by file
 proc ::irvex::pending::gate_cases {folder} {
     set cases [dict create]
     foreach path [lsort [glob -nocomplain -directory $folder -type f *.test]] {
@@ -158,7 +157,7 @@ proc ::irvex::pending::gate_cases {folder} {
     return $cases
 }
 
-# Built when its configuration exists or its test file holds a gate case
+# Whether a gate is built
 proc ::irvex::pending::gate_built {gate context} {
     if {[dict exists $gate configuration]} {
         return [file exists [file join [dict get $context signoff] [dict get $gate configuration]]]
@@ -170,7 +169,7 @@ proc ::irvex::pending::gate_built {gate context} {
     return 1
 }
 
-# The gate whose signoff check, goal or gate case the key names, or ""
+# Gate named by a key
 proc ::irvex::pending::gate_of {key context} {
     variable gates
     set fields [split $key :]
@@ -207,7 +206,7 @@ proc ::irvex::pending::gate_of {key context} {
 
 # RUN PARTS
 
-# Cells of each merged library of the run, with the related and output pin of every timing group
+# Arcs of each library cell
 proc ::irvex::pending::library_parts {path} {
     set tree [::irvex::liberty::parse [::irvex::read_file $path]]
     set parts [dict create]
@@ -231,8 +230,7 @@ proc ::irvex::pending::library_parts {path} {
     return $parts
 }
 
-# Worst arcs item of every cell and corner in a signoff report: its error against the nearest ngspice value,
-# its share of the bound of 5 % or 2 ps, and whether signoff passed every item of that cell and corner.
+# Worst arcs item by part
 proc ::irvex::pending::side_figures {path} {
     if {![file exists $path]} {
         ::irvex::fail FILE "no side sign-off report $path"
@@ -286,7 +284,7 @@ proc ::irvex::pending::verdict {row status message} {
     dict create key $key reason $reason line $number status $status message $message
 }
 
-# A left-out row names a part of the run that the merged library lacks and gives its error as a number.
+# Judging a left-out row
 proc ::irvex::pending::judge_left_out {row part context} {
     lassign $row key reason
     if {![regexp {^[-+]?[0-9]+(\.[0-9]+)?\s*%} $reason]} {
@@ -392,7 +390,7 @@ proc ::irvex::pending::judge_row {row context} {
     verdict $row ok "signoff row"
 }
 
-# Every cell and corner of the run is in its merged library or stands on the list as left out.
+# Missing parts without rows
 proc ::irvex::pending::unlisted_parts {verdicts context} {
     if {![dict exists $context run]} {
         return {}
@@ -421,8 +419,7 @@ proc ::irvex::pending::unlisted_parts {verdicts context} {
     return $missing
 }
 
-# Judges every row. The context holds the tests and signoff folders and the gate cases, and it may hold the
-# run (cells, corners and the parts of each merged library) and the side figures of left-out cells.
+# Judging all rows
 proc ::irvex::pending::judge {rows context} {
     if {![dict exists $context cases]} {
         dict set context cases [gate_cases [dict get $context tests]]
@@ -431,7 +428,7 @@ proc ::irvex::pending::judge {rows context} {
     list $verdicts [unlisted_parts $verdicts $context]
 }
 
-# The run of one kit: its cells and corners with the parts of each merged library found in the build
+# Run of one kit
 proc ::irvex::pending::run {build kit corners cells} {
     set libraries [dict create]
     foreach corner $corners {

@@ -1,6 +1,6 @@
 namespace eval ::irvex::table {}
 
-# Tcl takes Inf and NaN for doubles, and a table must hold neither.
+# Refuse Inf and NaN, which Tcl takes for doubles but a table must not hold.
 proc ::irvex::table::finite {text} {
     if {![::irvex::is_number $text]} {
         return 0
@@ -48,9 +48,8 @@ proc ::irvex::table::check {index_1 index_2 values} {
     }
 }
 
-# Lower point of the interval used for x. Outside the index the end
-# interval is used, so the weight runs past 0 or 1 and the value is
-# extrapolated linearly, as OpenSTA does.
+# Use the end interval outside the index, so the weight runs past 0 or 1
+# and the lookup extrapolates linearly as OpenSTA does.
 proc ::irvex::table::interval {index x} {
     set last [expr {[llength $index] - 2}]
     set lower 0
@@ -84,15 +83,15 @@ proc ::irvex::table::lookup {index_1 index_2 values x y} {
         return [expr {(1.0 - $weight) * [lindex $values $i 0] + $weight * [lindex $values $i+1 0]}]
     }
 
-    # Bilinear
+    # Bilinear interpolation
     lassign [interval $index_1 $x] i weight_1
     lassign [interval $index_2 $y] j weight_2
-    set v00 [lindex $values $i $j]
-    set v01 [lindex $values $i $j+1]
-    set v10 [lindex $values $i+1 $j]
-    set v11 [lindex $values $i+1 $j+1]
-    expr {(1.0 - $weight_1) * (1.0 - $weight_2) * $v00
-          + (1.0 - $weight_1) * $weight_2 * $v01
-          + $weight_1 * (1.0 - $weight_2) * $v10
-          + $weight_1 * $weight_2 * $v11}
+    set value_00 [lindex $values $i $j]
+    set value_01 [lindex $values $i $j+1]
+    set value_10 [lindex $values $i+1 $j]
+    set value_11 [lindex $values $i+1 $j+1]
+    expr {(1.0 - $weight_1) * (1.0 - $weight_2) * $value_00
+          + (1.0 - $weight_1) * $weight_2 * $value_01
+          + $weight_1 * (1.0 - $weight_2) * $value_10
+          + $weight_1 * $weight_2 * $value_11}
 }

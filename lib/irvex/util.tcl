@@ -43,7 +43,7 @@ proc ::irvex::write_file {path text} {
     file rename -force $temporary $path
 }
 
-# A shell splits "-cells {a b}" into "{a" and "b}"; join such words again.
+# Join a braced list again, since a shell splits -cells {a b} into the words "{a" and "b}".
 proc ::irvex::shell_words {words} {
     set result {}
     set pending ""
