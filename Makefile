@@ -9,16 +9,24 @@ SIGNOFF_sky130A := signoff/sky130-ci.toml
 LIMITS_sky130A := signoff/sky130-ci.limits.toml
 SAMPLE_sky130A := irvex_sky130A_tt_025C_1v80.lib
 
+# Wall time of the characterisation against summed ngspice time over the workers plus one model load
+SCHEDULING_LIMIT := 1.3
+
 SIDE := $(BUILD)/side
 SIDE_NAME := $(KIT)-left-out
 SIDE_REPORT := $(BUILD)/signoff/$(SIDE_NAME)/report.json
 
 IRVEX := tclsh bin/irvex
 JOBS_OPTION := $(if $(JOBS),-jobs $(JOBS))
-STEP = @printf '\n== %s\n' '$(1)'; date +%s > $(BUILD)/.step
-TIME = @printf '== %s took %s s\n' '$(1)' $$(( $$(date +%s) - $$(cat $(BUILD)/.step) ))
 
-.PHONY: lib fit merge side check test signoff samples map pending tools
+# One step of make check, timed
+define CHECK_STEP
+@printf '\n== %s\n' '$(1)'; date +%s > $(BUILD)/.step
+@$(MAKE) --no-print-directory $(2)
+@printf '== %s took %s s\n' '$(1)' $$(( $$(date +%s) - $$(cat $(BUILD)/.step) ))
+endef
+
+.PHONY: lib fit merge side check test signoff samples map pending tools benchmark
 
 lib: tools fit merge
 
@@ -36,6 +44,9 @@ merge:
 # The committed sample is rebuilt by every CI run; signoff's rebuilt check compares the two.
 samples: merge
 	cp $(BUILD)/lib/$(KIT)/tt_025C_1v80/$(SAMPLE_$(KIT)) lib/samples/
+
+benchmark:
+	$(IRVEX) benchmark -kit $(KIT) -limit $(SCHEDULING_LIMIT)
 
 map:
 	$(IRVEX) map -kit $(KIT) -corners {$(CORNERS_$(KIT))} -netlist tests/cases/parity4.v
@@ -69,22 +80,38 @@ signoff:
 
 check: tools
 	@mkdir -p $(BUILD)
-	$(call STEP,tcltest)
-	@$(MAKE) --no-print-directory test
-	$(call TIME,tcltest)
-	$(call STEP,characterisation)
-	@$(MAKE) --no-print-directory lib
-	$(call TIME,characterisation)
-	$(call STEP,left-out cells)
-	@$(MAKE) --no-print-directory side
-	$(call TIME,left-out cells)
-	$(call STEP,yosys map)
-	@$(MAKE) --no-print-directory map
-	$(call TIME,yosys map)
-	$(call STEP,pending)
-	@$(MAKE) --no-print-directory pending
-	$(call TIME,pending)
-	$(call STEP,signoff)
-	@$(MAKE) --no-print-directory signoff
-	$(call TIME,signoff)
+	$(call CHECK_STEP,tcltest,test)
+	$(call CHECK_STEP,characterisation,lib)
+	$(call CHECK_STEP,benchmark,benchmark)
+	$(call CHECK_STEP,left-out cells,side)
+	$(call CHECK_STEP,yosys map,map)
+	$(call CHECK_STEP,pending,pending)
+	$(call CHECK_STEP,signoff,signoff)
 	@tail -n 1 $(BUILD)/signoff-$(KIT).txt
+
+# INDEX STUDY
+# The CI sample on an index split once more than the written one, with the written index interpolated at the
+# new points. It takes tens of minutes of ngspice, so make check leaves it out.
+INDEX_STUDY := $(BUILD)/index-study
+
+.PHONY: index-study hold-study
+
+index-study: tools
+	$(IRVEX) fit -kit $(KIT) -cells {$(CELLS_$(KIT))} -corners {$(CORNERS_$(KIT))} -refine 1 -build $(INDEX_STUDY) $(JOBS_OPTION)
+	$(IRVEX) merge -kit $(KIT) -corners {$(CORNERS_$(KIT))} -build $(INDEX_STUDY)
+	@status=0; for corner in $(CORNERS_$(KIT)); do \
+	  $(IRVEX) index -lib $(INDEX_STUDY)/lib/$(KIT)/$$corner/irvex_$(KIT)_$$corner.lib || status=1; \
+	done; exit $$status
+
+# HOLD STUDY
+# ngspice reads .spiceinit from the folder it starts in, so the deck runs in a folder of its own.
+HOLD_STUDY := $(BUILD)/hold-study
+
+hold-study: tools
+	@mkdir -p $(HOLD_STUDY)
+	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(HOLD_STUDY)/.spiceinit
+	cd $(HOLD_STUDY) && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/tests/cases/xor2_hold.sp > xor2_hold.log 2>&1 \
+	    || { tail -n 20 xor2_hold.log; exit 1; }
+	@! grep -inE 'error|failed' $(HOLD_STUDY)/xor2_hold.log || { echo "ngspice reported a failure in $(HOLD_STUDY)/xor2_hold.log"; exit 1; }
+	@grep '^hold ' $(HOLD_STUDY)/xor2_hold.log
+	@test $$(grep -c '^hold ' $(HOLD_STUDY)/xor2_hold.log) -eq 4 || { echo "xor2_hold.sp did not print its four rows"; exit 1; }

@@ -1,4 +1,4 @@
-.lib "@MODELS@" @SECTION@
+@MODELS@
 .include "@NETLIST@"
 .temp @TEMP@
 * At -40 C gmin, not leakage, sets part of the DC voltage of a floating stack node, so it is fixed here.

@@ -1,18 +1,23 @@
 dict set kit name sky130A
-dict set kit signoff_kit sky130hd
-dict set kit library sky130_fd_sc_hd
 dict set kit liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 dict set kit netlist [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 dict set kit lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
-dict set kit models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-dict set kit sections {tt tt ss ss ff ff}
+
+# MODELS
+set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+dict set kit models [dict create \
+    tt [list [list $models tt]] \
+    ss [list [list $models ss]] \
+    ff [list [list $models ff]]]
+unset models
+
 dict set kit spiceinit {
     set ngbehavior=hsa
     set ng_nomodcheck
 }
 
 # SUPPLIES
-# Every supply and bias pin follows the corner: "vdd" or ground.
+# Supply and bias levels
 dict set kit supplies {VPWR vdd VPB vdd VGND 0 VNB 0}
 
 # KIT CORNERS
@@ -22,13 +27,23 @@ dict set kit corners {
     ff_n40C_1v95 {process ff temp -40 vdd 1.95}
 }
 
-# The models are qualified from -40 to 125 C; hotter corners are extrapolated.
+# The models are qualified from -40 to 125 C, so hotter corners are marked as extrapolation.
 dict set kit qualified_temps {-40 125}
+
+# WINDOWS
+# A window is two ramps plus window_factor C V / I_on, with C the load plus self_capacitance. Both
+# values were chosen on sky130_fd_sc_hd cells, so another kit sets its own.
+dict set kit window_factor 6
+dict set kit self_capacitance 2e-15
+
+# SCHEDULING
+# Mean ngspice time of one transient in the CI sample
+dict set kit seconds_per_transient 0.066
 
 # INDEX REFINEMENT
 # Every interval of the kit's 7x7 index is split at its midpoint on both axes, and those of the
 # inverters twice, because the kit's index cannot be interpolated within the arcs bound at
-# tt_025C_1v80. The figures are in doc/characterisation.rst.
+# tt_025C_1v80. The figures are in the characterisation note, section Index.
 dict set kit index_halvings {
     default 1
     sky130_fd_sc_hd__inv_1 2

@@ -186,45 +186,45 @@ set two_states {
 }
 
 test worst-1.1 {the larger delay at each entry with the slew of that state} -body {
-    ::irvex::arcs::worst $two_states
+    ::irvex::model::worst $two_states
 } -result {delay {{3.0 4.0} {2.0 5.5}} slew {{30 41} {20 55}} state {{first second} {first second}}}
 
 test worst-1.2 {the states in the other order} -body {
-    ::irvex::arcs::worst [dict create second [dict get $two_states second] first [dict get $two_states first]]
+    ::irvex::model::worst [dict create second [dict get $two_states second] first [dict get $two_states first]]
 } -result {delay {{3.0 4.0} {2.0 5.5}} slew {{30 41} {22 55}} state {{first second} {second second}}}
 
 test worst-1.3 {a single state} -body {
-    ::irvex::arcs::worst {only {delay {{1e-10}} slew {{2e-10}}}}
+    ::irvex::model::worst {only {delay {{1e-10}} slew {{2e-10}}}}
 } -result {delay 1e-10 slew 2e-10 state only}
 
 test worst-2.1 {a missing entry fails} -body {
-    ::irvex::arcs::worst {
+    ::irvex::model::worst {
         first  {delay {{3.0 1.0} {2.0 5.0}} slew {{30 10} {20 50}}}
         second {delay {{2.0 4.0} {2.0}} slew {{21 41} {22 55}}}
     }
 } -returnCodes error -match glob -result {irvex: state second: delay row 1 has 1 entries, not 2}
 
 test worst-2.2 {a failed measure fails} -body {
-    ::irvex::arcs::worst {
+    ::irvex::model::worst {
         first  {delay {{3.0 1.0} {2.0 5.0}} slew {{30 10} {20 failed}}}
         second {delay {{2.0 4.0} {2.0 5.5}} slew {{21 41} {22 55}}}
     }
 } -returnCodes error -match glob -result {irvex: state first: slew entry (1, 1) is 'failed', not a number}
 
 test worst-2.3 {a missing slew table fails} -body {
-    ::irvex::arcs::worst {first {delay {{1.0}}}}
+    ::irvex::model::worst {first {delay {{1.0}}}}
 } -returnCodes error -match glob -result {irvex: state first has no slew table}
 
 test worst-2.4 {not a number fails} -body {
-    ::irvex::arcs::worst {first {delay {{NaN}} slew {{1.0}}}}
+    ::irvex::model::worst {first {delay {{NaN}} slew {{1.0}}}}
 } -returnCodes error -match glob -result {irvex: state first: delay entry (0, 0) is 'NaN', not a number}
 
 test worst-2.5 {a missing row fails} -body {
-    ::irvex::arcs::worst {first {delay {{1.0} {2.0}} slew {{1.0}}}}
+    ::irvex::model::worst {first {delay {{1.0} {2.0}} slew {{1.0}}}}
 } -returnCodes error -match glob -result {irvex: state first: slew table has 1 rows, not 2}
 
 test worst-2.6 {no states fail} -body {
-    ::irvex::arcs::worst {}
+    ::irvex::model::worst {}
 } -returnCodes error -match glob -result {irvex: no states to choose from}
 
 cleanupTests

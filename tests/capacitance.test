@@ -23,12 +23,14 @@ set bound 0.005
 proc charge_over_swing {cell} {
     global kit corner build
     set plan [::irvex::characterise::prepare $kit $cell]
-    set folder [lsearch -inline [::irvex::characterise::write_decks $build $kit $corner $plan] *capacitance]
+    set deck [lindex [::irvex::characterise::decks $kit $corner $plan] end]
+    set folder [file join $build charge $cell]
+    ::irvex::characterise::write_piece $folder $kit $corner $plan [dict merge $deck {first 0 last 0 piece 1 pieces 1}]
     set status [::irvex::pool::run [list $folder] 1]
-    if {[dict get $status $folder] != 0} {
-        error "ngspice exited [dict get $status $folder] in $folder"
+    if {[dict get $status $folder status] != 0} {
+        error "ngspice exited [dict get $status $folder status] in $folder"
     }
-    list $plan [::irvex::characterise::capacitances $build $kit $corner $plan]
+    list $plan [::irvex::model::capacitances $plan $folder [dict get $corner vdd]]
 }
 
 # ADMITTANCE ALONG THE TRANSFER CURVE
@@ -46,7 +48,7 @@ proc admittance_curve {plan case} {
         lappend sides "v_$pin $pin 0 dc [::irvex::deck::number [expr {$level ? $vdd : 0.0}]]"
     }
     set loads {}
-    dict for {pin data} [dict get $plan cell_dict pins] {
+    dict for {pin data} [dict get $plan cell_data pins] {
         if {[dict get $data direction] eq "output"} {
             lappend loads "cload_$pin $pin 0 $load"
         }
@@ -56,7 +58,7 @@ proc admittance_curve {plan case} {
         lappend biases [::irvex::deck::number [expr {$vdd * $k / double($steps)}]]
     }
 
-    set fields [::irvex::deck::netlist_fields $kit $corner [dict get $plan header] $cell [dict get $plan cell_dict]]
+    set fields [::irvex::deck::netlist_fields $kit $corner [dict get $plan header] $cell [dict get $plan cell_data]]
     set fields [dict merge $fields [dict create RELATED $related SIDES [join $sides \n] LOADS [join $loads \n] \
         BIASES [join $biases]]]
     set mapping {}
@@ -72,8 +74,8 @@ proc admittance_curve {plan case} {
     ::irvex::write_file [file join $folder deck.sp] $text
     ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
     set status [::irvex::pool::run [list $folder] 1]
-    if {[dict get $status $folder] != 0} {
-        error "ngspice exited [dict get $status $folder] in $folder"
+    if {[dict get $status $folder status] != 0} {
+        error "ngspice exited [dict get $status $folder status] in $folder"
     }
     set log [file join $folder deck.log]
     set text [::irvex::read_file $log]
@@ -179,11 +181,11 @@ set inverter [::irvex::characterise::prepare $kit sky130_fd_sc_hd__inv_1]
 # One charge line as the capacitance deck echoes it, at the deck's middle slew and load
 proc written_log {up down} {
     global written kit corner inverter
-    set folder [::irvex::characterise::run_folder $written $kit $corner sky130_fd_sc_hd__inv_1 capacitance]
+    set folder [file join $written sky130_fd_sc_hd__inv_1 capacitance]
     set slew [::irvex::deck::number [::irvex::characterise::middle [dict get $inverter slews]]]
     set load [::irvex::deck::number [::irvex::characterise::middle [dict get $inverter loads]]]
     ::irvex::write_file [file join $folder deck.log] "irvex_charge 0 $slew $load $up $down 0\n"
-    ::irvex::characterise::capacitances $written $kit $corner $inverter
+    ::irvex::model::capacitances $inverter $folder [dict get $corner vdd]
 }
 
 test capacitance-3.1 {a negative charge up and a positive charge down give the charge over V_dd} -body {

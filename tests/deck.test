@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] .. lib irvex irv
 set kit [::irvex::kit::load sky130A]
 set header [::irvex::liberty::read_header [dict get $kit liberty]]
 set cell sky130_fd_sc_hd__xor2_1
-set cell_dict [::irvex::liberty::read_cell [dict get $kit liberty] $cell]
+set cell_data [::irvex::liberty::read_cell [dict get $kit liberty] $cell]
 set corner [::irvex::kit::corner $kit hot_1v2]
 set cases [list \
     [dict create related A output X side {B 0} sense positive_unate] \
@@ -32,59 +32,59 @@ test deck-1.3 {unequal rise and fall swings are refused} -body {
 # ARC DECK
 
 test deck-2.1 {the arc deck loads the models once and sets the temperature} -body {
-    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11 1.5e-9} {5e-16 7.7e-14}]
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases {1e-11 1.5e-9} {5e-16 7.7e-14}]
     list [regexp -all -line {^\.lib } $text] [regexp -all -line {^\.include } $text] \
         [regexp -all -line {^\.temp 125$} $text] [string first "* irvex arc $cell related A at hot_1v2" $text]
 } -result {1 1 1 0}
 
 test deck-2.2 {the side input is held at the rail its state names} -body {
-    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases {1e-11} {5e-16}]
     list [regexp {CASE 0: A to X, B=0\nalterparam from_B = 0\nalterparam to_B = 0\n} $text] \
         [regexp {CASE 1: A to X, B=1\nalterparam from_B = 1.2\nalterparam to_B = 1.2\n} $text]
 } -result {1 1}
 
 test deck-2.2b {each edge starts from the DC point of the level before it} -body {
-    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict [lrange $cases 0 0] {1e-11} {5e-16}]
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_data [lrange $cases 0 0] {1e-11} {5e-16}]
     list [regexp {UP EDGE FROM THE DC OPERATING POINT\n  alterparam from_A = 0\n  alterparam to_A = 1.2\n} $text] \
         [regexp {DOWN EDGE FROM THE DC OPERATING POINT\n  alterparam from_A = 1.2\n  alterparam to_A = 0\n} $text] \
         [regexp -all {\n   tran } $text]
 } -result {1 1 2}
 
 test deck-2.3 {the output edges follow the sense} -body {
-    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases {1e-11} {5e-16}]
     list [regexp {meas tran delay_up trig v\(A\) val=0.6 rise=1 targ v\(X\) val=0.6 rise=1} $text] \
         [regexp {meas tran delay_up trig v\(A\) val=0.6 rise=1 targ v\(X\) val=0.6 fall=1} $text] \
         [regexp {meas tran slew_up trig v\(X\) val=0.96 fall=1 targ v\(X\) val=0.24 fall=1} $text]
 } -result {1 1 1}
 
 test deck-2.4 {the instance follows the netlist's port order} -body {
-    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases {1e-11} {5e-16}]
     regexp -line -inline {^x_cell .*$} $text
 } -result {{x_cell A B VGND VNB VPB VPWR X sky130_fd_sc_hd__xor2_1}}
 
 test deck-2.5 {a deck of two related pins is refused} -body {
     set other [list [lindex $cases 0] [dict create related B output X side {A 0} sense positive_unate]]
-    ::irvex::deck::arc $kit $corner $header $cell $cell_dict $other {1e-11} {5e-16}
+    ::irvex::deck::arc $kit $corner $header $cell $cell_data $other {1e-11} {5e-16}
 } -returnCodes error -match glob -result {irvex: an arc deck takes one related pin*}
 
 test deck-2.6 {a case with no level for a side input is refused} -body {
-    ::irvex::deck::arc $kit $corner $header $cell $cell_dict [list [dict create related A output X side {} sense positive_unate]] {1e-11} {5e-16}
+    ::irvex::deck::arc $kit $corner $header $cell $cell_data [list [dict create related A output X side {} sense positive_unate]] {1e-11} {5e-16}
 } -returnCodes error -result {irvex: case 0 gives no level for input B}
 
 test deck-2.7 {no subcircuit of ours carries m=} -body {
-    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases {1e-11} {5e-16}]
     regexp -nocase -line {^x\S*\s.*\sm=} $text
 } -result 0
 
 test deck-2.8 {each transient echoes its window and the output's distance from its rail} -body {
-    set text [::irvex::deck::arc $kit $corner $header $cell $cell_dict [lrange $cases 0 0] {1e-11} {5e-16}]
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_data [lrange $cases 0 0] {1e-11} {5e-16}]
     list [regexp -all {\n   echo irvex_window 0 (up|down) \$s \$c \$window \$step \$drive_(up|down) \$distance\n} $text] \
         [regexp -all {\n     echo irvex_unsettled 0 (up|down) \$s \$c \$distance\n} $text]
 } -result {2 2}
 
 test deck-2.9 {gmin is fixed at 1e-12 in the arc and capacitance decks} -body {
-    set arc [::irvex::deck::arc $kit $corner $header $cell $cell_dict $cases {1e-11} {5e-16}]
-    set capacitance [::irvex::deck::capacitance $kit $corner $header $cell $cell_dict [lrange $cases 0 0] 1e-11 5e-16]
+    set arc [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases {1e-11} {5e-16}]
+    set capacitance [::irvex::deck::capacitance $kit $corner $header $cell $cell_data [lrange $cases 0 0] 1e-11 5e-16]
     list [regexp -all -line {^\.option .*\mgmin=1e-12\M} $arc] [regexp -all -line {^\.option .*\mgmin=1e-12\M} $capacitance]
 } -result {1 1}
 

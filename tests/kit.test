@@ -15,8 +15,37 @@ test corners-1.2 {a kit name with a path in it is refused} -body {
 } -returnCodes error -match glob -result {irvex: unknown kit*}
 
 test corners-1.3 {the sky130A files are readable} -body {
-    lmap key {liberty netlist lef models} {file readable [dict get $kit $key]}
+    concat [lmap key {liberty netlist lef} {file readable [dict get $kit $key]}] \
+        [lmap pair [::irvex::kit::models $kit [::irvex::kit::corner $kit tt_025C_1v80]] {file readable [lindex $pair 0]}]
 } -result {1 1 1 1}
+
+test corners-1.4 {a kit without a deck setting is refused by the setting's name} -body {
+    ::irvex::kit::check nokit [dict remove $kit self_capacitance]
+} -returnCodes error -result {irvex: kit nokit sets no self_capacitance}
+
+test corners-1.5 {a deck setting that is not a positive number is refused} -body {
+    lmap value {0 -6 6x} {
+        catch {::irvex::kit::check nokit [dict replace $kit window_factor $value]} message
+        set message
+    }
+} -result {{irvex: kit nokit: window_factor '0' is not a positive number} {irvex: kit nokit: window_factor '-6' is not a positive number} {irvex: kit nokit: window_factor '6x' is not a positive number}}
+
+test corners-1.6 {a model entry that is not a file and a section, or an unreadable file, is refused} -body {
+    set lone [dict replace $kit models [dict create tt [list [list /nowhere]]]]
+    set missing [dict replace $kit models [dict create tt [list [list /nowhere/models.lib tt]]]]
+    list [catch {::irvex::kit::check nokit $lone} first] $first [catch {::irvex::kit::check nokit $missing} second] $second
+} -result {1 {irvex: kit nokit: process tt model entry '/nowhere' is not a file and a section} 1 {irvex: kit nokit: cannot read its model file /nowhere/models.lib}}
+
+test corners-1.7 {every model file of a process reaches the deck, each with its section} -body {
+    set two [dict replace $kit models [dict create tt [list [lindex [dict get $kit models tt] 0] \
+        [list [dict get $kit netlist] extra]]]]
+    set corner [::irvex::kit::corner $two tt_025C_1v80]
+    set fields [::irvex::deck::netlist_fields $two $corner [::irvex::liberty::read_header [dict get $kit liberty]] \
+        sky130_fd_sc_hd__inv_1 [::irvex::liberty::read_cell [dict get $kit liberty] sky130_fd_sc_hd__inv_1]]
+    lmap {line file section} [regexp -all -inline -line {^\.lib "[^"]*/([^/"]+)" (\S+)$} [dict get $fields MODELS]] {
+        list $file $section
+    }
+} -result {{sky130.lib.spice tt} {sky130_fd_sc_hd.spice extra}}
 
 # CORNER NAMES
 
@@ -33,8 +62,8 @@ test corners-2.2 {a grid corner name reads back to its temperature and supply} -
 
 test corners-2.3 {kit corners come from the kit file} -body {
     set corner [::irvex::kit::corner $kit ss_100C_1v60]
-    list [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] [::irvex::kit::model_section $kit $corner]
-} -result {ss 100 1.6 ss}
+    list [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] [::irvex::kit::models $kit $corner]
+} -match glob -result {ss 100 1.6 {{*/sky130.lib.spice ss}}}
 
 test corners-2.4 {125 C is the last qualified temperature} -body {
     list [dict get [::irvex::kit::grid_corner $kit 125 1.2] extrapolated] \

@@ -132,7 +132,7 @@ proc library {name corner_name temp vdd extrapolated cells} {
         lappend fragments $path
     }
     set out [file join $folder irvex_sky130A_$corner_name.lib]
-    ::irvex::libwrite::merge [file join $folder header.lib] $fragments $out
+    ::irvex::merge::join_fragments [file join $folder header.lib] $fragments $out
     return $out
 }
 
@@ -595,10 +595,10 @@ test libwrite-5.1 {merge puts cells in name order and closes the library} -body 
         ::irvex::libwrite::write_file $path [::irvex::libwrite::cell $cell]
         lappend fragments $path
     }
-    ::irvex::libwrite::merge [file join $folder header.lib] $fragments [file join $folder out.lib]
+    ::irvex::merge::join_fragments [file join $folder header.lib] $fragments [file join $folder out.lib]
     set text [::irvex::read_file [file join $folder out.lib]]
     list [lmap {match name} [regexp -all -inline {\n    cell \("([^"]+)"\)} $text] {set name}] \
-        [string range $text end-2 end] [lindex [::irvex::libwrite::braces $text] 0] \
+        [string range $text end-2 end] [lindex [::irvex::merge::braces $text] 0] \
         [file exists [file join $folder out.lib.tmp]]
 } -result [list {irvex_test_and2 irvex_test_inv irvex_test_xor2} "\n\}\n" 0 0]
 
@@ -620,7 +620,7 @@ test libwrite-5.3 {truncated fragment fails and leaves no library} -body {
     ::irvex::libwrite::write_file [file join $folder inv.lib] $text
     ::irvex::libwrite::write_file [file join $folder xor2.lib] [string range [::irvex::libwrite::cell [xor2]] 0 end-7]
     list [catch {
-        ::irvex::libwrite::merge [file join $folder header.lib] \
+        ::irvex::merge::join_fragments [file join $folder header.lib] \
             [list [file join $folder inv.lib] [file join $folder xor2.lib]] [file join $folder out.lib]
     } message] $message [file exists [file join $folder out.lib]] [file exists [file join $folder out.lib.tmp]]
 } -match glob -result {1 {irvex: *xor2.lib does not end in a complete cell group} 0 0}
@@ -629,7 +629,7 @@ test libwrite-5.4 {failed merge keeps the previous library} -body {
     set folder [file join $work truncated]
     ::irvex::libwrite::write_file [file join $folder out.lib] previous
     catch {
-        ::irvex::libwrite::merge [file join $folder header.lib] \
+        ::irvex::merge::join_fragments [file join $folder header.lib] \
             [list [file join $folder inv.lib] [file join $folder xor2.lib]] [file join $folder out.lib]
     }
     ::irvex::read_file [file join $folder out.lib]
@@ -639,48 +639,48 @@ test libwrite-5.5 {fragment cut mid-line fails} -body {
     set folder [file join $work truncated]
     set text [::irvex::libwrite::cell [inverter]]
     ::irvex::libwrite::write_file [file join $folder half.lib] [string range $text 0 [expr {[string length $text] / 2}]]
-    ::irvex::libwrite::merge [file join $folder header.lib] [list [file join $folder half.lib]] [file join $folder half_out.lib]
+    ::irvex::merge::join_fragments [file join $folder header.lib] [list [file join $folder half.lib]] [file join $folder half_out.lib]
 } -returnCodes error -match glob -result {irvex: *half.lib does not end in a complete cell group}
 
 test libwrite-5.6 {text after the cell group fails} -body {
     set folder [file join $work truncated]
     ::irvex::libwrite::write_file [file join $folder tail.lib] "[::irvex::libwrite::cell [inverter]]    cell (\"irvex_test_buf\") \{\n"
-    ::irvex::libwrite::merge [file join $folder header.lib] [list [file join $folder tail.lib]] [file join $folder tail_out.lib]
+    ::irvex::merge::join_fragments [file join $folder header.lib] [list [file join $folder tail.lib]] [file join $folder tail_out.lib]
 } -returnCodes error -match glob -result {irvex: *tail.lib does not end in a complete cell group}
 
 test libwrite-5.7 {two complete cells in one fragment fail} -body {
     set folder [file join $work truncated]
     ::irvex::libwrite::write_file [file join $folder two.lib] "[::irvex::libwrite::cell [inverter]][::irvex::libwrite::cell [and2]]"
-    ::irvex::libwrite::merge [file join $folder header.lib] [list [file join $folder two.lib]] [file join $folder two_out.lib]
+    ::irvex::merge::join_fragments [file join $folder header.lib] [list [file join $folder two.lib]] [file join $folder two_out.lib]
 } -returnCodes error -match glob -result {irvex: *two.lib does not end in a complete cell group}
 
 test libwrite-5.8 {fragment that is no cell group fails} -body {
     set folder [file join $work truncated]
     ::irvex::libwrite::write_file [file join $folder pin.lib] "pin (\"A\") \{\n    direction : input;\n\}\n"
-    ::irvex::libwrite::merge [file join $folder header.lib] [list [file join $folder pin.lib]] [file join $folder pin_out.lib]
+    ::irvex::merge::join_fragments [file join $folder header.lib] [list [file join $folder pin.lib]] [file join $folder pin_out.lib]
 } -returnCodes error -match glob -result {irvex: *pin.lib does not begin with a cell group}
 
 test libwrite-5.9 {same cell twice fails} -body {
     set folder [file join $work truncated]
     ::irvex::libwrite::write_file [file join $folder inv_again.lib] [::irvex::libwrite::cell [inverter]]
-    ::irvex::libwrite::merge [file join $folder header.lib] \
+    ::irvex::merge::join_fragments [file join $folder header.lib] \
         [list [file join $folder inv.lib] [file join $folder inv_again.lib]] [file join $folder twice.lib]
 } -returnCodes error -match glob -result {irvex: *cell irvex_test_inv is in both*}
 
 test libwrite-5.10 {missing fragment fails} -body {
     set folder [file join $work truncated]
-    ::irvex::libwrite::merge [file join $folder header.lib] [list [file join $folder none.lib]] [file join $folder none_out.lib]
+    ::irvex::merge::join_fragments [file join $folder header.lib] [list [file join $folder none.lib]] [file join $folder none_out.lib]
 } -returnCodes error -match glob -result {irvex: *cannot read*none.lib}
 
 test libwrite-5.11 {closed header fails} -body {
     set folder [file join $work truncated]
     ::irvex::libwrite::write_file [file join $folder closed.lib] "[::irvex::read_file [file join $folder header.lib]]\}\n"
-    ::irvex::libwrite::merge [file join $folder closed.lib] [list [file join $folder inv.lib]] [file join $folder closed_out.lib]
+    ::irvex::merge::join_fragments [file join $folder closed.lib] [list [file join $folder inv.lib]] [file join $folder closed_out.lib]
 } -returnCodes error -match glob -result {irvex: *closed.lib is not an open library group}
 
 test libwrite-5.12 {merge without fragments fails} -body {
     set folder [file join $work truncated]
-    ::irvex::libwrite::merge [file join $folder header.lib] {} [file join $folder empty_out.lib]
+    ::irvex::merge::join_fragments [file join $folder header.lib] {} [file join $folder empty_out.lib]
 } -returnCodes error -match glob -result {irvex: *no cell fragments*}
 
 test libwrite-5.13 {write_file leaves no temporary file} -body {
@@ -708,35 +708,35 @@ proc run_build {name cells} {
         set path [::irvex::characterise::fragment_path $build $kit $corner [dict get $cell name]]
         ::irvex::write_file $path [string map {del_1_7_7 irvex_delay_3x3} [::irvex::libwrite::cell $cell]]
     }
-    ::irvex::library::write_manifest $build $kit $corner $cells
+    ::irvex::merge::write_manifest $build $kit $corner $cells
     list $build $kit $corner
 }
 
 test libwrite-7.1 {merge takes the cells of the last fit and names a stale fragment} -body {
     lassign [run_build stale irvex_test_inv] build kit corner
-    lassign [::irvex::library::merge $build $kit $corner] path stale
+    lassign [::irvex::merge::library $build $kit $corner] path stale
     set text [::irvex::read_file $path]
     list [lmap {match name} [regexp -all -inline {\n    cell \("([^"]+)"\)} $text] {set name}] $stale
 } -result {irvex_test_inv irvex_test_xor2}
 
 test libwrite-7.2 {a cell of the last fit with no fragment fails the merge} -body {
     lassign [run_build missing {irvex_test_inv irvex_test_and2}] build kit corner
-    ::irvex::library::merge $build $kit $corner
+    ::irvex::merge::library $build $kit $corner
 } -returnCodes error -match glob -result {irvex: irvex_test_and2 was characterised at tt_025C_1v80 in the last fit but has no fragment *}
 
 test libwrite-7.3 {a build with no manifest is refused} -body {
     lassign [run_build unlisted irvex_test_inv] build kit corner
-    file delete [::irvex::library::manifest_path $build $kit $corner]
-    ::irvex::library::merge $build $kit $corner
+    file delete [::irvex::merge::manifest_path $build $kit $corner]
+    ::irvex::merge::library $build $kit $corner
 } -returnCodes error -match glob -result {irvex: no manifest *: run irvex fit for tt_025C_1v80 first}
 
 test libwrite-7.4 {a garbled or empty manifest is refused} -body {
     lassign [run_build garbled irvex_test_inv] build kit corner
-    set path [::irvex::library::manifest_path $build $kit $corner]
+    set path [::irvex::merge::manifest_path $build $kit $corner]
     ::irvex::write_file $path "irvex_test_inv\nirvex test xor2\n"
-    set one [catch {::irvex::library::merge $build $kit $corner} first]
+    set one [catch {::irvex::merge::library $build $kit $corner} first]
     ::irvex::write_file $path "\n"
-    set two [catch {::irvex::library::merge $build $kit $corner} second]
+    set two [catch {::irvex::merge::library $build $kit $corner} second]
     list $one $first $two $second
 } -match glob -result {1 {irvex: *manifest: 'irvex test xor2' is not a cell name, or is repeated} 1 {irvex: *manifest names no cell}}
 

@@ -20,10 +20,10 @@ set load 2.54232e-14
 
 proc write_point {name cell case slew load} {
     global kit header corner
-    set cell_dict [::irvex::liberty::read_cell [dict get $kit liberty] $cell]
+    set cell_data [::irvex::liberty::read_cell [dict get $kit liberty] $cell]
     set folder [makeDirectory $name]
     ::irvex::write_file [file join $folder deck.sp] \
-        [::irvex::deck::arc $kit $corner $header $cell $cell_dict [list $case] [list $slew] [list $load]]
+        [::irvex::deck::arc $kit $corner $header $cell $cell_data [list $case] [list $slew] [list $load]]
     ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
     return $folder
 }
@@ -31,8 +31,8 @@ proc write_point {name cell case slew load} {
 proc run_decks {folders} {
     set status [::irvex::pool::run $folders 3]
     lmap folder $folders {
-        if {[dict get $status $folder] != 0} {
-            error "ngspice exited [dict get $status $folder] in $folder"
+        if {[dict get $status $folder status] != 0} {
+            error "ngspice exited [dict get $status $folder status] in $folder"
         }
         ::irvex::read_file [file join $folder deck.log]
     }
@@ -53,11 +53,12 @@ proc windows {log} {
 }
 
 proc save_settings {} {
-    lmap name {window_factor retries steps} {set ::irvex::deck::$name}
+    list [dict get $::kit window_factor] $::irvex::deck::retries $::irvex::deck::steps
 }
 
 proc restore_settings {saved} {
-    lassign $saved ::irvex::deck::window_factor ::irvex::deck::retries ::irvex::deck::steps
+    lassign $saved factor ::irvex::deck::retries ::irvex::deck::steps
+    dict set ::kit window_factor $factor
 }
 
 # WINDOW
@@ -82,7 +83,7 @@ test limits-1.1 {the first window is two ramps plus 6 (C + 2 fF) V_dd / I_on, ov
 # third doubling and 0.000241 V after the fourth, found by running the point at factors from 0.065 to 0.14.
 test limits-2.1 {a point that settles on the last allowed doubling is measured} -setup {
     set saved [save_settings]
-    set ::irvex::deck::window_factor 0.095
+    dict set kit window_factor 0.095
 } -body {
     set log [lindex [run_decks [list [write_point doublings_allowed $inverter $inverter_case $slew $load]]] 0]
     set points [parse_point $log $slew $load]
@@ -94,7 +95,7 @@ test limits-2.1 {a point that settles on the last allowed doubling is measured} 
 
 test limits-2.2 {a point that needs one doubling more than allowed fails as unsettled} -setup {
     set saved [save_settings]
-    set ::irvex::deck::window_factor 0.095
+    dict set kit window_factor 0.095
     set ::irvex::deck::retries 3
 } -body {
     set log [lindex [run_decks [list [write_point doublings_short $inverter $inverter_case $slew $load]]] 0]
@@ -110,7 +111,7 @@ test limits-2.2 {a point that needs one doubling more than allowed fails as unse
 # ends 0.01238 V away while the rising output is inside.
 test limits-3.1 {an output that ends just inside the tolerance settles} -setup {
     set saved [save_settings]
-    set ::irvex::deck::window_factor 1.22
+    dict set kit window_factor 1.22
     set ::irvex::deck::retries 0
 } -body {
     set log [lindex [run_decks [list [write_point tolerance_inside $inverter $inverter_case $slew $load]]] 0]
@@ -126,7 +127,7 @@ test limits-3.1 {an output that ends just inside the tolerance settles} -setup {
 
 test limits-3.2 {an output that ends just past the tolerance fails as unsettled} -setup {
     set saved [save_settings]
-    set ::irvex::deck::window_factor 1.21
+    dict set kit window_factor 1.21
     set ::irvex::deck::retries 0
 } -body {
     set log [lindex [run_decks [list [write_point tolerance_past $inverter $inverter_case $slew $load]]] 0]

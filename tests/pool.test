@@ -11,15 +11,88 @@ test pool-1.1 {each run's exit status comes back by folder} -body {
     set missing [makeDirectory missing]
     ::irvex::write_file [file join $good deck.sp] "* trivial deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
     set status [::irvex::pool::run [list $good $missing] 2]
-    list [dict get $status $good] [expr {[dict get $status $missing] != 0}] \
+    list [dict get $status $good status] [expr {[dict get $status $missing status] != 0}] \
         [regexp {v\(a\) = 1} [::irvex::read_file [file join $good deck.log]]]
 } -result {0 1 1}
 
 test pool-1.2 {more workers than runs still ends} -body {
     set good [makeDirectory alone]
     ::irvex::write_file [file join $good deck.sp] "* trivial deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
-    dict get [::irvex::pool::run [list $good] 8] $good
+    dict get [::irvex::pool::run [list $good] 8] $good status
 } -result 0
+
+# ORDER OF NOTICE
+
+# A stand-in ngspice on PATH sleeps for the seconds written in its deck and exits with the status after
+# them, so the lengths and statuses are known.
+proc stand_in {} {
+    set bin [makeDirectory stand_in_bin]
+    set script [file join $bin ngspice]
+    ::irvex::write_file $script "#!/bin/sh\nread seconds status < \"\$2\"\nsleep \"\$seconds\"\necho \"slept in \$PWD\"\nexit \"\${status:-0}\"\n"
+    file attributes $script -permissions 0755
+    return $bin
+}
+
+proc timed_jobs {prefix lengths} {
+    set folders {}
+    set k 0
+    foreach seconds $lengths {
+        set folder [makeDirectory $prefix[incr k]]
+        ::irvex::write_file [file join $folder deck.sp] $seconds\n
+        lappend folders $folder
+    }
+    return $folders
+}
+
+# Ranks of the noticed ends, in the order of the jobs
+proc ranks {lengths} {
+    set path $::env(PATH)
+    set ::env(PATH) [stand_in]:$path
+    try {
+        set folders [timed_jobs job[incr ::batch]_ $lengths]
+        set status [::irvex::pool::run $folders 2]
+    } finally {
+        set ::env(PATH) $path
+    }
+    lmap folder $folders {dict get $status $folder rank}
+}
+
+test pool-3.4 {each deck's own exit status comes back, also when the shell's is 0} -body {
+    set path $::env(PATH)
+    set ::env(PATH) [stand_in]:$path
+    try {
+        set folders [timed_jobs status_ {{0.1 3} {0.1 0}}]
+        set status [::irvex::pool::run $folders 2]
+    } finally {
+        set ::env(PATH) $path
+    }
+    lmap folder $folders {dict get $status $folder status}
+} -result {3 0}
+
+# With two workers the short jobs all end on one worker while the long one runs on the other. A pool
+# that waits for the long job before it notices any later end ranks it ahead of the short jobs after it.
+test pool-3.1 {short jobs after a long one are noticed as they end} -body {
+    ranks {2 0.1 0.1 0.1}
+} -result {4 1 2 3}
+
+test pool-3.2 {a long job between short ones is noticed last} -body {
+    ranks {0.1 2 0.1 0.1}
+} -result {1 4 2 3}
+
+test pool-3.3 {each end is timed from the pool's start} -body {
+    set path $::env(PATH)
+    set ::env(PATH) [stand_in]:$path
+    try {
+        set folders [timed_jobs seconds_ {1.0 0.2}]
+        set status [::irvex::pool::run $folders 2]
+    } finally {
+        set ::env(PATH) $path
+    }
+    lmap folder $folders {
+        set seconds [dict get $status $folder seconds]
+        expr {$seconds >= [lindex [::irvex::read_file [file join $folder deck.sp]] 0] && $seconds < 1.5}
+    }
+} -result {1 1}
 
 # WORKERS
 

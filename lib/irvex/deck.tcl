@@ -1,7 +1,4 @@
 namespace eval ::irvex::deck {
-    # Window sizing and accuracy of every transient
-    variable window_factor 6
-    variable self_capacitance 2e-15
     variable steps 800
     variable retries 4
     variable settle_fraction 0.01
@@ -37,7 +34,7 @@ proc ::irvex::deck::number {value} {
     format %.6g $value
 }
 
-# Ramp from 0 to 100 % whose threshold-to-threshold time, derated, equals the index slew
+# Full-swing ramp per index slew
 proc ::irvex::deck::ramp_factor {header} {
     set thresholds [dict get $header thresholds]
     set swing_rise [expr {[dict get $thresholds slew_upper_threshold_pct_rise] - [dict get $thresholds slew_lower_threshold_pct_rise]}]
@@ -50,7 +47,7 @@ proc ::irvex::deck::ramp_factor {header} {
 
 # NETLIST PARTS
 
-proc ::irvex::deck::netlist_fields {kit corner header cell cell_dict} {
+proc ::irvex::deck::netlist_fields {kit corner header cell cell_data} {
     set vdd [dict get $corner vdd]
     set ports [::irvex::kit::ports $kit $cell]
     set supplies {}
@@ -68,10 +65,10 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_dict} {
             lappend instance_ports $port
             continue
         }
-        if {![dict exists $cell_dict pins $port]} {
+        if {![dict exists $cell_data pins $port]} {
             ::irvex::fail CELL "$cell netlist port $port is neither a supply of the kit nor a Liberty pin"
         }
-        set direction [dict get $cell_dict pins $port direction]
+        set direction [dict get $cell_data pins $port direction]
         switch -- $direction {
             input {
                 lappend inputs ".param from_$port=0 to_$port=0"
@@ -91,7 +88,7 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_dict} {
     }
     dict create \
         CELL $cell CORNER [dict get $corner name] \
-        MODELS [dict get $kit models] SECTION [::irvex::kit::model_section $kit $corner] \
+        MODELS [join [lmap pair [::irvex::kit::models $kit $corner] {format {.lib "%s" %s} {*}$pair}] \n] \
         NETLIST [dict get $kit netlist] TEMP [dict get $corner temp] VDD [number $vdd] \
         TD [number $::irvex::deck::start] RAMP [number [ramp_factor $header]] \
         SUPPLIES [join $supplies \n] INPUTS [join $inputs \n] \
@@ -100,9 +97,9 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_dict} {
 
 # CASE BLOCKS
 
-# One case is one side state and one output. Each edge of the related input runs in its own transient from the
-# DC operating point of the state before it, so no table point depends on how long a previous state was held.
-proc ::irvex::deck::case_block {index case corner header inputs slews loads measures report} {
+# Each edge runs in its own transient from the DC operating point of the state before it, so that no table
+# point depends on how long a previous state was held.
+proc ::irvex::deck::case_block {index case kit corner header inputs slews loads measures report} {
     set vdd [dict get $corner vdd]
     set related [dict get $case related]
     set output [dict get $case output]
@@ -124,8 +121,8 @@ proc ::irvex::deck::case_block {index case corner header inputs slews loads meas
         set state "no side inputs"
     }
     set rising [expr {[dict get $case sense] eq "positive_unate"}]
-    set up [edge_block up 0 $vdd [expr {$rising ? $vdd : 0}] $index $case $corner $header [dict get $measures up]]
-    set down [edge_block down $vdd 0 [expr {$rising ? 0 : $vdd}] $index $case $corner $header [dict get $measures down]]
+    set up [edge_block up 0 $vdd [expr {$rising ? $vdd : 0}] $index $case $kit $corner $header [dict get $measures up]]
+    set down [edge_block down $vdd 0 [expr {$rising ? 0 : $vdd}] $index $case $kit $corner $header [dict get $measures down]]
     fill case.sp [dict create \
         CASE $index RELATED $related OUTPUT $output STATE $state \
         SIDES [join $sides \n] PROBE probe_$output PROBE_SOURCE vprobe_$output \
@@ -134,9 +131,7 @@ proc ::irvex::deck::case_block {index case corner header inputs slews loads meas
         UP $up DOWN $down REPORT $report]
 }
 
-proc ::irvex::deck::edge_block {edge from to level index case corner header measures} {
-    variable window_factor
-    variable self_capacitance
+proc ::irvex::deck::edge_block {edge from to level index case kit corner header measures} {
     variable steps
     variable retries
     variable settle_fraction
@@ -144,7 +139,8 @@ proc ::irvex::deck::edge_block {edge from to level index case corner header meas
     fill edge.sp [dict create \
         EDGE $edge LABEL [string toupper $edge] CASE $index RELATED [dict get $case related] OUTPUT [dict get $case output] \
         FROM [number $from] TO [number $to] LEVEL [number $level] VDD [number $vdd] \
-        RAMP [number [ramp_factor $header]] WINDOW $window_factor SELF [number $self_capacitance] \
+        RAMP [number [ramp_factor $header]] WINDOW [number [dict get $kit window_factor]] \
+        SELF [number [dict get $kit self_capacitance]] \
         STEPS $steps TD [number $::irvex::deck::start] SETTLE [number [expr {$settle_fraction * $vdd}]] \
         RETRIES $retries MEASURES $measures]
 }
@@ -153,7 +149,7 @@ proc ::irvex::deck::threshold {header name vdd} {
     number [expr {[dict get $header thresholds $name] / 100.0 * $vdd}]
 }
 
-# Delay and slew of the output edge in each transient; "up" is the one in which the related input rises.
+# Delay and slew of each edge
 proc ::irvex::deck::arc_measures {index case corner header} {
     set vdd [dict get $corner vdd]
     set related [dict get $case related]
@@ -169,11 +165,11 @@ proc ::irvex::deck::arc_measures {index case corner header} {
     }
     set measures [dict create]
     foreach {window input_edge input_level edge} [list up rise $in_rise $up down fall $in_fall $down] {
-        set out_level [threshold $header output_threshold_pct_$edge $vdd]
+        set output_level [threshold $header output_threshold_pct_$edge $vdd]
         set lower [threshold $header slew_lower_threshold_pct_$edge $vdd]
         set upper [threshold $header slew_upper_threshold_pct_$edge $vdd]
         set lines {}
-        lappend lines "  meas tran delay_$window trig v($related) val=$input_level $input_edge=1 targ v($output) val=$out_level $edge=1"
+        lappend lines "  meas tran delay_$window trig v($related) val=$input_level $input_edge=1 targ v($output) val=$output_level $edge=1"
         if {$edge eq "rise"} {
             lappend lines "  meas tran slew_$window trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1"
         } else {
@@ -198,9 +194,9 @@ proc ::irvex::deck::charge_measures {index case} {
 
 # DECKS
 
-proc ::irvex::deck::input_pins {cell_dict} {
+proc ::irvex::deck::input_pins {cell_data} {
     set pins {}
-    dict for {pin data} [dict get $cell_dict pins] {
+    dict for {pin data} [dict get $cell_data pins] {
         if {[dict get $data direction] eq "input"} {
             lappend pins $pin
         }
@@ -208,17 +204,17 @@ proc ::irvex::deck::input_pins {cell_dict} {
     return $pins
 }
 
-# Every case of one related pin, with the index slews and loads of its groups
-proc ::irvex::deck::arc {kit corner header cell cell_dict cases slews loads} {
-    set fields [netlist_fields $kit $corner $header $cell $cell_dict]
-    set inputs [input_pins $cell_dict]
+# Arc deck of one related pin
+proc ::irvex::deck::arc {kit corner header cell cell_data cases slews loads} {
+    set fields [netlist_fields $kit $corner $header $cell $cell_data]
+    set inputs [input_pins $cell_data]
     set blocks {}
     set related {}
     foreach case $cases {
         set index [llength $blocks]
         lappend related [dict get $case related]
         lassign [arc_measures $index $case $corner $header] measures report
-        lappend blocks [case_block $index $case $corner $header $inputs $slews $loads $measures $report]
+        lappend blocks [case_block $index $case $kit $corner $header $inputs $slews $loads $measures $report]
     }
     if {[llength [lsort -unique $related]] != 1} {
         ::irvex::fail DECK "an arc deck takes one related pin, not [lsort -unique $related]"
@@ -229,14 +225,14 @@ proc ::irvex::deck::arc {kit corner header cell cell_dict cases slews loads} {
     fill arc.sp $fields
 }
 
-proc ::irvex::deck::capacitance {kit corner header cell cell_dict cases slew load} {
-    set fields [netlist_fields $kit $corner $header $cell $cell_dict]
-    set inputs [input_pins $cell_dict]
+proc ::irvex::deck::capacitance {kit corner header cell cell_data cases slew load} {
+    set fields [netlist_fields $kit $corner $header $cell $cell_data]
+    set inputs [input_pins $cell_data]
     set blocks {}
     foreach case $cases {
         set index [llength $blocks]
         lassign [charge_measures $index $case] measures report
-        lappend blocks [case_block $index $case $corner $header $inputs [list $slew] [list $load] $measures $report]
+        lappend blocks [case_block $index $case $kit $corner $header $inputs [list $slew] [list $load] $measures $report]
     }
     dict set fields CASES [join $blocks \n]
     dict set fields BODY [fill cell.sp $fields]

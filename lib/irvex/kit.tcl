@@ -21,13 +21,44 @@ proc ::irvex::kit::load {name} {
     }
     set kit [dict create]
     source $path
-    foreach key {liberty netlist lef models} {
+    check $name $kit
+    set cache($name) $kit
+    return $kit
+}
+
+proc ::irvex::kit::check {name kit} {
+    foreach key {liberty netlist lef models supplies corners qualified_temps window_factor self_capacitance seconds_per_transient} {
+        if {![dict exists $kit $key]} {
+            ::irvex::fail KIT "kit $name sets no $key"
+        }
+    }
+    foreach key {liberty netlist lef} {
         if {![file readable [dict get $kit $key]]} {
             ::irvex::fail KIT "kit $name: cannot read its $key file [dict get $kit $key]"
         }
     }
-    set cache($name) $kit
-    return $kit
+    if {[catch {dict size [dict get $kit models]}] || [dict size [dict get $kit models]] == 0} {
+        ::irvex::fail KIT "kit $name: models is not a dict of process corners"
+    }
+    dict for {process pairs} [dict get $kit models] {
+        if {[llength $pairs] == 0} {
+            ::irvex::fail KIT "kit $name: process $process loads no model file"
+        }
+        foreach pair $pairs {
+            if {[llength $pair] != 2} {
+                ::irvex::fail KIT "kit $name: process $process model entry '$pair' is not a file and a section"
+            }
+            if {![file readable [lindex $pair 0]]} {
+                ::irvex::fail KIT "kit $name: cannot read its model file [lindex $pair 0]"
+            }
+        }
+    }
+    foreach key {window_factor self_capacitance seconds_per_transient} {
+        set value [dict get $kit $key]
+        if {![::irvex::table::finite $value] || $value <= 0.0} {
+            ::irvex::fail KIT "kit $name: $key '$value' is not a positive number"
+        }
+    }
 }
 
 # CORNERS
@@ -97,15 +128,16 @@ proc ::irvex::kit::corner {kit name} {
     ::irvex::fail ARGS "unknown corner '$name' for kit [dict get $kit name]"
 }
 
-proc ::irvex::kit::model_section {kit corner} {
+# Model files of a corner
+proc ::irvex::kit::models {kit corner} {
     set process [dict get $corner process]
-    if {![dict exists $kit sections $process]} {
-        ::irvex::fail KIT "kit [dict get $kit name] has no model section for process '$process'"
+    if {![dict exists $kit models $process]} {
+        ::irvex::fail KIT "kit [dict get $kit name] has no models for process '$process'"
     }
-    dict get $kit sections $process
+    dict get $kit models $process
 }
 
-# The netlist's port order is the order the deck must connect.
+# Ports in netlist order
 proc ::irvex::kit::ports {kit cell} {
     set text [::irvex::kit::netlist_text $kit]
     if {![regexp -line -nocase "^\\.subckt\\s+[regsub -all {[][$^.+*?(){}|\\]} $cell {\\&}]\\s+(.*)$" $text -> ports]} {

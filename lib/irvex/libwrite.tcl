@@ -72,7 +72,7 @@ proc ::irvex::libwrite::numbers {values} {
 
 # HEADER
 
-proc ::irvex::libwrite::header {header corner libname} {
+proc ::irvex::libwrite::header {header corner library_name} {
     variable thresholds
 
     require "kit header" $header {text_units thresholds slew_derate templates}
@@ -87,7 +87,7 @@ proc ::irvex::libwrite::header {header corner libname} {
         ::irvex::fail ARGS "corner extrapolated must be 0 or 1, not '$extrapolated'"
     }
 
-    set text "library ([quoted "library name" $libname]) \{\n"
+    set text "library ([quoted "library name" $library_name]) \{\n"
 
     if {$extrapolated} {
         set reason "The corner [dict get $corner name] at [number [dict get $corner temp]] C lies beyond the qualified range of the device models (model extrapolation)"
@@ -327,60 +327,6 @@ proc ::irvex::libwrite::cell {cell} {
 
 # FILES
 
-# Brace depth of Liberty text outside strings and comments, with the
-# depth after every closing brace, so a caller can see where groups end.
-proc ::irvex::libwrite::braces {text} {
-    set depth 0
-    set closings {}
-    set length [string length $text]
-    for {set i 0} {$i < $length} {incr i} {
-        set character [string index $text $i]
-        switch -- $character {
-            "\"" {
-                set end [string first "\"" $text [expr {$i + 1}]]
-                if {$end < 0} {
-                    return [list -1 $closings]
-                }
-                set i $end
-            }
-            "/" {
-                if {[string index $text $i+1] eq "*"} {
-                    set end [string first "*/" $text [expr {$i + 2}]]
-                    if {$end < 0} {
-                        return [list -1 $closings]
-                    }
-                    set i [expr {$end + 1}]
-                }
-            }
-            "\{" {
-                incr depth
-            }
-            "\}" {
-                incr depth -1
-                lappend closings [list $i $depth]
-                if {$depth < 0} {
-                    return [list -1 $closings]
-                }
-            }
-        }
-    }
-    list $depth $closings
-}
-
-proc ::irvex::libwrite::fragment_name {path text} {
-    set text [string trim $text]
-    if {![regexp {^cell\s*\(\s*"?([^\s")]+)"?\s*\)\s*\{} $text -> name]} {
-        ::irvex::fail PARSE "$path does not begin with a cell group"
-    }
-    lassign [braces $text] depth closings
-    set first_close [lsearch -index 1 -integer $closings 0]
-    if {$depth != 0 || $first_close < 0
-            || [lindex $closings $first_close 0] != [string length $text] - 1} {
-        ::irvex::fail PARSE "$path does not end in a complete cell group"
-    }
-    return $name
-}
-
 proc ::irvex::libwrite::write_file {path text} {
     set temporary $path.tmp
     if {[catch {
@@ -398,31 +344,4 @@ proc ::irvex::libwrite::write_file {path text} {
         file delete $temporary
         ::irvex::fail FILE "cannot write $path: $message"
     }
-}
-
-proc ::irvex::libwrite::merge {header_file fragment_files out} {
-    set header [::irvex::read_file $header_file]
-    if {![regexp {^\s*library\s*\(} $header] || [lindex [braces $header] 0] != 1} {
-        ::irvex::fail PARSE "$header_file is not an open library group"
-    }
-    if {[llength $fragment_files] == 0} {
-        ::irvex::fail ARGS "no cell fragments to merge into $out"
-    }
-
-    set fragments [dict create]
-    foreach path $fragment_files {
-        set text [::irvex::read_file $path]
-        set name [fragment_name $path $text]
-        if {[dict exists $fragments $name]} {
-            ::irvex::fail PARSE "cell $name is in both [lindex [dict get $fragments $name] 0] and $path"
-        }
-        dict set fragments $name [list $path $text]
-    }
-
-    set text [string trimright $header]\n
-    foreach name [lsort -ascii [dict keys $fragments]] {
-        append text \n [string trimright [lindex [dict get $fragments $name] 1]] \n
-    }
-    append text "\}\n"
-    write_file $out $text
 }

@@ -1,6 +1,6 @@
 namespace eval ::irvex::measure {}
 
-# A log passes only when ngspice said nothing of an error, a failed measure or an unsettled window.
+# Error lines of a log
 proc ::irvex::measure::check_log {text log} {
     set number 0
     foreach line [split $text \n] {
@@ -22,7 +22,7 @@ proc ::irvex::measure::values {kind fields count log number} {
     }
 }
 
-# Returns case -> slew index -> load index -> dict of the named values, complete or not at all.
+# Points by case, slew and load
 proc ::irvex::measure::parse {text log kind names cases slews loads} {
     check_log $text $log
     set width [expr {4 + [llength $names]}]

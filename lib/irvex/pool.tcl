@@ -1,8 +1,5 @@
 namespace eval ::irvex::pool {
-    variable running 0
-    variable done
-    variable queue {}
-    variable results
+    variable runs 0
 }
 
 proc ::irvex::pool::workers {requested} {
@@ -18,56 +15,66 @@ proc ::irvex::pool::workers {requested} {
     return $count
 }
 
-# Each job is a run folder holding deck.sp; its deck.log takes all that ngspice prints.
+# RUNS
+
+# Status, end time and notice rank by folder
 proc ::irvex::pool::run {folders workers} {
-    variable running
-    variable queue
-    variable results
-    array unset results
-    array set results {}
+    variable runs
     if {[auto_execok ngspice] eq ""} {
         ::irvex::fail TOOL "ngspice is not on PATH"
     }
-    set queue $folders
-    set running 0
+    set state ::irvex::pool::run[incr runs]
+    upvar #0 $state run
+    array set run [list running 0 ended 0 started [clock milliseconds] results {} notice {}]
     set ::env(OMP_NUM_THREADS) 1
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $workers && [llength $queue] > 0} {
+
+    set queue $folders
+    while {[llength $queue] > 0 || $run(running) > 0} {
+        while {$run(running) < $workers && [llength $queue] > 0} {
             set queue [lassign $queue folder]
-            start $folder
+            start $state $folder
         }
-        vwait ::irvex::pool::done
+        vwait ${state}(notice)
     }
-    array get results
+    set results $run(results)
+    unset run
+    return $results
 }
 
-proc ::irvex::pool::start {folder} {
-    variable running
-    # Take both streams into the log: with -o, ngspice drops some of its own lines.
-    set channel [open "|[list sh -c {cd "$1" && exec ngspice -b deck.sp > deck.log 2>&1} sh $folder]" r]
+# The shell holds the pipe until ngspice exits and then prints its status. With exec in its place the pipe
+# would close at once, and a blocking close would stall the pool on that one deck.
+proc ::irvex::pool::start {state folder} {
+    upvar #0 $state run
+    set script {cd "$1" || exit 127; ngspice -b deck.sp > deck.log 2>&1; echo "ngspice exit $?"}
+    set channel [open "|[list sh -c $script sh $folder]" r]
     fconfigure $channel -blocking 0
-    fileevent $channel readable [list ::irvex::pool::finish $channel $folder]
-    incr running
+    fileevent $channel readable [list ::irvex::pool::finish $state $channel $folder]
+    dict set run(results) $folder [dict create output {}]
+    incr run(running)
 }
 
-proc ::irvex::pool::finish {channel folder} {
-    variable running
-    variable results
-    read $channel
+proc ::irvex::pool::finish {state channel folder} {
+    upvar #0 $state run
+    set output [dict get $run(results) $folder output][read $channel]
+    dict set run(results) $folder output $output
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
-    set status 0
+    set shell 0
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } else {
-            set status -1
-        }
+        set shell [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
-    set results($folder) $status
-    incr running -1
-    set ::irvex::pool::done $folder
+    if {[regexp {ngspice exit ([0-9]+)\s*$} $output -> status]} {
+        set status [scan $status %d]
+    } elseif {$shell != 0} {
+        set status $shell
+    } else {
+        set status -1
+    }
+    dict set run(results) $folder [dict create status $status \
+        seconds [expr {([clock milliseconds] - $run(started)) / 1000.0}] rank [incr run(ended)]]
+    incr run(running) -1
+    set run(notice) $folder
 }

@@ -1,5 +1,5 @@
 * @CELL@ input @RELATED@ admittance along its transfer curve
-.lib "@MODELS@" @SECTION@
+@MODELS@
 .include "@NETLIST@"
 .temp @TEMP@
 * Same options as decks/cell.sp, so both decks find the same DC states.

@@ -1,0 +1,255 @@
+namespace eval ::irvex::model {}
+
+proc ::irvex::model::state_key {output side} {
+    return $output|$side
+}
+
+# MEASURED POINTS
+
+# Points of one related pin
+proc ::irvex::model::points {plan related pieces} {
+    set slews [dict get $plan slews]
+    set loads [dict get $plan loads]
+    set cases [dict size [dict get $plan cases $related]]
+    set points [dict create]
+    set covered {}
+    foreach piece $pieces {
+        lassign $piece folder first last
+        set log [file join $folder deck.log]
+        set rows [lrange $slews $first $last]
+        if {$first < 0 || $last >= [llength $slews] || [llength $rows] == 0} {
+            ::irvex::fail MEASURE "$log: rows $first to $last lie outside the [llength $slews] slews of the index"
+        }
+        set part [::irvex::measure::parse [::irvex::read_file $log] $log point \
+            {delay_up slew_up delay_down slew_down} $cases $rows $loads]
+        dict for {case table} $part {
+            dict for {i row} $table {
+                dict set points $case [expr {$first + $i}] $row
+            }
+        }
+        for {set i $first} {$i <= $last} {incr i} {
+            if {$i in $covered} {
+                ::irvex::fail MEASURE "$log: slew row $i of $related is in two deck pieces"
+            }
+            lappend covered $i
+        }
+    }
+    if {[llength $covered] != [llength $slews]} {
+        ::irvex::fail MEASURE "the deck pieces of $related cover [llength $covered] of [llength $slews] slew rows"
+    }
+    return $points
+}
+
+# TABLE ASSEMBLY
+
+# Rise and fall tables by case
+proc ::irvex::model::edges {plan pieces} {
+    set slews [dict get $plan slews]
+    set loads [dict get $plan loads]
+    set edges [dict create]
+    dict for {related cases} [dict get $plan cases] {
+        if {![dict exists $pieces $related]} {
+            ::irvex::fail MEASURE "[dict get $plan cell] has no deck for related pin $related"
+        }
+        set points [points $plan $related [dict get $pieces $related]]
+        set index 0
+        dict for {key case} $cases {
+            if {[dict get $case sense] eq "positive_unate"} {
+                set map {rise up fall down}
+            } else {
+                set map {rise down fall up}
+            }
+            foreach {edge window} $map {
+                set delay {}
+                set slew {}
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    set delay_row {}
+                    set slew_row {}
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        lappend delay_row [dict get $points $index $i $j delay_$window]
+                        lappend slew_row [dict get $points $index $i $j slew_$window]
+                    }
+                    lappend delay $delay_row
+                    lappend slew $slew_row
+                }
+                dict set edges $related $key $edge [dict create delay $delay slew $slew]
+            }
+            incr index
+        }
+    }
+    return $edges
+}
+
+proc ::irvex::model::capacitances {plan folder vdd} {
+    set cases [::irvex::characterise::capacitance_cases $plan]
+    set slew [::irvex::characterise::middle [dict get $plan slews]]
+    set load [::irvex::characterise::middle [dict get $plan loads]]
+    set log [file join $folder deck.log]
+    set points [::irvex::measure::parse [::irvex::read_file $log] $log charge \
+        {charge_up charge_down} [llength $cases] [list $slew] [list $load]]
+    set result [dict create]
+    set index 0
+    foreach case $cases {
+        set pin [dict get $case related]
+        # ngspice counts a source's current from its plus node through the source, so the source draws a negative
+        # charge while it lifts the gate and a positive one while it pulls the gate down. Any other sign is a fault.
+        foreach {edge window sign} {rise up -1 fall down 1} {
+            set charge [dict get $points $index 0 0 charge_$window]
+            if {$sign * $charge <= 0.0} {
+                ::irvex::fail MEASURE "$log: input $pin drew $charge C on its $edge edge, where the charge must be [expr {$sign < 0 ? "negative" : "positive"}]"
+            }
+            dict set result $pin $edge [expr {$sign * $charge / $vdd}]
+        }
+        incr index
+    }
+    return $result
+}
+
+# Group index within the union
+proc ::irvex::model::positions {group_index unit union} {
+    lmap value $group_index {
+        set position [::irvex::measure::nearest $union [expr {$value * $unit}]]
+        if {$position < 0} {
+            ::irvex::fail ARC "index point $value is missing from the measured index"
+        }
+        set position
+    }
+}
+
+proc ::irvex::model::submatrix {matrix rows columns} {
+    lmap i $rows {
+        set row [lindex $matrix $i]
+        lmap j $columns {lindex $row $j}
+    }
+}
+
+# Cell dict for the writer
+proc ::irvex::model::cell {kit plan edges capacitances} {
+    set header [dict get $plan header]
+    set cell_data [dict get $plan cell_data]
+    set time [dict get $header time_unit]
+    set capacitance [dict get $header capacitance_unit]
+    set slews [dict get $plan slews]
+    set loads [dict get $plan loads]
+
+    set timing [dict create]
+    foreach group [dict get $plan groups] {
+        set rows [positions [dict get $group index_1] $time $slews]
+        set columns [positions [dict get $group index_2] $capacitance $loads]
+        set related [dict get $group related_pin]
+        set arc [dict create related_pin $related timing_sense [dict get $group timing_sense] \
+            timing_type [dict get $group timing_type] when [dict get $group when] \
+            template [::irvex::library::template_name [llength $rows] [llength $columns]] \
+            index_1 [lmap value [dict get $group index_1] {expr {$value * $time}}] \
+            index_2 [lmap value [dict get $group index_2] {expr {$value * $capacitance}}]]
+        foreach edge {rise fall} {
+            set tables [dict create]
+            foreach state [dict get $group states] {
+                set key [state_key [dict get $group output] [dict get $state side]]
+                set table [dict get $edges $related $key $edge]
+                dict set tables $key [dict create \
+                    delay [submatrix [dict get $table delay] $rows $columns] \
+                    slew [submatrix [dict get $table slew] $rows $columns]]
+            }
+            set worst [::irvex::model::worst $tables]
+            dict set arc cell_$edge [dict get $worst delay]
+            dict set arc ${edge}_transition [dict get $worst slew]
+        }
+        dict lappend timing [dict get $group output] $arc
+    }
+
+    set pins [dict create]
+    dict for {pin data} [dict get $cell_data pins] {
+        set common [dict create related_power_pin [dict get $data related_power_pin] \
+            related_ground_pin [dict get $data related_ground_pin]]
+        switch -- [dict get $data direction] {
+            input {
+                set rise [dict get $capacitances $pin rise]
+                set fall [dict get $capacitances $pin fall]
+                dict set pins $pin [dict merge [dict create direction input \
+                    capacitance [expr {($rise + $fall) / 2.0}] rise_capacitance $rise fall_capacitance $fall \
+                    max_transition [lindex $slews end]] $common]
+            }
+            output {
+                set arcs [expr {[dict exists $timing $pin] ? [dict get $timing $pin] : {}}]
+                dict set pins $pin [dict merge [dict create direction output \
+                    function [dict get $data function] max_transition [lindex $slews end] \
+                    max_capacitance [lindex $loads end] timing $arcs] $common]
+            }
+        }
+    }
+    dict create name [dict get $plan cell] area [::irvex::kit::area $kit [dict get $plan cell]] \
+        footprint [dict get $cell_data footprint] pg_pins [dict get $cell_data pg_pins] pins $pins \
+        units [dict create time $time capacitance $capacitance]
+}
+
+# WORST STATE
+
+# Ties keep the first state in dictionary order.
+proc ::irvex::model::worst {tables} {
+    if {[dict size $tables] == 0} {
+        ::irvex::fail MEASURE "no states to choose from"
+    }
+    set rows ""
+    set columns ""
+    dict for {key table} $tables {
+        foreach part {delay slew} {
+            if {![dict exists $table $part]} {
+                ::irvex::fail MEASURE "state $key has no $part table"
+            }
+            set matrix [dict get $table $part]
+            if {$rows eq ""} {
+                set rows [llength $matrix]
+                set columns [llength [lindex $matrix 0]]
+                if {$rows == 0 || $columns == 0} {
+                    ::irvex::fail MEASURE "state $key has an empty $part table"
+                }
+            }
+            if {[llength $matrix] != $rows} {
+                ::irvex::fail MEASURE "state $key: $part table has [llength $matrix] rows, not $rows"
+            }
+            set r 0
+            foreach row $matrix {
+                if {[llength $row] != $columns} {
+                    ::irvex::fail MEASURE "state $key: $part row $r has [llength $row] entries, not $columns"
+                }
+                set c 0
+                foreach value $row {
+                    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                            || [string match -nocase *inf* $value]} {
+                        ::irvex::fail MEASURE "state $key: $part entry ($r, $c) is '$value', not a number"
+                    }
+                    incr c
+                }
+                incr r
+            }
+        }
+    }
+
+    set delays {}
+    set slews {}
+    set keys {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set delay_row {}
+        set slew_row {}
+        set key_row {}
+        for {set c 0} {$c < $columns} {incr c} {
+            set best ""
+            dict for {key table} $tables {
+                set delay [lindex [dict get $table delay] $r $c]
+                if {$best eq "" || $delay > $best} {
+                    set best $delay
+                    set best_key $key
+                    set best_slew [lindex [dict get $table slew] $r $c]
+                }
+            }
+            lappend delay_row $best
+            lappend slew_row $best_slew
+            lappend key_row $best_key
+        }
+        lappend delays $delay_row
+        lappend slews $slew_row
+        lappend keys $key_row
+    }
+    list delay $delays slew $slews state $keys
+}

@@ -9,7 +9,7 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 | command | what it does |
 |---|---|
 | `make lib KIT=sky130A` | the main job: characterises the CI sample and merges one library per corner into build/lib/KIT/CORNER/ |
-| `make check` | the tests: tcltest, a fresh characterisation, the side build of any left-out cell, a Yosys map of tests/cases/parity4.v onto every library written, the pending check and `signoff run` |
+| `make check` | the tests: tcltest, a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, a Yosys map of tests/cases/parity4.v onto every library written, the pending check and `signoff run` |
 
 The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1 and nor3_4 at tt_025C_1v80, hot_1v2 and cold_1v2. lib/samples/ holds its tt_025C_1v80 library, which `make samples` rebuilds and signoff compares with every fresh build.
 
@@ -21,10 +21,13 @@ Both run as they are on a fresh machine of this project's kind, whose image carr
 bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1} -corners {tt_025C_1v80 hot_1v2}
 bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1} -temps {-40 125} -vdd {1.2 1.8}
 bin/irvex merge -kit sky130A
+bin/irvex benchmark -kit sky130A -limit 1.3
 bin/irvex pending signoff/pending -kit sky130A -corners {tt_025C_1v80 hot_1v2 cold_1v2} -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4}
 bin/irvex map -kit sky130A -corners {tt_025C_1v80} -netlist tests/cases/parity4.v
 bin/irvex lookup -lib build/lib/sky130A/hot_1v2/irvex_sky130A_hot_1v2.lib -cell sky130_fd_sc_hd__inv_1 -pin Y -related A -table cell_rise -slew 0.1n -load 5f
 ```
+
+`irvex fit` plans its decks before it runs them. An arc deck with more transients than its share of the run (all transients over the workers) is split into pieces by input-slew rows, and the pieces run longest first. At the end the command prints the summed ngspice time, the wall time and the scheduling ratio, which is the wall time over the summed time per worker plus one model load. `irvex benchmark` holds the last fit's ratio to a limit, and `make check` fails when it exceeds the limit set in the Makefile (`SCHEDULING_LIMIT`).
 
 Grid corners are named by temperature (cold for -40 C, room for 27 C, hot for 125 C, hot150 for 150 C) and supply, such as hot_1v2. A corner beyond the models' qualified range is marked as model extrapolation in its library.
 
