@@ -34,10 +34,14 @@ For each case (one side state and one output) the deck works as follows.
 2. For each slew and load, each edge of the related input runs in its own transient, which starts from the DC
    operating point of the state before the edge. The input moves at 10 ps along a straight ramp whose time between
    the slew thresholds, derated, equals the index slew.
-3. The window is two ramps plus 6 C V_dd / I_on, with C the load plus 2 fF, and the time step is at most the window
-   over 800.
+3. The window is two ramps plus k C V_dd / I_on, with C the load plus a self capacitance, and the time step is at
+   most the window over 800. The kit file sets k and the self capacitance (``window_factor`` and
+   ``self_capacitance``), 6 and 2 fF for sky130A.
 4. When the output is not within 1 % of V_dd of its rail at the end of the window, the window doubles and the
    transient runs again, at most four times. A point that is still unsettled fails the run.
+
+5. The delay is measured from the input threshold to the output threshold, and the slew between the slew
+   thresholds.
 
 Every transient logs an ``irvex_window`` line with its window, step, drive current and the output's distance from
 its rail at the end of the window, and an ``irvex_unsettled`` line ends with that distance, so a failed point shows
@@ -45,8 +49,6 @@ how far it was from settling. tests/limits.test holds these limits to their valu
 settles on its fourth doubling and fails with three allowed, one that settles just inside the 1 % and one just past
 it, one window against its formula, and a halved step at one point of inv_1 and xor2_1 at cold_1v2, which moves no
 delay or slew by more than 0.25 %.
-5. The delay is measured from the input threshold to the output threshold, and the slew between the slew
-   thresholds.
 
 Every deck sets gmin to 1e-12 explicitly. At -40 C part of the DC voltage of a floating stack node comes from gmin
 rather than leakage, so the value must not be left to a default.
@@ -62,9 +64,39 @@ side state in which it toggles an output. The rise and fall values come from the
 ``capacitance`` is their mean. ngspice gives the source's charge as negative on a rising input and positive on a
 falling one, and a charge of any other sign fails the run, because it means a swapped edge or a broken integral.
 
-``irvex fit`` prints the ngspice time summed over its decks, split into model loading and case loops, from the two
-``rusage`` marks of each deck log. When a log lacks either mark, the figures are printed as not measured, and a sum
-larger than the pool's wall time times its workers fails the command.
+Scheduling
+----------
+
+``irvex fit`` writes every deck of the run before any of them starts, so that it can plan them as one set.
+
+- The share of a worker is the transient count of all decks over the number of workers. An arc deck whose count
+  exceeds the share is split into ceil(count / share) pieces by input-slew rows, never finer than one row. Each
+  piece loads the models again. Capacitance decks are never split.
+- The pieces run longest first, ranked by transient count times the kit's seconds per transient
+  (``seconds_per_transient`` in the kit file). Ties go by name, so a plan does not depend on the order of the cells.
+- The pool starts ngspice through a shell that keeps the pipe open until ngspice exits and then prints its status.
+  Every end is noticed when it happens, and the next piece starts on the freed worker.
+
+We do not batch many copies of a cell, each with its own slew and load, into one transient. Device evaluation
+dominates ngspice's time, so little would be saved, and a time step shared by fast and slow copies would either
+slow them all or miss the fast slews.
+
+Every window is sized from its own point, so a piece prints exactly the values that the whole deck prints.
+tests/schedule.test runs xor2_1 A at tt_025C_1v80 whole and in two pieces and compares every value, and it applies
+a planted fault (tests/faults/no_deck_split.patch) to a copy of the planner to show that its planner case fails
+without the split. tests/pool.test plays jobs of unequal length in both orders through a stand-in ngspice and checks
+the order in which their ends are noticed.
+
+``irvex fit`` prints the ngspice time summed over its runs, split into model loading and case loops, from the two
+``rusage`` marks of each deck log. It also prints the scheduling ratio, the wall time over the summed time per
+worker plus one model load. A pool that never idles, with no deck longer than the share, gets close to 1. The
+figures are kept in build/runs/KIT/benchmark, and ``make check`` runs ``irvex benchmark``, which fails when the
+ratio exceeds the limit in the Makefile. When a log lacks either mark, the figures are printed as not measured and
+the benchmark fails. A sum larger than the pool's wall time times its workers fails the command.
+
+The value of ``seconds_per_transient`` for sky130A, 0.066 s, is the time spent in the case loops over the planned
+transients in a run of the CI sample on 4 workers (1164.6 s over 17,700 transients). It sets only the order of
+the pieces, because every deck of a run comes from one kit.
 
 Index
 -----
@@ -73,29 +105,75 @@ We write the kit's index with every interval split at its midpoint on both axes.
 so their tables are 25 by 25 where the other cells have 13 by 13. Every table size has its own template
 (irvex_delay_13x13, irvex_delay_25x25), because ABC refuses a table whose index is longer than its template's.
 
-The splits come from a study of our own tables. We characterised each cell on an index split once more than the
-written one, interpolated the written index at the new points and compared the result with the new points, against
-the arcs bound of 5 % or 2 ps. The study ran on the first deck, which measured both edges in one transient (see
-"History of stacked nodes"). Its scripts were one-off and are not in the repository, because the between-point
-figures that gate a release come from signoff's arcs check.
+The index study checks these splits on our own tables. ``irvex fit -refine 1`` characterises the cells on an index
+split once more than the written one, so the written index is every second point of each refined axis, starting with
+the first. ``irvex index -lib FILE`` reads such a merged library and interpolates the written sub-grid of every
+cell_rise, cell_fall, rise_transition and fall_transition table bilinearly at the other points of the refined table.
+It compares each result with the measured value there, against the arcs bound of 5 % or 2 ps of the measured value,
+whichever is larger. It prints the worst point of each cell as a share of the bound, and it fails when a share is
+above 1.
 
-================== ============ ============== ==========================
-cell and corner    index        share of bound worst point
-================== ============ ============== ==========================
-inv_1, tt          kit 7 by 7   3.29           fall delay, 1.075 ns, 2.45 fF
-inv_1, tt          13 by 13     0.99           fall delay, 0.863 ns, 1.89 fF
-inv_8, tt          kit 7 by 7   3.42           fall delay, 1.075 ns, 14.6 fF
-inv_8, tt          13 by 13     1.16           fall delay, 1.288 ns, 37.4 fF
-xor2_1, tt         kit 7 by 7   1.29           fall delay, 1.075 ns, 0.83 fF
-xor2_1, tt         13 by 13     0.42           fall delay, 0.863 ns, 0.66 fF
-buf_1, tt          13 by 13     0.35           rise delay, 0.863 ns, 0.69 fF
-nand2_1, tt        13 by 13     0.64           fall delay, 0.863 ns, 0.70 fF
-three cells, hot   13 by 13     0.47 at most
-three cells, cold  13 by 13     0.47 at most
-================== ============ ============== ==========================
+``make index-study`` runs the refined fit of the CI sample into build/index-study, merges it and runs ``irvex index``
+on the library of each corner. It is not part of ``make check``, because its refined fit took 43 min of wall time on
+4 workers in the run below.
 
-The corners are tt_025C_1v80, hot_1v2 and cold_1v2, and the three cells are inv_1, inv_8 and xor2_1.
-inv_1 at 0.99 of the bound leaves no margin, so both inverters take the second split.
+The figures below come from one run of these steps. The refined fit ran on commit 7ae6c1a with the ``-refine``
+option of commit 6c9a9ed applied, and ``irvex index`` is that of commit 6c9a9ed. Each corner's library holds 48
+tables, 49 by 49 for the inverters and 25 by 25 for the other cells, with 32,448 points off the written index.
+
+========= ============ ===== =============== ================ ========= ========= ============= =================
+cell      corner       share table           arc              slew (ps) load (fF) measured (ps) interpolated (ps)
+========= ============ ===== =============== ================ ========= ========= ============= =================
+inv_1     tt_025C_1v80 0.28  cell_fall       A to Y           756.9     1.61      29.28         28.71
+inv_1     hot_1v2      0.20  rise_transition A to Y           142.5     0.60      41.58         41.17
+inv_1     cold_1v2     0.14  rise_transition A to Y           756.9     0.81      115.96        116.78
+inv_8     tt_025C_1v80 0.52  cell_fall       A to Y           1393.8    30.06     58.38         56.87
+inv_8     hot_1v2      0.23  rise_transition A to Y           756.9     107.33    352.86        357.00
+inv_8     cold_1v2     0.20  fall_transition A to Y           328.4     107.33    129.43        130.73
+xor2_1    tt_025C_1v80 0.41  cell_fall       B to X, negative 863.1     0.66      72.54         71.05
+xor2_1    hot_1v2      0.40  fall_transition B to X, positive 374.4     0.50      37.52         38.32
+xor2_1    cold_1v2     0.32  fall_transition B to X, negative 162.4     1.54      47.65         48.42
+buf_1     tt_025C_1v80 0.35  cell_rise       A to X           863.1     0.69      86.16         84.63
+buf_1     hot_1v2      0.17  fall_transition A to X           374.4     1.75      40.29         39.94
+buf_1     cold_1v2     0.42  fall_transition A to X           1287.7    0.88      40.07         40.92
+nand2_1   tt_025C_1v80 0.73  cell_fall       A to Y           1287.7    1.85      44.63         43.00
+nand2_1   hot_1v2      0.42  rise_transition A to Y           863.1     12.85     367.52        375.26
+nand2_1   cold_1v2     0.42  rise_transition B to Y           863.1     0.50      121.65        124.18
+nor3_4    tt_025C_1v80 0.81  rise_transition C to Y           162.4     0.90      68.77         65.98
+nor3_4    hot_1v2      0.55  rise_transition C to Y           374.4     0.50      144.08        140.11
+nor3_4    cold_1v2     0.32  fall_transition A to Y           162.4     12.27     45.98         46.72
+========= ============ ===== =============== ================ ========= ========= ============= =================
+
+Every cell's written index is within the bound at every corner. The largest share is 0.81, for the rise slew of
+nor3_4 from C at tt_025C_1v80, and nand2_1 follows with 0.73 at the same corner. Of the 18 worst points, 13 lie
+below 2 fF, in the first intervals of the load axis.
+
+The same command on a written library judges the index one split coarser, which is the kit's 7 by 7 for all but the
+inverters and 13 by 13 for them. We ran it on the libraries of the last ``make check`` in our build folder, which is
+not committed. Its tt_025C_1v80 library is the sample committed since 034894f, so ``irvex index`` on that sample
+repeats the first column.
+
+========= ========== ============ ======= ========
+cell      index      tt_025C_1v80 hot_1v2 cold_1v2
+========= ========== ============ ======= ========
+inv_1     13 by 13   0.996        0.437   0.427
+inv_8     13 by 13   1.148        0.633   0.553
+xor2_1    kit 7 by 7 1.315        0.772   0.778
+buf_1     kit 7 by 7 1.074        0.477   1.301
+nand2_1   kit 7 by 7 1.981        0.969   1.026
+nor3_4    kit 7 by 7 2.583        0.851   0.776
+========= ========== ============ ======= ========
+
+One split coarser, every cell but inv_1 misses the bound at tt_025C_1v80 or cold_1v2, and inv_1 is at 0.996, which
+leaves no margin. These shares bear out the kit file's split counts of one for every cell and two for the inverters.
+
+At the worst points of buf_1 and nor3_4 at tt_025C_1v80 and of inv_8 at hot_1v2 in the first table, ``irvex lookup``
+on these written libraries gives the study's interpolated value to 0.01 ps. The sub-grid that the study interpolates
+is therefore the written table, measured again in a separate run.
+
+The split counts were first chosen from a study on the first deck, which measured both edges in one transient (see
+"History of stacked nodes"). Its scripts were one-off and were not kept, so its figures cannot be rerun, and the
+figures above replace them.
 
 Results
 -------
@@ -161,7 +239,10 @@ after an unlimited hold. It is reproducible, it does not depend on the table poi
 range.
 
 tests/cases/xor2_hold.sp shows the effect on xor2_1 at hot_1v2, with B falling while A is high, a 374 ps input slew
-and 0.66 fF.
+and 0.66 fF. B rises, is held high and falls, and the hold counts from the start of its rise to the start of its
+fall, so in the 1 ns row B stays at V_dd for 0.38 ns. In the DC row B is high from the DC operating point.
+``make hold-study`` runs the deck in build/hold-study with one thread, and the table gives what it printed on commit
+7ae6c1a, whose deck is unchanged in our working tree.
 
 ============== ========== =========
 hold           delay (ps) slew (ps)
@@ -172,15 +253,18 @@ hold           delay (ps) slew (ps)
 DC             284.9      95.8
 ============== ========== =========
 
-signoff's run at this point gives 284.8 ps and 96.3 ps. With the one-transient deck our table sat at 271.7 ps and
-101.1 ps there, at 0.996 of the bound, and with DC starts the item is gone from the worst list.
+signoff's arcs check gives 284.8 ps and 96.3 ps at this point (B to X, negative unate, rise, between grid points),
+against 283.1 ps and 96.6 ps in our table, at 0.12 and 0.06 of the bound. These figures are from the signoff report
+of the last ``make check`` in our build folder, the run named under "Index", which is not committed. Its worst items
+are those of the table under "Results". The first deck had put our table at 271.7 ps and 101.1 ps there, at 0.996 of
+the bound. That deck and its run are no longer kept.
 
 nor3_4 was left out of the first landing. At cold_1v2, with A falling, B and C low, a 45.6 ps slew and 1.1 fF, its
 rise delay is 511.6 ps after a 1 ns hold, 549.2 ps after 10 ns, 584.0 ps after 1 us and 593.6 ps from the DC
 operating point. The sign-off bench of that time gave 535.4 ps, which a hold of about 4 ns would give, so our DC start
 (593.8 ps) was 10.9 % slow. With gmin at 1e-15 instead of 1e-12 its DC start moves to 606.6 ps. These nor3_4 hold
-figures come from single-cell runs that carried the state across the hold with ``.ic``, and those decks are not in
-the repository.
+figures come from single-cell runs that carried the state across the hold with ``.ic``, and from the sign-off bench
+of that time. Neither those decks nor their runs are kept, so the figures cannot be rerun.
 
 The arcs decks of signoff 1.6c, which ``signoff run`` leaves under build/signoff/sky130-ci/models/CELL/CORNER/, start
 every transient from the DC operating point of the input's first level, as ours do. In the run of commit d53ad12

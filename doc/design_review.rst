@@ -1,16 +1,14 @@
 Design review
 =============
 
-The plan ("irvex architecture") was reviewed before any design work, and a second set of cases was raised against it
-later. The changes that the second set asked for, in doc/fit.rst and doc/noise.rst, were then reviewed once more
-before any of them is built, and so was the change of the arc deck to one edge per transient. The plan's changes
-after the first landing had a review of their own.
+The plan ("irvex architecture") was reviewed before any design work, and so was every later change to it before it
+was built. Each finding was shown with a concrete case, most of them worked with short ngspice, OpenSTA or Yosys
+runs. The runs behind rows 13 to 19 are given in "irvex noise" (section "Runs behind these figures"), and those
+behind row 15 in "Alpha-power fit" (section "Pull-up threshold").
 
-The tables keep every finding that held, with its fix. The last column names only a test or run that covers the
-failing case. Where none does, it says "not covered" and names the signoff/pending row that keeps the case open.
-
-Plan review
------------
+The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
+that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
+signoff/pending row that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -19,59 +17,60 @@ Plan review
    * - #
      - failing case
      - severity
-     - fix
+     - fix or reason for none
      - covered by
    * - 1
      - A whole-table alpha-power fit of sky130 xor2_1 at 27 C over 0.6 to 1.8 V missed unseen points by 62 to 106 %.
      - serious
      - Fit each arc, temperature and load over the region the noise model reads, on supplies above the pull-up
        threshold, dropping the lowest supply while the fit misses.
-     - not covered, not built: irvex:fit:alpha-power
+     - not covered yet, not built: irvex:fit:alpha-power
    * - 2
      - With one supply per temperature, Vth and alpha are not determined.
      - serious
      - At least three supplies per temperature, or a named error.
-     - not covered, not built: irvex:fit:alpha-power, irvex:fit:cold-supplies
+     - not covered yet, not built: irvex:fit:alpha-power, irvex:fit:cold-supplies
    * - 3
      - At cold_0v6, inv_1 delays run to 299 us and slews to 477 us, past any fixed window and the kit's 1.5 ns index.
      - serious
-     - Windows sized from the drive current with a count-limited retry, one edge per window, the step a fixed share
-       of the window. Index extension below the pull-up threshold.
-     - not covered. The windows have not run below the pull-up threshold, because cold_1v2 lies above it, and
-       the index extension is not built: irvex:fit:subthreshold
+     - Windows sized from the drive current with a count-limited retry, one edge per window, the step a fixed share of
+       the window. Index extension below the pull-up threshold.
+     - not covered yet. The window rule of decks/edge.sp has run only above the pull-up threshold, because cold_1v2
+       lies above it, and the index extension is not built: irvex:fit:subthreshold
    * - 4
      - At the default noise corners 1 - p is 0.0004 to 0.02, so a deck with no noise passes the 0.03 bound.
      - serious
      - Mark only discriminating cases, add sigma 0.4 and a low-supply case.
-     - not covered, not built: irvex:noise:command
+     - not covered yet, not built: irvex:noise:command
    * - 5
-     - A non_unate group with no ``when`` held no state, and STA timed IHP xor2_1 with the 139 ps default arc
-       against the 86 ps state that the deck plays.
+     - A non_unate group with no ``when`` held no state, and STA timed IHP xor2_1 with the 139 ps default arc against
+       the 86 ps state that the deck plays.
      - serious
      - A non_unate group holds the states of both senses. sta/path.tcl turns off the default arcs.
-     - tests/arcs.test (kit-1.6, the IHP xor2_1 groups). The STA part is not covered, not built:
+     - tests/arcs.test (kit-1.6, the IHP xor2_1 groups). The STA part is not covered yet, not built:
        irvex:path:command
    * - 6
      - At T_n = 10 ps both fa_1 outputs filter the noise completely, so the study cannot show two rates.
      - serious
-     - Use the second document's setting of 0.5 ns noise steps and sigma 0.2 V.
-     - not covered, not built: irvex:noise:fa1-outputs, with the rules of rows 13, 14 and 16 to 19
+     - Use the setting of "Modeling multi-output filtering effects in PCMOS" (sections IV-A and IV-B), 0.5 ns noise
+       steps and sigma 0.2 V.
+     - not covered yet, not built: irvex:noise:fa1-outputs, with the rules of rows 13, 14 and 16 to 19
    * - 7
      - Plain and extracted builds of tt_025C_1v80 wrote the same files.
      - serious
      - The netlist mode is part of every path and library name.
-     - not covered, because the extracted mode is not built: irvex:kit:extracted
+     - not covered yet, because the extracted mode is not built: irvex:kit:extracted
    * - 8
      - The CI budget was 20 to 30 minutes short.
      - serious
      - Budget from measured times, and make check prints each step's time.
-     - make check prints every step's time. ``bash .ci/run`` on a clean clone of commit d53ad12 took 9 min 12 s on
-       8 cores (doc/characterisation.rst).
+     - make check prints every step's time. The CI run of this release is given in "Characterisation" (section
+       "Results").
    * - 9
      - At -tn 50p on IHP cold_1v2, equation (3) amplified the noise by sqrt(50/18).
      - moderate
      - sigma_eq = sigma sqrt(min(1, T_n / T_s)).
-     - not covered, not built: irvex:noise:propagator
+     - not covered yet, not built: irvex:noise:propagator
    * - 10
      - Yosys cannot read parity4.v, which instantiates the kit-neutral XOR2 and INV.
      - moderate
@@ -81,115 +80,70 @@ Plan review
      - A noise period of 178.5 T_n read the output between samples, at 1/sqrt(2) of the noise RMS.
      - moderate
      - The period is a whole number of T_n and the output is read at a sample time.
-     - not covered, not built: irvex:noise:command
+     - not covered yet, not built: irvex:noise:command
    * - 12
      - ``option temp`` followed by ``reset`` in a ``.control`` loop left the 27 C delays at every temperature.
      - moderate
      - Every deck sets ``.temp``, one temperature a deck.
      - decks/cell.sp, which decks/arc.sp and decks/capacitance.sp share, and tests/deck.test (deck-2.1)
-
-Second set of cases
--------------------
-
-Each case was run on this machine before its rule was written. The runs are given in doc/noise.rst and doc/fit.rst.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 9 30 27
-
-   * - #
-     - failing case
-     - severity
-     - fix
-     - covered by
    * - 13
-     - The fa_1 outputs are read at a noise sample time, so two pure delays of 0.5 and 0.75 ns see 0.200 and
-       0.141 V RMS and give error rates of 0.0122 and 0.00073, whose 95 % intervals at 2000 samples separate
-       with no filtering at all.
+     - The fa_1 outputs are read at a noise sample time, so two pure delays of 0.5 and 0.75 ns see 0.200 and 0.141 V
+       RMS and give error rates of 0.0122 and 0.00073, whose 95 % intervals at 2000 samples separate with no filtering
+       at all.
      - serious
      - Read both outputs at one seeded random instant, uniform over a read window of whole noise steps.
-     - not covered, not built: irvex:noise:fa1-read-phase
+     - not covered yet, not built: irvex:noise:fa1-read-phase
    * - 14
      - With the paper's 2 ns period and the noise off, fa_1 at 0.9 V counted 1037 SUM and 888 COUT errors in 2000
        periods at 27 C, and 491 SUM errors and none at COUT at 125 C.
      - serious
-     - Run at hot_0v9 with a period of at least 1.5 times the slower output's delay, a read window after 1.5 times
-       its settling time, and a noise-off run that must count no errors.
-     - not covered, not built: irvex:noise:fa1-settling
+     - Run at hot_0v9 with a period of at least 1.5 times the slower output's delay, a read window after 1.5 times its
+       settling time, and a noise-off run that must count no errors.
+     - not covered yet, not built: irvex:noise:fa1-settling
    * - 15
-     - At -40 C only 1.2 and 1.8 V of the requirements' grid lie above the pull-up threshold (1.031 V at 50 mV),
-       so every cell would be refused there, and at 27 C and 125 C no supply could be dropped after a miss.
+     - At -40 C only 1.2 and 1.8 V of the requirements' grid lie above the pull-up threshold (1.031 V at 50 mV), so
+       every cell would be refused there, and at 27 C and 125 C no supply could be dropped after a miss.
      - serious
      - Fit-only supplies of 1.35 and 1.65 V for sky130A, apart from the unseen points, and a -40 C fit in CI.
-     - not covered, not built: irvex:fit:cold-supplies
-
-Review of the changes
----------------------
-
-The rules of rows 13 to 15 were reviewed once before any of them is built, with short ngspice runs of fa_1 at
-hot_0v9. doc/noise.rst holds the fixes.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 9 30 27
-
-   * - #
-     - failing case
-     - severity
-     - fix
-     - covered by
+     - not covered yet, not built: irvex:fit:cold-supplies
    * - 16
-     - At sigma 0.2 V and T_n = 0.5 ns, equation (3) leaves predicted rates of 8.2e-7 (COUT) and 3.7e-8 (SUM),
-       which need about 1.1e7 periods to separate. At sigma 0.5 V the same deck separates them in 1999 periods.
+     - In the fa_1 study at sigma 0.2 V and T_n = 0.5 ns, equation (3) leaves predicted rates of 8.2e-7 (COUT) and
+       3.7e-8 (SUM), which need about 1.1e7 periods to separate. At sigma 0.5 V the same deck separates them in 1999
+       periods.
      - serious
-     - Take the smallest sigma whose predicted rates separate within 2000 periods, fail with a named error when
-       none up to 0.6 V does, and keep sigma 0.2 V as information.
-     - not covered, not built: irvex:noise:fa1-sigma
+     - Take the smallest sigma whose predicted rates separate within 2000 periods, fail with a named error when none
+       up to 0.6 V does, and keep sigma 0.2 V as information.
+     - not covered yet, not built: irvex:noise:fa1-sigma
    * - 17
-     - With the window from 4.0 ns the noise-off run counts nothing, yet at sigma 0.4 V SUM counts 23 errors in
-       1016 periods after a change of A against 1 in 983 without, because the noise makes edges late.
+     - In the fa_1 study with the window from 4.0 ns, the noise-off run counts nothing, yet at sigma 0.4 V SUM counts
+       23 errors in 1016 periods after a change of A against 1 in 983 without, because the noise makes edges late.
      - moderate
-     - Count the periods with and without a change of A apart, take the rates from the latter, and fail when the
-       two classes disagree.
-     - not covered, not built: irvex:noise:fa1-late-edges
+     - Count the periods with and without a change of A apart, take the rates from the latter, and fail when the two
+       classes disagree.
+     - not covered yet, not built: irvex:noise:fa1-late-edges
    * - 18
-     - One study case with its noise-off run takes about 750 s on one core, which the CI budget lacks, and no fit or
-       table gives fa_1's T_s at hot_0v9.
+     - One fa_1 study case with its noise-off run is estimated to take about 750 s on one core, which the CI budget
+       lacks, and no fit or table gives fa_1's T_s at hot_0v9.
      - moderate
-     - A make check step on two cores (about 6.5 minutes), and fa_1 at 125 C in the CI fit sample.
-     - not covered, not built: irvex:noise:fa1-ci
+     - A make check step on two cores (about 6.5 minutes, also an estimate), and fa_1 at 125 C in the CI fit sample.
+     - not covered yet, not built: irvex:noise:fa1-ci
    * - 19
-     - Settling was measured with a 50 ps edge, but the study's A edge is a 0.5 ns segment, after which SUM settles
-       3.84 ns into the period, so the window must start at 6.0 ns, not 5.5 ns. No rule gave the 7.5 ns period.
+     - fa_1 settling was measured with a 50 ps edge, but the study's A edge is a 0.5 ns segment, after which SUM
+       settles 3.84 ns into the period, so the window must start at 6.0 ns, not 5.5 ns. No rule gave the 7.5 ns
+       period.
      - minor
-     - Measure settling with the study's own edge from the period start, fix the window at four noise steps and
-       take the period as the window's end.
-     - not covered, not built: irvex:noise:fa1-settling
-
-Review of the deck change
--------------------------
-
-The arc deck first measured both edges in one transient. The change to one transient per edge, each from the DC
-operating point, was reviewed with ngspice runs of the CI cells and of nor3_4 before it was built.
-doc/characterisation.rst holds the result.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 9 30 27
-
-   * - #
-     - failing case
-     - severity
-     - fix
-     - covered by
+     - Measure settling with the study's own edge from the period start, fix the window at four noise steps and take
+       the period as the window's end.
+     - not covered yet, not built: irvex:noise:fa1-settling
    * - 20
-     - The change does not bring nor3_4 within the bound at cold_1v2. Its A to Y rise delay at 45.6 ps and 1.1 fF
-       moves from 457.5 ps (-14.5 %) to 593.8 ps (+10.9 %) against signoff's 535.4 ps.
+     - Moving the arc deck from both edges in one transient to one transient per edge, each from the DC operating
+       point, does not bring nor3_4 within the bound at cold_1v2. Its A to Y rise delay at 45.6 ps and 1.1 fF moves
+       from 457.5 ps (-14.5 %) to 593.8 ps (+10.9 %) against signoff's 535.4 ps.
      - serious
-     - None in the deck. nor3_4 was left out of the written library. The arcs decks of signoff 1.6c start every
-       edge from the DC point as ours do, and give 593.6 ps here against our 593.8 ps, so nor3_4 is back in the
-       library.
-     - the signoff arcs check of every CI run, which holds this item (the run of commit d53ad12)
+     - None in the deck. nor3_4 was left out of the written library. The arcs decks of signoff 1.6c start every edge
+       from the DC point as ours do, and give 593.6 ps here against our 593.8 ps, so nor3_4 is back in the library.
+     - the arcs check of signoff in every CI run, which holds this item. nor3_4 passes at all three CI corners in the
+       run of commit d53ad12 ("Characterisation", section "History of stacked nodes").
    * - 21
      - At -40 C the DC voltage of a floating nor3_4 stack node is 0.598 V with the default gmin and 0.510 V with
        1e-15, which moves the delay by 2.2 %.
@@ -208,67 +162,56 @@ doc/characterisation.rst holds the result.
        one window after the opposite edge and in 558 ps from DC.
      - moderate
      - State the limit where tables are read for recently toggled cells.
-     - not covered. The limit is stated in doc/characterisation.rst, from decks that no test runs:
-       irvex:fit:history-rule
+     - not covered yet. The limit is stated in "Characterisation" (section "History of stacked nodes"), from decks
+       that no test runs: irvex:fit:history-rule
    * - 24
      - The figure of 577 ps after a 10 us hold was a step artefact. With the state carried by ``.ic`` it is 592.0 ps.
      - minor
      - Figures corrected.
-     - not covered, because the ``.ic`` decks are not in the repository: irvex:fit:history-rule
+     - not covered yet, because the ``.ic`` decks are not in the repository: irvex:fit:history-rule
    * - 25
      - The capacitance deck shares the case template, and its charge limits assumed one transient of two windows.
      - minor
      - Each transient integrates the input charge over its own window.
      - tests/capacitance.test (capacitance-1.2, 1.3 and 2.1 to 2.3). Pin B of nand2_1 falls short of its DC charge
        within the window, a listed miss: test:capacitance.test:capacitance-2.4
-
-Review of the plan changes after the first landing
---------------------------------------------------
-
-The pending rule, the job scheduling and the deck history were changed in the plan after the first landing, and the
-changes were reviewed with cases worked through them before any was built.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 9 30 27
-
-   * - #
-     - failing case
-     - severity
-     - fix
-     - covered by
    * - 26
      - The pending rule judged a row by words in its key. A missed path written as irvex:left-out:parity4/hot_1v0
        passed, and so did a failing gate test listed as test:fit.test:fit-2.1 and a fit dropped in CI with no row.
      - serious
      - A fixed table of the accuracy gates with their signoff checks and ``gate`` tcltest cases. One left-out form
-       with a number, accepted only while the part is absent. An absent part with no row fails. Left-out CI cells
-       are signed off in a side build, and a row whose part now passes fails.
-     - tests/pending.test (pending-2.1 to 2.15 for the gates, 3.1 to 3.11 for the left-out forms) and the pending
-       step of make check
+       with a number, accepted only while the part is absent. An absent part with no row fails. Left-out CI cells are
+       signed off in a side build, and a row whose part now passes fails.
+     - tests/pending.test (pending-2.1 to 2.15 for the gates and their ``gate`` cases, among them 2.7 for the listed
+       fit-2.1 and 2.9 for the left-out path, and pending-3.1 to 3.11 for the left-out form, the side build and an
+       absent part with no row) and the pending step of make check. A fit dropped from build/fit is not covered yet,
+       because the fit is not built: irvex:fit:alpha-power. A not-built row under a key of its own still excuses a
+       built gate, a listed miss: test:pending.test:pending-4.5
    * - 27
      - The hold sweep for stacked cells finds only the DC point again. nor3_4's A to Y rise at cold_1v2 took 608 ps
        from DC and 461 to 585 ps after holds of 0.1 to 100 ns, and the bench then gave 535 ps.
      - serious
-     - One history rule for every cell, the sign-off bench's, read from the decks it leaves.
-     - not covered, not built: irvex:fit:history-rule
+     - One history rule for every cell, the sign-off bench's, read from the decks it leaves, with the DC-point delay
+       given beside stacked cells.
+     - not covered yet, not built: irvex:fit:history-rule
    * - 28
      - The CI budget counted one transient for both edges, so the sample's cost doubles with one edge a transient.
      - serious
      - A budget rebuilt from the measured sample, a 45 minute ceiling, and a sample that shrinks by cells only.
-     - make check prints each step's time (row 8 gives the run)
+     - make check prints every step's time. The CI run of this release is given in "Characterisation" (section
+       "Results").
    * - 29
      - Splitting a deck could change its values, if a point's window came from the point before it.
      - serious
-     - Every window sized from its own point, and a test that a deck written whole and split gives identical
-       values.
-     - not covered. limits-1.1 checks one window against its own point's formula, and the split is not built:
-       irvex:fit:scheduling
+     - Every window sized from its own point, and a test that a deck written whole and split gives identical values.
+     - tests/schedule.test (schedule-3.1, a deck written whole and split gives identical values). limits-1.1 checks
+       one window against its own point's formula.
    * - 30
      - The scheduling ratio could not fail for scheduling, because any pool that never idles finishes within the
        summed time over the workers plus the longest deck.
      - moderate
-     - The ratio of wall time to summed time over the workers plus one model load, decks split by share and ranked
-       by cost, and a planner test that fails with splitting off.
-     - not covered, not built: irvex:fit:scheduling
-
+     - The ratio of wall time to summed time over the workers plus one model load, decks split by share and ranked by
+       cost, and a planner test that fails with splitting off.
+     - tests/schedule.test (schedule-2.3, and schedule-2.4, which applies tests/faults/no_deck_split.patch to a copy
+       and shows that the planner case then fails), tests/pool.test (pool-3.1 and pool-3.2, jobs of unequal length
+       in both orders), schedule-5.1 and 5.2 for the limit, and the benchmark step of make check

@@ -2,8 +2,8 @@ Alpha-power fit
 ===============
 
 The alpha-power fit of irvex fit is not built in this release, which characterises cells and writes their Liberty
-only. This note holds the fit's design as "irvex architecture" gives it (section "irvex fit", part "Alpha-power
-fit") and the supply rules that sky130A needs at every temperature of the requirements' grid.
+only. This note gives the fit's design and the supply rules that sky130A needs at every temperature of the
+requirements' grid.
 
 Design
 ------
@@ -37,9 +37,9 @@ alpha     1.0                                3.0
 ========= ================================== =====
 
 The fit is held to points that it never saw. We run the cells directly at supplies, slews and loads between the
-fitted ones, and the worst error of the fitted T_s must be at most 5 % or 2 ps, whichever is larger. An arc,
-temperature and supply range whose fit misses is left out of build/fit and stands on signoff/pending by name with
-its worst error. build/fit/KIT/CELL.tsv holds one row for each fit.
+fitted ones, and the worst error of the fitted T_s must lie within the specification's bound of 5 % or 2 ps,
+whichever is larger. An arc, temperature and supply range whose fit misses is left out of build/fit and stands on
+signoff/pending by name with its worst error. build/fit/KIT/CELL.tsv holds one row for each fit.
 
 Pull-up threshold
 -----------------
@@ -47,7 +47,7 @@ Pull-up threshold
 The sky130_fd_sc_hd pull-up devices are sky130_fd_pr__pfet_01v8_hvt. We take the threshold as the gate-source
 voltage at which the drain current is 100 nA times W/L, with the bulk tied to the source. A supply counts as above
 the threshold when it exceeds the threshold measured with the drain-source voltage equal to that supply. The table
-also gives the threshold at 50 mV, which is the figure "irvex architecture" quotes (about 0.89 V at 27 C).
+also gives the linear-region threshold at 50 mV, which is about 0.89 V at 27 C.
 
 ===================== ====== ====== ====== ====== ====== ====== ======
 \|Vds\| (V)           0.05   0.6    0.9    1.2    1.35   1.65   1.8
@@ -104,9 +104,12 @@ The CI sample fits the path cells (xor2_1 and inv_1) at 125 C on 0.9, 1.2, 1.35,
 1.2, 1.35, 1.65 and 1.8 V, with the unseen supplies between them. A refusal for too few supplies is an error of the
 run and never a pending row, so CI fails when a temperature of the sample cannot be fitted.
 
-At -40 C and 1.2 V the cells switch in nanoseconds. The same deck as in doc/noise.rst, tests/cases/fa1_settle.sp with
-``.temp`` -40 and ``vdd`` 1.2, gives 0.18 to 1.57 ns for xor2_1 A to X and 0.70 to 2.12 ns for fa_1 from A, each
-with a 10 fF load. The -40 C transients therefore cost about as much as the 125 C ones. The CI budget in "irvex
-architecture" (section "CI") gives 2 minutes to the fit and its unseen points. The -40 C fit has four fitted supplies
-and one unseen supply against five and two at 125 C, so we expect it to add less than that again. make check prints
-the measured time.
+At -40 C and 1.2 V the cells switch in nanoseconds. tests/cases/fa1_settle.sp, the deck behind the delay table of
+"irvex noise" (section "Corner"), run with ``.temp`` -40 and ``vdd`` 1.2, gives 0.18 to 1.57 ns for xor2_1 A to X and
+0.70 to 2.12 ns for fa_1 from A, each with a 10 fF load. The -40 C transients therefore cost about as much as the
+125 C ones.
+
+We allow the fit and its unseen points at -40 C and 125 C 2 minutes of CI wall time on 8 cores. This is an estimate,
+scaled from the summed ngspice time of the five-cell CI sample of the first landing (1011 s over 3 corners), a run
+that is not kept. The -40 C fit has four fitted supplies and one unseen supply against five and two at 125 C, so we
+expect it to take less time than the 125 C fit. make check prints the measured time.

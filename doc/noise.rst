@@ -1,8 +1,8 @@
 irvex noise
 ===========
 
-The noise command is not built in this release. This note holds its design as "irvex architecture" gives it
-(section "irvex noise") and the rules that the full-adder study must keep when it is built.
+The noise command is not built in this release. This note gives its design and the rules that the full-adder
+study must keep when it is built.
 
 Design
 ------
@@ -19,12 +19,12 @@ nodes, and plays the same path back in ngspice with that noise.
 - The truth-table deriver turns each cell's Liberty function into a polynomial in the node probabilities, and a
   brute-force enumeration of node states checks every polynomial.
 - The graph propagator visits the gates in topological order. It filters each incoming noise with equation (3) as
-  sigma_eq = sigma sqrt(min(1, T_n / T_s)), with T_s from the alpha-power fit (see doc/fit.rst) or, where no fit
-  passes, from the measured table.
+  sigma_eq = sigma sqrt(min(1, T_n / T_s)), with T_s from the alpha-power fit (see "Alpha-power fit", section
+  "Design") or, where no fit passes, from the measured table.
 - decks/noise.sp places a voltage source in series at every evaluation node. Its waveform is Gaussian samples every
   T_n joined by straight lines, read by an XSPICE filesource and drawn from seeded generators.
-- Each case prints the analytic p, the simulated p with its 95 % Wilson interval, and their difference. The bound
-  is 0.03 absolute on p.
+- Each case prints the analytic p, the simulated p with its 95 % Wilson interval, and their difference. The
+  specification's bound is 0.03 absolute on p.
 
 On a path, every node carries its own source, so the output is read on the load side of its source at a noise
 sample time, where the noise has its full RMS value.
@@ -49,9 +49,9 @@ The study runs at hot_0v9 (typical devices, 125 C, 0.9 V). At 0.9 V and sigma 0.
 1 - p = 0.0122 on the noisy input.
 
 At 0.9 V the cells are slowest when cold, because the hvt pull-up devices are near their threshold at 27 C and
-below it at -40 C (see doc/fit.rst). The delays below are the slowest over both edges of A and both side states,
-each with a 10 fF load and a 50 ps input ramp. The settling time runs from A at 50 % until the output is within
-10 % of its final rail.
+below it at -40 C (see "Alpha-power fit", section "Pull-up threshold"). The delays below are the slowest over
+both edges of A and both side states, each with a 10 fF load and a 50 ps input ramp. The settling time runs from A
+at 50 % until the output is within 10 % of its final rail.
 
 ========== ================== =================== ================== ===================
 temp (C)   xor2_1 A to X (ns) fa_1 A to COUT (ns) fa_1 A to SUM (ns) fa_1 settling (ns)
@@ -79,7 +79,8 @@ Period and read window
 - The period is the window's start plus its length, and at least 1.5 times the slower output's 50 % delay.
 
 With the 0.5 ns edge, SUM at hot_0v9 settles 3.84 ns after the period starts, so the window runs from 6.0 ns to
-8.0 ns and the period is 8.0 ns (16 noise steps).
+8.0 ns and the period is 8.0 ns (16 noise steps). The 3.84 ns comes from tests/cases/fa1_settle.sp as committed but
+with ``ramp`` set to 0.5n, taken from the start of the falling ramp of A, with the deck's 10 fF loads.
 
 The window starts this late because noise on A also slows the output edges. In a scratch run with a 6 ns period and
 a window from 4.0 ns (1.16 times the settling time of the 50 ps edge), SUM counted 19 errors and COUT 3 in 20,000
@@ -161,19 +162,22 @@ sigma 0.4 V the counts were 21 and 9, whose intervals overlap.
 CI
 ~~
 
-One study case with its noise-off run takes about 750 s on one core, so make check runs the two on two cores. That
-adds about 6.5 minutes to the CI budget of "irvex architecture" (section "CI").
+We estimate that one study case and its noise-off run take about 750 s together on one core, so make check runs
+the two on two cores. By the same estimate the step adds about 6.5 minutes to the CI run, which must end within the
+specification's 60 minutes. make check will print the step's measured time.
 
 Runs behind these figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The delays and settling times come from tests/cases/fa1_settle.sp, as above.
+- The delays and settling times come from tests/cases/fa1_settle.sp, as above, the 3.84 ns with the 0.5 ns edge
+  among them.
 - The pure-delay rates are calculated from equation (1) as described under "Read phase".
 - The error counts come from scratch fa_1 transients at hot_0v9 and room_0v9, the sigma 0.4 and 0.5 V counts from a
   second set of scratch runs with two fa_1 cells (B and CIN at 01 and at 10). A took a seeded random value each
   period and carried seeded Gaussian noise every 0.5 ns, both in one PWL source. Each output drove an inv_1 whose
   output carried 10 fF. The inv_1 input is a lighter load than the 10 fF of the settling deck, so the windows of
-  those runs err on the late side. The generator that wrote those decks is not in the repository, so these counts
-  cannot be repeated from it until decks/noise.sp exists.
+  those runs err on the late side. Neither those decks nor the generator that wrote them is kept, so these counts
+  cannot be repeated until decks/noise.sp exists.
+- The CI times of about 750 s and 6.5 minutes are estimates from a run that is not kept.
 
 Our ngspice runs had a .spiceinit beside the deck with ``set num_threads=1`` and ``set ngbehavior=hsa``.
