@@ -94,9 +94,9 @@ figures are kept in build/runs/KIT/benchmark, and ``make check`` runs ``irvex be
 ratio exceeds the limit in the Makefile. When a log lacks either mark, the figures are printed as not measured and
 the benchmark fails. A sum larger than the pool's wall time times its workers fails the command.
 
-The value of ``seconds_per_transient`` for sky130A, 0.066 s, is the time spent in the case loops over the planned
-transients in a run of the CI sample on 4 workers (1164.6 s over 17,700 transients). It sets only the order of
-the pieces, because every deck of a run comes from one kit.
+The value of ``seconds_per_transient`` for sky130A, 0.078 s, is the time spent in the case loops over the planned
+transients in the clean-clone CI run of commit 16b03ca (1376.2 s over 17,700 transients). It sets only the order
+of the pieces, because every deck of a run comes from one kit.
 
 Index
 -----
@@ -184,7 +184,7 @@ buffer and no two-input NAND. It stopped with "only 2 cell classes" on inv_1, in
 on those three with nor3_4, as it also did on the kit's own tables of those four cells. With all six cells the map of
 parity4 runs cleanly.
 
-The figures below come from ``bash .ci/run`` in a clean clone of commit d53ad12, whose ``signoff run
+The figures below come from ``bash .ci/run`` in a clean clone of commit 16b03ca, whose ``signoff run
 signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 288 table items and 30 capacitance items. signoff compares one
 grid point and one point between grid points of each table, at each corner. The worst item of each cell, as a share
 of its bound of 5 % or 2 ps, is given below with the table value and ngspice's.
@@ -200,7 +200,8 @@ nand2_1   tt_025C_1v80 B fall delay, between points        0.35  417.07     424.
 nor3_4    cold_1v2 A fall slew, between points             0.18  63.03      63.60        -0.91 %
 ========= ================================================ ===== ========== ============ =========
 
-The five cells of the first landing give the same worst items as in its run of commit d75f050. The median error
+The same items, with the same values, were the worst in the clean-clone run of commit d53ad12, before decks were
+split and reordered, and the five cells of the first landing gave them in its run of commit d75f050. The median error
 against the kit's tt_025C_1v80 tables is 12.42 % with nor3_4 (signoff reference, bound 25 %), against 10.72 %
 without it. hot_1v2 and cold_1v2 are not compared, because the kit ships no library at those corners.
 
@@ -224,10 +225,23 @@ DC. The charge drawn within the window therefore grows with the window, and the 
 window's value. The admittance deck probes at 1 kHz, because at 100 kHz the same node cannot follow the bias and B
 integrates 0.4 % low.
 
-In that run the characterisation took 454 s of wall time on 8 workers, within a ``bash .ci/run`` of 9 min 12 s.
-Summed over its 48 ngspice runs, 210 s went to loading the models and 1221 s to the case loops of transients and DC
-probes. The summed 1431 s on 8 workers would need 179 s with no idle worker. The pool still waits on one deck at a
-time, which is listed as irvex:fit:scheduling.
+The scheduling figures of the same run are given below beside those of the clean-clone run of commit d53ad12, in
+which each blocking close held the pool until its own deck ended. Both ran the same 48 decks on 8 workers, and no
+deck was split, because none held more than the share of about 2,200 transients.
+
+=============================== ================ ================
+figure                          commit d53ad12   commit 16b03ca
+=============================== ================ ================
+characterisation wall time      454 s            212.9 s
+summed ngspice time             1431 s           1636.2 s
+of which loading models         210 s            260.0 s
+scheduling ratio                2.48             1.01
+``bash .ci/run``                9 min 12 s       5 min 56 s
+=============================== ================ ================
+
+The ratio of commit d53ad12 is worked from its printed figures, because that commit did not print one. The summed
+time grew by 14 % once all 8 workers stayed busy. Each ngspice run then shares the memory bus and the clock with
+seven others, which we take to be the cause, though we have not measured it apart.
 
 History of stacked nodes
 ------------------------

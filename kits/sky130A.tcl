@@ -38,7 +38,7 @@ dict set kit self_capacitance 2e-15
 
 # SCHEDULING
 # Mean ngspice time of one transient in the CI sample
-dict set kit seconds_per_transient 0.066
+dict set kit seconds_per_transient 0.078
 
 # INDEX REFINEMENT
 # Every interval of the kit's 7x7 index is split at its midpoint on both axes, and those of the

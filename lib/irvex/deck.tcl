@@ -154,8 +154,8 @@ proc ::irvex::deck::arc_measures {index case corner header} {
     set vdd [dict get $corner vdd]
     set related [dict get $case related]
     set output [dict get $case output]
-    set in_rise [threshold $header input_threshold_pct_rise $vdd]
-    set in_fall [threshold $header input_threshold_pct_fall $vdd]
+    set input_rise [threshold $header input_threshold_pct_rise $vdd]
+    set input_fall [threshold $header input_threshold_pct_fall $vdd]
     if {[dict get $case sense] eq "positive_unate"} {
         set up rise
         set down fall
@@ -164,7 +164,7 @@ proc ::irvex::deck::arc_measures {index case corner header} {
         set down rise
     }
     set measures [dict create]
-    foreach {window input_edge input_level edge} [list up rise $in_rise $up down fall $in_fall $down] {
+    foreach {window input_edge input_level edge} [list up rise $input_rise $up down fall $input_fall $down] {
         set output_level [threshold $header output_threshold_pct_$edge $vdd]
         set lower [threshold $header slew_lower_threshold_pct_$edge $vdd]
         set upper [threshold $header slew_upper_threshold_pct_$edge $vdd]
