@@ -267,7 +267,7 @@ proc ::irvex::pending::side_figures {path} {
         if {![::irvex::table::finite $table] || ![::irvex::table::finite $nearest] || $nearest == 0} {
             ::irvex::fail PARSE "$path: item [dict get $item name] has no usable table_ps or ngspice_ps"
         }
-        set share [expr {abs($table - $nearest) / max(0.05 * abs($nearest), 2.0)}]
+        set share [::irvex::table::arcs_share [expr {$table * 1e-12}] [expr {$nearest * 1e-12}]]
         if {$share > [dict get $figures $part share]} {
             dict set figures $part share $share
             dict set figures $part error [expr {100.0 * ($table - $nearest) / $nearest}]

@@ -1,15 +1,5 @@
 namespace eval ::irvex::study {
     variable tables {cell_rise cell_fall rise_transition fall_transition}
-
-    # The arcs bound of the specification, relative to the measured value
-    variable fraction 0.05
-    variable floor 2e-12
-}
-
-proc ::irvex::study::share {measured estimate} {
-    variable fraction
-    variable floor
-    expr {abs($estimate - $measured) / max($fraction * abs($measured), $floor)}
 }
 
 # INDEX STUDY
@@ -50,7 +40,7 @@ proc ::irvex::study::points {index_1 index_2 values} {
             set measured [expr {double([lindex $values $i $j])}]
             set estimate [::irvex::table::lookup $written_1 $written_2 $written $slew $load]
             lappend points [dict create row $i column $j slew $slew load $load \
-                measured $measured estimate $estimate share [share $measured $estimate]]
+                measured $measured estimate $estimate share [::irvex::table::arcs_share $estimate $measured]]
         }
     }
     return $points
@@ -157,8 +147,8 @@ proc ::irvex::study::library {path} {
 }
 
 proc ::irvex::study::report {path result} {
-    variable fraction
-    variable floor
+    set fraction $::irvex::table::arcs_fraction
+    set floor $::irvex::table::arcs_floor
     set lines [list [format "%s: the index at even positions, interpolated at the other %d points of %d tables, against %g %% or %g ps" \
         [file tail $path] [dict get $result points] [dict get $result tables] [expr {100 * $fraction}] [expr {$floor * 1e12}]]]
     lappend lines [format "  %-28s %6s  %-16s %-4s %-7s %-15s %10s %10s %13s %17s" \

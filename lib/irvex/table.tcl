@@ -1,4 +1,15 @@
-namespace eval ::irvex::table {}
+namespace eval ::irvex::table {
+    # Arcs bound of the specification
+    variable arcs_fraction 0.05
+    variable arcs_floor 2e-12
+}
+
+# Error against a reference as a share of the arcs bound, in seconds
+proc ::irvex::table::arcs_share {value reference} {
+    variable arcs_fraction
+    variable arcs_floor
+    expr {abs($value - $reference) / max($arcs_fraction * abs($reference), $arcs_floor)}
+}
 
 # Refuse Inf and NaN, which Tcl takes for doubles but a table must not hold.
 proc ::irvex::table::finite {text} {
