@@ -94,7 +94,7 @@ check: tools
 # new points. It takes tens of minutes of ngspice, so make check leaves it out.
 INDEX_STUDY := $(BUILD)/index-study
 
-.PHONY: index-study hold-study
+.PHONY: index-study hold-study history-study
 
 index-study: tools
 	$(IRVEX) fit -kit $(KIT) -cells {$(CELLS_$(KIT))} -corners {$(CORNERS_$(KIT))} -refine 1 -build $(INDEX_STUDY) $(JOBS_OPTION)
@@ -104,14 +104,21 @@ index-study: tools
 	done; exit $$status
 
 # HOLD STUDY
-# ngspice reads .spiceinit from the folder it starts in, so the deck runs in a folder of its own.
-HOLD_STUDY := $(BUILD)/hold-study
+# One grid point per corner (53.1 ps, the third load) from the DC point and after holds of 1, 10 and 100 ns, beside
+# the written library, so make lib comes first. A 100 ns hold steps at the edge's step and takes about a minute.
+HOLDS := 1e-9 1e-8 1e-7
+HOLD_POINT := -corners {$(CORNERS_$(KIT))} -slew 4 -load 2 -holds {$(HOLDS)} $(JOBS_OPTION)
+HOLD_ARCS_sky130A := "-cell sky130_fd_sc_hd__nor3_4 -pin A -edge rise" \
+    "-cell sky130_fd_sc_hd__xor2_1 -pin B -sense negative_unate -edge rise"
 
 hold-study: tools
-	@mkdir -p $(HOLD_STUDY)
-	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(HOLD_STUDY)/.spiceinit
-	cd $(HOLD_STUDY) && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/tests/cases/xor2_hold.sp > xor2_hold.log 2>&1 \
-	    || { tail -n 20 xor2_hold.log; exit 1; }
-	@! grep -inE 'error|failed' $(HOLD_STUDY)/xor2_hold.log || { echo "ngspice reported a failure in $(HOLD_STUDY)/xor2_hold.log"; exit 1; }
-	@grep '^hold ' $(HOLD_STUDY)/xor2_hold.log
-	@test $$(grep -c '^hold ' $(HOLD_STUDY)/xor2_hold.log) -eq 4 || { echo "xor2_hold.sp did not print its four rows"; exit 1; }
+	@for arc in $(HOLD_ARCS_$(KIT)); do \
+	  $(IRVEX) hold -kit $(KIT) $$arc $(HOLD_POINT) || exit 1; \
+	done
+
+# BENCH HISTORY
+# The sign-off bench's decks from the last make check, read for the history before each edge
+BENCH := $(BUILD)/signoff/$(basename $(notdir $(SIGNOFF_$(KIT))))/models
+
+history-study:
+	$(IRVEX) history -bench $(BENCH)

@@ -1,6 +1,5 @@
-  * @LABEL@ EDGE FROM THE DC OPERATING POINT
-  alterparam from_@RELATED@ = @FROM@
-  alterparam to_@RELATED@ = @TO@
+  * @LABEL@ EDGE @HISTORY@
+@LEVELS@
   let window = 2*$s*@RAMP@ + @WINDOW@*($c + @SELF@)*@VDD@/$drive_@EDGE@
   set window = "$&window"
   set tries_@EDGE@ = 0
@@ -8,8 +7,8 @@
   while $settled = 0
    reset
    let step = $window/@STEPS@
-   let stop = @TD@ + $window
-   let finish = stop + 2*step
+   let stop = @START@ + $window
+   let finish = stop + @MARGIN@
    set step = "$&step"
    set stop = "$&stop"
    set finish = "$&finish"

@@ -172,7 +172,7 @@ on these written libraries gives the study's interpolated value to 0.01 ps. The 
 is therefore the written table, measured again in a separate run.
 
 The split counts were first chosen from a study on the first deck, which measured both edges in one transient (see
-"History of stacked nodes"). Its scripts were one-off and were not kept, so its figures cannot be rerun, and the
+"History before each edge"). Its scripts were one-off and were not kept, so its figures cannot be rerun, and the
 figures above replace them.
 
 Results

@@ -4,7 +4,8 @@ Design review
 The plan ("irvex architecture") was reviewed before any design work, and so was every later change to it before it
 was built. Each finding was shown with a concrete case, most of them worked with short ngspice, OpenSTA or Yosys
 runs. The runs behind rows 13 to 19 are given in "irvex noise" (section "Runs behind these figures"), and those
-behind row 15 in "Alpha-power fit" (section "Pull-up threshold").
+behind row 15 in "Alpha-power fit" (section "Pull-up threshold"). Rows 31 to 41 come from the review of the history
+rule, worked with ngspice runs of nor3_4 and of decks written in the form of the sign-off bench.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
 that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
@@ -143,7 +144,7 @@ signoff/pending row that keeps it open.
      - None in the deck. nor3_4 was left out of the written library. The arcs decks of signoff 1.6c start every edge
        from the DC point as ours do, and give 593.6 ps here against our 593.8 ps, so nor3_4 is back in the library.
      - the arcs check of signoff in every CI run, which holds this item. nor3_4 passes at all three CI corners in the
-       run of commit d53ad12 ("Characterisation", section "History of stacked nodes").
+       run of commit d53ad12 ("Characterisation", section "History before each edge").
    * - 21
      - At -40 C the DC voltage of a floating nor3_4 stack node is 0.598 V with the default gmin and 0.510 V with
        1e-15, which moves the delay by 2.2 %.
@@ -162,13 +163,14 @@ signoff/pending row that keeps it open.
        one window after the opposite edge and in 558 ps from DC.
      - moderate
      - State the limit where tables are read for recently toggled cells.
-     - not covered yet. The limit is stated in "Characterisation" (section "History of stacked nodes"), from decks
-       that no test runs: irvex:fit:history-rule
+     - ``make hold-study`` gives the spread at one point per corner, in "Characterisation" (section "History
+       before each edge"). tests/history.test (history-3.5) plays nor3_4 with the rule and after 3 and 30 ns.
    * - 24
      - The figure of 577 ps after a 10 us hold was a step artefact. With the state carried by ``.ic`` it is 592.0 ps.
      - minor
-     - Figures corrected.
-     - not covered yet, because the ``.ic`` decks are not in the repository: irvex:fit:history-rule
+     - Figures corrected. The ``.ic`` decks are gone, and the hold figures now come from ``irvex hold``.
+     - tests/history.test (history-3.5 compares the 3 ns hold figure with the hand-written deck
+       tests/cases/nor3_hold.sp)
    * - 25
      - The capacitance deck shares the case template, and its charge limits assumed one transient of two windows.
      - minor
@@ -192,8 +194,10 @@ signoff/pending row that keeps it open.
        from DC and 461 to 585 ps after holds of 0.1 to 100 ns, and the bench then gave 535 ps.
      - serious
      - One history rule for every cell, the sign-off bench's, read from the decks it leaves, with the DC-point delay
-       given beside stacked cells.
-     - not covered yet, not built: irvex:fit:history-rule
+       given beside stacked cells. The bench of signoff 1.6c starts each edge from the DC point of the previous
+       vector, so that is the rule.
+     - ``irvex history`` (``make history-study``) and tests/history.test (history-1.1 to 1.13 for the reader,
+       history-2.1 and 2.2 for the deck text)
    * - 28
      - The CI budget counted one transient for both edges, so the sample's cost doubles with one edge a transient.
      - serious
@@ -215,3 +219,66 @@ signoff/pending row that keeps it open.
      - tests/schedule.test (schedule-2.3, and schedule-2.4, which applies tests/faults/no_deck_split.patch to a copy
        and shows that the planner case then fails), tests/pool.test (pool-3.1 and pool-3.2, jobs of unequal length
        in both orders), schedule-5.1 and 5.2 for the limit, and the benchmark step of make check
+   * - 31
+     - The bench reader looked at the arcs deck alone. An ``.ic`` on two nor3_4 stack nodes in the included netlist
+       passed every stated rule and gave 532.7 ps against 593.6 ps from the DC point.
+     - moderate
+     - Follow every include outside the kit's tree and fail on ``.ic`` or ``.nodeset`` there.
+     - tests/history.test (history-1.6 and 1.7)
+   * - 32
+     - The reader judged the cell's inputs only. A pull on the output that forced Y for 100 ps gave 532.6 ps, the
+       delay of a 3 ns hold.
+     - moderate
+     - Every independent source is judged. Exactly one changes in a transient, once, and a source form the reader
+       does not know fails.
+     - tests/history.test (history-1.8, 1.10)
+   * - 33
+     - A PWL that ends in ``r=0`` repeats. With one listed change, A fell at 158.8 ps and again at 458.8 ps.
+     - minor
+     - Any keyword inside a PWL fails, and so do pulse, sin and exp sources.
+     - tests/history.test (history-1.10)
+   * - 34
+     - An ``alter @v[pwl]`` survives ``destroy all``, so a ramp left on B by one transient plays again in the next.
+     - minor
+     - The reader carries each source's state from one transient to the next.
+     - tests/history.test (history-1.9)
+   * - 35
+     - The leads first given for the bench (96 to 917 ps) were read from one deck.
+     - minor
+     - The leads are taken from the reader's output over all decks.
+     - ``make history-study``, in "Characterisation" (section "History before each edge")
+   * - 36
+     - Nothing checked that the toggled state had settled before the measured edge. At 15.8 fF a 2 ns hold left Y at
+       0.977 V and gave 53.3 ps against 66.3 ps from DC, all of it from the unsettled output.
+     - moderate
+     - A hold deck measures the output where the edge starts, and the study prints the hold as unsettled when it is
+       more than 1 % of the supply from its previous level.
+     - tests/history.test (history-3.1, a level just inside and just past the limit)
+   * - 37
+     - A test of the rule against a 3 ns hold alone misses a rule moved to a hold of 6 ns or more.
+     - minor
+     - The deck text of the rule is checked, and the ngspice case plays a 30 ns hold as well, so only a rule moved
+       to a hold above 30 ns would pass it.
+     - tests/history.test (history-2.1 and history-3.5)
+   * - 38
+     - The figures of the design (608 ps from DC, 546 ps after 3 ns) were not from today's deck.
+     - minor
+     - Figures are quoted from the study's run.
+     - "Characterisation" (section "History before each edge")
+   * - 39
+     - The old hold deck counted the hold from ramp start to ramp start, and its point lay between grid points.
+     - minor
+     - The hold counts from the end of the toggle to the start of the measured edge, at a grid point, and the old
+       deck is gone.
+     - ``make hold-study``
+   * - 40
+     - The hold study had no timing sense, so xor2_1 B to X could not pick its side state or its library value.
+     - moderate
+     - ``irvex hold`` takes ``-sense`` and ``-output`` and refuses an arc that needs them.
+     - tests/history.test (history-3.3)
+   * - 41
+     - A hold deck steps through the hold at the edge's step. 100 ns took 41 s and 340 MB, and 1 us would take
+       minutes and gigabytes.
+     - minor
+     - Holds are limited to 100 ns.
+     - tests/history.test (history-2.3, a hold just past the limit)

@@ -75,5 +75,16 @@ test cli-3.1 {lookup of a two-sense pin asks for the sense} -body {
         -pin X -related A -table cell_rise -slew 0.1n -load 5f
 } -match glob -result {1 {irvex: * has 2 timing groups related to A; name the timing sense}}
 
+# HISTORY AND HOLD STUDY
+
+test cli-4.1 {the bench reader needs its folder} -body {
+    list [irvex history] [irvex history -bench [file join $build absent]]
+} -match glob -result {{1 {irvex: -bench is required}} {1 {irvex: no bench folder */absent (run signoff first)}}}
+
+test cli-4.2 {the hold study stops before any run when the written library is missing} -body {
+    list [irvex hold -kit sky130A -cell sky130_fd_sc_hd__nor3_4 -pin A -edge rise -corners cold_1v2 -slew 4 -load 2 \
+        -holds 1e-9 -build $build] [glob -nocomplain -directory $build *]
+} -match glob -result {{1 {irvex: no written library */cli_build/lib/sky130A/cold_1v2/irvex_sky130A_cold_1v2.lib to compare with (make lib first)}} {}}
+
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -3,6 +3,10 @@ namespace eval ::irvex::deck {
     variable retries 4
     variable settle_fraction 0.01
     variable start 1e-11
+    # The arcs decks of signoff 1.6c start every edge from the DC point of the previous vector, so the rule
+    # plays no hold. A hold above zero is for the hold study and its tests.
+    variable hold 0
+    variable longest_hold 1e-7
 }
 
 proc ::irvex::deck::fill {template fields} {
@@ -47,13 +51,24 @@ proc ::irvex::deck::ramp_factor {header} {
 
 # NETLIST PARTS
 
-proc ::irvex::deck::netlist_fields {kit corner header cell cell_data} {
+proc ::irvex::deck::check_hold {hold} {
+    variable longest_hold
+    if {![string is double -strict $hold] || $hold < 0 || $hold > $longest_hold} {
+        ::irvex::fail ARGS "hold '$hold' is not a time from 0 to $longest_hold s"
+    }
+}
+
+proc ::irvex::deck::netlist_fields {kit corner header cell cell_data {hold 0}} {
+    check_hold $hold
     set vdd [dict get $corner vdd]
     set ports [::irvex::kit::ports $kit $cell]
     set supplies {}
     set inputs {}
     set instance_ports {}
     set load_lines {}
+    if {$hold > 0} {
+        lappend inputs ".param hold=[number $hold]"
+    }
     foreach port $ports {
         if {[dict exists $kit supplies $port]} {
             set level [dict get $kit supplies $port]
@@ -71,8 +86,14 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_data} {
         set direction [dict get $cell_data pins $port direction]
         switch -- $direction {
             input {
-                lappend inputs ".param from_$port=0 to_$port=0"
-                lappend inputs "v_$port $port 0 pwl(0 {from_$port} {td} {from_$port} {td+ramp} {to_$port})"
+                if {$hold > 0} {
+                    lappend inputs ".param first_$port=0 from_$port=0 to_$port=0"
+                    lappend inputs "v_$port $port 0 pwl(0 {first_$port} {td} {first_$port} {td+ramp} {from_$port}\
+                        {td+ramp+hold} {from_$port} {td+2*ramp+hold} {to_$port})"
+                } else {
+                    lappend inputs ".param from_$port=0 to_$port=0"
+                    lappend inputs "v_$port $port 0 pwl(0 {from_$port} {td} {from_$port} {td+ramp} {to_$port})"
+                }
             }
             output {
                 lappend load_lines ".param load_$port=0 probe_$port=1e12"
@@ -99,7 +120,7 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_data} {
 
 # Each edge runs in its own transient from the DC operating point of the state before it, so that no table
 # point depends on how long a previous state was held.
-proc ::irvex::deck::case_block {index case kit corner header inputs slews loads measures report} {
+proc ::irvex::deck::case_block {index case kit corner header inputs slews loads measures report {hold 0}} {
     set vdd [dict get $corner vdd]
     set related [dict get $case related]
     set output [dict get $case output]
@@ -114,6 +135,9 @@ proc ::irvex::deck::case_block {index case kit corner header inputs slews loads 
             ::irvex::fail DECK "case $index gives no level for input $pin"
         }
         set level [expr {[dict get $side $pin] ? $vdd : 0.0}]
+        if {$hold > 0} {
+            lappend sides "alterparam first_$pin = [number $level]"
+        }
         lappend sides "alterparam from_$pin = [number $level]" "alterparam to_$pin = [number $level]"
     }
     set state [join [lmap {pin value} $side {string cat $pin = $value}] ", "]
@@ -121,8 +145,8 @@ proc ::irvex::deck::case_block {index case kit corner header inputs slews loads 
         set state "no side inputs"
     }
     set rising [expr {[dict get $case sense] eq "positive_unate"}]
-    set up [edge_block up 0 $vdd [expr {$rising ? $vdd : 0}] $index $case $kit $corner $header [dict get $measures up]]
-    set down [edge_block down $vdd 0 [expr {$rising ? 0 : $vdd}] $index $case $kit $corner $header [dict get $measures down]]
+    set up [edge_block up 0 $vdd [expr {$rising ? $vdd : 0}] $index $case $kit $corner $header [dict get $measures up] $hold]
+    set down [edge_block down $vdd 0 [expr {$rising ? 0 : $vdd}] $index $case $kit $corner $header [dict get $measures down] $hold]
     fill case.sp [dict create \
         CASE $index RELATED $related OUTPUT $output STATE $state \
         SIDES [join $sides \n] PROBE probe_$output PROBE_SOURCE vprobe_$output \
@@ -131,17 +155,39 @@ proc ::irvex::deck::case_block {index case kit corner header inputs slews loads 
         UP $up DOWN $down REPORT $report]
 }
 
-proc ::irvex::deck::edge_block {edge from to level index case kit corner header measures} {
+# Start of the measured edge as a control expression of the slew $s
+proc ::irvex::deck::edge_start {header hold} {
+    set start [number $::irvex::deck::start]
+    if {$hold == 0} {
+        return $start
+    }
+    return "$start + \$s*[number [ramp_factor $header]] + [number $hold]"
+}
+
+# With a hold, the related input starts at the edge's final level, toggles to the previous one and holds it.
+proc ::irvex::deck::edge_block {edge from to level index case kit corner header measures {hold 0}} {
     variable steps
     variable retries
     variable settle_fraction
     set vdd [dict get $corner vdd]
+    set related [dict get $case related]
+    set levels {}
+    set margin "2*step"
+    if {$hold > 0} {
+        # Control variables keep six digits, so after a long hold the stop time can round past the last step.
+        set margin "2*step + 1e-5*stop"
+        set history "AFTER A HOLD OF [number $hold] S"
+        lappend levels "  alterparam first_$related = [number $to]"
+    } else {
+        set history "FROM THE DC OPERATING POINT"
+    }
+    lappend levels "  alterparam from_$related = [number $from]" "  alterparam to_$related = [number $to]"
     fill edge.sp [dict create \
-        EDGE $edge LABEL [string toupper $edge] CASE $index RELATED [dict get $case related] OUTPUT [dict get $case output] \
-        FROM [number $from] TO [number $to] LEVEL [number $level] VDD [number $vdd] \
+        EDGE $edge LABEL [string toupper $edge] HISTORY $history CASE $index OUTPUT [dict get $case output] \
+        LEVELS [join $levels \n] START [edge_start $header $hold] MARGIN $margin LEVEL [number $level] VDD [number $vdd] \
         RAMP [number [ramp_factor $header]] WINDOW [number [dict get $kit window_factor]] \
         SELF [number [dict get $kit self_capacitance]] \
-        STEPS $steps TD [number $::irvex::deck::start] SETTLE [number [expr {$settle_fraction * $vdd}]] \
+        STEPS $steps SETTLE [number [expr {$settle_fraction * $vdd}]] \
         RETRIES $retries MEASURES $measures]
 }
 
@@ -149,8 +195,8 @@ proc ::irvex::deck::threshold {header name vdd} {
     number [expr {[dict get $header thresholds $name] / 100.0 * $vdd}]
 }
 
-# Delay and slew of each edge
-proc ::irvex::deck::arc_measures {index case corner header} {
+# Delay and slew of each edge, and with a hold the output level where the measured edge starts
+proc ::irvex::deck::arc_measures {index case corner header {hold 0}} {
     set vdd [dict get $corner vdd]
     set related [dict get $case related]
     set output [dict get $case output]
@@ -176,9 +222,17 @@ proc ::irvex::deck::arc_measures {index case corner header} {
             lappend lines "  meas tran slew_$window trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
         }
         lappend lines "  set delay_$window = \"\$&delay_$window\"" "  set slew_$window = \"\$&slew_$window\""
+        if {$hold > 0} {
+            lappend lines "  let begin = [edge_start $header $hold]" "  set begin = \"\$&begin\"" \
+                "  meas tran level_$window find v($output) at=\$begin" "  set level_$window = \"\$&level_$window\""
+        }
         dict set measures $window [join $lines \n]
     }
-    list $measures "  echo irvex_point $index \$s \$c \$delay_up \$slew_up \$delay_down \$slew_down \$tries"
+    set values "\$delay_up \$slew_up \$delay_down \$slew_down"
+    if {$hold > 0} {
+        append values " \$level_up \$level_down"
+    }
+    list $measures "  echo irvex_point $index \$s \$c $values \$tries"
 }
 
 proc ::irvex::deck::charge_measures {index case} {
@@ -205,16 +259,19 @@ proc ::irvex::deck::input_pins {cell_data} {
 }
 
 # Arc deck of one related pin
-proc ::irvex::deck::arc {kit corner header cell cell_data cases slews loads} {
-    set fields [netlist_fields $kit $corner $header $cell $cell_data]
+proc ::irvex::deck::arc {kit corner header cell cell_data cases slews loads {hold ""}} {
+    if {$hold eq ""} {
+        set hold $::irvex::deck::hold
+    }
+    set fields [netlist_fields $kit $corner $header $cell $cell_data $hold]
     set inputs [input_pins $cell_data]
     set blocks {}
     set related {}
     foreach case $cases {
         set index [llength $blocks]
         lappend related [dict get $case related]
-        lassign [arc_measures $index $case $corner $header] measures report
-        lappend blocks [case_block $index $case $kit $corner $header $inputs $slews $loads $measures $report]
+        lassign [arc_measures $index $case $corner $header $hold] measures report
+        lappend blocks [case_block $index $case $kit $corner $header $inputs $slews $loads $measures $report $hold]
     }
     if {[llength [lsort -unique $related]] != 1} {
         ::irvex::fail DECK "an arc deck takes one related pin, not [lsort -unique $related]"

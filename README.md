@@ -29,7 +29,7 @@ bin/irvex lookup -lib build/lib/sky130A/hot_1v2/irvex_sky130A_hot_1v2.lib -cell 
 
 `irvex fit` plans its decks before it runs them. An arc deck with more transients than its share of the run (all transients over the workers) is split into pieces by input-slew rows, and the pieces run longest first. At the end the command prints the summed ngspice time, the wall time and the scheduling ratio, which is the wall time over the summed time per worker plus one model load. `irvex benchmark` holds the last fit's ratio to a limit, and `make check` fails when it exceeds the limit set in the Makefile (`SCHEDULING_LIMIT`).
 
-Two studies run outside `make check`. `make index-study` characterises the CI sample on an index split once more than the written one (`irvex fit -refine 1`) and runs `irvex index`, which interpolates the written index at the new points against the arcs bound. `make hold-study` runs tests/cases/xor2_hold.sp, the xor2_1 delay against the hold before its edge. Their figures are in the characterisation note (sections "Index" and "History of stacked nodes").
+Three studies run outside `make check`. `make index-study` characterises the CI sample on an index split once more than the written one (`irvex fit -refine 1`) and runs `irvex index`, which interpolates the written index at the new points against the arcs bound. `make hold-study` runs `irvex hold`, which plays one point of nor3_4 and xor2_1 per corner from the DC point and after holds of 1, 10 and 100 ns, beside the written library. `make history-study` runs `irvex history` on the sign-off bench's decks that the last `make check` left, and fails unless every edge there starts from the DC point as ours do. Their figures are in the characterisation note (sections "Index" and "History before each edge").
 
 Grid corners are named by temperature (cold for -40 C, room for 27 C, hot for 125 C, hot150 for 150 C) and supply, such as hot_1v2. A corner beyond the models' qualified range is marked as model extrapolation in its library.
 
