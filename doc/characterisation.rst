@@ -32,7 +32,7 @@ For each case (one side state and one output) the deck works as follows.
 1. A DC sweep of the related input, with the output tied to V_dd/2 through 1 ohm, gives the drive current for each
    edge. The tie is 1e12 ohm during the transients.
 2. For each slew and load, each edge of the related input runs in its own transient, which starts from the DC
-   operating point of the state before the edge. The input moves at 10 ps along a straight ramp whose time between
+   operating point of the state before the edge (see "History before each edge"). The input moves at 10 ps along a straight ramp whose time between
    the slew thresholds, derated, equals the index slew.
 3. The window is two ramps plus k C V_dd / I_on, with C the load plus a self capacitance, and the time step is at
    most the window over 800. The kit file sets k and the self capacitance (``window_factor`` and
@@ -200,10 +200,11 @@ nand2_1   tt_025C_1v80 B fall delay, between points        0.35  417.07     424.
 nor3_4    cold_1v2 A fall slew, between points             0.18  63.03      63.60        -0.91 %
 ========= ================================================ ===== ========== ============ =========
 
-The same items, with the same values, were the worst in the clean-clone run of commit d53ad12, before decks were
-split and reordered, and the five cells of the first landing gave them in its run of commit d75f050. The median error
-against the kit's tt_025C_1v80 tables is 12.42 % with nor3_4 (signoff reference, bound 25 %), against 10.72 %
-without it. hot_1v2 and cold_1v2 are not compared, because the kit ships no library at those corners.
+The same items, with the same values, were the worst in the clean-clone run of commit d53ad12, before decks were split
+and reordered, and in that of commit 217ed9b, which added the history reader and the hold study. The five cells of the
+first landing gave them in its run of commit d75f050. The median error against the kit's tt_025C_1v80 tables is
+12.42 % with nor3_4 (signoff reference, bound 25 %), against 10.72 % without it. hot_1v2 and cold_1v2 are not
+compared, because the kit ships no library at those corners.
 
 tests/capacitance.test compares each input's capacitance with the small-signal input capacitance integrated along the
 DC transfer curve, from a second ngspice deck (tests/cases/input_ac.sp) with the same side inputs. The input charge of
@@ -243,48 +244,51 @@ The ratio of commit d53ad12 is worked from its printed figures, because that com
 time grew by 14 % once all 8 workers stayed busy. Each ngspice run then shares the memory bus and the clock with
 seven others, which we take to be the cause, though we have not measured it apart.
 
-History of stacked nodes
+History before each edge
 ------------------------
 
-The delay of a cell with a floating node in its stack depends on how long the state before the edge was held. The
-first deck drove the input up and then down in one transient, so the falling edge came after a hold of one window,
-which is sized from the point's own load. We now start every edge from the DC operating point, which is the state
-after an unlimited hold. It is reproducible, it does not depend on the table point, and it is the slow end of the
-range.
+The delay of a cell with a floating node in its stack depends on how long the state before the edge was held. We
+play one history for every cell, the one that the sign-off bench plays. Each edge is its own transient and starts
+from the DC operating point of the previous vector, which holds the related input at its previous level and the side
+inputs at the case's levels. After a 10 ps lead the related input makes one straight ramp across the full supply,
+whose time between the slew thresholds, derated, is the index slew. No edge follows another in the same transient,
+so no table point depends on the point before it.
 
-tests/cases/xor2_hold.sp shows the effect on xor2_1 at hot_1v2, with B falling while A is high, a 374 ps input slew
-and 0.66 fF. B rises, is held high and falls, and the hold counts from the start of its rise to the start of its
-fall, so in the 1 ns row B stays at V_dd for 0.38 ns. In the DC row B is high from the DC operating point.
-``make hold-study`` runs the deck in build/hold-study with one thread, and the table gives what it printed on commit
-7ae6c1a, whose deck is unchanged in our working tree.
+We read the rule from the bench's own decks. ``irvex history`` reads the arcs decks that ``signoff run`` leaves under
+build/signoff/NAME/models/CELL/CORNER/ and carries the state of every source from one transient to the next. It
+fails when a transient starts from initial conditions (``uic``, or ``.ic`` and ``.nodeset`` in the deck or in a file
+it includes outside the kit), when more than one source changes or one changes more than once, when a ramp does not
+span 0 to V_dd, or when a source has a form it does not know. ``make history-study`` runs it on the decks of the last
+``make check``. On the run of commit 217ed9b it read 18 decks with 234 transients, and every one starts
+from the DC point of the vector before its edge, with leads from 48.3 ps to 1981.6 ps.
 
-============== ========== =========
-hold           delay (ps) slew (ps)
-============== ========== =========
-1 ns           270.6      102.2
-10 ns          278.3      98.4
-100 ns         282.1      96.7
-DC             284.9      95.8
-============== ========== =========
+The plan expected a hold of about 3 ns instead. The bench of an earlier signoff gave nor3_4 535.4 ps at cold_1v2
+(A falling, B and C low, 45.6 ps and 1.1 fF), where the DC point gives 593.6 ps. The bench of signoff 1.6c gives
+593.6 ps at that point against our 593.8 ps in the run of commit d53ad12, and nor3_4 has passed at all three CI
+corners since then.
 
-signoff's arcs check gives 284.8 ps and 96.3 ps at this point (B to X, negative unate, rise, between grid points),
-against 283.1 ps and 96.6 ps in our table, at 0.12 and 0.06 of the bound. These figures are from the signoff report
-of the last ``make check`` in our build folder, the run named under "Index", which is not committed. Its worst items
-are those of the table under "Results". The first deck had put our table at 271.7 ps and 101.1 ps there, at 0.996 of
-the bound. That deck and its run are no longer kept.
+``irvex hold`` shows what the rule leaves out. It plays one grid point per corner with the rule and after holds of
+the previous vector, and prints the written library value beside them. With a hold, the related input starts at DC
+at the edge's final level, moves to the previous level along the same ramp, stays there for the hold and then plays
+the measured edge, so the hold counts from the end of the first ramp to the start of the second. When the measured
+edge starts, the output must be within the settling limit of step 4 under "Decks" of its previous level, or the hold
+is printed as unsettled.
+``make hold-study`` runs it at 53.1 ps and the third load of each cell's index, for nor3_4 with B and C low and for
+xor2_1 with A high. The table gives the delays in ps that it printed on the libraries of the run of commit 217ed9b.
 
-nor3_4 was left out of the first landing. At cold_1v2, with A falling, B and C low, a 45.6 ps slew and 1.1 fF, its
-rise delay is 511.6 ps after a 1 ns hold, 549.2 ps after 10 ns, 584.0 ps after 1 us and 593.6 ps from the DC
-operating point. The sign-off bench of that time gave 535.4 ps, which a hold of about 4 ns would give, so our DC start
-(593.8 ps) was 10.9 % slow. With gmin at 1e-15 instead of 1e-12 its DC start moves to 606.6 ps. These nor3_4 hold
-figures come from single-cell runs that carried the state across the hold with ``.ic``, and from the sign-off bench
-of that time. Neither those decks nor their runs are kept, so the figures cannot be rerun.
+========= ============================ ======= ======= ===== ===== ======
+cell      arc and corner               written rule    1 ns  10 ns 100 ns
+========= ============================ ======= ======= ===== ===== ======
+nor3_4    A to Y rise, tt_025C_1v80    100.9   100.9   94.7  97.7  99.3
+nor3_4    A to Y rise, hot_1v2         220.1   220.1   197.1 208.7 214.9
+nor3_4    A to Y rise, cold_1v2        607.4   607.4   525.5 562.9 584.8
+xor2_1    B to X rise, tt_025C_1v80    78.6    78.6    76.0  77.0  77.6
+xor2_1    B to X rise, hot_1v2         158.7   158.7   151.0 154.5 156.6
+xor2_1    B to X rise, cold_1v2        424.8   424.8   398.1 409.2 416.3
+========= ============================ ======= ======= ===== ===== ======
 
-The arcs decks of signoff 1.6c, which ``signoff run`` leaves under build/signoff/sky130-ci/models/CELL/CORNER/, start
-every transient from the DC operating point of the input's first level, as ours do. In the run of commit d53ad12
-signoff gives 593.6 ps at that nor3_4 point against our 593.8 ps, and nor3_4 passes at all three CI corners, so it is
-back in the sample.
-
-A table from DC starts is the slow end of the history range. A cell that toggled shortly before, as in a hold check
-or the noise study's short periods, switches faster than its table says. For xor2_1 the two ends differ by up to
-12 % at the CI corners.
+The rule's delay equals the written one, and it is the slow end of the range. A cell that toggled shortly before, as
+in a hold check or the noise study's short periods, switches faster than its table says, by 13.5 % for nor3_4 and
+6.3 % for xor2_1 at cold_1v2 after 1 ns. tests/history.test plays the nor3_4 point at cold_1v2 with the rule and
+after 3 and 30 ns holds and checks that the rule is the slower by at least 2 %. It also compares the 3 ns figure and
+the rule within 0.5 % with tests/cases/nor3_hold.sp, a deck of the same point that does not use our deck writer.

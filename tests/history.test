@@ -237,8 +237,8 @@ test history-3.4 {the study lines need a written value at every corner} -body {
         [catch {::irvex::history::study_lines $result [dict create hot_1v2 1e-10]}]
 } -result {{cold_1v2 written 607.4 ps, rule 607.0 ps, hold 3e-09 s unsettled} 1}
 
-# The rule is the slow end of the history range, so a rule moved to a hold of up to 30 ns makes this fail. A
-# hand-written deck of the same point is the second simulation of the hold figure.
+# The rule is the slow end of the history range, so a rule moved to a hold of up to 30 ns makes this fail.
+# tests/cases/nor3_hold.sp plays the same point without the deck writer, as the second simulation of both figures.
 test history-3.5 {nor3_4 A to Y rise at cold_1v2 is slower by the rule than after 3 and 30 ns holds} -body {
     set build [makeDirectory study]
     set result [::irvex::history::study $build $kit $nor A "" "" rise [list $cold] 4 2 {3e-9 3e-8} 3]
@@ -249,20 +249,20 @@ test history-3.5 {nor3_4 A to Y rise at cold_1v2 is slower by the rule than afte
             error "hold [dict get $row hold] did not settle"
         }
     }
-    set hand [makeDirectory hand]
-    ::irvex::write_file [file join $hand deck.sp] [::irvex::read_file [file join $::irvex::root tests cases nor3_hold.sp]]
-    ::irvex::write_file [file join $hand .spiceinit] [::irvex::deck::spiceinit $kit]
-    if {[dict get [::irvex::pool::run [list $hand] 1] $hand status] != 0} {
-        error "the hand deck failed in $hand"
+    set second [makeDirectory second]
+    ::irvex::write_file [file join $second deck.sp] [::irvex::read_file [file join $::irvex::root tests cases nor3_hold.sp]]
+    ::irvex::write_file [file join $second .spiceinit] [::irvex::deck::spiceinit $kit]
+    if {[dict get [::irvex::pool::run [list $second] 1] $second status] != 0} {
+        error "the second deck failed in $second"
     }
-    set log [::irvex::read_file [file join $hand deck.log]]
-    ::irvex::measure::check_log $log hand
-    regexp -line {^hand hold (\S+)} $log -> hand_hold
-    regexp -line {^hand rule (\S+)} $log -> hand_rule
+    set log [::irvex::read_file [file join $second deck.log]]
+    ::irvex::measure::check_log $log second
+    regexp -line {^second hold (\S+)} $log -> second_hold
+    regexp -line {^second rule (\S+)} $log -> second_rule
     set rule [dict get $delays 0]
     list [expr {$rule > 1.02 * [dict get $delays 3e-9]}] [expr {$rule > 1.02 * [dict get $delays 3e-8]}] \
-        [expr {abs([dict get $delays 3e-9] / $hand_hold - 1) < 0.005 ? "hold agrees" : "hold [dict get $delays 3e-9] against $hand_hold"}] \
-        [expr {abs($rule / $hand_rule - 1) < 0.005 ? "rule agrees" : "rule $rule against $hand_rule"}]
+        [expr {abs([dict get $delays 3e-9] / $second_hold - 1) < 0.005 ? "hold agrees" : "hold [dict get $delays 3e-9] against $second_hold"}] \
+        [expr {abs($rule / $second_rule - 1) < 0.005 ? "rule agrees" : "rule $rule against $second_rule"}]
 } -result {1 1 {hold agrees} {rule agrees}}
 
 cleanupTests

@@ -1,4 +1,4 @@
-* nor3_4 A to Y rise at cold_1v2 after a 3 ns hold and from the DC point, written by hand
+* nor3_4 A to Y rise at cold_1v2 after a 3 ns hold and from the DC point, apart from the deck writer
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .temp -40
@@ -20,7 +20,7 @@ cload Y 0 1.2991f
 * AFTER THE HOLD
 tran 0.25p 5n 0 0.25p
 meas tran delay trig v(A) val=0.6 fall=1 targ v(Y) val=0.6 rise=1
-echo hand hold $&delay
+echo second hold $&delay
 destroy all
 
 * FROM THE DC OPERATING POINT
@@ -28,6 +28,6 @@ alterparam first = 1.2
 reset
 tran 0.25p 5n 0 0.25p
 meas tran delay trig v(A) val=0.6 fall=1 targ v(Y) val=0.6 rise=1
-echo hand rule $&delay
+echo second rule $&delay
 .endc
 .end
