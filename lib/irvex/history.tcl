@@ -58,14 +58,14 @@ proc ::irvex::history::source_points {where text} {
 }
 
 # Files that a deck includes outside the kit's tree, for initial conditions hidden there
-proc ::irvex::history::included {path text depth} {
+proc ::irvex::history::included {path lines depth} {
     variable include_depth
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         ::irvex::fail TOOL "PDK_ROOT is not set, so the kit's model files cannot be told from the bench's own"
     }
     set kit_root [file normalize $::env(PDK_ROOT)]
     set files {}
-    foreach line [logical_lines $text] {
+    foreach line $lines {
         if {![regexp -nocase {^\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $line -> name]} {
             continue
         }
@@ -76,7 +76,7 @@ proc ::irvex::history::included {path text depth} {
         if {$depth >= $include_depth} {
             ::irvex::fail PARSE "$path: includes nest deeper than $include_depth at $name"
         }
-        set inner [::irvex::read_file $name]
+        set inner [logical_lines [::irvex::read_file $name]]
         lappend files $name $inner {*}[included $name $inner [expr {$depth + 1}]]
     }
     return $files
@@ -84,9 +84,9 @@ proc ::irvex::history::included {path text depth} {
 
 # Every transient of one arcs deck with the state of each source
 proc ::irvex::history::read_deck {path} {
-    set text [::irvex::read_file $path]
-    foreach {name inner} [included $path $text 0] {
-        foreach line [logical_lines $inner] {
+    set lines [logical_lines [::irvex::read_file $path]]
+    foreach {name inner} [included $path $lines 0] {
+        foreach line $inner {
             if {[regexp -nocase {^\.(ic|nodeset)\M} $line]} {
                 ::irvex::fail HISTORY "$name (included by $path) sets initial conditions: $line"
             }
@@ -99,7 +99,7 @@ proc ::irvex::history::read_deck {path} {
     set sources [dict create]
     set transients {}
     set control 0
-    foreach line [logical_lines $text] {
+    foreach line $lines {
         set where "$label, transient [expr {[llength $transients] + 1}]"
         set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
         if {$word eq ".control"} {
@@ -306,6 +306,9 @@ proc ::irvex::history::position {name values position} {
 proc ::irvex::history::study {build kit cell pin output sense edge corners slew_position load_position holds workers} {
     set plan [::irvex::characterise::prepare $kit $cell]
     set cases [cases $plan $pin $output $sense]
+    foreach case $cases {
+        window [dict get $case sense] $edge
+    }
     set output [dict get [lindex $cases 0] output]
     set slew [position slew [dict get $plan slews] $slew_position]
     set load [position load [dict get $plan loads] $load_position]
