@@ -2,7 +2,8 @@ KIT ?= sky130A
 JOBS ?=
 BUILD := build
 
-CELLS_sky130A := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_4
+CELLS_sky130A := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 \
+    sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__fa_1
 LEFT_OUT_sky130A :=
 CORNERS_sky130A := tt_025C_1v80 hot_1v2 cold_1v2
 SIGNOFF_sky130A := signoff/sky130-ci.toml
@@ -68,7 +69,7 @@ else
 endif
 
 pending:
-	$(IRVEX) pending signoff/pending -kit $(KIT) -corners {$(CORNERS_$(KIT))} \
+	$(IRVEX) pending signoff/pending -configuration $(SIGNOFF_$(KIT)) -kit $(KIT) -corners {$(CORNERS_$(KIT))} \
 	    -cells {$(CELLS_$(KIT)) $(LEFT_OUT_$(KIT))} $(if $(strip $(LEFT_OUT_$(KIT))),-report $(SIDE_REPORT))
 
 test:
@@ -94,7 +95,7 @@ check: tools
 # new points. It takes tens of minutes of ngspice, so make check leaves it out.
 INDEX_STUDY := $(BUILD)/index-study
 
-.PHONY: index-study hold-study history-study
+.PHONY: index-study hold-study history-study kit-corners
 
 index-study: tools
 	$(IRVEX) fit -kit $(KIT) -cells {$(CELLS_$(KIT))} -corners {$(CORNERS_$(KIT))} -refine 1 -build $(INDEX_STUDY) $(JOBS_OPTION)
@@ -109,7 +110,9 @@ index-study: tools
 HOLDS := 1e-9 1e-8 1e-7
 HOLD_POINT := -corners {$(CORNERS_$(KIT))} -slew 4 -load 2 -holds {$(HOLDS)} $(JOBS_OPTION)
 HOLD_ARCS_sky130A := "-cell sky130_fd_sc_hd__nor3_4 -pin A -edge rise" \
-    "-cell sky130_fd_sc_hd__xor2_1 -pin B -sense negative_unate -edge rise"
+    "-cell sky130_fd_sc_hd__xor2_1 -pin B -sense negative_unate -edge rise" \
+    "-cell sky130_fd_sc_hd__a21oi_2 -pin A1 -edge rise" \
+    "-cell sky130_fd_sc_hd__fa_1 -pin A -output SUM -sense positive_unate -edge rise"
 
 hold-study: tools
 	@for arc in $(HOLD_ARCS_$(KIT)); do \
@@ -122,3 +125,17 @@ BENCH := $(BUILD)/signoff/$(basename $(notdir $(SIGNOFF_$(KIT))))/models
 
 history-study:
 	$(IRVEX) history -bench $(BENCH)
+
+# KIT CORNERS
+# The requirements' cells at the kit's own corners, each judged against the kit's tables of that corner. The
+# grid corners of signoff/sky130.toml stand in signoff/pending until they are built.
+REQUIRED_sky130A := sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__fa_1 \
+    sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__inv_8
+KIT_CORNERS_sky130A := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+KIT_SIGNOFF_sky130A := signoff/sky130.toml
+KIT_BUILD := $(BUILD)/kit
+
+kit-corners: tools
+	$(IRVEX) fit -kit $(KIT) -cells {$(REQUIRED_$(KIT))} -corners {$(KIT_CORNERS_$(KIT))} -build $(KIT_BUILD) $(JOBS_OPTION)
+	$(IRVEX) merge -kit $(KIT) -corners {$(KIT_CORNERS_$(KIT))} -build $(KIT_BUILD)
+	signoff run $(KIT_SIGNOFF_$(KIT)) | tee $(BUILD)/signoff-$(KIT)-kit-corners.txt

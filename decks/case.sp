@@ -15,7 +15,7 @@ alterparam @PROBE@ = 1e12
 foreach s @SLEWS@
  foreach c @LOADS@
   alterparam slew = $s
-  alterparam @LOAD@ = $c
+@LOADING@
 @UP@
 @DOWN@
   let tries = $tries_up + $tries_down

@@ -16,16 +16,28 @@ state gives the sense of its arc. A timing group of the kit holds the states tha
 match its ``timing_sense``, and a ``non_unate`` group holds the states of both senses. A table entry is the slowest
 of the group's states at that slew and load, and the slew entry is the output slew of that same state.
 
-sky130_fd_sc_hd writes no ``when`` on its timing groups, so xor2_1 has one ``positive_unate`` and one
-``negative_unate`` group for each input, each with a single state.
+sky130_fd_sc_hd writes no ``when`` on its timing groups, so the groups are split by sense alone. We follow that split
+exactly.
+
+- xor2_1 has one ``positive_unate`` and one ``negative_unate`` group for each input, each with a single state.
+- a21oi_2 is negative unate throughout. A1 and A2 each toggle Y in one state, and B1 in three (A1 and A2 not both
+  high), so the B1 table entry is the slowest of three.
+- mux2_1's select input S has a ``positive_unate`` group (A0 low, A1 high) and a ``negative_unate`` group (A0 high,
+  A1 low). A0 and A1 each toggle X in two states, with the other data input at either level.
+- fa_1 has two outputs. Each input reaches COUT in one ``positive_unate`` group of two states (the other two inputs
+  unequal), and SUM in a ``positive_unate`` and a ``negative_unate`` group of two states each.
 
 Decks
 -----
 
-decks/arc.sp characterises one cell, one corner and one related pin, and decks/capacitance.sp every input of one
-cell at one corner. Both take their netlist and control block from decks/cell.sp, load the models once, set the temperature with ``.temp``, and run the cases of
+decks/arc.sp characterises one cell, one corner, one related pin and one output, and decks/capacitance.sp every
+input of one cell at one corner. Both take their netlist and control block from decks/cell.sp, load the models once, set the temperature with ``.temp``, and run the cases of
 decks/case.sp in their ``.control`` block with ``alterparam`` and ``reset``. Each ngspice run has one thread and its
 own folder under build/runs/KIT/CORNER/CELL/.
+
+An arc deck runs its output's own load index. COUT and SUM of fa_1 each have 13 loads in the kit's index halved,
+and the two together 25. A cell with one output keeps one deck per related pin, named arc_PIN, and fa_1's are named
+arc_PIN_OUTPUT.
 
 For each case (one side state and one output) the deck works as follows.
 
@@ -36,12 +48,18 @@ For each case (one side state and one output) the deck works as follows.
    the slew thresholds, derated, equals the index slew.
 3. The window is two ramps plus k C V_dd / I_on, with C the load plus a self capacitance, and the time step is at
    most the window over 800. The kit file sets k and the self capacitance (``window_factor`` and
-   ``self_capacitance``), 6 and 2 fF for sky130A.
+   ``self_capacitance``), 6 and 2 fF for sky130A. fa_1 takes 10 fF (``cell_self_capacitance``), because SUM
+   switches through two inner stages that the output's drive current does not see.
 4. When the output is not within 1 % of V_dd of its rail at the end of the window, the window doubles and the
    transient runs again, at most four times. A point that is still unsettled fails the run.
 
 5. The delay is measured from the input threshold to the output threshold, and the slew between the slew
    thresholds.
+
+Every output of the cell carries the point's load in every case, as on the sign-off bench. A case that loads only its
+own output leaves the other output at the last load of the case before it. With the deck writer of commit 58bf5b6,
+fa_1's B to SUM rise delay at tt_025C_1v80 (A low, CIN high, 53.1 ps, 0.9 fF) was 330.4 ps after a COUT case that
+ended on 156.6 fF, and 347.6 ps in a deck of the SUM cases alone.
 
 Every transient logs an ``irvex_window`` line with its window, step, drive current and the output's distance from
 its rail at the end of the window, and an ``irvex_unsettled`` line ends with that distance, so a failed point shows
@@ -60,7 +78,8 @@ range. A failed run leaves no fragment for its cell and corner, and
 
 The input capacitance is the charge drawn from the input source over its swing, divided by V_dd, with the output
 loaded by the middle index load and the input ramp at the middle index slew. Each input is measured in the first
-side state in which it toggles an output. The rise and fall values come from the two transients, and
+side state in which it toggles an output. For each input of fa_1 that state has the other two inputs unequal, so the
+input toggles COUT and SUM both. The rise and fall values come from the two transients, and
 ``capacitance`` is their mean. ngspice gives the source's charge as negative on a rising input and positive on a
 falling one, and a charge of any other sign fails the run, because it means a swapped edge or a broken integral.
 
@@ -69,10 +88,12 @@ Scheduling
 
 ``irvex fit`` writes every deck of the run before any of them starts, so that it can plan them as one set.
 
-- The share of a worker is the transient count of all decks over the number of workers. An arc deck whose count
-  exceeds the share is split into ceil(count / share) pieces by input-slew rows, never finer than one row. Each
-  piece loads the models again. Capacitance decks are never split.
-- The pieces run longest first, ranked by transient count times the kit's seconds per transient
+- Each transient counts with its cell's weight (``transient_weights`` in the kit file, 1 unless set). fa_1 weighs
+  2, because its transients took 0.149 s against 0.068 s for a21oi_2 and mux2_1 in a trial at tt_025C_1v80.
+- The share of a worker is the weighted transient count of all decks over the number of workers. An arc deck whose
+  weighted count exceeds the share is split into ceil(count / share) pieces by input-slew rows, never finer than one
+  row. Each piece loads the models again. Capacitance decks are never split.
+- The pieces run longest first, ranked by weighted transient count times the kit's seconds per transient
   (``seconds_per_transient`` in the kit file). Ties go by name, so a plan does not depend on the order of the cells.
 - The pool starts ngspice through a shell that keeps the pipe open until ngspice exits and then prints its status.
   Every end is noticed when it happens, and the next piece starts on the freed worker.

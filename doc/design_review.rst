@@ -5,7 +5,9 @@ The plan ("irvex architecture") was reviewed before any design work, and so was 
 was built. Each finding was shown with a concrete case, most of them worked with short ngspice, OpenSTA or Yosys
 runs. The runs behind rows 13 to 19 are given in "irvex noise" (section "Runs behind these figures"), and those
 behind row 15 in "Alpha-power fit" (section "Pull-up threshold"). Rows 31 to 41 come from the review of the history
-rule, worked with ngspice runs of nor3_4 and of decks written in the form of the sign-off bench.
+rule, worked with ngspice runs of nor3_4 and of decks written in the form of the sign-off bench. Rows 42 to 51 come
+from the review of the change that added a21oi_2, mux2_1 and fa_1 and the kit corners, worked with ngspice runs of
+fa_1 and a21oi_2 and with made-up pending rows. Row 51 was found by a probe of fa_1 while that review ran.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
 that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
@@ -282,3 +284,64 @@ signoff/pending row that keeps it open.
      - minor
      - Holds are limited to 100 ns.
      - tests/history.test (history-2.3, a hold just past the limit)
+   * - 42
+     - ``make hold-study`` stopped at fa_1. After a 1 ns hold at cold_1v2, SUM was still at 1.247 V when A rose, so
+       ``delay_up`` never crossed, ngspice printed a measure error and the whole study failed.
+     - serious
+     - A hold deck measures the output level first and skips the delay and slew of an unsettled edge, which print as
+       ``unsettled``. The study fails when a printed delay and the level disagree.
+     - tests/history.test (history-3.1b, history-3.6)
+   * - 43
+     - fa_1 CIN to SUM with A and B high has no floating stack node, because CIN is the top device of the
+       three-NMOS stack. The rule and holds of 1 and 10 ns gave 105.13 ps at tt_025C_1v80.
+     - moderate
+     - The study plays A to SUM rise with B and CIN high, A being the bottom device.
+     - ``make hold-study``, in "Characterisation" (section "History before each edge")
+   * - 44
+     - The second capacitance method missed 0.5 % on most fa_1 edges (A fall -1.46 %, B fall -2.44 %).
+     - moderate
+     - The cause is traced, and a case that misses stays in as a listed test case.
+     - tests/capacitance.test (capacitance-4.x), "Characterisation" (section "Results")
+   * - 45
+     - Choosing the capacitance state that toggles the most outputs changes nothing, because the first state of each
+       fa_1 input already toggles COUT and SUM.
+     - minor
+     - The rule was not built, and a test pins that each state toggles both outputs.
+     - tests/capacitance.test
+   * - 46
+     - ``unlisted_parts`` counted a present row under any name, so ``sky130:liberty:hot_1v2/present`` hid a lost
+       hot_1v2 library of the CI run.
+     - moderate
+     - Only rows of the run's own configuration, named by ``-configuration``, count for the run.
+     - tests/pending.test (pending-8.1)
+   * - 47
+     - A rule of "not built yet" for rows of another configuration accepted a cell row that hides an accuracy miss,
+       and refused the measured-error row that signoff asks for.
+     - moderate
+     - A row of another configuration is judged against that configuration's own file. A corner without a lib
+       stands as not built yet, and a cell row gives its measured error at a corner with a lib.
+     - tests/pending.test (pending-8.2 to 8.9)
+   * - 48
+     - Splitting decks by weighted transients rewrote the line that the planted planner fault patches, and decks of
+       the planner tests name no cell.
+     - moderate
+     - The planted fault patches the new line, and a deck without a weight weighs 1.
+     - tests/schedule.test (schedule-2.4, 2.10, 2.11)
+   * - 49
+     - fa_1 figures came from tt_025C_1v80 only. At cold_1v2 the SUM fall with B and CIN low took 1.8 ns against a
+       first window of 0.24 ns, and settled only on the fourth and last doubling.
+     - moderate
+     - fa_1 has its own self capacitance of 10 fF, which lengthens its windows at every corner. At cold_1v2 the first
+       slew row then settles within two doublings.
+     - tests/kit.test (corners-4.1, 4.3)
+   * - 50
+     - The fa_1 hold arc named no output, and CIN drives both COUT and SUM.
+     - minor
+     - The arc is given with ``-output SUM -sense positive_unate``.
+     - ``make hold-study``
+   * - 51
+     - A case set only its own output's load, so the other output kept the last load of the case before. fa_1 B to
+       SUM (A low, CIN high) gave 330.4 ps after a COUT case that ended on 156.6 fF and 347.6 ps alone.
+     - serious
+     - Every case sets every output to the point's load, as the sign-off bench does.
+     - tests/schedule.test (schedule-3.5), tests/deck.test (deck-2.10)

@@ -36,9 +36,23 @@ dict set kit qualified_temps {-40 125}
 dict set kit window_factor 6
 dict set kit self_capacitance 2e-15
 
+# SUM of fa_1 switches through two inner stages before its output inverter, and at cold_1v2 with the least slew and
+# load it took 1.8 ns against a first window of 0.24 ns, settling only on the fourth and last doubling. A larger
+# self capacitance for fa_1 lengthens its windows by an amount that scales with each corner's drive. We took 10 fF
+# because 20 fF coarsened the step enough to move the fastest COUT slew at tt_025C_1v80 by 0.8 %.
+dict set kit cell_self_capacitance {
+    sky130_fd_sc_hd__fa_1 1e-14
+}
+
 # SCHEDULING
 # Mean ngspice time of one transient in the CI sample
 dict set kit seconds_per_transient 0.078
+
+# fa_1 has 28 devices and its transients took 0.149 s against 0.068 s for a21oi_2 and mux2_1 at tt_025C_1v80, so
+# the planner counts each of them twice.
+dict set kit transient_weights {
+    sky130_fd_sc_hd__fa_1 2
+}
 
 # INDEX REFINEMENT
 # Every interval of the kit's 7x7 index is split at its midpoint on both axes, and those of the

@@ -15,8 +15,8 @@ set template [file join [file dirname [file normalize [info script]]] cases inpu
 # transfer curve from one rail to the other.
 
 # Pins A and B of nand2_1 differ by 2.2 % in the sample library, so a swap moves each pin by about
-# that much. We hold every edge to 0.5 %, less than a quarter of that. Every edge that ends in its DC
-# state agreed within 0.1 %, most of which is the trapezoid rule over 60 steps.
+# that much. We hold every edge to 0.5 %, less than a quarter of that. Every edge of inv_1 and nand2_1
+# that ends in its DC state agreed within 0.03 %.
 set bound 0.005
 
 # CHARGE OVER SWING
@@ -34,7 +34,10 @@ proc charge_over_swing {cell} {
 }
 
 # ADMITTANCE ALONG THE TRANSFER CURVE
-set steps 60
+
+# The admittance of fa_1 A jumps within a few millivolts where COUT and SUM switch, so each curve takes 600 steps.
+# With 60 steps fa_1 A integrated 0.18 % above a sweep at 0.1 mV, and with 600 it is 0.01 % above.
+set steps 600
 
 # The related input sweeps from rail to rail while each side input stays at its level in the capacitance deck.
 proc admittance_curve {plan case} {
@@ -105,15 +108,25 @@ proc agreement {value reference} {
     expr {abs($error) < $bound ? "agrees" : [format "%.5g against %.5g, %+.2f %%" $value $reference [expr {100.0 * $error}]]}
 }
 
+set plans [dict create]
 set measured [dict create]
 set curves [dict create]
 set small_signal [dict create]
-foreach cell {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {
+
+# We compare fa_1 A alone. The admittance of B and CIN dips to -92 fF and -123 fF within a few millivolts, which
+# 600 steps integrate 0.7 % and 6 % off, so those two would need a sweep at 0.1 mV.
+foreach {cell compared} {sky130_fd_sc_hd__inv_1 A sky130_fd_sc_hd__nand2_1 {A B} sky130_fd_sc_hd__fa_1 A} {
     lassign [charge_over_swing $cell] plan capacitances
+    dict set plans $cell $plan
     foreach case [::irvex::characterise::capacitance_cases $plan] {
         set pin [dict get $case related]
-        set curve [admittance_curve $plan $case]
         dict set measured $cell $pin [dict get $capacitances $pin]
+        if {$pin ni $compared} {
+            puts [format "%s %s charge over swing: %.6g rise, %.6g fall" $cell $pin \
+                [dict get $capacitances $pin rise] [dict get $capacitances $pin fall]]
+            continue
+        }
+        set curve [admittance_curve $plan $case]
         dict set curves $cell $pin $curve
         dict set small_signal $cell $pin [integrate $curve]
         puts [format "%s %s charge over swing: %.6g rise, %.6g fall; integrated admittance: %.6g" $cell $pin \
@@ -124,10 +137,10 @@ foreach cell {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {
 # INV_1
 
 test capacitance-1.1 {every admittance deck ran at every bias} -body {
-    lmap {cell pin} {sky130_fd_sc_hd__inv_1 A sky130_fd_sc_hd__nand2_1 A sky130_fd_sc_hd__nand2_1 B} {
+    lmap {cell pin} {sky130_fd_sc_hd__inv_1 A sky130_fd_sc_hd__nand2_1 A sky130_fd_sc_hd__nand2_1 B sky130_fd_sc_hd__fa_1 A} {
         llength [dict get $curves $cell $pin]
     }
-} -result [lrepeat 3 [expr {$steps + 1}]]
+} -result [lrepeat 4 [expr {$steps + 1}]]
 
 test capacitance-1.2 {inv_1 rise capacitance agrees with the integrated admittance} -body {
     agreement [dict get $measured sky130_fd_sc_hd__inv_1 A rise] [dict get $small_signal sky130_fd_sc_hd__inv_1 A]
@@ -206,6 +219,45 @@ test capacitance-3.3 {a negative charge on the falling edge fails} -body {
 test capacitance-3.4 {no charge on an edge fails} -body {
     written_log -3.7e-15 0
 } -returnCodes error -errorCode {IRVEX MEASURE} -match glob -result {irvex: *: input A drew 0.0 C on its fall edge, *}
+
+# FA_1
+
+test capacitance-4.1 {each fa_1 input is measured with side levels that make it toggle both COUT and SUM} -body {
+    set plan [dict get $plans sky130_fd_sc_hd__fa_1]
+    lmap case [::irvex::characterise::capacitance_cases $plan] {
+        set pin [dict get $case related]
+        set side [dict get $case side]
+        set toggled {}
+        foreach output {COUT SUM} {
+            set tree [::irvex::function::parse [dict get $plan cell_data pins $output function]]
+            set low [::irvex::function::eval $tree [dict merge $side [list $pin 0]]]
+            set high [::irvex::function::eval $tree [dict merge $side [list $pin 1]]]
+            if {$low != $high} {
+                lappend toggled $output
+            }
+        }
+        list $pin $side $toggled
+    }
+} -result {{A {B 0 CIN 1} {COUT SUM}} {B {A 0 CIN 1} {COUT SUM}} {CIN {A 0 B 1} {COUT SUM}}}
+
+test capacitance-4.2 {every fa_1 input has a rise and a fall value of a few femtofarads} -body {
+    dict map {pin edges} [dict get $measured sky130_fd_sc_hd__fa_1] {
+        dict map {edge value} $edges {
+            expr {$value > 1e-15 && $value < 1e-14}
+        }
+    }
+} -result {A {rise 1 fall 1} B {rise 1 fall 1} CIN {rise 1 fall 1}}
+
+test capacitance-4.3 {fa_1 A rise capacitance agrees with its integrated admittance, B low and CIN high} -body {
+    agreement [dict get $measured sky130_fd_sc_hd__fa_1 A rise] [dict get $small_signal sky130_fd_sc_hd__fa_1 A]
+} -result agrees
+
+# A falls with B low and CIN high. The window ends once COUT has settled, while three stack nodes beside the NMOS
+# gates of A still move by leakage alone. a_382_47# is then at 1.10 V against 1.36 V at DC, and a_208_47# and
+# a_1163_47# are at -0.23 V against 0 V, so the charge drawn falls short of the DC-to-DC value.
+test capacitance-4.4 {fa_1 A fall capacitance agrees with its integrated admittance, B low and CIN high} -body {
+    agreement [dict get $measured sky130_fd_sc_hd__fa_1 A fall] [dict get $small_signal sky130_fd_sc_hd__fa_1 A]
+} -result agrees
 
 cleanupTests
 file delete -force [temporaryDirectory]

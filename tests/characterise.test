@@ -66,6 +66,57 @@ test characterise-2.2 {inv_8 takes its twice-split index} -body {
     list [llength [dict get $plan slews]] [llength [dict get $plan loads]]
 } -result {25 25}
 
+# TWO OUTPUTS
+
+set fa [::irvex::characterise::prepare $kit sky130_fd_sc_hd__fa_1]
+set tt [::irvex::kit::corner $kit tt_025C_1v80]
+
+# COUT and SUM have their own load index in the kit, so each output runs on its own 13 loads, not on the 25 of both.
+test characterise-2.3 {fa_1 runs one arc deck per related pin and output, each on its output's loads} -body {
+    lmap deck [::irvex::characterise::decks $kit $tt $fa] {
+        list [file tail [dict get $deck name]] [dict get $deck count] [dict get $deck weight]
+    }
+} -result {{arc_A_COUT 676 2} {arc_A_SUM 1352 2} {arc_B_COUT 676 2} {arc_B_SUM 1352 2} {arc_CIN_COUT 676 2} {arc_CIN_SUM 1352 2} {capacitance 6 2}}
+
+test characterise-2.4 {each output's loads are its own kit index, halved} -body {
+    set ends {}
+    foreach output {COUT SUM} {
+        set loads [dict get $fa output_loads $output]
+        lappend ends [llength $loads] [format %.6g [lindex $loads end]]
+    }
+    list {*}$ends [llength [dict get $fa loads]]
+} -result {13 1.56565e-13 13 1.5565e-13 25}
+
+test characterise-2.5 {a cell with one output keeps one deck per related pin} -body {
+    set xor [::irvex::characterise::prepare $kit sky130_fd_sc_hd__xor2_1]
+    lmap deck [::irvex::characterise::decks $kit $tt $xor] {file tail [dict get $deck name]}
+} -result {arc_A arc_B capacitance}
+
+# Every table entry 1 ps, so only the loads and limits of each output show.
+proc flat_edges {plan} {
+    set edges [dict create]
+    set rows [llength [dict get $plan slews]]
+    foreach related [dict keys [dict get $plan cases]] {
+        foreach output [::irvex::characterise::outputs $plan $related] {
+            set columns [llength [dict get $plan output_loads $output]]
+            set table [lrepeat $rows [lrepeat $columns 1e-12]]
+            foreach case [::irvex::characterise::output_cases $plan $related $output] {
+                foreach edge {rise fall} {
+                    dict set edges $related [::irvex::model::state_key $output [dict get $case side]] $edge \
+                        [dict create delay $table slew $table]
+                }
+            }
+        }
+    }
+    return $edges
+}
+
+test characterise-2.6 {each fa_1 output is limited by its own last load} -body {
+    set capacitances [dict create A {rise 1e-15 fall 1e-15} B {rise 1e-15 fall 1e-15} CIN {rise 1e-15 fall 1e-15}]
+    set model [::irvex::model::cell $kit $fa [flat_edges $fa] $capacitances]
+    lmap output {COUT SUM} {format %.6g [dict get $model pins $output max_capacitance]}
+} -result {1.56565e-13 1.5565e-13}
+
 # FAILED RUNS
 
 test characterise-3.1 {a window that does not settle leaves no fragment} -body {

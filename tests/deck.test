@@ -88,6 +88,15 @@ test deck-2.9 {gmin is fixed at 1e-12 in the arc and capacitance decks} -body {
     list [regexp -all -line {^\.option .*\mgmin=1e-12\M} $arc] [regexp -all -line {^\.option .*\mgmin=1e-12\M} $capacitance]
 } -result {1 1}
 
+test deck-2.10 {every case of a two-output cell loads both outputs with the point's load} -body {
+    set adder sky130_fd_sc_hd__fa_1
+    set adder_data [::irvex::liberty::read_cell [dict get $kit liberty] $adder]
+    set sum [dict create related A output SUM side {B 0 CIN 0} sense positive_unate]
+    set cout [dict create related A output COUT side {B 0 CIN 1} sense positive_unate]
+    set text [::irvex::deck::arc $kit $corner $header $adder $adder_data [list $cout $sum] {1e-11} {5e-16}]
+    regexp -all {\n  alterparam slew = \$s\n  alterparam load_COUT = \$c\n  alterparam load_SUM = \$c\n} $text
+} -result 2
+
 # TEMPLATES
 
 test deck-3.1 {a field left unfilled is refused} -body {

@@ -181,8 +181,10 @@ test history-2.2 {a hold reaches the deck with the previous vector, the first le
         [regexp {\* DOWN EDGE AFTER A HOLD OF 3e-09 S\n  alterparam first_A = 0\n  alterparam from_A = 1.2\n  alterparam to_A = 0} $text] \
         [regexp -all {let stop = 1e-11 \+ \$s\*1.66667 \+ 3e-09 \+ \$window} $text] \
         [regexp -all {meas tran level_(up|down) find v\(Y\) at=\$begin} $text] \
-        [regexp {\{td\+ramp\+hold\} \{from_A\} \{td\+2\*ramp\+hold\} \{to_A\}} $text]
-} -result {1 1 1 2 2 1}
+        [regexp {\{td\+ramp\+hold\} \{from_A\} \{td\+2\*ramp\+hold\} \{to_A\}} $text] \
+        [regexp -all {\n  if abs\(level_(up|down) - (0|1.2)\) < 0.012\n   meas tran delay_} $text] \
+        [regexp -all {\n  else\n   set delay_(up|down) = unsettled\n   set slew_(up|down) = unsettled\n  end} $text]
+} -result {1 1 1 2 2 1 2 2}
 
 test history-2.3 {a hold outside 0 to 100 ns or not a number is refused} -body {
     set result {}
@@ -203,13 +205,22 @@ test history-3.1 {the study picks the slowest case and marks an output short of 
         lappend result [dict get [::irvex::history::point_row $cold 3e-9 $cases $points rise] delay]
     }
     # The limit is 1 % of 1.2 V.
-    foreach level {0.0119 0.0121} {
-        set points [dict create 0 [dict create 0 [dict create 0 [dict create delay_down 5e-10 level_down $level]]] \
+    foreach level {0.0119 0.0121} delay {5e-10 unsettled} {
+        set points [dict create 0 [dict create 0 [dict create 0 [dict create delay_down $delay level_down $level]]] \
             1 [dict create 0 [dict create 0 [dict create delay_down 5e-10 level_down 0.0]]]]
         lappend result [dict get [::irvex::history::point_row $cold 3e-9 $cases $points rise] settled]
     }
     set result
 } -result {6e-10 6e-10 1 0}
+
+test history-3.1b {a level and a delay that disagree on settling fail, in both orders} -body {
+    set cases [list [dict create sense negative_unate]]
+    lmap level {0.0 0.5} delay {unsettled 5e-10} {
+        set points [dict create 0 [dict create 0 [dict create 0 [dict create delay_down $delay level_down $level]]]]
+        catch {::irvex::history::point_row $cold 3e-9 $cases $points rise} message
+        set message
+    }
+} -result {{irvex: case 0 after 3e-9 s printed delay 'unsettled' with its output settled} {irvex: case 0 after 3e-9 s printed delay '5e-10' with its output unsettled}}
 
 test history-3.2 {the output edge picks the window by sense} -body {
     list [::irvex::history::window positive_unate rise] [::irvex::history::window positive_unate fall] \
@@ -264,5 +275,13 @@ test history-3.5 {nor3_4 A to Y rise at cold_1v2 is slower by the rule than afte
         [expr {abs([dict get $delays 3e-9] / $second_hold - 1) < 0.005 ? "hold agrees" : "hold [dict get $delays 3e-9] against $second_hold"}] \
         [expr {abs($rule / $second_rule - 1) < 0.005 ? "rule agrees" : "rule $rule against $second_rule"}]
 } -result {1 1 {hold agrees} {rule agrees}}
+
+# fa_1 A to SUM with B and CIN low falls for about 1.8 ns at cold_1v2, so after a 1 ns hold SUM has not left its
+# high level when A rises again and never crosses the threshold of the rising edge.
+test history-3.6 {an output that never left its previous level prints as unsettled and the study goes on} -body {
+    set build [makeDirectory unsettled]
+    set result [::irvex::history::study $build $kit sky130_fd_sc_hd__fa_1 A SUM positive_unate rise [list $cold] 4 2 {1e-9} 2]
+    lmap row [dict get $result rows] {list [dict get $row hold] [dict get $row settled]}
+} -result {{0 1} {1e-9 0}}
 
 cleanupTests

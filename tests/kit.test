@@ -145,4 +145,28 @@ test corners-3.5 {a macro name that only starts like the cell is not taken} -bod
     format %.4f [::irvex::kit::area $kit sky130_fd_sc_hd__inv_1]
 } -result [format %.4f [expr {1.38 * 2.72}]]
 
+# PER-CELL VALUES
+
+test corners-4.1 {fa_1 takes its own self capacitance and weight, other cells the kit's} -body {
+    list [::irvex::kit::self_capacitance $kit sky130_fd_sc_hd__fa_1] [::irvex::kit::self_capacitance $kit sky130_fd_sc_hd__inv_1] \
+        [::irvex::kit::transient_weight $kit sky130_fd_sc_hd__fa_1] [::irvex::kit::transient_weight $kit sky130_fd_sc_hd__inv_1]
+} -result {1e-14 2e-15 2 1}
+
+test corners-4.2 {a per-cell value that is not a positive number, or not a dict, is refused} -body {
+    lmap {key value} {cell_self_capacitance {sky130_fd_sc_hd__fa_1 0} transient_weights {sky130_fd_sc_hd__fa_1 -2}
+            transient_weights {sky130_fd_sc_hd__fa_1 two} cell_self_capacitance {sky130_fd_sc_hd__fa_1}} {
+        catch {::irvex::kit::check nokit [dict replace $kit $key $value]} message
+        set message
+    }
+} -result {{irvex: kit nokit: cell_self_capacitance of sky130_fd_sc_hd__fa_1, '0', is not a positive number} {irvex: kit nokit: transient_weights of sky130_fd_sc_hd__fa_1, '-2', is not a positive number} {irvex: kit nokit: transient_weights of sky130_fd_sc_hd__fa_1, 'two', is not a positive number} {irvex: kit nokit: cell_self_capacitance is not a dict of cells and values}}
+
+test corners-4.3 {the window of a fa_1 edge uses its own self capacitance} -body {
+    set header [::irvex::liberty::read_header [dict get $kit liberty]]
+    set adder sky130_fd_sc_hd__fa_1
+    set data [::irvex::liberty::read_cell [dict get $kit liberty] $adder]
+    set case [dict create related A output SUM side {B 0 CIN 0} sense positive_unate]
+    set text [::irvex::deck::arc $kit [::irvex::kit::corner $kit tt_025C_1v80] $header $adder $data [list $case] {1e-11} {5e-16}]
+    regexp -all {\(\$c \+ 1e-14\)} $text
+} -result 2
+
 cleanupTests

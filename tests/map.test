@@ -23,7 +23,17 @@ test map-1.5 {a design the library cannot build fails} -body {
 test map-1.3 {a garbled library fails} -body {
     set garbled [makeFile "library (broken) \{\n  cell (x) \{\n" garbled.lib]
     ::irvex::map::run $garbled [file join $cases parity4.v] parity4 [file join [temporaryDirectory] garbled]
-} -returnCodes error -match glob -result {irvex: yosys failed*}
+} -returnCodes error -match glob -result {irvex: cannot read the cells of *garbled.lib: line 2: group cell (x) is not closed}
+
+test map-1.6 {fa_1 is the one cell of the sample that ABC may not use} -body {
+    ::irvex::map::multiple_output_cells $sample
+} -result sky130_fd_sc_hd__fa_1
+
+test map-1.7 {the map script keeps fa_1 out of ABC's choice} -body {
+    set folder [makeDirectory script]
+    ::irvex::map::run $sample [file join $cases and2.v] and2 $folder
+    regexp -line {^abc -liberty \S+ -dont_use sky130_fd_sc_hd__fa_1$} [::irvex::read_file [file join $folder map.ys]]
+} -result 1
 
 test map-1.4 {a missing netlist fails} -body {
     ::irvex::map::run $sample [file join $cases nokit.v] nokit [file join [temporaryDirectory] missing]

@@ -27,9 +27,10 @@ proc context {{gates {}} {configurations {}}} {
     dict create tests $tests signoff $signoff
 }
 
-# Run of three corners
+# CI run of three corners
 proc with_run {context} {
     global inverter nand nor
+    dict set context configuration sky130-ci
     dict set context run [dict create cells [list $inverter $nand $nor] corners {tt_025C_1v80 hot_1v2 cold_1v2} \
         libraries [dict create \
             tt_025C_1v80 [dict create $inverter A-Y $nand {A-Y B-Y}] \
@@ -55,6 +56,58 @@ proc missing {text context} {
 proc message {text context} {
     lassign [::irvex::pending::judge [::irvex::pending::parse $text pending] $context] verdicts
     dict get [lindex $verdicts 0] message
+}
+
+# Messages of all rows
+proc messages {text context} {
+    lassign [::irvex::pending::judge [::irvex::pending::parse $text pending] $context] verdicts
+    lmap verdict $verdicts {dict get $verdict message}
+}
+
+# A full configuration beside the CI run, whose corners partly come from the file it includes. Its room_0v9
+# has an empty lib and hot_1v2 is a corner of the CI run too.
+proc with_grid {context} {
+    global inverter nor
+    set signoff [dict get $context signoff]
+    ::irvex::write_file [file join $signoff sky130.limits.toml] {kind = "models"
+
+[[corner]]
+name = "tt_025C_1v80"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "hot_1v2"
+vdd = 1.2
+temp = 125
+
+[[corner]]
+name = "room_0v9"
+vdd = 0.9
+temp = 27
+
+[[corner]]
+name = "hot150_1v8"
+vdd = 1.8
+temp = 150
+}
+    ::irvex::write_file [file join $signoff sky130.toml] [subst -nocommands {include = "signoff/sky130.limits.toml"
+
+[[corner]]
+name = "tt_025C_1v80"
+lib = ["build/kit/lib/sky130A/tt_025C_1v80/irvex_sky130A_tt_025C_1v80.lib"]  # built by make kit-corners
+
+[[corner]]
+name = "room_0v9"
+lib = []
+
+[library]
+cells = [
+    "$inverter",
+    "$nor",
+]
+}]
+    return $context
 }
 
 # ROWS
@@ -292,7 +345,7 @@ test pending-5.3 {a missing, garbled or incomplete report fails} -body {
 
 test pending-6.1 {the parts of a merged library are its cells and arcs} -body {
     set parts [::irvex::pending::library_parts [file join $::irvex::root lib samples irvex_sky130A_tt_025C_1v80.lib]]
-    list [dict get $parts $nand] [dict get $parts sky130_fd_sc_hd__xor2_1] [dict exists $parts sky130_fd_sc_hd__a21oi_2]
+    list [dict get $parts $nand] [dict get $parts sky130_fd_sc_hd__xor2_1] [dict exists $parts sky130_fd_sc_hd__nor2_1]
 } -result {{A-Y B-Y} {A-X B-X} 0}
 
 test pending-6.2 {a run reads the merged library of each corner it finds} -body {
@@ -301,7 +354,7 @@ test pending-6.2 {a run reads the merged library of each corner it finds} -body 
     set path [::irvex::library::path $build $kit [::irvex::kit::corner $kit tt_025C_1v80]]
     file mkdir [file dirname $path]
     file copy -force [file join $::irvex::root lib samples irvex_sky130A_tt_025C_1v80.lib] $path
-    set run [::irvex::pending::run $build $kit {tt_025C_1v80 hot_1v2} [list $nand sky130_fd_sc_hd__a21oi_2]]
+    set run [::irvex::pending::run $build $kit {tt_025C_1v80 hot_1v2} [list $nand sky130_fd_sc_hd__nor2_1]]
     list [dict keys [dict get $run libraries]] [dict get $run libraries tt_025C_1v80 $inverter]
 } -result {tt_025C_1v80 A-Y}
 
@@ -320,9 +373,140 @@ test pending-7.2 {the command judges a run from its build} -body {
     set irvex [file join $::irvex::root bin irvex]
     set list [makeFile "irvex:peer:charlib  not built yet\n" pending_run]
     catch {exec [info nameofexecutable] $irvex pending $list -kit sky130A -corners {tt_025C_1v80} \
-        -cells [list $nand sky130_fd_sc_hd__a21oi_2] -build [file join [temporaryDirectory] run_build] 2>@1} output
+        -cells [list $nand sky130_fd_sc_hd__nor2_1] -build [file join [temporaryDirectory] run_build] 2>@1} output
     lindex [split $output \n] end-1
-} -result {irvex: sky130_fd_sc_hd__a21oi_2/tt_025C_1v80 is a part of the run, missing from its merged library, and no row leaves it out}
+} -result {irvex: sky130_fd_sc_hd__nor2_1/tt_025C_1v80 is a part of the run, missing from its merged library, and no row leaves it out}
+
+test pending-7.3 {the command takes the run's configuration name from -configuration} -body {
+    set irvex [file join $::irvex::root bin irvex]
+    set list [makeFile "fixture-ci:liberty:cold_1v2/present  6 %\n" pending_named]
+    set configuration [makeFile "name = \"fixture-ci\"\n" fixture.toml]
+    lmap options [list [list -configuration $configuration] {} [list -configuration [file join [temporaryDirectory] nokit.toml]]] {
+        catch {exec [info nameofexecutable] $irvex pending $list {*}$options 2>@1} output
+        lindex [split $output \n] end-1
+    }
+} -match glob -result {{*fixture-ci:liberty:cold_1v2/present no run was given, so the part's absence cannot be judged} {*no configuration was given for the run, and fixture-ci has no configuration */signoff/fixture-ci.toml} {irvex: no signoff configuration */nokit.toml}}
+
+# OTHER CONFIGURATIONS
+
+test pending-8.1 {a row of another configuration hides no missing part of the run} -body {
+    set context [with_grid [with_run [context]]]
+    set rows "irvex:left-out:$nor/tt_025C_1v80  10.9 %\nirvex:left-out:$nor/cold_1v2  6 %\n"
+    set ours "sky130-ci:liberty:$nor/hot_1v2/present  -2 %\nsky130-ci:liberty:$inverter/cold_1v2/present  5 %\n"
+    set theirs "sky130:liberty:hot_1v2/present  not built yet\nsky130:liberty:$inverter/cold_1v2/present  5 %\n"
+    set unnamed $context
+    dict unset unnamed configuration
+    list [missing $rows$theirs $context] [missing $rows$ours $context] [missing $rows$ours $unnamed]
+} -result {{sky130_fd_sc_hd__nor3_4/hot_1v2 sky130_fd_sc_hd__inv_1/cold_1v2} {} {sky130_fd_sc_hd__nor3_4/hot_1v2 sky130_fd_sc_hd__inv_1/cold_1v2}}
+
+test pending-8.2 {a corner of another configuration stands as not built yet while it has no lib there} -body {
+    set context [with_grid [with_run [context]]]
+    set text "sky130:liberty:hot150_1v8/present  not built yet\nsky130:liberty:hot_1v2/present  not built yet\n"
+    append text "sky130:liberty:room_0v9/present  not built yet\nsky130:liberty:tt_025C_1v80/present  not built yet\n"
+    list [judge $text $context] [lindex [messages $text $context] 0] [lindex [messages $text $context] end]
+} -result {{ok ok ok fail} {not built yet in sky130} {tt_025C_1v80 has a lib in sky130, so the corner is built and its row must go}}
+
+test pending-8.3 {a corner that another configuration does not have, or one with an error, fails} -body {
+    set context [with_grid [with_run [context]]]
+    set text "sky130:liberty:ss_100C_1v60/present  not built yet\nsky130:liberty:hot150_1v8/present  12 %\n"
+    list [judge $text $context] [messages $text $context]
+} -result {{fail fail} {{ss_100C_1v60 is not a corner of sky130} {a corner of sky130 with no lib stands only as not built yet}}}
+
+test pending-8.4 {a cell of another configuration stands with its error at a corner with a lib there} -body {
+    set context [with_grid [with_run [context]]]
+    set text "sky130:liberty:$nor/tt_025C_1v80/present  -0.5 % at A to Y rise\nsky130:liberty:$inverter/tt_025C_1v80/present  +6%\n"
+    list [judge $text $context] [message $text $context]
+} -result {{ok ok} {judged by the run of sky130}}
+
+test pending-8.5 {a cell of another configuration that is not built yet or gives no error fails} -body {
+    set context [with_grid [with_run [context]]]
+    set text "sky130:liberty:$nor/tt_025C_1v80/present  not built yet\nsky130:liberty:$nor/tt_025C_1v80/present  .5 %\n"
+    append text "sky130:liberty:$nor/tt_025C_1v80/present  12 %, not built yet at the slow slews\n"
+    list [judge $text $context] [lrange [messages $text $context] 0 1]
+} -result {{fail fail fail} {{a cell of sky130 gives its measured error, since not built yet could hide an accuracy miss} {a left-out part gives its measured error first, as a number with %}}}
+
+test pending-8.6 {a cell row outside another configuration's cells and built corners fails} -body {
+    set context [with_grid [with_run [context]]]
+    set text "sky130:liberty:$nand/tt_025C_1v80/present  6 %\nsky130:liberty:$nor/room_0v9/present  6 %\n"
+    append text "sky130:liberty:$nor/ss_100C_1v60/present  6 %\nsky130:liberty:$nor/tt_025C_1v80/A-Y/present  6 %\n"
+    list [judge $text $context] [messages $text $context]
+} -result {{fail fail fail fail} {{sky130_fd_sc_hd__nand2_1 is not a cell of sky130} {room_0v9 has no lib in sky130, so no run judges sky130_fd_sc_hd__nor3_4 there} {ss_100C_1v60 is not a corner of sky130} {a present row of sky130 is CORNER or CELL/CORNER}}}
+
+test pending-8.7 {a row of a configuration that is missing, garbled, renamed or given with * fails} -body {
+    set context [with_grid [with_run [context]]]
+    set signoff [dict get $context signoff]
+    ::irvex::write_file [file join $signoff garbled.toml] "\[\[corner\]\nname = \"hot_1v2\nlib = \[\]\n"
+    ::irvex::write_file [file join $signoff renamed.toml] "name = \"sky130\"\n"
+    set text "nokit:liberty:hot_1v2/present  not built yet\ngarbled:liberty:hot_1v2/present  not built yet\n"
+    append text "renamed:liberty:hot_1v2/present  not built yet\nsky130*:liberty:hot_1v2/present  not built yet\n"
+    list [judge $text $context] [messages $text $context]
+} -match glob -result {{fail fail fail fail} {{the run's configuration is sky130-ci, and nokit has no configuration */signoff/nokit.toml} {*/signoff/garbled.toml:1: '\[\[corner\]' is no key = value, \[table\] or \[\[table\]\]} {*/signoff/renamed.toml names its configuration sky130, not renamed} {a present row names one configuration, with no * in NAME}}}
+
+test pending-8.8 {a row of the run's own name is judged against the run, not its configuration file} -body {
+    set context [with_grid [with_run [context]]]
+    ::irvex::write_file [file join [dict get $context signoff] sky130-ci.toml] "\[\[corner\]\]\nname = \"cold_1v2\"\n"
+    set text "sky130-ci:liberty:cold_1v2/present  not built yet\nsky130-ci:liberty:$nor/cold_1v2/present  6 %\n"
+    set unnamed $context
+    dict unset unnamed configuration
+    list [judge $text $context] [judge $text $unnamed]
+} -result {{fail ok} {ok fail}}
+
+test pending-8.9 {the real full configuration stands for its grid corners and not for its kit corners} -body {
+    set context [with_run [context]]
+    dict set context signoff [file join $::irvex::root signoff]
+    set grid {cold_0v6 cold_0v9 cold_1v2 cold_1v8 room_0v6 room_0v9 room_1v2 room_1v8 hot_0v6 hot_0v9 hot_1v2 hot_1v8 hot150_1v8}
+    set text [join [lmap corner $grid {format "sky130:liberty:%s/present  not built yet" $corner}] \n]\n
+    append text "sky130:liberty:ss_100C_1v60/present  not built yet\nsky130:liberty:$nor/ff_n40C_1v95/present  7 %\n"
+    append text "sky130:liberty:$nand/ff_n40C_1v95/present  7 %\n"
+    set statuses [judge $text $context]
+    list [lsort -unique [lrange $statuses 0 12]] [lrange $statuses 13 end]
+} -result {ok {fail ok fail}}
+
+# CONFIGURATION FILES
+
+test pending-9.1 {a configuration is named by its file, by its name key or by an included file} -body {
+    set folder [makeDirectory names]
+    file mkdir [file join $folder signoff]
+    ::irvex::write_file [file join $folder signoff plain.toml] "kind = \"models\"\n"
+    ::irvex::write_file [file join $folder signoff named.toml] "name = \"sky130-grid\"  # after the grid\n"
+    ::irvex::write_file [file join $folder signoff signoff.toml] "kind = \"models\"\n"
+    ::irvex::write_file [file join $folder signoff outer.toml] "include = \[\"signoff/named.toml\"\]\n"
+    lmap file {plain named signoff outer} {
+        dict get [::irvex::pending::configuration [file join $folder signoff $file.toml] $folder] name
+    }
+} -result {plain sky130-grid main sky130-grid}
+
+test pending-9.2 {a name that signoff would expand or refuse fails} -body {
+    set folder [makeDirectory bad_names]
+    ::irvex::write_file [file join $folder variant.toml] "name = \"sky130-\$variant\"\n"
+    ::irvex::write_file [file join $folder spaced.toml] "name = \"sky130 grid\"\n"
+    ::irvex::write_file [file join $folder twice.toml] "include = \"variant.toml\"\nname = \"sky130\"\n"
+    lmap file {variant spaced twice} {
+        catch {::irvex::pending::configuration [file join $folder $file.toml] $folder} message
+        regsub {^irvex: .*/} $message ""
+    }
+} -result {{variant.toml: name 'sky130-$variant' takes [vars], and irvex pending does not expand them} {spaced.toml: name 'sky130 grid' is not a signoff name} {twice.toml: name is already set, to another value, by an included file}}
+
+test pending-9.3 {corners gather their libs over includes, and cells may span lines} -body {
+    set context [with_grid [context]]
+    set configuration [::irvex::pending::configuration [file join [dict get $context signoff] sky130.toml] [file dirname [dict get $context signoff]]]
+    list [dict get $configuration corners] [dict get $configuration cells]
+} -result {{tt_025C_1v80 build/kit/lib/sky130A/tt_025C_1v80/irvex_sky130A_tt_025C_1v80.lib hot_1v2 {} room_0v9 {} hot150_1v8 {}} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4}}
+
+test pending-9.4 {a garbled, unclosed, looping or incomplete configuration fails} -body {
+    set folder [makeDirectory garbled]
+    ::irvex::write_file [file join $folder unclosed.toml] "\[library\]\ncells = \[\"inv_1\",\n"
+    ::irvex::write_file [file join $folder string.toml] "name = \"sky130\n"
+    ::irvex::write_file [file join $folder trailing.toml] "name = \"sky130\" \"grid\"\n"
+    ::irvex::write_file [file join $folder twice.toml] "\[\[corner\]\]\nname = \"hot_1v2\"\nname = \"cold_1v2\"\n"
+    ::irvex::write_file [file join $folder nameless.toml] "\[\[corner\]\]\nlib = \[\]\n"
+    ::irvex::write_file [file join $folder loop.toml] "include = \"loop.toml\"\n"
+    ::irvex::write_file [file join $folder lost.toml] "include = \"nokit.limits.toml\"\n"
+    lmap file {unclosed string trailing twice nameless loop lost} {
+        catch {::irvex::pending::configuration [file join $folder $file.toml] $folder} message
+        regsub -all {/\S*/} $message ""
+    }
+} -result {{irvex: unclosed.toml:2: the value of cells is not closed} {irvex: string.toml:1: a string is not closed on its line} {irvex: trailing.toml:1: the value of name is followed by '"grid"'} {irvex: twice.toml:3: name is set twice in one [[corner]]} {irvex: nameless.toml: a [[corner]] has no name} {irvex: loop.toml includes itself} {irvex: lost.toml includes nokit.limits.toml, which is not there}}
 
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -93,6 +93,28 @@ test schedule-2.9 {a garbled deck list is refused} -body {
     }
 } -result {{irvex: a plan needs at least one deck} {irvex: deck a: 10 transients do not fill 3 slew rows} {irvex: deck 'name a kind arc rows 2' has no count} {irvex: deck a is planned twice} {irvex: a plan needs a whole number of workers, not '0'}}
 
+# WEIGHTS
+
+# Two workers share a fa_1 deck of weight 2 and an inv_1 deck of the same 400 transients, so the share is 600
+# weighted transients and only the heavier deck is split.
+test schedule-2.10 {a weighted deck splits where an unweighted one of the same count does not} -body {
+    set heavy [dict merge [deck fa arc 4 400] {weight 2}]
+    set plan [::irvex::schedule::plan [list $heavy [deck inv arc 4 400]] 2 0.07]
+    list [summary $plan] [lmap piece $plan {format %.0f [expr {[dict get $piece estimate] / 0.07}]}]
+} -result {{{fa 0 1 200} {fa 2 3 200} {inv 0 3 400}} {400 400 400}}
+
+test schedule-2.11 {a weight that is not a positive number is refused} -body {
+    lmap weight {0 -1 heavy} {
+        catch {::irvex::schedule::plan [list [dict merge [deck fa arc 2 10] [list weight $weight]]] 2 0.07} message
+        set message
+    }
+} -result {{irvex: deck fa: weight '0' is not a positive number} {irvex: deck fa: weight '-1' is not a positive number} {irvex: deck fa: weight 'heavy' is not a positive number}}
+
+test schedule-2.12 {the kit weighs fa_1 above one and every other cell at one} -body {
+    list [expr {[::irvex::kit::transient_weight $kit sky130_fd_sc_hd__fa_1] > 1}] \
+        [::irvex::kit::transient_weight $kit sky130_fd_sc_hd__inv_1]
+} -result {1 1}
+
 # SPLIT DECKS
 
 # xor2_1 A at tt_025C_1v80 on three slews and two loads, written whole and in two pieces. Every window is
@@ -101,6 +123,7 @@ set corner [::irvex::kit::corner $kit tt_025C_1v80]
 set plan [::irvex::characterise::prepare $kit sky130_fd_sc_hd__xor2_1]
 dict set plan slews [lrange [dict get $plan slews] 4 6]
 dict set plan loads [lrange [dict get $plan loads] 5 6]
+dict set plan output_loads X [dict get $plan loads]
 set arc [lsearch -inline -index 1 [::irvex::characterise::decks $kit $corner $plan] */arc_A]
 
 proc write_block {name first last} {
@@ -135,8 +158,8 @@ test schedule-3.1 {a deck written whole and split gives identical values} -body 
             error "ngspice exited [dict get $status $folder status] in $folder"
         }
     }
-    set together [flat [::irvex::model::points $plan A [list [list $whole 0 2]]]]
-    set apart [flat [::irvex::model::points $plan A [list [list $second 1 2] [list $first 0 0]]]]
+    set together [flat [::irvex::model::points $plan A X [list [list $whole 0 2]]]]
+    set apart [flat [::irvex::model::points $plan A X [list [list $second 1 2] [list $first 0 0]]]]
     list [llength $together] [expr {$together eq $apart}]
 } -result {60 1}
 
@@ -147,7 +170,7 @@ proc block_log {name rows} {
     set lines {}
     foreach case {0 1} {
         foreach i $rows {
-            foreach load [dict get $plan loads] {
+            foreach load [dict get $plan output_loads X] {
                 lappend lines "irvex_point $case [::irvex::deck::number [lindex [dict get $plan slews] $i]] [::irvex::deck::number $load] 1e-10 2e-10 3e-10 4e-10 0"
             }
         }
@@ -157,16 +180,48 @@ proc block_log {name rows} {
 }
 
 test schedule-3.2 {pieces that leave out a slew row fail} -body {
-    ::irvex::model::points $plan A [list [list [block_log low {0}] 0 0] [list [block_log high {2}] 2 2]]
-} -returnCodes error -result {irvex: the deck pieces of A cover 2 of 3 slew rows}
+    ::irvex::model::points $plan A X [list [list [block_log low {0}] 0 0] [list [block_log high {2}] 2 2]]
+} -returnCodes error -result {irvex: the deck pieces of A to X cover 2 of 3 slew rows}
 
 test schedule-3.3 {pieces that hold a slew row twice fail} -body {
-    ::irvex::model::points $plan A [list [list [block_log lower {0 1}] 0 1] [list [block_log upper {1 2}] 1 2]]
-} -returnCodes error -match glob -result {irvex: */upper/deck.log: slew row 1 of A is in two deck pieces}
+    ::irvex::model::points $plan A X [list [list [block_log lower {0 1}] 0 1] [list [block_log upper {1 2}] 1 2]]
+} -returnCodes error -match glob -result {irvex: */upper/deck.log: slew row 1 of A to X is in two deck pieces}
 
 test schedule-3.4 {a piece whose rows lie outside the index fails} -body {
-    ::irvex::model::points $plan A [list [list [block_log outside {0}] 3 3]]
+    ::irvex::model::points $plan A X [list [list [block_log outside {0}] 3 3]]
 } -returnCodes error -match glob -result {irvex: */outside/deck.log: rows 3 to 3 lie outside the 3 slews of the index}
+
+# CASES OF TWO OUTPUTS
+
+# A COUT case of fa_1 ends on the greatest load. A SUM case after it must print exactly what it prints alone,
+# so no load may stay on COUT from the case before.
+test schedule-3.5 {a fa_1 SUM case prints the same values after a COUT case as alone} -body {
+    set adder [::irvex::characterise::prepare $kit sky130_fd_sc_hd__fa_1]
+    set header [dict get $adder header]
+    set data [dict get $adder cell_data]
+    set cout [dict create related B output COUT side {A 0 CIN 1} sense positive_unate]
+    set sum [dict create related B output SUM side {A 0 CIN 1} sense negative_unate]
+    set loads {5e-16 1.5565e-13}
+    set base [makeDirectory outputs]
+    set folders {}
+    foreach {name cases} [list after [list $cout $sum] alone [list $sum]] {
+        set folder [file join $base $name]
+        ::irvex::write_file [file join $folder deck.sp] [::irvex::deck::arc $kit $corner $header sky130_fd_sc_hd__fa_1 $data $cases {5.31329e-11} $loads]
+        ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
+        lappend folders $folder
+    }
+    set status [::irvex::pool::run $folders 2]
+    set values {}
+    foreach folder $folders index {1 0} count {2 1} {
+        if {[dict get $status $folder status] != 0} {
+            error "ngspice exited [dict get $status $folder status] in $folder"
+        }
+        set log [file join $folder deck.log]
+        set points [::irvex::measure::parse [::irvex::read_file $log] $log point {delay_up slew_up delay_down slew_down} $count {5.31329e-11} $loads]
+        lappend values [dict get $points $index]
+    }
+    expr {[lindex $values 0] eq [lindex $values 1]}
+} -result 1
 
 # RATIO
 

@@ -13,6 +13,7 @@ proc ::irvex::characterise::prepare {kit cell {refine 0}} {
 
     set slews {}
     set loads {}
+    set output_loads [dict create]
     set cases [dict create]
     foreach group $groups {
         foreach value [dict get $group index_1] {
@@ -20,6 +21,7 @@ proc ::irvex::characterise::prepare {kit cell {refine 0}} {
         }
         foreach value [dict get $group index_2] {
             lappend loads [expr {$value * $capacitance}]
+            dict lappend output_loads [dict get $group output] [expr {$value * $capacitance}]
         }
         set related [dict get $group related_pin]
         foreach state [dict get $group states] {
@@ -32,13 +34,36 @@ proc ::irvex::characterise::prepare {kit cell {refine 0}} {
     }
     set slews [lsort -real -unique $slews]
     set loads [lsort -real -unique $loads]
-    foreach pin [::irvex::deck::input_pins $cell_data] {
+    dict for {output values} $output_loads {
+        dict set output_loads $output [lsort -real -unique $values]
+    }
+    foreach pin [::irvex::deck::pins $cell_data input] {
         if {![dict exists $cases $pin]} {
             ::irvex::fail ARC "$cell input $pin toggles no output, so its capacitance cannot be measured"
         }
     }
     dict create cell $cell header $header cell_data $cell_data groups $groups \
-        slews $slews loads $loads cases $cases
+        slews $slews loads $loads output_loads $output_loads cases $cases
+}
+
+# Outputs of a related pin's cases, in kit order
+proc ::irvex::characterise::outputs {plan related} {
+    set outputs {}
+    foreach case [dict values [dict get $plan cases $related]] {
+        if {[dict get $case output] ni $outputs} {
+            lappend outputs [dict get $case output]
+        }
+    }
+    return $outputs
+}
+
+proc ::irvex::characterise::output_cases {plan related output} {
+    lmap case [dict values [dict get $plan cases $related]] {
+        if {[dict get $case output] ne $output} {
+            continue
+        }
+        set case
+    }
 }
 
 proc ::irvex::characterise::halve {values} {
@@ -76,16 +101,22 @@ proc ::irvex::characterise::extend_index {kit cell groups {refine 0}} {
 proc ::irvex::characterise::decks {kit corner plan} {
     set cell [dict get $plan cell]
     set rows [llength [dict get $plan slews]]
-    set loads [llength [dict get $plan loads]]
+    set single [expr {[dict size [dict get $plan output_loads]] == 1}]
+    set weight [::irvex::kit::transient_weight $kit $cell]
     set decks {}
-    dict for {related cases} [dict get $plan cases] {
-        lappend decks [dict create name [dict get $corner name]/$cell/arc_$related kind arc \
-            corner [dict get $corner name] cell $cell related $related rows $rows \
-            count [expr {2 * [dict size $cases] * $rows * $loads}]]
+    foreach related [dict keys [dict get $plan cases]] {
+        foreach output [outputs $plan $related] {
+            set cases [llength [output_cases $plan $related $output]]
+            set loads [llength [dict get $plan output_loads $output]]
+            set name arc_$related[expr {$single ? "" : "_$output"}]
+            lappend decks [dict create name [dict get $corner name]/$cell/$name kind arc \
+                corner [dict get $corner name] cell $cell related $related output $output rows $rows \
+                count [expr {2 * $cases * $rows * $loads}] weight $weight]
+        }
     }
     lappend decks [dict create name [dict get $corner name]/$cell/capacitance kind capacitance \
-        corner [dict get $corner name] cell $cell related {} rows 1 \
-        count [expr {2 * [llength [capacitance_cases $plan]]}]]
+        corner [dict get $corner name] cell $cell related {} output {} rows 1 \
+        count [expr {2 * [llength [capacitance_cases $plan]]}] weight $weight]
     return $decks
 }
 
@@ -103,9 +134,10 @@ proc ::irvex::characterise::write_piece {folder kit corner plan piece} {
     set header [dict get $plan header]
     set cell_data [dict get $plan cell_data]
     if {[dict get $piece kind] eq "arc"} {
-        set cases [dict values [dict get $plan cases [dict get $piece related]]]
+        set output [dict get $piece output]
+        set cases [output_cases $plan [dict get $piece related] $output]
         set slews [lrange [dict get $plan slews] [dict get $piece first] [dict get $piece last]]
-        set text [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases $slews [dict get $plan loads]]
+        set text [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases $slews [dict get $plan output_loads $output]]
     } else {
         set text [::irvex::deck::capacitance $kit $corner $header $cell $cell_data \
             [capacitance_cases $plan] [middle [dict get $plan slews]] [middle [dict get $plan loads]]]
@@ -124,7 +156,7 @@ proc ::irvex::characterise::middle {values} {
 # First case of each input
 proc ::irvex::characterise::capacitance_cases {plan} {
     set cases {}
-    foreach pin [::irvex::deck::input_pins [dict get $plan cell_data]] {
+    foreach pin [::irvex::deck::pins [dict get $plan cell_data] input] {
         lappend cases [lindex [dict values [dict get $plan cases $pin]] 0]
     }
     return $cases
@@ -190,7 +222,8 @@ proc ::irvex::characterise::run {build kit corners cells workers {refine 0}} {
                     set failed 1
                 }
                 if {[dict get $piece kind] eq "arc"} {
-                    dict lappend arcs [dict get $piece related] [list $folder [dict get $piece first] [dict get $piece last]]
+                    dict lappend arcs [list [dict get $piece related] [dict get $piece output]] \
+                        [list $folder [dict get $piece first] [dict get $piece last]]
                 } else {
                     set capacitance $folder
                 }

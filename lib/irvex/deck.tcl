@@ -120,7 +120,7 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_data {hold 0}} {
 
 # Each edge runs in its own transient from the DC operating point of the state before it, so that no table
 # point depends on how long a previous state was held.
-proc ::irvex::deck::case_block {index case kit corner header inputs slews loads measures report {hold 0}} {
+proc ::irvex::deck::case_block {index case kit corner header inputs outputs slews loads measures report {hold 0}} {
     set vdd [dict get $corner vdd]
     set related [dict get $case related]
     set output [dict get $case output]
@@ -147,11 +147,15 @@ proc ::irvex::deck::case_block {index case kit corner header inputs slews loads 
     set rising [expr {[dict get $case sense] eq "positive_unate"}]
     set up [edge_block up 0 $vdd [expr {$rising ? $vdd : 0}] $index $case $kit $corner $header [dict get $measures up] $hold]
     set down [edge_block down $vdd 0 [expr {$rising ? 0 : $vdd}] $index $case $kit $corner $header [dict get $measures down] $hold]
+
+    # Every output takes the point's load, as on the sign-off bench. A load set only on the measured output
+    # would stay on another output from the case before and move fa_1's SUM delay by 5 %.
+    set loading [lmap pin $outputs {string cat "  alterparam load_$pin = \$c"}]
     fill case.sp [dict create \
         CASE $index RELATED $related OUTPUT $output STATE $state \
         SIDES [join $sides \n] PROBE probe_$output PROBE_SOURCE vprobe_$output \
         SOURCE v_$related VDD [number $vdd] SLEWS [join [lmap value $slews {number $value}]] \
-        LOADS [join [lmap value $loads {number $value}]] LOAD load_$output \
+        LOADS [join [lmap value $loads {number $value}]] LOADING [join $loading \n] \
         UP $up DOWN $down REPORT $report]
 }
 
@@ -222,9 +226,18 @@ proc ::irvex::deck::arc_measures {index case corner header {hold 0}} {
             lappend lines "  meas tran slew_$window trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
         }
         lappend lines "  set delay_$window = \"\$&delay_$window\"" "  set slew_$window = \"\$&slew_$window\""
+
+        # After a short hold the output may not have left the previous level when the edge starts, and may then
+        # never cross a threshold. Such an edge is not measured and prints as unsettled.
         if {$hold > 0} {
-            lappend lines "  let begin = [edge_start $header $hold]" "  set begin = \"\$&begin\"" \
-                "  meas tran level_$window find v($output) at=\$begin" "  set level_$window = \"\$&level_$window\""
+            set previous [number [expr {$edge eq "rise" ? 0.0 : $vdd}]]
+            set limit [number [expr {$::irvex::deck::settle_fraction * $vdd}]]
+            set lines [concat \
+                [list "  let begin = [edge_start $header $hold]" "  set begin = \"\$&begin\"" \
+                    "  meas tran level_$window find v($output) at=\$begin" "  set level_$window = \"\$&level_$window\"" \
+                    "  if abs(level_$window - $previous) < $limit"] \
+                [lmap line $lines {string cat " " $line}] \
+                [list "  else" "   set delay_$window = unsettled" "   set slew_$window = unsettled" "  end"]]
         }
         dict set measures $window [join $lines \n]
     }
@@ -248,10 +261,10 @@ proc ::irvex::deck::charge_measures {index case} {
 
 # DECKS
 
-proc ::irvex::deck::input_pins {cell_data} {
+proc ::irvex::deck::pins {cell_data direction} {
     set pins {}
     dict for {pin data} [dict get $cell_data pins] {
-        if {[dict get $data direction] eq "input"} {
+        if {[dict get $data direction] eq $direction} {
             lappend pins $pin
         }
     }
@@ -264,14 +277,16 @@ proc ::irvex::deck::arc {kit corner header cell cell_data cases slews loads {hol
         set hold $::irvex::deck::hold
     }
     set fields [netlist_fields $kit $corner $header $cell $cell_data $hold]
-    set inputs [input_pins $cell_data]
+    dict set kit self_capacitance [::irvex::kit::self_capacitance $kit $cell]
+    set inputs [pins $cell_data input]
+    set outputs [pins $cell_data output]
     set blocks {}
     set related {}
     foreach case $cases {
         set index [llength $blocks]
         lappend related [dict get $case related]
         lassign [arc_measures $index $case $corner $header $hold] measures report
-        lappend blocks [case_block $index $case $kit $corner $header $inputs $slews $loads $measures $report $hold]
+        lappend blocks [case_block $index $case $kit $corner $header $inputs $outputs $slews $loads $measures $report $hold]
     }
     if {[llength [lsort -unique $related]] != 1} {
         ::irvex::fail DECK "an arc deck takes one related pin, not [lsort -unique $related]"
@@ -284,12 +299,14 @@ proc ::irvex::deck::arc {kit corner header cell cell_data cases slews loads {hol
 
 proc ::irvex::deck::capacitance {kit corner header cell cell_data cases slew load} {
     set fields [netlist_fields $kit $corner $header $cell $cell_data]
-    set inputs [input_pins $cell_data]
+    dict set kit self_capacitance [::irvex::kit::self_capacitance $kit $cell]
+    set inputs [pins $cell_data input]
+    set outputs [pins $cell_data output]
     set blocks {}
     foreach case $cases {
         set index [llength $blocks]
         lassign [charge_measures $index $case] measures report
-        lappend blocks [case_block $index $case $kit $corner $header $inputs [list $slew] [list $load] $measures $report]
+        lappend blocks [case_block $index $case $kit $corner $header $inputs $outputs [list $slew] [list $load] $measures $report]
     }
     dict set fields CASES [join $blocks \n]
     dict set fields BODY [fill cell.sp $fields]

@@ -311,7 +311,7 @@ proc ::irvex::history::study {build kit cell pin output sense edge corners slew_
     }
     set output [dict get [lindex $cases 0] output]
     set slew [position slew [dict get $plan slews] $slew_position]
-    set load [position load [dict get $plan loads] $load_position]
+    set load [position load [dict get $plan output_loads $output] $load_position]
     if {[llength $holds] == 0} {
         ::irvex::fail ARGS "no hold to play"
     }
@@ -353,7 +353,7 @@ proc ::irvex::history::study {build kit cell pin output sense edge corners slew_
             lappend names level_up level_down
         }
         set points [::irvex::measure::parse [::irvex::read_file [file join $folder deck.log]] \
-            [file join $folder deck.log] point $names [llength $cases] [list $slew] [list $load]]
+            [file join $folder deck.log] point $names [llength $cases] [list $slew] [list $load] unsettled]
         lappend rows [point_row $corner $hold $cases $points $edge]
     }
     dict create cell $cell pin $pin output $output edge $edge sense $sense slew $slew load $load rows $rows
@@ -367,17 +367,22 @@ proc ::irvex::history::point_row {corner hold cases points edge} {
     set settled 1
     set index 0
     foreach case $cases {
-        set sense [dict get $case sense]
-        set window [window $sense $edge]
+        set window [window [dict get $case sense] $edge]
         set point [dict get $points $index 0 0]
-        incr index
+        set value [dict get $point delay_$window]
+        set ready 1
         if {$hold > 0} {
             set previous [expr {$edge eq "rise" ? 0.0 : $vdd}]
-            if {abs([dict get $point level_$window] - $previous) > $limit} {
-                set settled 0
-            }
+            set ready [expr {abs([dict get $point level_$window] - $previous) < $limit}]
         }
-        set value [dict get $point delay_$window]
+        if {($value eq "unsettled") == $ready} {
+            ::irvex::fail MEASURE "case $index after $hold s printed delay '$value' with its output [expr {$ready ? "settled" : "unsettled"}]"
+        }
+        incr index
+        if {!$ready} {
+            set settled 0
+            continue
+        }
         if {$delay eq "" || $value > $delay} {
             set delay $value
         }

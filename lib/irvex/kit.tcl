@@ -59,6 +59,36 @@ proc ::irvex::kit::check {name kit} {
             ::irvex::fail KIT "kit $name: $key '$value' is not a positive number"
         }
     }
+    foreach key {transient_weights cell_self_capacitance} {
+        if {![dict exists $kit $key]} {
+            continue
+        }
+        if {[catch {dict size [dict get $kit $key]}]} {
+            ::irvex::fail KIT "kit $name: $key is not a dict of cells and values"
+        }
+        dict for {cell value} [dict get $kit $key] {
+            if {![::irvex::table::finite $value] || $value <= 0.0} {
+                ::irvex::fail KIT "kit $name: $key of $cell, '$value', is not a positive number"
+            }
+        }
+    }
+}
+
+# PER-CELL VALUES
+
+# Cost of one transient of a cell against the kit's mean
+proc ::irvex::kit::transient_weight {kit cell} {
+    if {[dict exists $kit transient_weights $cell]} {
+        return [dict get $kit transient_weights $cell]
+    }
+    return 1
+}
+
+proc ::irvex::kit::self_capacitance {kit cell} {
+    if {[dict exists $kit cell_self_capacitance $cell]} {
+        return [dict get $kit cell_self_capacitance $cell]
+    }
+    dict get $kit self_capacitance
 }
 
 # CORNERS

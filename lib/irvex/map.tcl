@@ -14,8 +14,11 @@ proc ::irvex::map::run {liberty netlist top folder} {
     set out [file join $folder $top.mapped.v]
     set log [file join $folder yosys.log]
     file delete $out
+    # ABC maps onto cells of one output and warns about each other cell, so those cells are kept out of its choice.
+    set dont_use [join [lmap cell [multiple_output_cells $liberty] {string cat "-dont_use " $cell}]]
     set script [string map [list @LIBERTY@ [file normalize $liberty] @CELLS@ [file join $::irvex::root yosys neutral_cells.v] \
-        @NETLIST@ [file normalize $netlist] @TOP@ $top @OUT@ $out] [::irvex::read_file [file join $::irvex::root yosys map.ys]]]
+        @NETLIST@ [file normalize $netlist] @TOP@ $top @OUT@ $out @DONT_USE@ $dont_use] \
+        [::irvex::read_file [file join $::irvex::root yosys map.ys]]]
     ::irvex::write_file [file join $folder map.ys] $script
 
     # abc hangs under a long TMPDIR, so it gets /tmp.
@@ -61,4 +64,27 @@ proc ::irvex::map::run {liberty netlist top folder} {
 
 proc ::irvex::map::library_cells {liberty} {
     lmap {match name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} [::irvex::read_file $liberty]] {set name}
+}
+
+proc ::irvex::map::multiple_output_cells {liberty} {
+    if {[catch {::irvex::liberty::parse [::irvex::read_file $liberty]} tree]} {
+        ::irvex::fail MAP "cannot read the cells of $liberty: [regsub {^irvex: } $tree {}]"
+    }
+    set cells {}
+    foreach cell [dict get [lindex $tree 0] body] {
+        if {[dict get $cell type] ne "group" || [dict get $cell name] ne "cell"} {
+            continue
+        }
+        set outputs 0
+        foreach pin [dict get $cell body] {
+            if {[dict get $pin type] eq "group" && [dict get $pin name] eq "pin"
+                    && [::irvex::library::attribute [dict get $pin body] direction] eq "output"} {
+                incr outputs
+            }
+        }
+        if {$outputs > 1} {
+            lappend cells [lindex [dict get $cell args] 0]
+        }
+    }
+    return $cells
 }

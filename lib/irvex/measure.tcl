@@ -11,11 +11,14 @@ proc ::irvex::measure::check_log {text log} {
     }
 }
 
-proc ::irvex::measure::values {kind fields count log number} {
+proc ::irvex::measure::values {kind fields count log number {unmeasured ""}} {
     if {[llength $fields] != $count} {
         ::irvex::fail MEASURE "$log:$number: $kind line has [llength $fields] fields, not $count"
     }
     foreach field $fields {
+        if {$unmeasured ne "" && $field eq $unmeasured} {
+            continue
+        }
         if {![string is double -strict $field]} {
             ::irvex::fail MEASURE "$log:$number: $kind field '$field' is not a number"
         }
@@ -23,7 +26,8 @@ proc ::irvex::measure::values {kind fields count log number} {
 }
 
 # Points by case, slew and load
-proc ::irvex::measure::parse {text log kind names cases slews loads} {
+# A value may be the word given as unmeasured, which the hold study's decks print for an edge they did not measure.
+proc ::irvex::measure::parse {text log kind names cases slews loads {unmeasured ""}} {
     check_log $text $log
     set width [expr {4 + [llength $names]}]
     set result [dict create]
@@ -41,7 +45,8 @@ proc ::irvex::measure::parse {text log kind names cases slews loads} {
         if {[lindex $fields 0] ne "irvex_$kind"} {
             ::irvex::fail MEASURE "$log:$number: unexpected line '$line'"
         }
-        values $kind [lrange $fields 1 end] $width $log $number
+        values $kind [lrange $fields 1 end] $width $log $number $unmeasured
+        values $kind [lrange $fields 1 3] 3 $log $number
         lassign $fields -> case slew load
         set tries [lindex $fields end]
         if {![string is integer -strict $case] || $case < 0 || $case >= $cases} {
@@ -60,6 +65,10 @@ proc ::irvex::measure::parse {text log kind names cases slews loads} {
         }
         set point [dict create tries $tries]
         foreach name $names value [lrange $fields 4 end-1] {
+            if {$unmeasured ne "" && $value eq $unmeasured} {
+                dict set point $name $value
+                continue
+            }
             if {[string match slew* $name] && $value <= 0.0} {
                 ::irvex::fail MEASURE "$log:$number: $name is $value, not positive"
             }

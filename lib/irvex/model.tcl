@@ -6,11 +6,11 @@ proc ::irvex::model::state_key {output side} {
 
 # MEASURED POINTS
 
-# Points of one related pin
-proc ::irvex::model::points {plan related pieces} {
+# Points of one related pin and output
+proc ::irvex::model::points {plan related output pieces} {
     set slews [dict get $plan slews]
-    set loads [dict get $plan loads]
-    set cases [dict size [dict get $plan cases $related]]
+    set loads [dict get $plan output_loads $output]
+    set cases [llength [::irvex::characterise::output_cases $plan $related $output]]
     set points [dict create]
     set covered {}
     foreach piece $pieces {
@@ -29,13 +29,13 @@ proc ::irvex::model::points {plan related pieces} {
         }
         for {set i $first} {$i <= $last} {incr i} {
             if {$i in $covered} {
-                ::irvex::fail MEASURE "$log: slew row $i of $related is in two deck pieces"
+                ::irvex::fail MEASURE "$log: slew row $i of $related to $output is in two deck pieces"
             }
             lappend covered $i
         }
     }
     if {[llength $covered] != [llength $slews]} {
-        ::irvex::fail MEASURE "the deck pieces of $related cover [llength $covered] of [llength $slews] slew rows"
+        ::irvex::fail MEASURE "the deck pieces of $related to $output cover [llength $covered] of [llength $slews] slew rows"
     }
     return $points
 }
@@ -45,39 +45,49 @@ proc ::irvex::model::points {plan related pieces} {
 # Rise and fall tables by case
 proc ::irvex::model::edges {plan pieces} {
     set slews [dict get $plan slews]
-    set loads [dict get $plan loads]
     set edges [dict create]
-    dict for {related cases} [dict get $plan cases] {
-        if {![dict exists $pieces $related]} {
-            ::irvex::fail MEASURE "[dict get $plan cell] has no deck for related pin $related"
-        }
-        set points [points $plan $related [dict get $pieces $related]]
-        set index 0
-        dict for {key case} $cases {
-            if {[dict get $case sense] eq "positive_unate"} {
-                set map {rise up fall down}
-            } else {
-                set map {rise down fall up}
+    foreach related [dict keys [dict get $plan cases]] {
+        foreach output [::irvex::characterise::outputs $plan $related] {
+            if {![dict exists $pieces [list $related $output]]} {
+                ::irvex::fail MEASURE "[dict get $plan cell] has no deck for related pin $related and output $output"
             }
-            foreach {edge window} $map {
-                set delay {}
-                set slew {}
-                for {set i 0} {$i < [llength $slews]} {incr i} {
-                    set delay_row {}
-                    set slew_row {}
-                    for {set j 0} {$j < [llength $loads]} {incr j} {
-                        lappend delay_row [dict get $points $index $i $j delay_$window]
-                        lappend slew_row [dict get $points $index $i $j slew_$window]
-                    }
-                    lappend delay $delay_row
-                    lappend slew $slew_row
-                }
-                dict set edges $related $key $edge [dict create delay $delay slew $slew]
+            set points [points $plan $related $output [dict get $pieces [list $related $output]]]
+            set loads [dict get $plan output_loads $output]
+            set index 0
+            foreach case [::irvex::characterise::output_cases $plan $related $output] {
+                set key [state_key $output [dict get $case side]]
+                dict set edges $related $key [case_tables $case [dict get $points $index] [llength $slews] [llength $loads]]
+                incr index
             }
-            incr index
         }
     }
     return $edges
+}
+
+# Rise and fall tables of one case
+proc ::irvex::model::case_tables {case points rows columns} {
+    if {[dict get $case sense] eq "positive_unate"} {
+        set map {rise up fall down}
+    } else {
+        set map {rise down fall up}
+    }
+    set tables [dict create]
+    foreach {edge window} $map {
+        set delay {}
+        set slew {}
+        for {set i 0} {$i < $rows} {incr i} {
+            set delay_row {}
+            set slew_row {}
+            for {set j 0} {$j < $columns} {incr j} {
+                lappend delay_row [dict get $points $i $j delay_$window]
+                lappend slew_row [dict get $points $i $j slew_$window]
+            }
+            lappend delay $delay_row
+            lappend slew $slew_row
+        }
+        dict set tables $edge [dict create delay $delay slew $slew]
+    }
+    return $tables
 }
 
 proc ::irvex::model::capacitances {plan folder vdd} {
@@ -130,12 +140,12 @@ proc ::irvex::model::cell {kit plan edges capacitances} {
     set time [dict get $header time_unit]
     set capacitance [dict get $header capacitance_unit]
     set slews [dict get $plan slews]
-    set loads [dict get $plan loads]
+    set output_loads [dict get $plan output_loads]
 
     set timing [dict create]
     foreach group [dict get $plan groups] {
         set rows [positions [dict get $group index_1] $time $slews]
-        set columns [positions [dict get $group index_2] $capacitance $loads]
+        set columns [positions [dict get $group index_2] $capacitance [dict get $output_loads [dict get $group output]]]
         set related [dict get $group related_pin]
         set arc [dict create related_pin $related timing_sense [dict get $group timing_sense] \
             timing_type [dict get $group timing_type] when [dict get $group when] \
@@ -171,10 +181,13 @@ proc ::irvex::model::cell {kit plan edges capacitances} {
                     max_transition [lindex $slews end]] $common]
             }
             output {
+                if {![dict exists $output_loads $pin]} {
+                    ::irvex::fail ARC "[dict get $plan cell] output $pin has no timing group, so it has no load index"
+                }
                 set arcs [expr {[dict exists $timing $pin] ? [dict get $timing $pin] : {}}]
                 dict set pins $pin [dict merge [dict create direction output \
                     function [dict get $data function] max_transition [lindex $slews end] \
-                    max_capacitance [lindex $loads end] timing $arcs] $common]
+                    max_capacitance [lindex [dict get $output_loads $pin] end] timing $arcs] $common]
             }
         }
     }

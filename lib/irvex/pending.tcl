@@ -277,6 +277,239 @@ proc ::irvex::pending::side_figures {path} {
     return $figures
 }
 
+# CONFIGURATIONS
+
+# Blanks, line ends and comments
+proc ::irvex::pending::toml_blank {text index} {
+    while {[regexp -start $index {\A(\s+|#[^\n]*)} $text skipped]} {
+        incr index [string length $skipped]
+    }
+    return $index
+}
+
+# A value cut off by the end of the text is coded TOML OPEN, so the caller reads on to the next line.
+proc ::irvex::pending::toml_unexpected {character where} {
+    if {$character eq ""} {
+        return -code error -errorcode {TOML OPEN} "$where is not closed"
+    }
+    return -code error -errorcode {TOML GARBLED} "'$character' in $where"
+}
+
+# One TOML value as the value and the index after it
+proc ::irvex::pending::toml_value {text index} {
+    set first [string index $text $index]
+    if {$first eq ""} {
+        toml_unexpected "" "a value"
+    }
+    if {[string is space $first]} {
+        return -code error -errorcode {TOML GARBLED} "a value is missing"
+    }
+    if {$first eq "\""} {
+        if {![regexp -start $index {\A"((?:[^"\\\n]|\\.)*)"} $text whole content]} {
+            return -code error -errorcode {TOML GARBLED} "a string is not closed on its line"
+        }
+        return [list [subst -nocommands -novariables $content] [expr {$index + [string length $whole]}]]
+    }
+    if {$first eq "'"} {
+        if {![regexp -start $index {\A'([^'\n]*)'} $text whole content]} {
+            return -code error -errorcode {TOML GARBLED} "a string is not closed on its line"
+        }
+        return [list $content [expr {$index + [string length $whole]}]]
+    }
+    if {$first eq "\["} {
+        set values {}
+        set index [toml_blank $text [expr {$index + 1}]]
+        while {[string index $text $index] ne "\]"} {
+            lassign [toml_value $text $index] value index
+            lappend values $value
+            set index [toml_blank $text $index]
+            set next [string index $text $index]
+            if {$next eq ","} {
+                set index [toml_blank $text [expr {$index + 1}]]
+            } elseif {$next ne "\]"} {
+                toml_unexpected $next "an array"
+            }
+        }
+        return [list $values [expr {$index + 1}]]
+    }
+    if {$first eq "\{"} {
+        set table [dict create]
+        set index [toml_blank $text [expr {$index + 1}]]
+        while {[string index $text $index] ne "\}"} {
+            if {![regexp -start $index {\A([A-Za-z0-9_-]+|"[^"\n]*")\s*=\s*} $text whole key]} {
+                toml_unexpected [string index $text $index] "an inline table"
+            }
+            lassign [toml_value $text [expr {$index + [string length $whole]}]] value index
+            dict set table [string trim $key \"] $value
+            set index [toml_blank $text $index]
+            set next [string index $text $index]
+            if {$next eq ","} {
+                set index [toml_blank $text [expr {$index + 1}]]
+            } elseif {$next ne "\}"} {
+                toml_unexpected $next "an inline table"
+            }
+        }
+        return [list $table [expr {$index + 1}]]
+    }
+    if {![regexp -start $index {\A[^\s,\]\}#]+} $text word]} {
+        toml_unexpected $first "a value"
+    }
+    if {![regexp {^[A-Za-z0-9_.:+-]+$} $word]} {
+        return -code error -errorcode {TOML GARBLED} "'$word' is no value"
+    }
+    list $word [expr {$index + [string length $word]}]
+}
+
+# Keys of a TOML file as far as signoff's configurations use it. A [table] becomes a dictionary under its name,
+# an [[array]] a list of them, and each value a string, list or dictionary.
+proc ::irvex::pending::toml {text path} {
+    set values [dict create]
+    set table ""
+    set array 0
+    set statement ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$statement eq ""} {
+            set start $number
+            set trimmed [string trim $line]
+            if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+                continue
+            }
+            if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $trimmed -> table]} {
+                set array 1
+                dict lappend values $table [dict create]
+                continue
+            }
+            if {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]\s*(#.*)?$} $trimmed -> table]} {
+                set array 0
+                if {[dict exists $values $table]} {
+                    ::irvex::fail PARSE "$path:$number: \[$table\] comes twice"
+                }
+                dict set values $table [dict create]
+                continue
+            }
+        }
+        append statement $line \n
+        if {![regexp {^\s*([A-Za-z0-9_.-]+|"[^"\n]*")[ \t]*=[ \t]*(.*)$} $statement -> key rest]} {
+            ::irvex::fail PARSE "$path:$start: '[string trim $line]' is no key = value, \[table\] or \[\[table\]\]"
+        }
+        try {
+            lassign [toml_value $rest 0] value index
+        } trap {TOML OPEN} {} {
+            continue
+        } trap {TOML} {message} {
+            ::irvex::fail PARSE "$path:$start: $message"
+        }
+        if {![regexp {^[ \t]*(#[^\n]*)?\s*$} [string range $rest $index end]]} {
+            ::irvex::fail PARSE "$path:$start: the value of $key is followed by '[string trim [string range $rest $index end]]'"
+        }
+        set statement ""
+        set key [string trim $key \"]
+
+        # Newest entry of an array
+        if {$table ne "" && $array} {
+            set entries [dict get $values $table]
+            set fields [lindex $entries end]
+            if {[dict exists $fields $key]} {
+                ::irvex::fail PARSE "$path:$start: $key is set twice in one \[\[$table\]\]"
+            }
+            dict set fields $key $value
+            lset entries end $fields
+            dict set values $table $entries
+            continue
+        }
+
+        set location [expr {$table eq "" ? [list $key] : [list $table $key]}]
+        if {[dict exists $values {*}$location]} {
+            ::irvex::fail PARSE "$path:$start: [join $location .] is set twice"
+        }
+        dict set values {*}$location $value
+    }
+    if {$statement ne ""} {
+        ::irvex::fail PARSE "$path:$start: the value of $key is not closed"
+    }
+    return $values
+}
+
+# Corners, their libs and cells of one file and the files it includes
+proc ::irvex::pending::configuration_parts {path root parents} {
+    if {[file normalize $path] in $parents} {
+        ::irvex::fail PARSE "$path includes itself"
+    }
+    lappend parents [file normalize $path]
+    set values [toml [::irvex::read_file $path] $path]
+    set corners [dict create]
+    set parts [dict create]
+    if {[dict exists $values include]} {
+        foreach include [dict get $values include] {
+            set included [file join $root $include]
+            if {![file exists $included]} {
+                ::irvex::fail FILE "$path includes $include, which is not there"
+            }
+            set inner [configuration_parts $included $root $parents]
+            dict for {corner libraries} [dict get $inner corners] {
+                dict lappend corners $corner {*}$libraries
+            }
+            dict unset inner corners
+            dict for {key value} $inner {
+                if {[dict exists $parts $key] && [dict get $parts $key] ne $value} {
+                    ::irvex::fail PARSE "$path: two included files set $key to different values"
+                }
+                dict set parts $key $value
+            }
+        }
+    }
+
+    # Own corners and keys
+    foreach corner [expr {[dict exists $values corner] ? [dict get $values corner] : {}}] {
+        if {[catch {dict exists $corner name} named] || !$named} {
+            ::irvex::fail PARSE "$path: a \[\[corner\]\] has no name"
+        }
+        set libraries [expr {[dict exists $corner lib] ? [dict get $corner lib] : {}}]
+        dict lappend corners [dict get $corner name] {*}$libraries
+    }
+    dict set parts corners $corners
+    foreach {key location} {name name cells {library cells}} {
+        if {[catch {dict exists $values {*}$location} given]} {
+            ::irvex::fail PARSE "$path: [join $location .] is not inside a table"
+        }
+        if {!$given} {
+            continue
+        }
+        set value [dict get $values {*}$location]
+        if {[dict exists $parts $key] && [dict get $parts $key] ne $value} {
+            ::irvex::fail PARSE "$path: [join $location .] is already set, to another value, by an included file"
+        }
+        dict set parts $key $value
+    }
+    return $parts
+}
+
+# Name, corners and cells of a signoff configuration. Includes are read from the project's root, as signoff does.
+proc ::irvex::pending::configuration {path root} {
+    if {![file exists $path]} {
+        ::irvex::fail FILE "no signoff configuration $path"
+    }
+    set parts [configuration_parts $path $root {}]
+    if {![dict exists $parts name]} {
+        # Signoff names signoff.toml main and every other file by its name.
+        set name [file rootname [file tail $path]]
+        dict set parts name [expr {$name eq "signoff" ? "main" : $name}]
+    }
+    set name [dict get $parts name]
+    if {[string first \$ $name] >= 0} {
+        ::irvex::fail PARSE "$path: name '$name' takes \[vars\], and irvex pending does not expand them"
+    }
+    if {![regexp {^\w[\w.+-]*$} $name]} {
+        ::irvex::fail PARSE "$path: name '$name' is not a signoff name"
+    }
+    if {![dict exists $parts cells]} {
+        dict set parts cells {}
+    }
+    return $parts
+}
+
 # JUDGEMENT
 
 proc ::irvex::pending::verdict {row status message} {
@@ -339,6 +572,69 @@ proc ::irvex::pending::judge_left_out {row part context} {
     verdict $row ok $fresh
 }
 
+# Judging a present row of another configuration. Signoff's run of that configuration judges its own rows, so
+# we only hold each row to the parts that configuration has.
+proc ::irvex::pending::judge_other {row name part context} {
+    lassign $row key reason
+    if {[string first * $name] >= 0} {
+        return [verdict $row fail "a present row names one configuration, with no * in NAME"]
+    }
+    set signoff [dict get $context signoff]
+    set path [file join $signoff $name.toml]
+    if {![file exists $path]} {
+        if {[dict exists $context configuration]} {
+            set run "the run's configuration is [dict get $context configuration]"
+        } else {
+            set run "no configuration was given for the run"
+        }
+        return [verdict $row fail "$run, and $name has no configuration $path"]
+    }
+    try {
+        set configuration [configuration $path [file dirname $signoff]]
+    } trap {IRVEX} {message} {
+        return [verdict $row fail [regsub {^irvex: } $message ""]]
+    }
+    if {[dict get $configuration name] ne $name} {
+        return [verdict $row fail "$path names its configuration [dict get $configuration name], not $name"]
+    }
+    set corners [dict get $configuration corners]
+
+    set fields [split $part /]
+    if {[llength $fields] == 1} {
+        set corner [lindex $fields 0]
+        if {![dict exists $corners $corner]} {
+            return [verdict $row fail "$corner is not a corner of $name"]
+        }
+        if {[llength [dict get $corners $corner]] > 0} {
+            return [verdict $row fail "$corner has a lib in $name, so the corner is built and its row must go"]
+        }
+        if {![string match "*not built yet*" $reason]} {
+            return [verdict $row fail "a corner of $name with no lib stands only as not built yet"]
+        }
+        return [verdict $row ok "not built yet in $name"]
+    }
+    if {[llength $fields] != 2} {
+        return [verdict $row fail "a present row of $name is CORNER or CELL/CORNER"]
+    }
+    lassign $fields cell corner
+    if {[string match "*not built yet*" $reason]} {
+        return [verdict $row fail "a cell of $name gives its measured error, since not built yet could hide an accuracy miss"]
+    }
+    if {![regexp {^[-+]?[0-9]+(\.[0-9]+)?\s*%} $reason]} {
+        return [verdict $row fail "a left-out part gives its measured error first, as a number with %"]
+    }
+    if {$cell ni [dict get $configuration cells]} {
+        return [verdict $row fail "$cell is not a cell of $name"]
+    }
+    if {![dict exists $corners $corner]} {
+        return [verdict $row fail "$corner is not a corner of $name"]
+    }
+    if {[llength [dict get $corners $corner]] == 0} {
+        return [verdict $row fail "$corner has no lib in $name, so no run judges $cell there"]
+    }
+    verdict $row ok "judged by the run of $name"
+}
+
 proc ::irvex::pending::judge_row {row context} {
     variable gates
     variable signoff_checks
@@ -385,7 +681,10 @@ proc ::irvex::pending::judge_row {row context} {
         return [verdict $row fail "'$check' is not a check of signoff, and a row of our own starts with irvex:"]
     }
     if {$check eq "liberty" && [regexp {^(.+)/present$} $item -> part]} {
-        return [judge_left_out $row $part $context]
+        if {[dict exists $context configuration] && $name eq [dict get $context configuration]} {
+            return [judge_left_out $row $part $context]
+        }
+        return [judge_other $row $name $part $context]
     }
     verdict $row ok "signoff row"
 }
@@ -396,15 +695,13 @@ proc ::irvex::pending::unlisted_parts {verdicts context} {
         return {}
     }
     set run [dict get $context run]
+    set name [expr {[dict exists $context configuration] ? [dict get $context configuration] : ""}]
     set listed {}
     foreach verdict $verdicts {
         set key [dict get $verdict key]
-        if {[regexp {^irvex:left-out:([^/]+/[^/]+)$} $key -> part]
-                || [regexp {^[^:]+:liberty:([^/]+/[^/]+)/present$} $key -> part]} {
+        if {[regexp {^irvex:left-out:([^/]+(/[^/]+)?)$} $key -> part]
+                || ([regexp {^([^:]+):liberty:([^/]+(/[^/]+)?)/present$} $key -> owner part] && $owner eq $name)} {
             lappend listed $part
-        } elseif {[regexp {^irvex:left-out:([^/]+)$} $key -> corner]
-                || [regexp {^[^:]+:liberty:([^/]+)/present$} $key -> corner]} {
-            lappend listed $corner
         }
     }
     set missing {}

@@ -21,7 +21,7 @@ proc ::irvex::schedule::plan {decks workers seconds} {
     if {[llength $decks] == 0} {
         ::irvex::fail ARGS "a plan needs at least one deck"
     }
-    set total 0
+    set total 0.0
     set names {}
     foreach deck $decks {
         foreach key {name kind rows count} {
@@ -39,28 +39,41 @@ proc ::irvex::schedule::plan {decks workers seconds} {
             ::irvex::fail ARGS "deck [dict get $deck name] is planned twice"
         }
         lappend names [dict get $deck name]
-        incr total $count
+        set total [expr {$total + [weighted $deck]}]
     }
-    set share [expr {double($total) / $workers}]
+    set share [expr {$total / $workers}]
 
     set pieces {}
     foreach deck $decks {
         set rows [dict get $deck rows]
         set per_row [expr {[dict get $deck count] / $rows}]
         set parts 1
-        if {[dict get $deck kind] eq "arc" && [dict get $deck count] > $share} {
-            set parts [expr {min($rows, int(ceil([dict get $deck count] / $share)))}]
+        if {[dict get $deck kind] eq "arc" && [weighted $deck] > $share} {
+            set parts [expr {min($rows, int(ceil([weighted $deck] / $share)))}]
         }
         set k 0
         foreach block [blocks $rows $parts] {
             lassign $block first last
             set count [expr {($last - $first + 1) * $per_row}]
             incr k
-            lappend pieces [dict merge $deck [dict create first $first last $last piece $k pieces $parts \
-                count $count estimate [expr {$count * $seconds}]]]
+            set piece [dict merge $deck [dict create first $first last $last piece $k pieces $parts count $count]]
+            dict set piece estimate [expr {[weighted $piece] * $seconds}]
+            lappend pieces $piece
         }
     }
     lsort -command [namespace code longer] $pieces
+}
+
+# Transients times the cell's weight
+proc ::irvex::schedule::weighted {deck} {
+    set weight 1
+    if {[dict exists $deck weight]} {
+        set weight [dict get $deck weight]
+        if {![::irvex::table::finite $weight] || $weight <= 0.0} {
+            ::irvex::fail ARGS "deck [dict get $deck name]: weight '$weight' is not a positive number"
+        }
+    }
+    expr {[dict get $deck count] * $weight}
 }
 
 # Longest first, ties by name

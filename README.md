@@ -11,7 +11,7 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 | `make lib KIT=sky130A` | the main job: characterises the CI sample and merges one library per corner into build/lib/KIT/CORNER/ |
 | `make check` | the tests: tcltest, a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, a Yosys map of tests/cases/parity4.v onto every library written, the pending check and `signoff run` |
 
-The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1 and nor3_4 at tt_025C_1v80, hot_1v2 and cold_1v2. lib/samples/ holds its tt_025C_1v80 library, which `make samples` rebuilds and signoff compares with every fresh build.
+The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1, nor3_4, a21oi_2, mux2_1 and fa_1 at tt_025C_1v80, hot_1v2 and cold_1v2. lib/samples/ holds its tt_025C_1v80 library, which `make samples` rebuilds and signoff compares with every fresh build.
 
 Both run as they are on a fresh machine of this project's kind, whose image carries every tool below, and both stop with the tool's name when one is missing. `bash .ci/run` also installs the Debian packages (tcl, tcllib and make) and then runs `make check`.
 
@@ -22,14 +22,16 @@ bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_
 bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1} -temps {-40 125} -vdd {1.2 1.8}
 bin/irvex merge -kit sky130A
 bin/irvex benchmark -kit sky130A -limit 1.3
-bin/irvex pending signoff/pending -kit sky130A -corners {tt_025C_1v80 hot_1v2 cold_1v2} -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4}
+bin/irvex pending signoff/pending -configuration signoff/sky130-ci.toml -kit sky130A -corners {tt_025C_1v80 hot_1v2 cold_1v2} -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4}
 bin/irvex map -kit sky130A -corners {tt_025C_1v80} -netlist tests/cases/parity4.v
 bin/irvex lookup -lib build/lib/sky130A/hot_1v2/irvex_sky130A_hot_1v2.lib -cell sky130_fd_sc_hd__inv_1 -pin Y -related A -table cell_rise -slew 0.1n -load 5f
 ```
 
-`irvex fit` plans its decks before it runs them. An arc deck with more transients than its share of the run (all transients over the workers) is split into pieces by input-slew rows, and the pieces run longest first. At the end the command prints the summed ngspice time, the wall time and the scheduling ratio, which is the wall time over the summed time per worker plus one model load. `irvex benchmark` holds the last fit's ratio to a limit, and `make check` fails when it exceeds the limit set in the Makefile (`SCHEDULING_LIMIT`).
+`irvex fit` plans its decks before it runs them. An arc deck covers one related pin and one output. A deck with more transients than its share of the run (all transients over the workers, each counted by its cell's weight in the kit file) is split into pieces by input-slew rows, and the pieces run longest first. At the end the command prints the summed ngspice time, the wall time and the scheduling ratio, which is the wall time over the summed time per worker plus one model load. `irvex benchmark` holds the last fit's ratio to a limit, and `make check` fails when it exceeds the limit set in the Makefile (`SCHEDULING_LIMIT`).
 
-Three studies run outside `make check`. `make index-study` characterises the CI sample on an index split once more than the written one (`irvex fit -refine 1`) and runs `irvex index`, which interpolates the written index at the new points against the arcs bound. `make hold-study` runs `irvex hold`, which plays one point of nor3_4 and xor2_1 per corner from the DC point and after holds of 1, 10 and 100 ns, beside the written library. `make history-study` runs `irvex history` on the sign-off bench's decks that the last `make check` left, and fails unless every edge there starts from the DC point as ours do. Their figures are in the characterisation note (sections "Index" and "History before each edge").
+`make kit-corners` characterises the requirements' six cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) at the kit's corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 under build/kit, and runs `signoff run signoff/sky130.toml`, which judges them against the kit's tables of each corner. It runs outside `make check`.
+
+Three studies run outside `make check`. `make index-study` characterises the CI sample on an index split once more than the written one (`irvex fit -refine 1`) and runs `irvex index`, which interpolates the written index at the new points against the arcs bound. `make hold-study` runs `irvex hold`, which plays one point of nor3_4, xor2_1, a21oi_2 and fa_1 per corner from the DC point and after holds of 1, 10 and 100 ns, beside the written library. `make history-study` runs `irvex history` on the sign-off bench's decks that the last `make check` left, and fails unless every edge there starts from the DC point as ours do. Their figures are in the characterisation note (sections "Index" and "History before each edge").
 
 Grid corners are named by temperature (cold for -40 C, room for 27 C, hot for 125 C, hot150 for 150 C) and supply, such as hot_1v2. A corner beyond the models' qualified range is marked as model extrapolation in its library.
 
@@ -47,6 +49,7 @@ signoff/pending lists every part of the requirements that is not built yet and e
 - a "not built yet" row of a gate that is built;
 - a left-out part that is in its merged library, that gives no measured error, or that signoff now passes in the side build;
 - a cell and corner of the run that is missing from its merged library with no row that leaves it out;
+- a present row of another configuration (`-configuration` names the run's own) that does not fit that configuration's file: a corner there without a lib stands only as "not built yet", and a cell row gives its measured error at a corner with a lib;
 - a row of ours that neither says "not built yet", starts with "tool:", nor has the form irvex:left-out:CELL/CORNER[/ARC].
 
 A tcltest case that implements a gate carries `-constraints gate`, and its file sets `testConstraint gate 1`. A cell of the CI sample whose model misses goes into `LEFT_OUT_KIT` in the Makefile and onto the list as irvex:left-out:CELL/CORNER with its error. `make side` still characterises it under build/side and runs `signoff run --only arcs` on it there, and the pending check prints that fresh error beside its row.
