@@ -406,11 +406,17 @@ test pending-8.2 {a corner of another configuration stands as not built yet whil
     list [judge $text $context] [lindex [messages $text $context] 0] [lindex [messages $text $context] end]
 } -result {{ok ok ok fail} {not built yet in sky130} {tt_025C_1v80 has a lib in sky130, so the corner is built and its row must go}}
 
-test pending-8.3 {a corner that another configuration does not have, or one with an error, fails} -body {
+test pending-8.3 {a corner that another configuration does not have, or one with neither words nor error, fails} -body {
     set context [with_grid [with_run [context]]]
-    set text "sky130:liberty:ss_100C_1v60/present  not built yet\nsky130:liberty:hot150_1v8/present  12 %\n"
+    set text "sky130:liberty:ss_100C_1v60/present  not built yet\nsky130:liberty:hot150_1v8/present  off by a lot\n"
     list [judge $text $context] [messages $text $context]
-} -result {{fail fail} {{ss_100C_1v60 is not a corner of sky130} {a corner of sky130 with no lib stands only as not built yet}}}
+} -result {{fail fail} {{ss_100C_1v60 is not a corner of sky130} {a corner of sky130 with no lib stands as not built yet or gives its measured error first, as a number with %}}}
+
+test pending-8.3b {a corner of another configuration left out with its measured error stands while it has no lib} -body {
+    set context [with_grid [with_run [context]]]
+    set text "sky130:liberty:hot150_1v8/present  27.19 % kit median\nsky130:liberty:tt_025C_1v80/present  27.19 % kit median\n"
+    list [judge $text $context] [messages $text $context]
+} -result {{ok fail} {{left out of sky130} {tt_025C_1v80 has a lib in sky130, so the corner is built and its row must go}}}
 
 test pending-8.4 {a cell of another configuration stands with its error at a corner with a lib there} -body {
     set context [with_grid [with_run [context]]]
@@ -456,7 +462,7 @@ test pending-8.9 {the real full configuration stands for its grid corners and no
     dict set context signoff [file join $::irvex::root signoff]
     set grid {cold_0v6 cold_0v9 cold_1v2 cold_1v8 room_0v6 room_0v9 room_1v2 room_1v8 hot_0v6 hot_0v9 hot_1v2 hot_1v8 hot150_1v8}
     set text [join [lmap corner $grid {format "sky130:liberty:%s/present  not built yet" $corner}] \n]\n
-    append text "sky130:liberty:ss_100C_1v60/present  not built yet\nsky130:liberty:$nor/ff_n40C_1v95/present  7 %\n"
+    append text "sky130:liberty:tt_025C_1v80/present  not built yet\nsky130:liberty:$nor/ff_n40C_1v95/present  7 %\n"
     append text "sky130:liberty:$nand/ff_n40C_1v95/present  7 %\n"
     set statuses [judge $text $context]
     list [lsort -unique [lrange $statuses 0 12]] [lrange $statuses 13 end]

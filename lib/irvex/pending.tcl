@@ -608,8 +608,11 @@ proc ::irvex::pending::judge_other {row name part context} {
         if {[llength [dict get $corners $corner]] > 0} {
             return [verdict $row fail "$corner has a lib in $name, so the corner is built and its row must go"]
         }
+        if {[regexp {^[-+]?[0-9]+(\.[0-9]+)?\s*%} $reason]} {
+            return [verdict $row ok "left out of $name"]
+        }
         if {![string match "*not built yet*" $reason]} {
-            return [verdict $row fail "a corner of $name with no lib stands only as not built yet"]
+            return [verdict $row fail "a corner of $name with no lib stands as not built yet or gives its measured error first, as a number with %"]
         }
         return [verdict $row ok "not built yet in $name"]
     }
