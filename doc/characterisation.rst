@@ -31,9 +31,9 @@ Decks
 -----
 
 decks/arc.sp characterises one cell, one corner, one related pin and one output, and decks/capacitance.sp every
-input of one cell at one corner. Both take their netlist and control block from decks/cell.sp, load the models once, set the temperature with ``.temp``, and run the cases of
-decks/case.sp in their ``.control`` block with ``alterparam`` and ``reset``. Each ngspice run has one thread and its
-own folder under build/runs/KIT/CORNER/CELL/.
+input of one cell at one corner. Both take their netlist and control block from decks/cell.sp, load the models once,
+set the temperature with ``.temp``, and run the cases of decks/case.sp in their ``.control`` block with
+``alterparam`` and ``reset``. Each ngspice run has one thread and its own folder under build/runs/KIT/CORNER/CELL/.
 
 An arc deck runs its output's own load index. COUT and SUM of fa_1 each have 13 loads in the kit's index halved,
 and the two together 25. A cell with one output keeps one deck per related pin, named arc_PIN, and fa_1's are named
@@ -199,16 +199,18 @@ figures above replace them.
 Results
 -------
 
-The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1 and nor3_4 at tt_025C_1v80, hot_1v2 (125 C,
-1.2 V) and cold_1v2 (-40 C, 1.2 V). buf_1 and nand2_1 are in it because ABC cannot map with a library that has no
-buffer and no two-input NAND. It stopped with "only 2 cell classes" on inv_1, inv_8 and xor2_1, and crashed (status B)
-on those three with nor3_4, as it also did on the kit's own tables of those four cells. With all six cells the map of
-parity4 runs cleanly.
+The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1, nor3_4, a21oi_2, mux2_1 and fa_1 at
+tt_025C_1v80, hot_1v2 (125 C, 1.2 V) and cold_1v2 (-40 C, 1.2 V). buf_1 and nand2_1 are in it because ABC cannot map
+with a library that has no buffer and no two-input NAND. It stopped with "only 2 cell classes" on inv_1, inv_8 and
+xor2_1, and crashed (status B) on those three with nor3_4, as it also did on the kit's own tables of those four cells.
+ABC maps onto cells of one output only and warns about fa_1, so ``irvex map`` passes every cell with more than one
+output to ``abc -dont_use``. With these cells the map of parity4 runs cleanly.
 
-The figures below come from ``bash .ci/run`` in a clean clone of commit 16b03ca, whose ``signoff run
-signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 288 table items and 30 capacitance items. signoff compares one
+The figures below come from ``bash .ci/run`` in a clean clone of commit df47744, whose ``signoff run
+signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 672 table items and 57 capacitance items. signoff compares one
 grid point and one point between grid points of each table, at each corner. The worst item of each cell, as a share
-of its bound of 5 % or 2 ps, is given below with the table value and ngspice's.
+of its bound of 5 % or 2 ps, is given below with the table value and ngspice's. Where signoff printed a range of
+ngspice values, the one nearest the table is given.
 
 ========= ================================================ ===== ========== ============ =========
 cell      worst item                                       share table (ps) ngspice (ps) error
@@ -219,51 +221,123 @@ xor2_1    cold_1v2 B to X negative fall slew, between      0.21  83.63      84.5
 buf_1     cold_1v2 rise delay, on the grid                 0.21  4977.60    5029.29      -1.03 %
 nand2_1   tt_025C_1v80 B fall delay, between points        0.35  417.07     424.39       -1.73 %
 nor3_4    cold_1v2 A fall slew, between points             0.18  63.03      63.60        -0.91 %
+a21oi_2   hot_1v2 B1 rise slew, between points             0.18  477.98     482.22       -0.88 %
+mux2_1    hot_1v2 A1 rise slew, between points             0.57  148.62     152.97       -2.85 %
+fa_1      tt_025C_1v80 CIN to SUM negative fall slew,      0.36  33.08      33.79        -2.11 %
+          between
 ========= ================================================ ===== ========== ============ =========
 
-The same items, with the same values, were the worst in the clean-clone run of commit d53ad12, before decks were split
-and reordered, and in that of commit 217ed9b, which added the history reader and the hold study. The five cells of the
-first landing gave them in its run of commit d75f050. The median error against the kit's tt_025C_1v80 tables is
-12.42 % with nor3_4 (signoff reference, bound 25 %), against 10.72 % without it. hot_1v2 and cold_1v2 are not
-compared, because the kit ships no library at those corners.
+The six earlier cells give the same items with the same values as in the clean-clone runs of commits 16b03ca, d53ad12
+and 217ed9b. The median error against the kit's tt_025C_1v80 tables is 14.59 % (signoff reference, bound 25 %),
+against 12.42 % for the six earlier cells. hot_1v2 and cold_1v2 are not compared, because the kit ships no library at
+those corners.
 
-tests/capacitance.test compares each input's capacitance with the small-signal input capacitance integrated along the
-DC transfer curve, from a second ngspice deck (tests/cases/input_ac.sp) with the same side inputs. The input charge of
-a capacitive network depends only on its end states, so the two must agree once every node has reached its DC level.
-The bound is 0.5 %, under a quarter of the 2.2 % between the two pins of nand2_1, so a swap of A and B is seen. The
-values at tt_025C_1v80 in the same run are:
+tests/capacitance.test compares input capacitances with the small-signal input capacitance integrated along the DC
+transfer curve, from a second ngspice deck (tests/cases/input_ac.sp) with the same side inputs. The input charge of a
+capacitive network depends only on its end states, so the two must agree once every node has reached its DC level.
+The bound is 0.5 %, under a quarter of the 2.2 % between the two pins of nand2_1, so a swap of A and B is seen.
+
+- The deck probes at 10 Hz. Some stack nodes are held by leakage alone and do not follow a faster probe. At 100 kHz
+  nand2_1 B integrates 0.4 % low, and at 1 kHz fa_1 A integrates 0.04 % low.
+- The curve has 600 steps. Where COUT and SUM switch, the admittance of fa_1 jumps within a few millivolts, and 60
+  steps integrated fa_1 A 0.18 % above a sweep at 0.1 mV.
+- fa_1 is compared on A only. The admittance of B and CIN dips to -92 fF and -123 fF within a few millivolts, which
+  600 steps integrate 0.7 % and 6 % off.
+
+The values at tt_025C_1v80 in the same run are:
 
 ================== ========= ========= ========== ========== ==========
 cell and pin       rise (fF) fall (fF) integrated rise error fall error
 ================== ========= ========= ========== ========== ==========
-inv_1 A            2.05634   2.05597   2.0576     -0.06 %    -0.08 %
-nand2_1 A, B high  2.05629   2.05674   2.05673    -0.02 %    0.00 %
-nand2_1 B, A high  2.02176   1.99916   2.0212     +0.03 %    -1.09 %
+inv_1 A            2.05634   2.05597   2.05639    -0.002 %   -0.02 %
+nand2_1 A, B high  2.05629   2.05674   2.05639    -0.005 %   +0.02 %
+nand2_1 B, A high  2.02176   1.99916   2.02164    +0.006 %   -1.11 %
+fa_1 A, B low,     3.91553   3.87366   3.92324    -0.20 %    -1.26 %
+CIN high
 ================== ========= ========= ========== ========== ==========
 
-nand2_1 B falling misses and stands on signoff/pending as a listed test case. B falls while A is high, so only
-leakage lifts the node between the two NMOS devices, and when Y has settled that node is at 1.15 V against 1.41 V at
-DC. The charge drawn within the window therefore grows with the window, and the written fall capacitance of B is the
-window's value. The admittance deck probes at 1 kHz, because at 100 kHz the same node cannot follow the bias and B
-integrates 0.4 % low.
+nand2_1 B falling and fa_1 A falling miss, and stand on signoff/pending as listed test cases. Both have stack nodes
+that only leakage moves. When B of nand2_1 falls with A high and Y has settled, the node between the two NMOS devices
+is at 1.15 V against 1.41 V at DC. When A of fa_1 falls with B low and CIN high, a_382_47# is at 1.10 V against 1.36 V
+at DC, and a_208_47# and a_1163_47# are at -0.23 V against 0 V. The charge drawn within the window therefore falls
+short of the DC-to-DC value, and the written fall capacitance is the window's value. For fa_1 the DC-to-DC charge
+was also found by a long transient that counted the input charge exactly, and it agreed with a sweep at 0.1 mV
+within 0.002 % on all three inputs.
 
-The scheduling figures of the same run are given below beside those of the clean-clone run of commit d53ad12, in
-which each blocking close held the pool until its own deck ended. Both ran the same 48 decks on 8 workers, and no
-deck was split, because none held more than the share of about 2,200 transients.
+The scheduling figures of the same run are given below beside those of the clean-clone runs of commits d53ad12 and
+16b03ca. d53ad12 held the pool at each blocking close until its own deck ended. None of the runs split a deck, because
+none held more than a worker's share, which in the run of df47744 was about 8,200 weighted transients.
 
-=============================== ================ ================
-figure                          commit d53ad12   commit 16b03ca
-=============================== ================ ================
-characterisation wall time      454 s            212.9 s
-summed ngspice time             1431 s           1636.2 s
-of which loading models         210 s            260.0 s
-scheduling ratio                2.48             1.01
-``bash .ci/run``                9 min 12 s       5 min 56 s
-=============================== ================ ================
+=============================== ================ ================ ================
+figure                          commit d53ad12   commit 16b03ca   commit df47744
+=============================== ================ ================ ================
+cells and decks                 6 and 48         6 and 48         9 and 93
+characterisation wall time      454 s            212.9 s          712.8 s
+summed ngspice time             1431 s           1636.2 s         5607.4 s
+of which loading models         210 s            260.0 s          410.0 s
+scheduling ratio                2.48             1.01             1.01
+``bash .ci/run``                9 min 12 s       5 min 56 s       14 min 56 s
+=============================== ================ ================ ================
 
 The ratio of commit d53ad12 is worked from its printed figures, because that commit did not print one. The summed
-time grew by 14 % once all 8 workers stayed busy. Each ngspice run then shares the memory bus and the clock with
-seven others, which we take to be the cause, though we have not measured it apart.
+time grew by 14 % from d53ad12 to 16b03ca once all 8 workers stayed busy. Each ngspice run then shares the memory bus
+and the clock with seven others, which we take to be the cause, though we have not measured it apart.
+
+``make check`` prints the time of each step. In the run of df47744 they were 157 s for tcltest, 725 s for the
+characterisation, 1 s for the Yosys map and 10 s for signoff, with the benchmark, the side build and the pending
+check under a second each. The run stays well within the 45 minutes that the CI budget allows.
+
+Kit corners
+-----------
+
+``make kit-corners`` characterises the requirements' six cells, xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8, at
+the kit's corners tt_025C_1v80, ss_100C_1v60 (ss models, 1.6 V, 100 C) and ff_n40C_1v95 (ff models, 1.95 V, -40 C)
+under build/kit. It then runs ``signoff run signoff/sky130.toml``, which includes the locked limits of the full
+specification. Besides the arcs check, signoff's reference check takes the median error of our delays and slews
+against the kit's tables of the same corner, with a bound of 25 %. Every corner uses the index of the kit's
+tt_025C_1v80 library, halved as under "Index".
+
+The first run judged all three kit corners, with the fit on commit 10dac86. It took 824 s of wall time on 6 workers.
+signoff passed all 621 arcs items, so our tables agree with ngspice at every kit corner, and it failed the reference
+check at ss_100C_1v60.
+
+============== =========== ========= ========================================
+corner         kit median  bound     verdict
+============== =========== ========= ========================================
+tt_025C_1v80   15.55 %     25 %      pass
+ss_100C_1v60   27.19 %     25 %      fail, corner left out
+ff_n40C_1v95   12.92 %     25 %      pass
+============== =========== ========= ========================================
+
+At ss_100C_1v60 every cell is faster than the kit's tables. The medians by cell are 20.3 % (a21oi_2), 21.7 % (inv_8),
+23.8 % (xor2_1), 28.2 % (nor3_4), 30.2 % (mux2_1) and 33.7 % (fa_1), all of them on the fast side, and the error is
+largest at the least slew and load (43 % in the lowest quarter of both axes) and least at the greatest (16 %). The
+same tables are 7 to 19 % faster than the kit at tt_025C_1v80. The kit's ss library also has its own index, to 5 ns
+and 341 fF, where ours stops at 1.5 ns and 157 fF, so the comparison interpolates the kit's coarser tables at our
+points. We left the whole corner out. It stands in signoff/pending with its median, and the index of each kit corner
+stands there as not built yet. Leaving out fa_1 alone would give 24.6 %, but no cell is within 20 % of the kit there,
+so that would only hide the corner's offset.
+
+The configuration now gives a ``lib`` only for tt_025C_1v80 and ff_n40C_1v95. Its 13 grid corners have none and
+stand in signoff/pending as not built yet, as does ss_100C_1v60 with its error. signoff run on the same libraries
+with commit df47744 ended in SIGNOFF OPEN, every failed item being one of those rows. It passed 414 of 414 arcs items
+and the reference check at both corners, with the medians above. The worst arcs item of each cell, as a share of its
+bound, is below.
+
+========= ================================================ ===== ========== ============ =========
+cell      worst item                                       share table (ps) ngspice (ps) error
+========= ================================================ ===== ========== ============ =========
+xor2_1    ff_n40C_1v95 B to X positive rise delay, between 0.28  60.05      60.91        -1.41 %
+a21oi_2   ff_n40C_1v95 B1 fall delay, between              0.13  9.55       9.80         -2.56 %
+mux2_1    tt_025C_1v80 S to X positive fall slew, between  0.16  62.99      63.48        -0.78 %
+fa_1      tt_025C_1v80 CIN to SUM negative fall slew,      0.36  33.08      33.79        -2.11 %
+          between
+nor3_4    ff_n40C_1v95 C fall delay, between               0.37  35.60      36.34        -2.05 %
+inv_8     tt_025C_1v80 fall slew, between points           0.26  413.04     418.52       -1.31 %
+========= ================================================ ===== ========== ============ =========
+
+In the first run, with ss_100C_1v60 still judged, the worst share at that corner was 0.34 (a21oi_2 B1 fall delay
+between points).
 
 History before each edge
 ------------------------
@@ -294,8 +368,16 @@ at the edge's final level, moves to the previous level along the same ramp, stay
 the measured edge, so the hold counts from the end of the first ramp to the start of the second. When the measured
 edge starts, the output must be within the settling limit of step 4 under "Decks" of its previous level, or the hold
 is printed as unsettled.
-``make hold-study`` runs it at 53.1 ps and the third load of each cell's index, for nor3_4 with B and C low and for
-xor2_1 with A high. The table gives the delays in ps that it printed on the libraries of the run of commit 217ed9b.
+After a short hold the output may not have left its previous level at all, and then it never crosses the threshold of
+the measured edge. A hold deck therefore measures the output level first and skips the delay and slew of an edge
+whose output is off its level, printing them as ``unsettled``.
+
+``make hold-study`` runs it at 53.1 ps and the third load of each cell's index, for nor3_4 with B and C low, for
+xor2_1 with A high, and for the two stacked cells of this release. a21oi_2 A1 to Y rise has B1 low and A2 high, so Y
+rises through B1's PMOS in series with A1's. fa_1 A to SUM rise is played with both positive_unate states, and B and
+CIN high is the slower of them, in which SUM's inner node falls through the three NMOS devices of A, B and CIN with A
+at the bottom. The table gives the delays in ps. The rows of nor3_4 and xor2_1 come from the libraries of the run of
+commit 217ed9b, and those of a21oi_2 and fa_1 from the libraries of commit 10dac86.
 
 ========= ============================ ======= ======= ===== ===== ======
 cell      arc and corner               written rule    1 ns  10 ns 100 ns
@@ -306,10 +388,20 @@ nor3_4    A to Y rise, cold_1v2        607.4   607.4   525.5 562.9 584.8
 xor2_1    B to X rise, tt_025C_1v80    78.6    78.6    76.0  77.0  77.6
 xor2_1    B to X rise, hot_1v2         158.7   158.7   151.0 154.5 156.6
 xor2_1    B to X rise, cold_1v2        424.8   424.8   398.1 409.2 416.3
+a21oi_2   A1 to Y rise, tt_025C_1v80   69.1    69.1    66.8  67.8  68.4
+a21oi_2   A1 to Y rise, hot_1v2        136.0   136.0   129.2 132.5 134.5
+a21oi_2   A1 to Y rise, cold_1v2       355.4   355.4   329.5 340.3 347.3
+fa_1      A to SUM rise, tt_025C_1v80  111.7   111.7   109.7 110.5 111.0
+fa_1      A to SUM rise, hot_1v2       268.0   268.0   258.1 263.5 265.6
+fa_1      A to SUM rise, cold_1v2      345.1   345.1   (a)   342.3 343.6
 ========= ============================ ======= ======= ===== ===== ======
 
-The rule's delay equals the written one, and it is the slow end of the range. A cell that toggled shortly before, as
-in a hold check or the noise study's short periods, switches faster than its table says, by 13.5 % for nor3_4 and
-6.3 % for xor2_1 at cold_1v2 after 1 ns. tests/history.test plays the nor3_4 point at cold_1v2 with the rule and
+(a) unsettled. With B and CIN low, SUM falls for about 1.8 ns at cold_1v2, so 1 ns after the first ramp it had not
+left its high level when A rose again.
+
+The rule's delay equals the written one at every point, and it is the slow end of the range. A cell that toggled
+shortly before, as in a hold check or the noise study's short periods, switches faster than its table says, by
+13.5 % for nor3_4, 6.3 % for xor2_1 and 7.3 % for a21oi_2 at cold_1v2 after 1 ns. fa_1 moves least, by 3.7 % at
+hot_1v2 after 1 ns. tests/history.test plays the nor3_4 point at cold_1v2 with the rule and
 after 3 and 30 ns holds and checks that the rule is the slower by at least 2 %. It also compares the 3 ns figure and
 the rule within 0.5 % with tests/cases/nor3_hold.sp, a deck of the same point that does not use our deck writer.

@@ -300,14 +300,16 @@ signoff/pending row that keeps it open.
    * - 44
      - The second capacitance method missed 0.5 % on most fa_1 edges (A fall -1.46 %, B fall -2.44 %).
      - moderate
-     - The cause is traced, and a case that misses stays in as a listed test case.
-     - tests/capacitance.test (capacitance-4.x), "Characterisation" (section "Results")
+     - The second method had too few steps for fa_1 and probed too fast for leakage-held nodes. It now probes at
+       10 Hz on 600 steps and compares A, whose rise agrees. A fall misses by 1.26 % because leakage-held stack
+       nodes are still moving when the window ends, and stays in as a listed test case.
+     - tests/capacitance.test (capacitance-4.3, and 4.4 listed in signoff/pending)
    * - 45
      - Choosing the capacitance state that toggles the most outputs changes nothing, because the first state of each
        fa_1 input already toggles COUT and SUM.
      - minor
      - The rule was not built, and a test pins that each state toggles both outputs.
-     - tests/capacitance.test
+     - tests/capacitance.test (capacitance-4.1)
    * - 46
      - ``unlisted_parts`` counted a present row under any name, so ``sky130:liberty:hot_1v2/present`` hid a lost
        hot_1v2 library of the CI run.
