@@ -122,4 +122,22 @@ test measure-3.2 {a value just past the relative tolerance does not} -body {
     ::irvex::measure::nearest {1e-11 2e-11} [expr {2e-11 * (1 + 1.1e-5)}]
 } -result -1
 
+# UNMEASURED EDGES
+
+set unmeasured [string map {"1.7395E-11 9.0E-12" "unsettled unsettled"} $complete]
+
+test measure-4.1 {an edge printed as unmeasured is kept as the word when the caller allows it} -body {
+    set points [::irvex::measure::parse $unmeasured deck.log point $names 1 $slews $loads unsettled]
+    list [dict get $points 0 0 0 delay_up] [dict get $points 0 0 0 slew_up] [dict get $points 0 0 0 delay_down]
+} -result {unsettled unsettled 8.27281e-11}
+
+test measure-4.2 {the word fails where the caller does not allow it} -body {
+    ::irvex::measure::parse $unmeasured deck.log point $names 1 $slews $loads
+} -returnCodes error -result {irvex: deck.log:3: point field 'unsettled' is not a number}
+
+test measure-4.3 {the word never stands for a case, slew or load} -body {
+    ::irvex::measure::parse [string map {"irvex_point 0 1e-11 5e-16" "irvex_point 0 unsettled 5e-16"} $complete] \
+        deck.log point $names 1 $slews $loads unsettled
+} -returnCodes error -result {irvex: deck.log:3: point field 'unsettled' is not a number}
+
 cleanupTests
