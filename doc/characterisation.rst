@@ -89,7 +89,8 @@ Scheduling
 ``irvex fit`` writes every deck of the run before any of them starts, so that it can plan them as one set.
 
 - Each transient counts with its cell's weight (``transient_weights`` in the kit file, 1 unless set). fa_1 weighs
-  2, because its transients took 0.149 s against 0.068 s for a21oi_2 and mux2_1 in a trial at tt_025C_1v80.
+  2, because its transients took 0.149 s against 0.068 s for a21oi_2 and mux2_1 in a trial fit at tt_025C_1v80
+  with commit 58bf5b6.
 - The share of a worker is the weighted transient count of all decks over the number of workers. An arc deck whose
   weighted count exceeds the share is split into ceil(count / share) pieces by input-slew rows, never finer than one
   row. Each piece loads the models again. Capacitance decks are never split.
@@ -244,6 +245,9 @@ The bound is 0.5 %, under a quarter of the 2.2 % between the two pins of nand2_1
 - fa_1 is compared on A only. The admittance of B and CIN dips to -92 fF and -123 fF within a few millivolts, which
   600 steps integrate 0.7 % and 6 % off.
 
+The figures of this list come from one-off ngspice runs at tt_025C_1v80, made while the method was chosen and not kept
+in the repository, except the 0.4 % of nand2_1, which an earlier version of this note reported.
+
 The values at tt_025C_1v80 in the same run are:
 
 ================== ========= ========= ========== ========== ==========
@@ -260,9 +264,9 @@ nand2_1 B falling and fa_1 A falling miss, and stand on signoff/pending as liste
 that only leakage moves. When B of nand2_1 falls with A high and Y has settled, the node between the two NMOS devices
 is at 1.15 V against 1.41 V at DC. When A of fa_1 falls with B low and CIN high, a_382_47# is at 1.10 V against 1.36 V
 at DC, and a_208_47# and a_1163_47# are at -0.23 V against 0 V. The charge drawn within the window therefore falls
-short of the DC-to-DC value, and the written fall capacitance is the window's value. For fa_1 the DC-to-DC charge
-was also found by a long transient that counted the input charge exactly, and it agreed with a sweep at 0.1 mV
-within 0.002 % on all three inputs.
+short of the DC-to-DC value, and the written fall capacitance is the window's value. In a one-off run of the same
+kind, a long transient that counted fa_1's input charge exactly gave the DC-to-DC charge of a sweep at 0.1 mV within
+0.002 % on all three inputs.
 
 The scheduling figures of the same run are given below beside those of the clean-clone runs of commits d53ad12 and
 16b03ca. d53ad12 held the pool at each blocking close until its own deck ended. None of the runs split a deck, because
