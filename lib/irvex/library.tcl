@@ -15,6 +15,16 @@ proc ::irvex::library::template_name {rows columns} {
 
 # TABLE LOOKUP
 
+# Groups of one kind, such as the cells of a library or the pins of a cell
+proc ::irvex::library::groups {statements kind} {
+    lmap statement $statements {
+        if {[dict get $statement type] ne "group" || [dict get $statement name] ne $kind} {
+            continue
+        }
+        set statement
+    }
+}
+
 proc ::irvex::library::find_group {statements kind name} {
     foreach statement $statements {
         if {[dict get $statement type] eq "group" && [dict get $statement name] eq $kind

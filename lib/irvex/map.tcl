@@ -71,14 +71,10 @@ proc ::irvex::map::multiple_output_cells {liberty} {
         ::irvex::fail MAP "cannot read the cells of $liberty: [regsub {^irvex: } $tree {}]"
     }
     set cells {}
-    foreach cell [dict get [lindex $tree 0] body] {
-        if {[dict get $cell type] ne "group" || [dict get $cell name] ne "cell"} {
-            continue
-        }
+    foreach cell [::irvex::library::groups [dict get [lindex $tree 0] body] cell] {
         set outputs 0
-        foreach pin [dict get $cell body] {
-            if {[dict get $pin type] eq "group" && [dict get $pin name] eq "pin"
-                    && [::irvex::library::attribute [dict get $pin body] direction] eq "output"} {
+        foreach pin [::irvex::library::groups [dict get $cell body] pin] {
+            if {[::irvex::library::attribute [dict get $pin body] direction] eq "output"} {
                 incr outputs
             }
         }

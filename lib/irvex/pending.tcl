@@ -210,19 +210,11 @@ proc ::irvex::pending::gate_of {key context} {
 proc ::irvex::pending::library_parts {path} {
     set tree [::irvex::liberty::parse [::irvex::read_file $path]]
     set parts [dict create]
-    foreach cell [dict get [lindex $tree 0] body] {
-        if {[dict get $cell type] ne "group" || [dict get $cell name] ne "cell"} {
-            continue
-        }
+    foreach cell [::irvex::library::groups [dict get [lindex $tree 0] body] cell] {
         set arcs {}
-        foreach pin [dict get $cell body] {
-            if {[dict get $pin type] ne "group" || [dict get $pin name] ne "pin"} {
-                continue
-            }
-            foreach timing [dict get $pin body] {
-                if {[dict get $timing type] eq "group" && [dict get $timing name] eq "timing"} {
-                    lappend arcs [::irvex::library::attribute [dict get $timing body] related_pin]-[lindex [dict get $pin args] 0]
-                }
+        foreach pin [::irvex::library::groups [dict get $cell body] pin] {
+            foreach timing [::irvex::library::groups [dict get $pin body] timing] {
+                lappend arcs [::irvex::library::attribute [dict get $timing body] related_pin]-[lindex [dict get $pin args] 0]
             }
         }
         dict set parts [lindex [dict get $cell args] 0] [lsort -unique $arcs]

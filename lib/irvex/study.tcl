@@ -76,21 +76,12 @@ proc ::irvex::study::read_tables {path} {
     set capacitance [dict get $header capacitance_unit]
 
     set result {}
-    foreach cell_group [dict get $library body] {
-        if {[dict get $cell_group type] ne "group" || [dict get $cell_group name] ne "cell"} {
-            continue
-        }
+    foreach cell_group [::irvex::library::groups [dict get $library body] cell] {
         set cell [lindex [dict get $cell_group args] 0]
         set count 0
-        foreach pin_group [dict get $cell_group body] {
-            if {[dict get $pin_group type] ne "group" || [dict get $pin_group name] ne "pin"} {
-                continue
-            }
+        foreach pin_group [::irvex::library::groups [dict get $cell_group body] pin] {
             set pin [lindex [dict get $pin_group args] 0]
-            foreach timing [dict get $pin_group body] {
-                if {[dict get $timing type] ne "group" || [dict get $timing name] ne "timing"} {
-                    continue
-                }
+            foreach timing [::irvex::library::groups [dict get $pin_group body] timing] {
                 set body [dict get $timing body]
                 set related [::irvex::library::attribute $body related_pin]
                 set sense [::irvex::library::attribute $body timing_sense]
