@@ -1,6 +1,6 @@
   * @LABEL@ EDGE @HISTORY@
 @LEVELS@
-  let window = 2*$s*@RAMP@ + @WINDOW@*($c + @SELF@)*@VDD@/$drive_@EDGE@
+  let window = (2*$s*@RAMP@ + @WINDOW@*($c + @SELF@)*@VDD@/$drive_@EDGE@)*$stretch_@EDGE@
   set window = "$&window"
   set tries_@EDGE@ = 0
   set settled = 0
@@ -28,6 +28,8 @@
     end
     let window = 2*$window
     set window = "$&window"
+    let stretch = 2*$stretch_@EDGE@
+    set stretch_@EDGE@ = "$&stretch"
    end
   end
 @MEASURES@

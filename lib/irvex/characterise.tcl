@@ -1,4 +1,8 @@
-namespace eval ::irvex::characterise {}
+namespace eval ::irvex::characterise {
+    # At cold_0v6 the output slews reach 444 us, 16 kit ratios past the last slew of 1.5 ns.
+    variable longest_extension 24
+    variable extensions 3
+}
 
 # PLAN
 
@@ -7,9 +11,16 @@ proc ::irvex::characterise::prepare {kit cell {refine 0}} {
     set liberty [dict get $kit liberty]
     set header [::irvex::liberty::read_header $liberty]
     set cell_data [::irvex::liberty::read_cell $liberty $cell]
-    set groups [extend_index $kit $cell [::irvex::arcs::groups $cell_data] $refine]
+    set kit_groups [::irvex::arcs::groups $cell_data]
+    set groups [extend_index $kit $cell $kit_groups $refine]
     set time [dict get $header time_unit]
     set capacitance [dict get $header capacitance_unit]
+    set kit_slews {}
+    foreach group $kit_groups {
+        foreach value [dict get $group index_1] {
+            lappend kit_slews [expr {$value * $time}]
+        }
+    }
 
     set slews {}
     set loads {}
@@ -43,7 +54,9 @@ proc ::irvex::characterise::prepare {kit cell {refine 0}} {
         }
     }
     dict create cell $cell header $header cell_data $cell_data groups $groups \
-        slews $slews loads $loads output_loads $output_loads cases $cases
+        slews $slews loads $loads output_loads $output_loads cases $cases \
+        kit_slews [lsort -real -unique $kit_slews] halvings [halvings $kit $cell $refine] \
+        capacitance_slew [middle $slews] capacitance_load [middle $loads]
 }
 
 # Outputs of a related pin's cases, in kit order
@@ -74,15 +87,19 @@ proc ::irvex::characterise::halve {values} {
     return $result
 }
 
-# Kit index with its halvings
-proc ::irvex::characterise::extend_index {kit cell groups {refine 0}} {
+proc ::irvex::characterise::halvings {kit cell refine} {
     set halvings 0
     if {[dict exists $kit index_halvings $cell]} {
         set halvings [dict get $kit index_halvings $cell]
     } elseif {[dict exists $kit index_halvings default]} {
         set halvings [dict get $kit index_halvings default]
     }
-    incr halvings $refine
+    expr {$halvings + $refine}
+}
+
+# Kit index with its halvings
+proc ::irvex::characterise::extend_index {kit cell groups {refine 0}} {
+    set halvings [halvings $kit $cell $refine]
     lmap group $groups {
         foreach axis {index_1 index_2} {
             set values [dict get $group $axis]
@@ -95,12 +112,68 @@ proc ::irvex::characterise::extend_index {kit cell groups {refine 0}} {
     }
 }
 
+# SLEW EXTENSION
+
+# Slews past the last one, in the kit's last ratio, up to the first that reaches the target, then halved as the cell's
+# own index is
+proc ::irvex::characterise::extension {plan target} {
+    variable longest_extension
+    set kit_slews [dict get $plan kit_slews]
+    if {[llength $kit_slews] < 2} {
+        ::irvex::fail ARC "[dict get $plan cell]: a kit index of [llength $kit_slews] slews gives no ratio to extend by"
+    }
+    set ratio [expr {[lindex $kit_slews end] / [lindex $kit_slews end-1]}]
+    set last [lindex [dict get $plan slews] end]
+    if {!($ratio > 1.0) || !($target > $last)} {
+        ::irvex::fail ARC "[dict get $plan cell]: no extension from [::irvex::deck::number $last] s to [::irvex::deck::number $target] s"
+    }
+    set points [list $last]
+    while {[lindex $points end] < $target} {
+        if {[llength $points] > $longest_extension} {
+            ::irvex::fail ARC "[dict get $plan cell]: more than $longest_extension slews would be needed to reach [::irvex::deck::number $target] s"
+        }
+        lappend points [expr {[lindex $points end] * $ratio}]
+    }
+    for {set k 0} {$k < [dict get $plan halvings]} {incr k} {
+        set points [halve $points]
+    }
+    lrange $points 1 end
+}
+
+proc ::irvex::characterise::extend {plan slews} {
+    set time [dict get $plan header time_unit]
+    dict set plan slews [concat [dict get $plan slews] $slews]
+    dict set plan groups [lmap group [dict get $plan groups] {
+        dict set group index_1 [concat [dict get $group index_1] [lmap value $slews {expr {$value / $time}}]]
+    }]
+    return $plan
+}
+
+# Largest output slew of any state, load and input slew
+proc ::irvex::characterise::largest_slew {edges} {
+    set largest 0.0
+    dict for {related states} $edges {
+        dict for {key tables} $states {
+            dict for {edge table} $tables {
+                foreach row [dict get $table slew] {
+                    foreach value $row {
+                        if {$value > $largest} {
+                            set largest $value
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $largest
+}
+
 # DECKS
 
-# Decks of one cell and corner
-proc ::irvex::characterise::decks {kit corner plan} {
+# Decks of one cell and corner, from slew row first on
+proc ::irvex::characterise::decks {kit corner plan {first 0} {round 0}} {
     set cell [dict get $plan cell]
-    set rows [llength [dict get $plan slews]]
+    set rows [expr {[llength [dict get $plan slews]] - $first}]
     set single [expr {[dict size [dict get $plan output_loads]] == 1}]
     set weight [::irvex::kit::transient_weight $kit $cell]
     set decks {}
@@ -108,15 +181,17 @@ proc ::irvex::characterise::decks {kit corner plan} {
         foreach output [outputs $plan $related] {
             set cases [llength [output_cases $plan $related $output]]
             set loads [llength [dict get $plan output_loads $output]]
-            set name arc_$related[expr {$single ? "" : "_$output"}]
+            set name arc_$related[expr {$single ? "" : "_$output"}][expr {$round ? "_extension$round" : ""}]
             lappend decks [dict create name [dict get $corner name]/$cell/$name kind arc \
                 corner [dict get $corner name] cell $cell related $related output $output rows $rows \
-                count [expr {2 * $cases * $rows * $loads}] weight $weight]
+                base $first count [expr {2 * $cases * $rows * $loads}] weight $weight]
         }
     }
-    lappend decks [dict create name [dict get $corner name]/$cell/capacitance kind capacitance \
-        corner [dict get $corner name] cell $cell related {} output {} rows 1 \
-        count [expr {2 * [llength [capacitance_cases $plan]]}] weight $weight]
+    if {$round == 0} {
+        lappend decks [dict create name [dict get $corner name]/$cell/capacitance kind capacitance \
+            corner [dict get $corner name] cell $cell related {} output {} rows 1 base 0 \
+            count [expr {2 * [llength [capacitance_cases $plan]]}] weight $weight]
+    }
     return $decks
 }
 
@@ -140,7 +215,7 @@ proc ::irvex::characterise::write_piece {folder kit corner plan piece} {
         set text [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases $slews [dict get $plan output_loads $output]]
     } else {
         set text [::irvex::deck::capacitance $kit $corner $header $cell $cell_data \
-            [capacitance_cases $plan] [middle [dict get $plan slews]] [middle [dict get $plan loads]]]
+            [capacitance_cases $plan] [dict get $plan capacitance_slew] [dict get $plan capacitance_load]]
     }
     ::irvex::write_file [file join $folder deck.sp] $text
     ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
@@ -168,79 +243,171 @@ proc ::irvex::characterise::fragment_path {build kit corner cell} {
 
 # JOB
 
-# Every cell at every corner
-proc ::irvex::characterise::run {build kit corners cells workers {refine 0}} {
-    set plans [dict create]
-    foreach cell $cells {
-        dict set plans $cell [prepare $kit $cell $refine]
-    }
+proc ::irvex::characterise::failure_path {build kit corner cell} {
+    file join $build cells [dict get $kit name] [dict get $corner name] $cell.failed
+}
 
-    # Plan
-    set decks {}
-    foreach corner $corners {
-        ::irvex::merge::write_manifest $build $kit $corner $cells
-        dict for {cell plan} $plans {
-            file delete -force [fragment_path $build $kit $corner $cell]
-            file delete -force [file join $build runs [dict get $kit name] [dict get $corner name] $cell]
-            lappend decks {*}[decks $kit $corner $plan]
-        }
-    }
+proc ::irvex::characterise::corner_label {corner} {
+    expr {[dict get $corner extrapolated] ? "[dict get $corner name] (model extrapolation)" : [dict get $corner name]}
+}
+
+# Write and run one round of decks, with a line as each deck ends
+proc ::irvex::characterise::run_round {build kit corners plans decks workers owned_name} {
+    upvar 1 $owned_name owned
     set pieces [::irvex::schedule::plan $decks $workers [dict get $kit seconds_per_transient]]
-
-    # Write
-    set folders {}
-    set owned [dict create]
     set corner_of [dict create]
     foreach corner $corners {
         dict set corner_of [dict get $corner name] $corner
     }
+    set folders {}
+    set labels [dict create]
     foreach piece $pieces {
         set folder [piece_folder $build $kit $piece]
         set corner [dict get $corner_of [dict get $piece corner]]
-        write_piece $folder $kit $corner [dict get $plans [dict get $piece cell]] $piece
+        write_piece $folder $kit $corner [dict get $plans [dict get $piece corner] [dict get $piece cell]] $piece
         dict lappend owned [dict get $piece corner]|[dict get $piece cell] [list $folder $piece]
+        dict set labels $folder [string map [list [dict get $piece corner]/ "[corner_label $corner]/"] [dict get $piece name]]
         lappend folders $folder
     }
-
-    # Run
     set started [clock milliseconds]
-    set status [::irvex::pool::run $folders $workers]
-    set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
+    set status [::irvex::pool::run $folders $workers [list ::irvex::characterise::progress $labels]]
+    list $folders $status [expr {([clock milliseconds] - $started) / 1000.0}] [llength $pieces]
+}
 
-    # Collect
-    set failures {}
+proc ::irvex::characterise::progress {labels done total seconds folder code} {
+    puts [format "  deck %d of %d done after %.0f s%s: %s" $done $total $seconds \
+        [expr {$code == 0 ? "" : ", ngspice exited $code"}] [dict get $labels $folder]]
+    flush stdout
+}
+
+# Tables of one cell and corner from its pieces so far
+proc ::irvex::characterise::measured {plan entries status} {
+    set arcs [dict create]
+    set capacitance ""
+    foreach entry $entries {
+        lassign $entry folder piece
+        set code [dict get $status $folder status]
+        if {$code != 0} {
+            ::irvex::fail TOOL "ngspice exited $code in $folder (deck.sp, deck.log)"
+        }
+        if {[dict get $piece kind] eq "arc"} {
+            dict lappend arcs [list [dict get $piece related] [dict get $piece output]] \
+                [list $folder [dict get $piece first] [dict get $piece last]]
+        } else {
+            set capacitance $folder
+        }
+    }
+    list [::irvex::model::edges $plan $arcs] $capacitance
+}
+
+# Every cell at every corner
+# A corner's input slews are extended past the kit's last one until they reach every output slew of the run's cells
+# there, because a path feeds one cell's output slew to the next cell's input. Each extension runs the new rows only.
+proc ::irvex::characterise::run {build kit corners cells workers {refine 0}} {
+    variable extensions
+    set base [dict create]
+    foreach cell $cells {
+        dict set base $cell [prepare $kit $cell $refine]
+    }
+
+    # Plan
+    set plans [dict create]
+    set decks {}
     foreach corner $corners {
-        dict for {cell plan} $plans {
-            set failed 0
-            set arcs [dict create]
-            set capacitance ""
-            foreach entry [dict get $owned [dict get $corner name]|$cell] {
-                lassign $entry folder piece
-                set code [dict get $status $folder status]
-                if {$code != 0} {
-                    lappend failures [list $cell [dict get $corner name] "ngspice exited $code in $folder (deck.sp, deck.log)"]
-                    set failed 1
+        ::irvex::merge::write_manifest $build $kit $corner $cells
+        dict for {cell plan} $base {
+            file delete -force [fragment_path $build $kit $corner $cell]
+            file delete -force [failure_path $build $kit $corner $cell]
+            file delete -force [file join $build runs [dict get $kit name] [dict get $corner name] $cell]
+            dict set plans [dict get $corner name] $cell $plan
+            lappend decks {*}[decks $kit $corner $plan]
+        }
+    }
+
+    # Rounds
+    set owned [dict create]
+    set status [dict create]
+    set folders {}
+    set elapsed 0.0
+    set piece_count 0
+    set deck_count 0
+    set failed [dict create]
+    set edges [dict create]
+    set round 0
+    while {[llength $decks] > 0} {
+        incr deck_count [llength $decks]
+        lassign [run_round $build $kit $corners $plans $decks $workers owned] round_folders round_status seconds pieces
+        lappend folders {*}$round_folders
+        set status [dict merge $status $round_status]
+        set elapsed [expr {$elapsed + $seconds}]
+        incr piece_count $pieces
+
+        # Measure
+        set decks {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set largest 0.0
+            set last ""
+            foreach cell $cells {
+                if {[dict exists $failed $name|$cell]} {
+                    continue
                 }
-                if {[dict get $piece kind] eq "arc"} {
-                    dict lappend arcs [list [dict get $piece related] [dict get $piece output]] \
-                        [list $folder [dict get $piece first] [dict get $piece last]]
-                } else {
-                    set capacitance $folder
+                set plan [dict get $plans $name $cell]
+                if {[catch {measured $plan [dict get $owned $name|$cell] $status} result]} {
+                    dict set failed $name|$cell $result
+                    continue
                 }
+                dict set edges $name|$cell $result
+                set largest [expr {max($largest, [largest_slew [lindex $result 0]])}]
+                set last [lindex [dict get $plan slews] end]
             }
-            if {$failed} {
+            if {$last eq "" || $largest <= $last} {
                 continue
             }
-            if {[catch {
-                set edges [::irvex::model::edges $plan $arcs]
+            if {$round == $extensions} {
+                foreach cell $cells {
+                    if {![dict exists $failed $name|$cell]} {
+                        dict set failed $name|$cell [format "output slews reach %.4g s after %d slew extensions, past the last input slew of %.4g s" \
+                            $largest $extensions $last]
+                    }
+                }
+                continue
+            }
+            foreach cell $cells {
+                if {[dict exists $failed $name|$cell]} {
+                    continue
+                }
+                set plan [dict get $plans $name $cell]
+                set first [llength [dict get $plan slews]]
+                set plan [extend $plan [extension $plan $largest]]
+                dict set plans $name $cell $plan
+                lappend decks {*}[decks $kit $corner $plan $first [expr {$round + 1}]]
+            }
+        }
+        incr round
+    }
+
+    # Write
+    set failures {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach cell $cells {
+            if {![dict exists $failed $name|$cell] && [catch {
+                lassign [dict get $edges $name|$cell] cell_edges capacitance
+                set plan [dict get $plans $name $cell]
                 set capacitances [::irvex::model::capacitances $plan $capacitance [dict get $corner vdd]]
-                set model [::irvex::model::cell $kit $plan $edges $capacitances]
+                set model [::irvex::model::cell $kit $plan $cell_edges $capacitances]
                 ::irvex::write_file [fragment_path $build $kit $corner $cell] [::irvex::libwrite::cell $model]
             } message]} {
-                lappend failures [list $cell [dict get $corner name] $message]
+                dict set failed $name|$cell $message
+            }
+            if {[dict exists $failed $name|$cell]} {
+                set message [dict get $failed $name|$cell]
+                ::irvex::write_file [failure_path $build $kit $corner $cell] $message\n
+                lappend failures [list $cell [corner_label $corner] $message]
             }
         }
     }
-    dict create failures $failures seconds $elapsed decks [llength $decks] pieces [llength $pieces] \
+    dict create failures $failures seconds $elapsed decks $deck_count pieces $piece_count rounds $round \
         workers $workers times [::irvex::schedule::ngspice_times $folders]
 }

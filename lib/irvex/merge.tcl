@@ -66,17 +66,27 @@ proc ::irvex::merge::read_manifest {build kit corner} {
 }
 
 # Library of the last fit
-# A fragment of any other cell was left by an earlier run, so it is returned as stale and never merged.
+# A fragment of any other cell was left by an earlier run, so it is returned as stale and never merged. A cell whose
+# fit failed is left out with the fit's message.
 proc ::irvex::merge::library {build kit corner} {
     set header [::irvex::liberty::read_header [dict get $kit liberty]]
     set folder [file join $build cells [dict get $kit name] [dict get $corner name]]
     set fragments {}
+    set left_out [dict create]
     foreach cell [lsort [read_manifest $build $kit $corner]] {
         set fragment [file join $folder $cell.lib]
+        set failure [file join $folder $cell.failed]
+        if {[file exists $failure]} {
+            dict set left_out $cell [string trim [::irvex::read_file $failure]]
+            continue
+        }
         if {![file exists $fragment]} {
             ::irvex::fail FILE "$cell was characterised at [dict get $corner name] in the last fit but has no fragment $fragment, so it failed"
         }
         lappend fragments $fragment
+    }
+    if {[llength $fragments] == 0} {
+        ::irvex::fail FILE "every cell of the last fit at [dict get $corner name] failed: [join [dict keys $left_out] {, }]"
     }
     set stale [lmap path [lsort [glob -nocomplain -directory $folder -type f *.lib]] {
         if {$path in $fragments} continue
@@ -92,7 +102,7 @@ proc ::irvex::merge::library {build kit corner} {
     set out [::irvex::library::path $build $kit $corner]
     file mkdir [file dirname $out]
     join_fragments $header_file $fragments $out
-    list $out $stale
+    list $out $stale $left_out
 }
 
 # FRAGMENTS

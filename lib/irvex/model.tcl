@@ -92,8 +92,8 @@ proc ::irvex::model::case_tables {case points rows columns} {
 
 proc ::irvex::model::capacitances {plan folder vdd} {
     set cases [::irvex::characterise::capacitance_cases $plan]
-    set slew [::irvex::characterise::middle [dict get $plan slews]]
-    set load [::irvex::characterise::middle [dict get $plan loads]]
+    set slew [dict get $plan capacitance_slew]
+    set load [dict get $plan capacitance_load]
     set log [file join $folder deck.log]
     set points [::irvex::measure::parse [::irvex::read_file $log] $log charge \
         {charge_up charge_down} [llength $cases] [list $slew] [list $load]]

@@ -18,14 +18,16 @@ proc ::irvex::pool::workers {requested} {
 # RUNS
 
 # Status, end time and notice rank by folder
-proc ::irvex::pool::run {folders workers} {
+# A reporter, when given, is called as each deck ends with the count ended, the total, the seconds so far, the folder
+# and the exit status.
+proc ::irvex::pool::run {folders workers {reporter ""}} {
     variable runs
     if {[auto_execok ngspice] eq ""} {
         ::irvex::fail TOOL "ngspice is not on PATH"
     }
     set state ::irvex::pool::run[incr runs]
     upvar #0 $state run
-    array set run [list running 0 ended 0 started [clock milliseconds] results {} notice {}]
+    array set run [list running 0 ended 0 started [clock milliseconds] results {} notice {} total [llength $folders]]
     set ::env(OMP_NUM_THREADS) 1
 
     set queue $folders
@@ -35,6 +37,11 @@ proc ::irvex::pool::run {folders workers} {
             start $state $folder
         }
         vwait ${state}(notice)
+        if {$reporter ne ""} {
+            set folder $run(notice)
+            set result [dict get $run(results) $folder]
+            {*}$reporter [dict get $result rank] $run(total) [dict get $result seconds] $folder [dict get $result status]
+        }
     }
     set results $run(results)
     unset run

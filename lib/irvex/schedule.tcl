@@ -51,9 +51,10 @@ proc ::irvex::schedule::plan {decks workers seconds} {
         if {[dict get $deck kind] eq "arc" && [weighted $deck] > $share} {
             set parts [expr {min($rows, int(ceil([weighted $deck] / $share)))}]
         }
+        set base [expr {[dict exists $deck base] ? [dict get $deck base] : 0}]
         set k 0
         foreach block [blocks $rows $parts] {
-            lassign $block first last
+            lassign [lmap row $block {expr {$base + $row}}] first last
             set count [expr {($last - $first + 1) * $per_row}]
             incr k
             set piece [dict merge $deck [dict create first $first last $last piece $k pieces $parts count $count]]
