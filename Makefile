@@ -27,9 +27,14 @@ define CHECK_STEP
 @printf '== %s took %s s\n' '$(1)' $$(( $$(date +%s) - $$(cat $(BUILD)/.step) ))
 endef
 
-.PHONY: lib fit merge side check test signoff samples map pending tools benchmark
+.PHONY: lib fit merge side check test signoff samples map pending tools packages benchmark
 
 lib: tools fit merge
+
+# gnuplot draws the error histograms and is not on the machine image, so the tests install it from Debian.
+packages:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
+	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot (Debian package gnuplot-nox)"; exit 1; }
 
 # The machine image carries these; a missing one stops the job here with its name.
 tools:
@@ -79,7 +84,7 @@ signoff:
 	signoff run $(SIGNOFF_$(KIT)) | tee $(BUILD)/signoff-$(KIT).txt
 	@tail -n 1 $(BUILD)/signoff-$(KIT).txt | grep -q '^SIGNOFF PASS' || { echo "signoff did not pass: $$(tail -n 1 $(BUILD)/signoff-$(KIT).txt)"; exit 1; }
 
-check: tools
+check: tools packages
 	@mkdir -p $(BUILD)
 	$(call CHECK_STEP,tcltest,test)
 	$(call CHECK_STEP,characterisation,lib)
@@ -95,7 +100,7 @@ check: tools
 # new points. It takes tens of minutes of ngspice, so make check leaves it out.
 INDEX_STUDY := $(BUILD)/index-study
 
-.PHONY: index-study hold-study history-study kit-corners
+.PHONY: index-study hold-study history-study
 
 index-study: tools
 	$(IRVEX) fit -kit $(KIT) -cells {$(CELLS_$(KIT))} -corners {$(CORNERS_$(KIT))} -refine 1 -build $(INDEX_STUDY) $(JOBS_OPTION)
@@ -126,16 +131,37 @@ BENCH := $(BUILD)/signoff/$(basename $(notdir $(SIGNOFF_$(KIT))))/models
 history-study:
 	$(IRVEX) history -bench $(BENCH)
 
-# KIT CORNERS
-# The requirements' cells at the kit's own corners, each judged against the kit's tables of that corner. The
-# grid corners of signoff/sky130.toml stand in signoff/pending until they are built.
+# DROOP GRID
+# The requirements' cells over the droop grid of temperatures and supplies, then at hot150_1v8 (model extrapolation)
+# and the kit's tt and ff corners, all judged by signoff/sky130.toml. ss_100C_1v60 is left out of that configuration.
+# A fit that fails a cell exits 3 and leaves the cell out of its corner, so the target goes on to the judgement.
+# The whole target takes hours of ngspice, so make check leaves it out.
 REQUIRED_sky130A := sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__fa_1 \
     sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__inv_8
-KIT_CORNERS_sky130A := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-KIT_SIGNOFF_sky130A := signoff/sky130.toml
-KIT_BUILD := $(BUILD)/kit
+GRID_TEMPS_sky130A := -40 27 125
+GRID_SUPPLIES_sky130A := 0.6 0.9 1.2 1.8
+GRID_CORNERS_sky130A := hot150_1v8 tt_025C_1v80 ff_n40C_1v95
+GRID_SIGNOFF_sky130A := signoff/sky130.toml
+GRID_BUILD := $(BUILD)/grid
+GRID_REPORT := $(BUILD)/signoff/$(basename $(notdir $(GRID_SIGNOFF_$(KIT))))/report.json
 
-kit-corners: tools
-	$(IRVEX) fit -kit $(KIT) -cells {$(REQUIRED_$(KIT))} -corners {$(KIT_CORNERS_$(KIT))} -build $(KIT_BUILD) $(JOBS_OPTION)
-	$(IRVEX) merge -kit $(KIT) -corners {$(KIT_CORNERS_$(KIT))} -build $(KIT_BUILD)
-	signoff run $(KIT_SIGNOFF_$(KIT)) | tee $(BUILD)/signoff-$(KIT)-kit-corners.txt
+.PHONY: grid grid-fit grid-signoff
+
+grid:
+	$(MAKE) --no-print-directory grid-fit
+	$(MAKE) --no-print-directory grid-signoff
+
+grid-fit: tools
+	$(IRVEX) fit -kit $(KIT) -cells {$(REQUIRED_$(KIT))} -temps {$(GRID_TEMPS_$(KIT))} -vdd {$(GRID_SUPPLIES_$(KIT))} \
+	    -build $(GRID_BUILD) $(JOBS_OPTION); status=$$?; test $$status -eq 0 -o $$status -eq 3
+	$(IRVEX) fit -kit $(KIT) -cells {$(REQUIRED_$(KIT))} -corners {$(GRID_CORNERS_$(KIT))} -build $(GRID_BUILD) $(JOBS_OPTION); \
+	    status=$$?; test $$status -eq 0 -o $$status -eq 3
+
+# SIGNOFF OPEN is the verdict while a left-out cell or corner stands on signoff/pending, and anything else stops the
+# target before the histograms are written from the report.
+grid-signoff: tools packages
+	$(IRVEX) merge -kit $(KIT) -build $(GRID_BUILD)
+	signoff run $(GRID_SIGNOFF_$(KIT)) | tee $(BUILD)/signoff-$(KIT)-grid.txt
+	@tail -n 1 $(BUILD)/signoff-$(KIT)-grid.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || \
+	    { echo "grid signoff did not pass: $$(tail -n 1 $(BUILD)/signoff-$(KIT)-grid.txt)"; exit 1; }
+	$(IRVEX) histogram -kit $(KIT) -report $(GRID_REPORT) -out doc -run "make grid on commit $$(git describe --always --dirty)"

@@ -13,8 +13,8 @@ set drive_down = "$&drive_down"
 destroy all
 alterparam @PROBE@ = 1e12
 foreach s @SLEWS@
- set stretch_up = 1
- set stretch_down = 1
+ set floor_up = 0
+ set floor_down = 0
  foreach c @LOADS@
   alterparam slew = $s
 @LOADING@

@@ -1,6 +1,9 @@
   * @LABEL@ EDGE @HISTORY@
 @LEVELS@
-  let window = (2*$s*@RAMP@ + @WINDOW@*($c + @SELF@)*@VDD@/$drive_@EDGE@)*$stretch_@EDGE@
+  let window = 2*$s*@RAMP@ + @WINDOW@*($c + @SELF@)*@VDD@/$drive_@EDGE@
+  if window < $floor_@EDGE@
+   let window = $floor_@EDGE@
+  end
   set window = "$&window"
   set tries_@EDGE@ = 0
   set settled = 0
@@ -25,12 +28,12 @@
     if $tries_@EDGE@ > @RETRIES@
      echo irvex_unsettled @CASE@ @EDGE@ $s $c $distance
      set settled = 1
+    else
+     let window = 2*$window
+     set window = "$&window"
     end
-    let window = 2*$window
-    set window = "$&window"
-    let stretch = 2*$stretch_@EDGE@
-    set stretch_@EDGE@ = "$&stretch"
    end
   end
+  set floor_@EDGE@ = "$window"
 @MEASURES@
   destroy all

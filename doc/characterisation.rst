@@ -51,7 +51,9 @@ For each case (one side state and one output) the deck works as follows.
    ``self_capacitance``), 6 and 2 fF for sky130A. fa_1 takes 10 fF (``cell_self_capacitance``), because SUM
    switches through two inner stages that the output's drive current does not see.
 4. When the output is not within 1 % of V_dd of its rail at the end of the window, the window doubles and the
-   transient runs again, at most four times. A point that is still unsettled fails the run.
+   transient runs again, at most eight times. A point that is still unsettled fails its cell at that corner. The
+   next load of the same slew row starts from the window that the last load settled in, scaled by its own load,
+   and every slew row starts from the formula again, so a deck split by rows measures what the whole deck does.
 
 5. The delay is measured from the input threshold to the output threshold, and the slew between the slew
    thresholds.
@@ -65,16 +67,25 @@ Every transient logs an ``irvex_window`` line with its window, step, drive curre
 its rail at the end of the window, and an ``irvex_unsettled`` line ends with that distance, so a failed point shows
 how far it was from settling. tests/limits.test holds these limits to their values. It runs one inv_1 point that
 settles on its fourth doubling and fails with three allowed, one that settles just inside the 1 % and one just past
-it, one window against its formula, and a halved step at one point of inv_1 and xor2_1 at cold_1v2, which moves no
-delay or slew by more than 0.25 %.
+it, one window against its formula, two loads of one row that carry the doublings and two rows that do not, and a
+halved step at one point of inv_1 and xor2_1 at cold_1v2, which moves no delay or slew by more than 0.25 %.
+
+Below the pull-up threshold the drive current of the output stage can say little about the edge. At cold_0v6 the
+falling output of xor2_1 waits for an inner node that a PMOS must lift. The output's own pull-up gives 54 pA there,
+and its pull-down, which sizes the window, 21.7 nA. The first window was 0.41 us and the edge settled after six
+doublings, at 26.6 us, with a delay of 20.6 us. This is one point at 10 ps and 0.5 fF, from a one-off run of the deck
+writer of commit 86e63d1 with ten doublings allowed. With the four
+doublings of earlier commits xor2_1 and mux2_1 failed at cold_0v6. Eight doublings allow a window 256 times the
+first, and passing them on within a row keeps the cost to the first load of each row.
 
 Every deck sets gmin to 1e-12 explicitly. At -40 C part of the DC voltage of a floating stack node comes from gmin
 rather than leakage, so the value must not be left to a default.
 
 A run fails when ngspice reports an error, a failed measure or an unsettled window, or when a measure line is
 missing, repeated, off the index or not a number, or names a case or a retry count that is not a whole number in
-range. A failed run leaves no fragment for its cell and corner, and
-``irvex fit`` exits non-zero after the other jobs end, printing the run folder.
+range. A failed run leaves no fragment for its cell and corner but a file CELL.failed with the message beside the
+fragments. ``irvex merge`` leaves such a cell out of that corner's library and prints it with the message, and
+``irvex fit`` exits with status 3 after the other jobs end, printing the run folder.
 
 The input capacitance is the charge drawn from the input source over its swing, divided by V_dd, with the output
 loaded by the middle index load and the input ramp at the middle index slew. Each input is measured in the first
@@ -196,6 +207,29 @@ is therefore the written table, measured again in a separate run.
 The split counts were first chosen from a study on the first deck, which measured both edges in one transient (see
 "History before each edge"). Its scripts were one-off and were not kept, so its figures cannot be rerun, and the
 figures above replace them.
+
+Input slews past the kit's index
+--------------------------------
+
+A path feeds one cell's output slew to the next cell's input, so at each corner the input slews must reach every
+output slew of the run's cells. The kit's index stops at 1.5 ns. In the libraries of the last ``make check`` before
+this change (commit c20b980, in our build folder and not committed) the largest output slew was 1.91 ns at
+tt_025C_1v80, 3.95 ns at hot_1v2 and 12.26 ns at cold_1v2. At cold_0v6 a21oi_2 reaches 444 us.
+
+``irvex fit`` therefore runs in rounds.
+
+1. The first round runs the written index of every cell at every corner.
+2. At each corner it takes the largest output slew of any cell, state, input slew and load. When that is past the
+   last input slew, the index goes on in the kit's last ratio (1.5 ns over 0.651 ns, 2.30 for sky130_fd_sc_hd) up to
+   the first point that reaches it, and the new intervals are split as often as the cell's own index.
+3. The next round runs only the new rows, in decks named arc_PIN_extension1 and so on, and step 2 is repeated.
+
+After three extensions a corner whose output slews are still past its last input slew fails every cell there with
+both figures. No corner of the runs below needed a second extension. Every cell at a corner gets the same slews, and
+every pin's max_transition is the last of them. The load index and max_capacitance stay the kit's, and the
+capacitance decks keep the middle slew of the kit's index. tests/characterise.test checks the extension points just
+at and just past each step of the ratio, and runs inv_1 on the kit's 7 by 7 index at tt_025C_1v80 with one extension
+allowed and with none.
 
 Results
 -------

@@ -117,18 +117,129 @@ test characterise-2.6 {each fa_1 output is limited by its own last load} -body {
     lmap output {COUT SUM} {format %.6g [dict get $model pins $output max_capacitance]}
 } -result {1.56565e-13 1.5565e-13}
 
+# SLEW EXTENSION
+
+# A plan whose kit index ends 1, 2 and 4 ns, so the ratio is 2, measured on that index halved once
+proc ratio_plan {halvings} {
+    set slews {1e-9 2e-9 4e-9}
+    for {set k 0} {$k < $halvings} {incr k} {
+        set slews [::irvex::characterise::halve $slews]
+    }
+    dict create cell test_cell kit_slews {1e-9 2e-9 4e-9} slews $slews halvings $halvings \
+        header {time_unit 1e-9} groups [list [dict create index_1 [lmap value $slews {expr {$value / 1e-9}}]]]
+}
+
+proc rounded {values} {
+    lmap value $values {format %.6g $value}
+}
+
+test characterise-4.1 {a target just past the last slew takes one kit ratio} -body {
+    rounded [::irvex::characterise::extension [ratio_plan 0] 4.0001e-9]
+} -result {8e-09}
+
+test characterise-4.2 {a target on a ratio step takes that step and no more, one just past it the next} -body {
+    list [rounded [::irvex::characterise::extension [ratio_plan 0] 1.6e-8]] \
+        [rounded [::irvex::characterise::extension [ratio_plan 0] 1.6001e-8]]
+} -result {{8e-09 1.6e-08} {8e-09 1.6e-08 3.2e-08}}
+
+test characterise-4.3 {the extension is halved as the cell's index is} -body {
+    rounded [::irvex::characterise::extension [ratio_plan 1] 1.5e-8]
+} -result {6e-09 8e-09 1.2e-08 1.6e-08}
+
+test characterise-4.4 {a target at or below the last slew is refused} -body {
+    list [catch {::irvex::characterise::extension [ratio_plan 0] 4e-9} message] $message
+} -result {1 {irvex: test_cell: no extension from 4e-09 s to 4e-09 s}}
+
+test characterise-4.5 {a target past the longest extension is refused} -body {
+    set limit $::irvex::characterise::longest_extension
+    set reach [expr {4e-9 * 2 ** $limit}]
+    list [rounded [lindex [::irvex::characterise::extension [ratio_plan 0] $reach] end]] \
+        [catch {::irvex::characterise::extension [ratio_plan 0] [expr {$reach * 1.01}]} message] $message
+} -match glob -result {0.0671089 1 {irvex: test_cell: more than 24 slews would be needed *}}
+
+test characterise-4.6 {an extended plan appends the slews and every group's index in the kit's unit} -body {
+    set plan [::irvex::characterise::extend [ratio_plan 0] {8e-9 1.6e-8}]
+    list [rounded [dict get $plan slews]] [rounded [dict get [lindex [dict get $plan groups] 0] index_1]]
+} -result {{1e-09 2e-09 4e-09 8e-09 1.6e-08} {1 2 4 8 16}}
+
+# Two states of one edge, the larger slew in either of them
+proc slew_edges {first second} {
+    dict create A [dict create Y|a [dict create rise [dict create slew [list {1 2} [list 3 $first]]]] \
+        Y|b [dict create rise [dict create slew [list {1 2} [list 3 $second]]]]]
+}
+
+test characterise-4.7 {the largest output slew is found in either state} -body {
+    list [::irvex::characterise::largest_slew [slew_edges 9 4]] [::irvex::characterise::largest_slew [slew_edges 4 9]]
+} -result {9 9}
+
+test characterise-4.8 {extension decks cover the new rows only, under names of their round} -body {
+    set plan [::irvex::characterise::prepare $kit sky130_fd_sc_hd__nand2_1]
+    set first [llength [dict get $plan slews]]
+    set plan [::irvex::characterise::extend $plan [::irvex::characterise::extension $plan 3e-9]]
+    set tt [::irvex::kit::corner $kit tt_025C_1v80]
+    lmap deck [::irvex::characterise::decks $kit $tt $plan $first 1] {
+        list [file tail [dict get $deck name]] [dict get $deck base] [dict get $deck rows]
+    }
+} -result {{arc_A_extension1 13 2} {arc_B_extension1 13 2}}
+
+test characterise-4.9 {the capacitance point stays on the kit's index} -body {
+    set plan [::irvex::characterise::prepare $kit sky130_fd_sc_hd__nand2_1]
+    set before [dict get $plan capacitance_slew]
+    set plan [::irvex::characterise::extend $plan [::irvex::characterise::extension $plan 3e-9]]
+    list [expr {[dict get $plan capacitance_slew] == $before}] [expr {$before == [::irvex::characterise::middle [lrange [dict get $plan slews] 0 12]]}]
+} -result {1 1}
+
+# inv_1 on the kit's own 7 by 7 index at tt_025C_1v80, where its output slews pass the last input slew of 1.5 ns
+proc coarse_run {name extensions} {
+    global kit
+    set build [makeDirectory $name]
+    set coarse [dict replace $kit index_halvings {default 0}]
+    set saved $::irvex::characterise::extensions
+    set ::irvex::characterise::extensions $extensions
+    try {
+        set corner [::irvex::kit::corner $kit tt_025C_1v80]
+        set result [::irvex::characterise::run $build $coarse [list $corner] sky130_fd_sc_hd__inv_1 2]
+    } finally {
+        set ::irvex::characterise::extensions $saved
+    }
+    list $build $corner $result
+}
+
+test characterise-4.10 {one extension brings the last input slew past every output slew, with max_transition to match} -body {
+    lassign [coarse_run extended 1] build corner result
+    set text [::irvex::read_file [::irvex::characterise::fragment_path $build $kit $corner sky130_fd_sc_hd__inv_1]]
+    regexp {index_1 \("([^"]+)"\)} $text -> index
+    list [dict get $result rounds] [dict get $result failures] [llength [split $index ,]] \
+        [lsort -unique [regexp -all -inline {max_transition : [0-9.]+} $text]]
+} -result {2 {} 8 {{max_transition : 3.45759}}}
+
+test characterise-4.11 {output slews still past the last input slew when no extension is left fail the cell} -body {
+    lassign [coarse_run unextended 0] build corner result
+    lassign [lindex [dict get $result failures] 0] cell corner_name message
+    list [llength [dict get $result failures]] $corner_name [string match {output slews reach 1.9* s after 0 slew extensions, past the last input slew of 1.5e-09 s} $message] \
+        [file exists [::irvex::characterise::fragment_path $build $kit $corner sky130_fd_sc_hd__inv_1]] \
+        [file exists [::irvex::characterise::failure_path $build $kit $corner sky130_fd_sc_hd__inv_1]]
+} -result {1 tt_025C_1v80 1 0 1}
+
+test characterise-4.12 {a corner past the qualified range is labelled model extrapolation, one inside it is not} -body {
+    list [::irvex::characterise::corner_label [::irvex::kit::corner $kit hot150_1v8]] \
+        [::irvex::characterise::corner_label [::irvex::kit::corner $kit hot_1v8]] \
+        [::irvex::characterise::corner_label [::irvex::kit::corner $kit tm41_1v8]]
+} -result {{hot150_1v8 (model extrapolation)} hot_1v8 {tm41_1v8 (model extrapolation)}}
+
 # FAILED RUNS
 
 test characterise-3.1 {a window that does not settle leaves no fragment} -body {
     set build [makeDirectory failed_build]
     set short [dict replace $kit window_factor 0.01]
+    set retries $::irvex::deck::retries
     set ::irvex::deck::retries 0
     set corner [::irvex::kit::corner $kit tt_025C_1v80]
     set result [::irvex::characterise::run $build $short [list $corner] sky130_fd_sc_hd__inv_1 2]
     list [llength [dict get $result failures]] [string match *irvex_unsettled* [lindex [dict get $result failures] 0 2]] \
         [file exists [::irvex::characterise::fragment_path $build $kit $corner sky130_fd_sc_hd__inv_1]]
 } -cleanup {
-    set ::irvex::deck::retries 4
+    set ::irvex::deck::retries $retries
 } -result {1 1 0}
 
 cleanupTests

@@ -166,6 +166,13 @@ test histogram-3.2 {a kit-table error against a hand calculation, with its entry
     list $corner $name [format %.6f $error]
 } -result {tt_025C_1v80 sky130_fd_sc_hd__xor2_1/tt_025C_1v80/cell_rise/A-X/3,4 -10.000000}
 
+# The kit's delay is -20 ps and ours -18 ps, so ours is the slower: 100 (-18 + 20) / 20 = +10 %. A divisor with its
+# sign would give -10 %.
+test histogram-3.4 {a kit-table error keeps slower as positive where the kit's delay is negative} -body {
+    set report [signoff_folder {} [dict create tt_025C_1v80 [list [list $xor A-X combinational cell_fall {0 0} -18.0 -20.0]]]]
+    format %.6f [lindex [::irvex::histogram::kit_errors [file join [file dirname $report] models reference.tt_025C_1v80.csv] tt_025C_1v80] 0 2]
+} -result 10.000000
+
 test histogram-3.3 {capacitance items are counted apart and not binned} -body {
     set report [signoff_folder [list [capacitance $xor/tt_025C_1v80/capacitance/A] \
         [capacitance $xor/tt_025C_1v80/capacitance/B] [item $xor/tt_025C_1v80/slew/A-X~pos/rise 19.0 {20.0}]] {}]

@@ -740,5 +740,23 @@ test libwrite-7.4 {a garbled or empty manifest is refused} -body {
     list $one $first $two $second
 } -match glob -result {1 {irvex: *manifest: 'irvex test xor2' is not a cell name, or is repeated} 1 {irvex: *manifest names no cell}}
 
+test libwrite-7.5 {a cell whose fit failed is left out with the fit's message} -body {
+    lassign [run_build failed {irvex_test_inv irvex_test_xor2}] build kit corner
+    file delete [::irvex::characterise::fragment_path $build $kit $corner irvex_test_xor2]
+    ::irvex::write_file [::irvex::characterise::failure_path $build $kit $corner irvex_test_xor2] "unsettled at cold_0v6\n"
+    lassign [::irvex::merge::library $build $kit $corner] path stale left_out
+    set text [::irvex::read_file $path]
+    list [lmap {match name} [regexp -all -inline {\n    cell \("([^"]+)"\)} $text] {set name}] $left_out
+} -result {irvex_test_inv {irvex_test_xor2 {unsettled at cold_0v6}}}
+
+test libwrite-7.6 {a corner where every cell failed writes no library} -body {
+    lassign [run_build all_failed {irvex_test_inv irvex_test_xor2}] build kit corner
+    foreach cell {irvex_test_inv irvex_test_xor2} {
+        ::irvex::write_file [::irvex::characterise::failure_path $build $kit $corner $cell] "unsettled\n"
+    }
+    set result [list [catch {::irvex::merge::library $build $kit $corner} message] $message]
+    lappend result [file exists [::irvex::library::path $build $kit $corner]]
+} -result {1 {irvex: every cell of the last fit at tt_025C_1v80 failed: irvex_test_inv, irvex_test_xor2} 0}
+
 file delete -force $work
 cleanupTests

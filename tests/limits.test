@@ -19,11 +19,15 @@ set slew 1e-11
 set load 2.54232e-14
 
 proc write_point {name cell case slew load} {
+    write_points $name $cell $case [list $slew] [list $load]
+}
+
+proc write_points {name cell case slews loads} {
     global kit header corner
     set cell_data [::irvex::liberty::read_cell [dict get $kit liberty] $cell]
     set folder [makeDirectory $name]
     ::irvex::write_file [file join $folder deck.sp] \
-        [::irvex::deck::arc $kit $corner $header $cell $cell_data [list $case] [list $slew] [list $load]]
+        [::irvex::deck::arc $kit $corner $header $cell $cell_data [list $case] $slews $loads]
     ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
     return $folder
 }
@@ -84,6 +88,7 @@ test limits-1.1 {the first window is two ramps plus 6 (C + 2 fF) V_dd / I_on, ov
 test limits-2.1 {a point that settles on the last allowed doubling is measured} -setup {
     set saved [save_settings]
     dict set kit window_factor 0.095
+    set ::irvex::deck::retries 4
 } -body {
     set log [lindex [run_decks [list [write_point doublings_allowed $inverter $inverter_case $slew $load]]] 0]
     set points [parse_point $log $slew $load]
@@ -103,6 +108,91 @@ test limits-2.2 {a point that needs one doubling more than allowed fails as unse
 } -cleanup {
     restore_settings $saved
 } -returnCodes error -match glob -result {*irvex_unsettled 0 down 1e-11 2.54232e-14 *}
+
+# Windows of one edge of point (slew, load) in order
+proc point_windows {log edge slew load} {
+    set result {}
+    foreach {line window} [regexp -all -inline -line "^irvex_window 0 $edge [::irvex::deck::number $slew] [::irvex::deck::number $load] (\\S+) \\S+ \\S+ \\S+\$" $log] {
+        lappend result $window
+    }
+    return $result
+}
+
+proc first_window {slew load drive} {
+    expr {2 * $slew / 0.6 + 0.095 * ($load + 2e-15) * 1.2 / $drive}
+}
+
+# These tests run points at the factor of limits-2.1, where the first point needs three doublings up and four down.
+test limits-2.3 {the next load of a slew row starts from the window that the last load settled in} -setup {
+    set saved [save_settings]
+    dict set kit window_factor 0.095
+} -body {
+    set next [expr {$load * 1.5}]
+    set log [lindex [run_decks [list [write_points floor_loads $inverter $inverter_case [list $slew] [list $load $next]]]] 0]
+    set result {}
+    dict for {edge transients} [windows $log] {
+        set drive [lindex $transients 0 2]
+        set settled [lindex [point_windows $log $edge $slew $load] end]
+        set window [lindex [point_windows $log $edge $slew $next] 0]
+        lappend result $edge [expr {[first_window $slew $next $drive] < $settled ? "formula below" : "formula above"}] \
+            [expr {abs($window / $settled - 1) < 2e-5 ? "settled window" : "window $window against $settled"}]
+    }
+    set result
+} -cleanup {
+    restore_settings $saved
+} -result {up {formula below} {settled window} down {formula below} {settled window}}
+
+test limits-2.5 {a next load whose own window is longer than the last settled one starts from its own} -setup {
+    set saved [save_settings]
+    dict set kit window_factor 0.095
+} -body {
+    set next [expr {$load * 40}]
+    set log [lindex [run_decks [list [write_points floor_below $inverter $inverter_case [list $slew] [list $load $next]]]] 0]
+    set result {}
+    dict for {edge transients} [windows $log] {
+        set drive [lindex $transients 0 2]
+        set settled [lindex [point_windows $log $edge $slew $load] end]
+        set hand [first_window $slew $next $drive]
+        set window [lindex [point_windows $log $edge $slew $next] 0]
+        lappend result $edge [expr {$hand > $settled ? "formula above" : "formula below"}] \
+            [expr {abs($window / $hand - 1) < 2e-5 ? "own window" : "window $window against $hand"}]
+    }
+    set result
+} -cleanup {
+    restore_settings $saved
+} -result {up {formula above} {own window} down {formula above} {own window}}
+
+# An unsettled point keeps the last window it tried, so the next load does not start from a doubling more.
+test limits-2.6 {after an unsettled point the next load starts from its last window, not a doubling past it} -setup {
+    set saved [save_settings]
+    dict set kit window_factor 0.095
+    set ::irvex::deck::retries 1
+} -body {
+    set next [expr {$load * 1.5}]
+    set log [lindex [run_decks [list [write_points floor_unsettled $inverter $inverter_case [list $slew] [list $load $next]]]] 0]
+    set tried [point_windows $log down $slew $load]
+    list [llength $tried] [expr {abs([lindex [point_windows $log down $slew $next] 0] / [lindex $tried end] - 1) < 2e-5}]
+} -cleanup {
+    restore_settings $saved
+} -result {2 1}
+
+test limits-2.4 {each slew row starts from the undoubled window} -setup {
+    set saved [save_settings]
+    dict set kit window_factor 0.095
+} -body {
+    set next [expr {$slew * 2}]
+    set log [lindex [run_decks [list [write_points stretch_rows $inverter $inverter_case [list $slew $next] [list $load]]]] 0]
+    set result {}
+    dict for {edge transients} [windows $log] {
+        set drive [lindex $transients 0 2]
+        set hand [first_window $next $load $drive]
+        set window [lindex [point_windows $log $edge $next $load] 0]
+        lappend result $edge [expr {abs($window / $hand - 1) < 2e-5 ? "afresh" : "window $window against $hand"}]
+    }
+    set result
+} -cleanup {
+    restore_settings $saved
+} -result {up afresh down afresh}
 
 # SETTLE TOLERANCE
 

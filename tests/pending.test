@@ -457,16 +457,17 @@ test pending-8.8 {a row of the run's own name is judged against the run, not its
     list [judge $text $context] [judge $text $unnamed]
 } -result {{fail ok} {ok fail}}
 
-test pending-8.9 {the real full configuration stands for its grid corners and not for its kit corners} -body {
+test pending-8.9 {the real full configuration stands for its corner without a lib and not for its built corners} -body {
     set context [with_run [context]]
     dict set context signoff [file join $::irvex::root signoff]
-    set grid {cold_0v6 cold_0v9 cold_1v2 cold_1v8 room_0v6 room_0v9 room_1v2 room_1v8 hot_0v6 hot_0v9 hot_1v2 hot_1v8 hot150_1v8}
-    set text [join [lmap corner $grid {format "sky130:liberty:%s/present  not built yet" $corner}] \n]\n
-    append text "sky130:liberty:tt_025C_1v80/present  not built yet\nsky130:liberty:$nor/ff_n40C_1v95/present  7 %\n"
-    append text "sky130:liberty:$nand/ff_n40C_1v95/present  7 %\n"
+    set built {tt_025C_1v80 ff_n40C_1v95 cold_0v6 cold_0v9 cold_1v2 cold_1v8 room_0v6 room_0v9 room_1v2 room_1v8 hot_0v6
+        hot_0v9 hot_1v2 hot_1v8 hot150_1v8}
+    set text [join [lmap corner $built {format "sky130:liberty:%s/present  not built yet" $corner}] \n]\n
+    append text "sky130:liberty:ss_100C_1v60/present  not built yet\nsky130:liberty:$nor/cold_0v6/present  7 %\n"
+    append text "sky130:liberty:$nand/cold_0v6/present  7 %\nsky130:liberty:$nor/ss_100C_1v60/present  7 %\n"
     set statuses [judge $text $context]
-    list [lsort -unique [lrange $statuses 0 12]] [lrange $statuses 13 end]
-} -result {ok {fail ok fail}}
+    list [lsort -unique [lrange $statuses 0 14]] [lrange $statuses 15 end]
+} -result {fail {ok ok fail fail}}
 
 # CONFIGURATION FILES
 

@@ -57,6 +57,30 @@ proc ranks {lengths} {
     lmap folder $folders {dict get $status $folder rank}
 }
 
+# PROGRESS
+
+test pool-1.3 {the reporter hears every deck once, in the order they end, with its status} -body {
+    set path $::env(PATH)
+    set ::env(PATH) [stand_in]:$path
+    set ::heard {}
+    try {
+        set folders [timed_jobs heard_ {0.6 0.1 0.3}]
+        ::irvex::write_file [file join [lindex $folders 1] deck.sp] "0.1 3\n"
+        ::irvex::pool::run $folders 3 [list apply {{done total seconds folder code} {
+            lappend ::heard [list $done $total [file tail $folder] $code]
+        }}]
+    } finally {
+        set ::env(PATH) $path
+    }
+    set ::heard
+} -result {{1 3 heard_2 3} {2 3 heard_3 0} {3 3 heard_1 0}}
+
+test pool-1.4 {a reporter that fails stops the pool with its error} -body {
+    set good [makeDirectory reporter_fails]
+    ::irvex::write_file [file join $good deck.sp] "* trivial deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    ::irvex::pool::run [list $good] 1 [list apply {{done total seconds folder code} {error "reporter broke"}}]
+} -returnCodes error -result {reporter broke}
+
 test pool-3.4 {each deck's own exit status comes back, also when the shell's is 0} -body {
     set path $::env(PATH)
     set ::env(PATH) [stand_in]:$path

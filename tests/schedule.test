@@ -25,6 +25,11 @@ test schedule-1.1 {rows are shared out in blocks that differ by at most one row}
 
 # PLANNER
 
+test schedule-1.2 {a deck of extension rows is split from its first row on} -body {
+    set extension [dict merge [deck E/inv_extension1 arc 4 400] {base 13}]
+    summary [::irvex::schedule::plan [list $extension] 2 0.07]
+} -result {{E/inv_extension1 13 14 200} {E/inv_extension1 15 16 200}}
+
 # Three workers share 1800 transients, so the share is 600. The 1000-transient deck needs two pieces.
 set decks [list [deck B/inv arc 10 1000] [deck A/xor arc 5 500] [deck C/nand arc 3 294] [deck D/capacitance capacitance 1 6]]
 

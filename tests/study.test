@@ -323,5 +323,11 @@ test study-5.4 {irvex index of a missing library fails} -body {
 } -match glob -result {1 {irvex: cannot read *nofile.lib}}
 
 removeDirectory study
+test study-9.1 {the report of a library past the models' range names it as model extrapolation} -body {
+    set result [dict create cells {} points 0 tables 0 extrapolated 1]
+    list [lindex [::irvex::study::report /x/irvex_sky130A_hot150_1v8.lib $result] 0] \
+        [string match "*extrapolation*" [lindex [::irvex::study::report /x/irvex_sky130A_hot_1v8.lib [dict set result extrapolated 0]] 0]]
+} -match glob -result {{irvex_sky130A_hot150_1v8.lib (model extrapolation): the index at even positions*} 0}
+
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -252,7 +252,7 @@ proc ::irvex::characterise::corner_label {corner} {
 }
 
 # Write and run one round of decks, with a line as each deck ends
-proc ::irvex::characterise::run_round {build kit corners plans decks workers owned_name} {
+proc ::irvex::characterise::run_round {build kit corners plans decks workers owned_name round} {
     upvar 1 $owned_name owned
     set pieces [::irvex::schedule::plan $decks $workers [dict get $kit seconds_per_transient]]
     set corner_of [dict create]
@@ -270,12 +270,12 @@ proc ::irvex::characterise::run_round {build kit corners plans decks workers own
         lappend folders $folder
     }
     set started [clock milliseconds]
-    set status [::irvex::pool::run $folders $workers [list ::irvex::characterise::progress $labels]]
+    set status [::irvex::pool::run $folders $workers [list ::irvex::characterise::progress $round $labels]]
     list $folders $status [expr {([clock milliseconds] - $started) / 1000.0}] [llength $pieces]
 }
 
-proc ::irvex::characterise::progress {labels done total seconds folder code} {
-    puts [format "  deck %d of %d done after %.0f s%s: %s" $done $total $seconds \
+proc ::irvex::characterise::progress {round labels done total seconds folder code} {
+    puts [format "  round %d, deck %d of %d done after %.0f s%s: %s" $round $done $total $seconds \
         [expr {$code == 0 ? "" : ", ngspice exited $code"}] [dict get $labels $folder]]
     flush stdout
 }
@@ -336,7 +336,8 @@ proc ::irvex::characterise::run {build kit corners cells workers {refine 0}} {
     set round 0
     while {[llength $decks] > 0} {
         incr deck_count [llength $decks]
-        lassign [run_round $build $kit $corners $plans $decks $workers owned] round_folders round_status seconds pieces
+        lassign [run_round $build $kit $corners $plans $decks $workers owned [expr {$round + 1}]] \
+            round_folders round_status seconds pieces
         lappend folders {*}$round_folders
         set status [dict merge $status $round_status]
         set elapsed [expr {$elapsed + $seconds}]
@@ -379,7 +380,10 @@ proc ::irvex::characterise::run {build kit corners cells workers {refine 0}} {
                 }
                 set plan [dict get $plans $name $cell]
                 set first [llength [dict get $plan slews]]
-                set plan [extend $plan [extension $plan $largest]]
+                if {[catch {extend $plan [extension $plan $largest]} plan]} {
+                    dict set failed $name|$cell $plan
+                    continue
+                }
                 dict set plans $name $cell $plan
                 lappend decks {*}[decks $kit $corner $plan $first [expr {$round + 1}]]
             }

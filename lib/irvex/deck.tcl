@@ -1,8 +1,9 @@
 namespace eval ::irvex::deck {
     variable steps 800
-    # At cold_0v6 the falling output of xor2_1 waits on an inner node that the PMOS pulls up with 54 pA, which the
-    # output's own drive does not show, and settled only after six doublings. An edge that needed doublings hands
-    # them on to the next load of its slew row, and each slew row starts afresh so that a split deck measures the same.
+    # At cold_0v6 the falling output of xor2_1 waits on an inner node that a PMOS must lift, which the output's own
+    # drive does not show, and settled only after six doublings. The next load of a slew row starts from no less than
+    # the window that the last load settled in, since that inner delay does not shrink with the load. Each slew row
+    # starts afresh so that a split deck measures the same.
     variable retries 8
     variable settle_fraction 0.01
     variable start 1e-11

@@ -387,7 +387,7 @@ proc ::irvex::history::point_row {corner hold cases points edge} {
             set delay $value
         }
     }
-    dict create corner [dict get $corner name] hold $hold delay $delay settled $settled
+    dict create corner [::irvex::characterise::corner_label $corner] hold $hold delay $delay settled $settled
 }
 
 # One line per corner in ps, the written table value first

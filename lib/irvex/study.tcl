@@ -134,14 +134,21 @@ proc ::irvex::study::library {path} {
         incr point_count [llength $points]
         incr table_count
     }
-    dict create cells $cells points $point_count tables $table_count
+    set text [::irvex::read_file $path]
+    set header [string range $text 0 [string first "\n    cell (" $text]]
+    dict create cells $cells points $point_count tables $table_count \
+        extrapolated [string match "*(model extrapolation)*" $header]
 }
 
 proc ::irvex::study::report {path result} {
     set fraction $::irvex::table::arcs_fraction
     set floor $::irvex::table::arcs_floor
+    set name [file tail $path]
+    if {[dict exists $result extrapolated] && [dict get $result extrapolated]} {
+        append name " (model extrapolation)"
+    }
     set lines [list [format "%s: the index at even positions, interpolated at the other %d points of %d tables, against %g %% or %g ps" \
-        [file tail $path] [dict get $result points] [dict get $result tables] [expr {100 * $fraction}] [expr {$floor * 1e12}]]]
+        $name [dict get $result points] [dict get $result tables] [expr {100 * $fraction}] [expr {$floor * 1e12}]]]
     lappend lines [format "  %-28s %6s  %-16s %-4s %-7s %-15s %10s %10s %13s %17s" \
         cell share table pin related sense "slew (ps)" "load (fF)" "measured (ps)" "interpolated (ps)"]
     dict for {cell point} [dict get $result cells] {

@@ -13,7 +13,7 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 
 The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1, nor3_4, a21oi_2, mux2_1 and fa_1 at tt_025C_1v80, hot_1v2 and cold_1v2. lib/samples/ holds its tt_025C_1v80 library, which `make samples` rebuilds and signoff compares with every fresh build.
 
-Both run as they are on a fresh machine of this project's kind, whose image carries every tool below, and both stop with the tool's name when one is missing. `bash .ci/run` also installs the Debian packages (tcl, tcllib and make) and then runs `make check`.
+Both run as they are on a fresh machine of this project's kind, whose image carries every tool below but gnuplot, and both stop with the tool's name when one is missing. `make check` installs Debian's gnuplot-nox first when gnuplot is not on PATH, because its tests draw a histogram. `bash .ci/run` also installs the Debian packages (tcl, tcllib, make and gnuplot-nox) and then runs `make check`.
 
 `irvex fit` takes the kit, the cells and either named corners or a grid of temperatures and supplies:
 
@@ -25,11 +25,12 @@ bin/irvex benchmark -kit sky130A -limit 1.3
 bin/irvex pending signoff/pending -configuration signoff/sky130-ci.toml -kit sky130A -corners {tt_025C_1v80 hot_1v2 cold_1v2} -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4}
 bin/irvex map -kit sky130A -corners {tt_025C_1v80} -netlist tests/cases/parity4.v
 bin/irvex lookup -lib build/lib/sky130A/hot_1v2/irvex_sky130A_hot_1v2.lib -cell sky130_fd_sc_hd__inv_1 -pin Y -related A -table cell_rise -slew 0.1n -load 5f
+bin/irvex histogram -kit sky130A -report build/signoff/sky130/report.json -out doc -run "make grid on commit 86e63d1"
 ```
 
-`irvex fit` plans its decks before it runs them. An arc deck covers one related pin and one output. A deck with more transients than its share of the run (all transients over the workers, each counted by its cell's weight in the kit file) is split into pieces by input-slew rows, and the pieces run longest first. At the end the command prints the summed ngspice time, the wall time and the scheduling ratio, which is the wall time over the summed time per worker plus one model load. `irvex benchmark` holds the last fit's ratio to a limit, and `make check` fails when it exceeds the limit set in the Makefile (`SCHEDULING_LIMIT`).
+`irvex fit` plans its decks before it runs them. An arc deck covers one related pin and one output. A deck with more transients than its share of the run (all transients over the workers, each counted by its cell's weight in the kit file) is split into pieces by input-slew rows, and the pieces run longest first. It prints a line as each deck ends, with the count done of the round's total. At each corner it extends the input slews past the kit's index until they reach every output slew of the run's cells, in further rounds of decks that cover the new rows only. At the end the command prints the summed ngspice time, the wall time and the scheduling ratio, which is the wall time over the summed time per worker plus one model load. `irvex benchmark` holds the last fit's ratio to a limit, and `make check` fails when it exceeds the limit set in the Makefile (`SCHEDULING_LIMIT`).
 
-`make kit-corners` characterises the requirements' six cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) at the kit's corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 under build/kit, and runs `signoff run signoff/sky130.toml`, which judges them at tt_025C_1v80 and ff_n40C_1v95, against the kit's tables of each corner too. ss_100C_1v60 is built but left out of that configuration while its median error against the kit's tables misses the bound (characterisation note, section "Kit corners"). It runs outside `make check`.
+`make grid` runs the requirements' first command, the six required cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) over the droop grid of -40, 27 and 125 C by 0.6, 0.9, 1.2 and 1.8 V, then the same cells at hot150_1v8 (model extrapolation), tt_025C_1v80 and ff_n40C_1v95, all under build/grid. It merges them, runs `signoff run signoff/sky130.toml`, which judges every corner of the full specification, and writes the error histograms of doc/ with `irvex histogram`. A cell that fails its fit is left out of that corner's library and printed. ss_100C_1v60 is left out of that configuration while its median error against the kit's tables misses the bound (characterisation note, section "Droop grid"). The target takes hours and runs outside `make check`.
 
 Three studies run outside `make check`. `make index-study` characterises the CI sample on an index split once more than the written one (`irvex fit -refine 1`) and runs `irvex index`, which interpolates the written index at the new points against the arcs bound. `make hold-study` runs `irvex hold`, which plays one point of nor3_4, xor2_1, a21oi_2 and fa_1 per corner from the DC point and after holds of 1, 10 and 100 ns, beside the written library. `make history-study` runs `irvex history` on the sign-off bench's decks that the last `make check` left, and fails unless every edge there starts from the DC point as ours do. Their figures are in the characterisation note (sections "Index" and "History before each edge").
 
@@ -37,7 +38,7 @@ Grid corners are named by temperature (cold for -40 C, room for 27 C, hot for 12
 
 ## Tools
 
-The project needs these tools of the machine image: tclsh 8.6 with tcltest and tcllib (json), ngspice 45, OpenSTA (`sta`), Yosys, the process kits under `$PDK_ROOT`, and `signoff`.
+The project needs these tools of the machine image: tclsh 8.6 with tcltest and tcllib (json), ngspice 45, OpenSTA (`sta`), Yosys, the process kits under `$PDK_ROOT`, and `signoff`. The histograms are drawn with gnuplot (Debian's gnuplot-nox).
 
 `signoff` is the project's sign-off. `make check` runs `signoff run signoff/sky130-ci.toml` on the libraries it has just built, and only a last line of SIGNOFF PASS is signed off. The limits in signoff/*.limits.toml are the specification's locked limits, copied unchanged.
 
