@@ -7,7 +7,10 @@ runs. The runs behind rows 13 to 19 are given in "irvex noise" (section "Runs be
 behind row 15 in "Alpha-power fit" (section "Pull-up threshold"). Rows 31 to 41 come from the review of the history
 rule, worked with ngspice runs of nor3_4 and of decks written in the form of the sign-off bench. Rows 42 to 51 come
 from the review of the change that added a21oi_2, mux2_1 and fa_1 and the kit corners, worked with ngspice runs of
-fa_1 and a21oi_2 and with made-up pending rows. Row 51 was found by a probe of fa_1 while that review ran.
+fa_1 and a21oi_2 and with made-up pending rows. Row 51 was found by a probe of fa_1 while that review ran. Rows 52
+to 61 come from the review of the change that extends the input slews per corner, carries windows within a slew row,
+leaves failed cells out of the merge and adds the droop grid and its histograms. That review read the code of commits
+86e63d1 and cd9cba5 and the fa_1 logs of a first grid run that was stopped for it, and ran no simulation.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
 that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
@@ -347,3 +350,66 @@ signoff/pending row that keeps it open.
      - serious
      - Every case sets every output to the point's load, as the sign-off bench does.
      - tests/schedule.test (schedule-3.5), tests/deck.test (deck-2.10)
+   * - 52
+     - ``make grid`` could not fail on the verdict. ``signoff run`` was piped into tee, so a SIGNOFF FAIL left the
+       target at status 0 and the histograms were drawn from the failed report.
+     - serious
+     - grid-signoff checks the last line for SIGNOFF PASS or SIGNOFF OPEN before it writes the histograms, and
+       ``make grid`` runs the fit and the judgement in order.
+     - tests/cli.test (cli-3.1, 3.2)
+   * - 53
+     - The committed sample would go stale, because the extension adds two slews to the tt_025C_1v80 index
+       (inv_1 reached 1.908 ns there) and max_transition becomes 3.45759.
+     - serious
+     - The sample is rebuilt with ``make samples`` on the new code and committed with it.
+     - signoff's rebuilt check in ``bash .ci/run``
+   * - 54
+     - The doublings of one load were carried as a factor into the larger loads of the row. fa_1 SUM at cold_0v6
+       carried 16 times into 155.65 fF, a first window of 444.7 us for a 25.0 us delay with about 9 steps across its
+       slew.
+     - serious
+     - The next load starts from the larger of its own window and the window the last load settled in, since the
+       slow inner delay does not grow with the load.
+     - tests/limits.test (limits-2.3, 2.5)
+   * - 55
+     - A window sized from the output's drive can be far too long for a multi-stage edge. fa_1 SUM rise at cold_0v6
+       drew 142 pA at the probe and got 266 us for a 2.68 us delay, a 0.333 us step across a 2.86 us slew.
+     - moderate
+     - Not fixed. A second transient at a step taken from the measured slew would bound the steps across every edge.
+     - not covered yet: irvex:fit:edge-steps
+   * - 56
+     - An unsettled point doubled its window once more after its last try, and with the carried factor the loads
+       after it grew without bound.
+     - moderate
+     - No doubling after the last try, and the floor of row 54 carries the last window tried.
+     - tests/limits.test (limits-2.6)
+   * - 57
+     - The extended index depends on the cells of the run. inv_8 alone at tt_025C_1v80 reaches 1.384 ns and keeps the
+       kit's last slew of 1.5 ns, where with inv_1 in the run it gets 3.46 ns.
+     - moderate
+     - None. A path's input slews come from the cells its library holds, so each run extends to its own cells. The
+       characterisation note says so.
+     - doc/characterisation.rst, section "Input slews past the kit's index"
+   * - 58
+     - An extension that could not be made raised out of the whole fit, so no corner wrote a fragment.
+     - minor
+     - The error fails that corner's cells with its message, in their .failed files.
+     - tests/characterise.test (characterise-4.13)
+   * - 59
+     - The histogram gave only a signed median, where signoff's reference check bounds the median of magnitudes.
+       Errors of -30, -1 and +30 % read -1 %.
+     - minor
+     - The table gives the median of magnitudes beside the signed median.
+     - tests/histogram.test (histogram-2.4)
+   * - 60
+     - The note claimed grid results and pending rows were settled before the grid had run, and the histogram's label
+       named a commit even for a dirty tree.
+     - minor
+     - The grid figures and the removal of the grid rows follow the run, and the label is ``git describe --always
+       --dirty``.
+     - the grid run of commit cd9cba5
+   * - 61
+     - Progress restarted at deck 1 in each round with no round named.
+     - minor
+     - Each line names its round. A reporter that fails still stops the pool with running children, which we left.
+     - tests/pool.test (pool-1.3, 1.4)

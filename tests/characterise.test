@@ -221,6 +221,19 @@ test characterise-4.11 {output slews still past the last input slew when no exte
         [file exists [::irvex::characterise::failure_path $build $kit $corner sky130_fd_sc_hd__inv_1]]
 } -result {1 tt_025C_1v80 1 0 1}
 
+test characterise-4.13 {an extension that cannot be made fails the corner's cells with its message} -body {
+    set limit $::irvex::characterise::longest_extension
+    set ::irvex::characterise::longest_extension 0
+    try {
+        lassign [coarse_run no_extension 1] build corner result
+    } finally {
+        set ::irvex::characterise::longest_extension $limit
+    }
+    lassign [lindex [dict get $result failures] 0] cell corner_name message
+    list [llength [dict get $result failures]] $message \
+        [file exists [::irvex::characterise::failure_path $build $kit $corner sky130_fd_sc_hd__inv_1]]
+} -match glob -result {1 {irvex: sky130_fd_sc_hd__inv_1: more than 0 slews would be needed to reach 1.9* s} 1}
+
 test characterise-4.12 {a corner past the qualified range is labelled model extrapolation, one inside it is not} -body {
     list [::irvex::characterise::corner_label [::irvex::kit::corner $kit hot150_1v8]] \
         [::irvex::characterise::corner_label [::irvex::kit::corner $kit hot_1v8]] \

@@ -86,5 +86,33 @@ test cli-4.2 {the hold study stops before any run when the written library is mi
         -holds 1e-9 -build $build] [glob -nocomplain -directory $build *]
 } -match glob -result {{1 {irvex: no written library */cli_build/lib/sky130A/cold_1v2/irvex_sky130A_cold_1v2.lib to compare with (make lib first)}} {}}
 
+# GRID TARGET
+
+# make grid-signoff with a stand-in signoff that prints the given verdict, and true in place of irvex, so only the
+# target's own verdict check is exercised. It returns the exit status and whether the histogram line ran.
+proc grid_signoff {verdict} {
+    set bin [makeDirectory grid_bin_[string tolower [lindex $verdict 1]]]
+    set script [file join $bin signoff]
+    ::irvex::write_file $script "#!/bin/sh\necho 'signoff 1.6c: sky130 (models, sky130hd)'\necho '$verdict sky130'\n"
+    file attributes $script -permissions 0755
+    set folder [makeDirectory grid_build_[string tolower [lindex $verdict 1]]]
+    set path $::env(PATH)
+    set ::env(PATH) $bin:$path
+    try {
+        set code [catch {exec make --no-print-directory -C $::irvex::root grid-signoff IRVEX=true BUILD=$folder 2>@1} output]
+    } finally {
+        set ::env(PATH) $path
+    }
+    list $code [regexp -line {^true histogram } $output]
+}
+
+test cli-3.1 {the grid target stops before the histograms when signoff fails} -body {
+    grid_signoff "SIGNOFF FAIL"
+} -result {1 0}
+
+test cli-3.2 {the grid target writes the histograms when signoff is open or passes} -body {
+    list [grid_signoff "SIGNOFF OPEN"] [grid_signoff "SIGNOFF PASS"]
+} -result {{0 1} {0 1}}
+
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -140,6 +140,14 @@ test histogram-2.2 {the worst is the largest magnitude with its sign and entry, 
     return $result
 } -result {-7.0 a -7.0 a 7.0 a 7.0 a}
 
+# -30, -1 and +30 % have a signed median of -1 % and a median of magnitudes of 30 %.
+test histogram-2.4 {the median of magnitudes beside the signed one, in both orders} -body {
+    lmap order {{-30.0 -1.0 30.0} {30.0 -1.0 -30.0}} {
+        set summary [::irvex::histogram::summary [lmap error $order {list tt_025C_1v80 item $error}]]
+        list [dict get $summary median] [dict get $summary magnitude]
+    }
+} -result {{-1.0 30.0} {-1.0 30.0}}
+
 test histogram-2.3 {of two equal magnitudes the earlier entry is the worst} -body {
     set result {}
     foreach entries {{{c a 5.0} {c b -5.0}} {{c b -5.0} {c a 5.0}}} {

@@ -64,7 +64,8 @@ proc ::irvex::histogram::summary {entries} {
             set item $name
         }
     }
-    dict create count [llength $entries] median [median $errors] worst $worst item $item bins $bins
+    dict create count [llength $entries] median [median $errors] \
+        magnitude [median [lmap error $errors {expr {abs($error)}}]] worst $worst item $item bins $bins
 }
 
 # DIRECT RUNS
@@ -273,11 +274,12 @@ proc ::irvex::histogram::text {kit report out label groups skipped unshipped png
     dict for {temp group} $groups {
         dict for {source figures} $group {
             lappend rows [list [temperature $kit $temp] [dict get $sources $source] [join [dict get $figures corners] ", "] \
-                [dict get $figures count] [format %+.2f [dict get $figures median]] \
+                [dict get $figures count] [format %+.2f [dict get $figures median]] [format %.2f [dict get $figures magnitude]] \
                 [format %+.2f [dict get $figures worst]] ``[dict get $figures item]``]
         }
     }
-    lappend lines {*}[table {Temperature Source Corners Entries "Median %" "Worst %" "Worst entry"} $rows] ""
+    lappend lines "The median of magnitudes is the figure that signoff's reference check bounds." ""
+    lappend lines {*}[table {Temperature Source Corners Entries "Median %" "Median of magnitudes %" "Worst %" "Worst entry"} $rows] ""
 
     # Bin table
     set rows {}
