@@ -241,31 +241,32 @@ xor2_1, and crashed (status B) on those three with nor3_4, as it also did on the
 ABC maps onto cells of one output only and warns about fa_1, so ``irvex map`` passes every cell with more than one
 output to ``abc -dont_use``. With these cells the map of parity4 runs cleanly.
 
-The figures below come from ``bash .ci/run`` in a clean clone of commit df47744, whose ``signoff run
-signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 672 table items and 57 capacitance items. signoff compares one
-grid point and one point between grid points of each table, at each corner. The worst item of each cell, as a share
-of its bound of 5 % or 2 ps, is given below with the table value and ngspice's. Where signoff printed a range of
-ngspice values, the one nearest the table is given.
+The figures below come from ``make lib`` and ``make signoff`` on commit cd9cba5, the first with the extended input
+slews, whose ``signoff run signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 672 table items and 57 capacitance
+items. signoff compares one grid point and one point between grid points of each table, at each corner. The worst
+item of each cell, as a share of its bound of 5 % or 2 ps, is given below with the table value and ngspice's. Where
+signoff printed a range of ngspice values over the allowed side states, the one nearest the table is given, and a
+table value inside the range counts as no error.
 
 ========= ================================================ ===== ========== ============ =========
 cell      worst item                                       share table (ps) ngspice (ps) error
 ========= ================================================ ===== ========== ============ =========
-inv_1     hot_1v2 fall slew, between points                0.17  85.71      86.46        -0.86 %
-inv_8     tt_025C_1v80 fall slew, between points           0.26  413.04     418.52       -1.31 %
-xor2_1    cold_1v2 B to X negative fall slew, between      0.21  83.63      84.53        -1.06 %
-buf_1     cold_1v2 rise delay, on the grid                 0.21  4977.60    5029.29      -1.03 %
+inv_1     hot_1v2 fall slew, between points (6278 ps)      0.32  937.36     952.73       -1.61 %
+inv_8     cold_1v2 fall slew, on the grid (6842 ps)        0.39  891.82     909.41       -1.93 %
+xor2_1    tt_025C_1v80 A to X negative rise slew, between  0.28  245.93     249.42       -1.40 %
+buf_1     hot_1v2 rise slew, on the grid                   0.23  72.93      73.79        -1.16 %
 nand2_1   tt_025C_1v80 B fall delay, between points        0.35  417.07     424.39       -1.73 %
-nor3_4    cold_1v2 A fall slew, between points             0.18  63.03      63.60        -0.91 %
-a21oi_2   hot_1v2 B1 rise slew, between points             0.18  477.98     482.22       -0.88 %
-mux2_1    hot_1v2 A1 rise slew, between points             0.57  148.62     152.97       -2.85 %
-fa_1      tt_025C_1v80 CIN to SUM negative fall slew,      0.36  33.08      33.79        -2.11 %
-          between
+nor3_4    cold_1v2 A rise slew, on the grid (13170 ps)     0.17  1285.41    1296.69      -0.87 %
+a21oi_2   tt_025C_1v80 A1 fall delay, between (2968 ps)    0.43  81.09      82.88        -2.17 %
+mux2_1    cold_1v2 S to X positive rise slew, between      0.19  287.73     284.96       +0.97 %
+fa_1      tt_025C_1v80 A to SUM negative rise slew,        0.41  69.43      68.04        +2.04 %
+          between (2968 ps)
 ========= ================================================ ===== ========== ============ =========
 
-The six earlier cells give the same items with the same values as in the clean-clone runs of commits 16b03ca, d53ad12
-and 217ed9b. The median error against the kit's tt_025C_1v80 tables is 14.59 % (signoff reference, bound 25 %),
-against 12.42 % for the six earlier cells. hot_1v2 and cold_1v2 are not compared, because the kit ships no library at
-those corners.
+Five of the nine worst items lie at input slews past the kit's 1.5 ns, which are given in brackets, so signoff
+judges the extended rows too. The median error against the kit's tt_025C_1v80 tables is 14.59 % (signoff reference,
+bound 25 %), as in the run of df47744 before the extension. hot_1v2 and cold_1v2 are not compared, because the kit
+ships no library at those corners.
 
 tests/capacitance.test compares input capacitances with the small-signal input capacitance integrated along the DC
 transfer curve, from a second ngspice deck (tests/cases/input_ac.sp) with the same side inputs. The input charge of a

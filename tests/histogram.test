@@ -158,13 +158,20 @@ test histogram-2.3 {of two equal magnitudes the earlier entry is the worst} -bod
 
 # ERRORS OF ONE ENTRY
 
-# 100 (105 - 100) / 100 = +5 %, with 100 the ngspice value nearest the table's 105 in either order
+# 100 (125 - 120) / 120 = +4.1667 % and 100 (80 - 90) / 90 = -11.111 %, with the nearest ngspice value in either order
 test histogram-3.1 {a direct error takes the nearest ngspice value, against a hand calculation} -body {
     set report [signoff_folder [list \
-        [item $xor/tt_025C_1v80/delay/A-X~pos/rise 105.0 {90.0 100.0 120.0}] \
-        [item $xor/tt_025C_1v80/delay/A-X~pos/fall 105.0 {120.0 100.0 90.0}]] {}]
+        [item $xor/tt_025C_1v80/delay/A-X~pos/rise 125.0 {90.0 100.0 120.0}] \
+        [item $xor/tt_025C_1v80/delay/A-X~pos/fall 80.0 {120.0 100.0 90.0}]] {}]
     lmap entry [lindex [::irvex::histogram::direct_errors $report] 0] {lindex $entry 2}
-} -match close -result {5.0 5.0}
+} -match close -result {4.166666666666667 -11.11111111111111}
+
+test histogram-3.5 {a table value inside the range of ngspice values counts as no error, just outside it does not} -body {
+    set report [signoff_folder [list \
+        [item $xor/tt_025C_1v80/slew/A-X~pos/rise 96.32 {91.72 102.32}] \
+        [item $xor/tt_025C_1v80/slew/A-X~pos/fall 102.33 {102.32 91.72}]] {}]
+    lmap entry [lindex [::irvex::histogram::direct_errors $report] 0] {format %.4f [lindex $entry 2]}
+} -result {0.0000 0.0098}
 
 # 100 (18 - 20) / 20 = -10 %
 test histogram-3.2 {a kit-table error against a hand calculation, with its entry named} -body {

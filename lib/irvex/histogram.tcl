@@ -117,6 +117,10 @@ proc ::irvex::histogram::direct_errors {path} {
             ::irvex::fail PARSE "$path: $kind item $name has no usable table_ps or ngspice_ps\
                 ('[dict get $item table_ps]' and '[dict get $item ngspice_ps]')"
         }
+        set values [lsort -real [dict get $item ngspice_ps]]
+        if {$table >= [lindex $values 0] && $table <= [lindex $values end]} {
+            set nearest $table
+        }
         lappend entries [list $corner $name [expr {100.0 * ($table - $nearest) / abs($nearest)}]]
     }
     if {[llength $entries] == 0} {
@@ -249,7 +253,8 @@ proc ::irvex::histogram::text {kit report out label groups skipped unshipped png
 
     lappend lines "We group every delay and slew entry by the temperature of its corner." \
         "The direct runs are the arcs items of signoff's report, with error 100 (table - ngspice) / |ngspice|," \
-        "where ngspice is the run nearest the table value when signoff gives more than one." \
+        "where ngspice is the run nearest the table value when signoff gives one for each allowed side state." \
+        "A table value inside the range of those runs counts as 0, because signoff passes it there." \
         "The kit tables are the entries of models/reference.CORNER.csv beside the report, with error 100 (own - kit) / |kit|." \
         "The magnitude in the divisor keeps a positive error slower than the reference where the kit's delay is negative." \
         "Signoff writes that file only for a corner the kit ships." ""
