@@ -142,6 +142,9 @@ GRID_TEMPS_sky130A := -40 27 125
 GRID_SUPPLIES_sky130A := 0.6 0.9 1.2 1.8
 GRID_CORNERS_sky130A := hot150_1v8 tt_025C_1v80 ff_n40C_1v95
 GRID_SIGNOFF_sky130A := signoff/sky130.toml
+# Cells whose models miss at a grid corner, as CELL/CORNER, each with its row on signoff/pending
+GRID_LEFT_OUT_sky130A := sky130_fd_sc_hd__xor2_1/cold_0v6 sky130_fd_sc_hd__a21oi_2/cold_0v6 sky130_fd_sc_hd__mux2_1/cold_0v6 \
+    sky130_fd_sc_hd__fa_1/cold_0v6 sky130_fd_sc_hd__nor3_4/cold_0v6 sky130_fd_sc_hd__inv_8/cold_0v9
 GRID_BUILD := $(BUILD)/grid
 GRID_REPORT := $(BUILD)/signoff/$(basename $(notdir $(GRID_SIGNOFF_$(KIT))))/report.json
 
@@ -160,7 +163,7 @@ grid-fit: tools
 # SIGNOFF OPEN is the verdict while a left-out cell or corner stands on signoff/pending, and anything else stops the
 # target before the histograms are written from the report.
 grid-signoff: tools packages
-	$(IRVEX) merge -kit $(KIT) -build $(GRID_BUILD)
+	$(IRVEX) merge -kit $(KIT) -build $(GRID_BUILD) -left-out {$(GRID_LEFT_OUT_$(KIT))}
 	signoff run $(GRID_SIGNOFF_$(KIT)) | tee $(BUILD)/signoff-$(KIT)-grid.txt
 	@tail -n 1 $(BUILD)/signoff-$(KIT)-grid.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || \
 	    { echo "grid signoff did not pass: $$(tail -n 1 $(BUILD)/signoff-$(KIT)-grid.txt)"; exit 1; }

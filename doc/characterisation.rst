@@ -243,7 +243,7 @@ output to ``abc -dont_use``. With these cells the map of parity4 runs cleanly.
 
 The figures below come from ``make lib`` and ``make signoff`` on commit cd9cba5, the first with the extended input
 slews, whose ``signoff run signoff/sky130-ci.toml`` ended in SIGNOFF PASS with 672 table items and 57 capacitance
-items. signoff compares one grid point and one point between grid points of each table, at each corner. The worst
+items. ``bash .ci/run`` in a clean clone of commit 2c9efa7 gave the same verdict and the same worst items. signoff compares one grid point and one point between grid points of each table, at each corner. The worst
 item of each cell, as a share of its bound of 5 % or 2 ps, is given below with the table value and ngspice's. Where
 signoff printed a range of ngspice values over the allowed side states, the one nearest the table is given, and a
 table value inside the range counts as no error.
@@ -325,6 +325,11 @@ and the clock with seven others, which we take to be the cause, though we have n
 ``make check`` prints the time of each step. In the run of df47744 they were 157 s for tcltest, 725 s for the
 characterisation, 1 s for the Yosys map and 10 s for signoff, with the benchmark, the side build and the pending
 check under a second each. The run stays well within the 45 minutes that the CI budget allows.
+
+The extended index adds 66 decks in a second round, 2 to 12 slew rows at each corner, which took the CI sample from
+93 to 159 decks. The clean-clone run of commit 2c9efa7 shared the machine's 8 cores with the grid run below, so its
+times are not comparable with the table. It took 34 min 21 s in all, 227 s of tcltest and 1817 s of
+characterisation, with 14,164.8 s of summed ngspice time over 1789.8 s of wall time, a scheduling ratio of 1.01.
 
 Kit corners
 -----------

@@ -86,6 +86,10 @@ test cli-4.2 {the hold study stops before any run when the written library is mi
         -holds 1e-9 -build $build] [glob -nocomplain -directory $build *]
 } -match glob -result {{1 {irvex: no written library */cli_build/lib/sky130A/cold_1v2/irvex_sky130A_cold_1v2.lib to compare with (make lib first)}} {}}
 
+test cli-2.9 {a left-out entry that is not CELL/CORNER is refused} -body {
+    irvex merge -kit sky130A -build $build -left-out {sky130_fd_sc_hd__inv_1}
+} -result {1 {irvex: -left-out entry 'sky130_fd_sc_hd__inv_1' is not CELL/CORNER}}
+
 # GRID TARGET
 
 # make grid-signoff with a stand-in signoff that prints the given verdict, and true in place of irvex, so only the

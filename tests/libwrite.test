@@ -747,7 +747,7 @@ test libwrite-7.5 {a cell whose fit failed is left out with the fit's message} -
     lassign [::irvex::merge::library $build $kit $corner] path stale left_out
     set text [::irvex::read_file $path]
     list [lmap {match name} [regexp -all -inline {\n    cell \("([^"]+)"\)} $text] {set name}] $left_out
-} -result {irvex_test_inv {irvex_test_xor2 {unsettled at cold_0v6}}}
+} -result {irvex_test_inv {irvex_test_xor2 {its fit failed: unsettled at cold_0v6}}}
 
 test libwrite-7.6 {a corner where every cell failed writes no library} -body {
     lassign [run_build all_failed {irvex_test_inv irvex_test_xor2}] build kit corner
@@ -757,6 +757,14 @@ test libwrite-7.6 {a corner where every cell failed writes no library} -body {
     set result [list [catch {::irvex::merge::library $build $kit $corner} message] $message]
     lappend result [file exists [::irvex::library::path $build $kit $corner]]
 } -result {1 {irvex: every cell of the last fit at tt_025C_1v80 failed: irvex_test_inv, irvex_test_xor2} 0}
+
+test libwrite-7.7 {a cell named to be left out is not merged, and one the fit did not run is refused} -body {
+    lassign [run_build excluded {irvex_test_inv irvex_test_xor2}] build kit corner
+    lassign [::irvex::merge::library $build $kit $corner irvex_test_xor2] path stale left_out
+    set text [::irvex::read_file $path]
+    list [lmap {match name} [regexp -all -inline {\n    cell \("([^"]+)"\)} $text] {set name}] $left_out \
+        [catch {::irvex::merge::library $build $kit $corner irvex_test_and2} message] $message
+} -result {irvex_test_inv {irvex_test_xor2 {its model misses at tt_025C_1v80 and stands on signoff/pending}} 1 {irvex: irvex_test_and2 is to be left out at tt_025C_1v80, but the last fit there did not run it}}
 
 file delete -force $work
 cleanupTests

@@ -68,16 +68,26 @@ proc ::irvex::merge::read_manifest {build kit corner} {
 # Library of the last fit
 # A fragment of any other cell was left by an earlier run, so it is returned as stale and never merged. A cell whose
 # fit failed is left out with the fit's message.
-proc ::irvex::merge::library {build kit corner} {
+proc ::irvex::merge::library {build kit corner {excluded {}}} {
     set header [::irvex::liberty::read_header [dict get $kit liberty]]
     set folder [file join $build cells [dict get $kit name] [dict get $corner name]]
     set fragments {}
     set left_out [dict create]
-    foreach cell [lsort [read_manifest $build $kit $corner]] {
+    set cells [read_manifest $build $kit $corner]
+    foreach cell $excluded {
+        if {$cell ni $cells} {
+            ::irvex::fail ARGS "$cell is to be left out at [dict get $corner name], but the last fit there did not run it"
+        }
+    }
+    foreach cell [lsort $cells] {
         set fragment [file join $folder $cell.lib]
         set failure [file join $folder $cell.failed]
+        if {$cell in $excluded} {
+            dict set left_out $cell "its model misses at [dict get $corner name] and stands on signoff/pending"
+            continue
+        }
         if {[file exists $failure]} {
-            dict set left_out $cell [string trim [::irvex::read_file $failure]]
+            dict set left_out $cell "its fit failed: [string trim [::irvex::read_file $failure]]"
             continue
         }
         if {![file exists $fragment]} {
