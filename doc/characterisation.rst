@@ -225,8 +225,10 @@ tt_025C_1v80, 3.95 ns at hot_1v2 and 12.26 ns at cold_1v2. At cold_0v6 a21oi_2 r
 3. The next round runs only the new rows, in decks named arc_PIN_extension1 and so on, and step 2 is repeated.
 
 After three extensions a corner whose output slews are still past its last input slew fails every cell there with
-both figures. No corner of the runs below needed a second extension. Every cell at a corner gets the same slews, and
-every pin's max_transition is the last of them. The load index and max_capacitance stay the kit's, and the
+both figures. No corner of the CI run or of the grid run below needed a second extension. Every cell at a corner
+reaches the same last slew, though the inverters have twice as many rows on the way, and every pin's max_transition
+is that last slew. The extension follows the cells of the run, so a run of inv_8 alone at tt_025C_1v80, whose output
+slews stay below 1.5 ns, would keep the kit's last slew. The load index and max_capacitance stay the kit's, and the
 capacitance decks keep the middle slew of the kit's index. tests/characterise.test checks the extension points just
 at and just past each step of the ratio, and runs inv_1 on the kit's 7 by 7 index at tt_025C_1v80 with one extension
 allowed and with none.
@@ -331,57 +333,131 @@ The extended index adds 66 decks in a second round, 2 to 12 slew rows at each co
 times are not comparable with the table. It took 34 min 21 s in all, 227 s of tcltest and 1817 s of
 characterisation, with 14,164.8 s of summed ngspice time over 1789.8 s of wall time, a scheduling ratio of 1.01.
 
-Kit corners
------------
+Droop grid
+----------
 
-``make kit-corners`` characterises the requirements' six cells, xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8, at
-the kit's corners tt_025C_1v80, ss_100C_1v60 (ss models, 1.6 V, 100 C) and ff_n40C_1v95 (ff models, 1.95 V, -40 C)
-under build/kit. It then runs ``signoff run signoff/sky130.toml``, which includes the locked limits of the full
-specification. Besides the arcs check, signoff's reference check takes the median error of our delays and slews
-against the kit's tables of the same corner, with a bound of 25 %. Every corner uses the index of the kit's
-tt_025C_1v80 library, halved as under "Index".
+``make grid`` runs the requirements' first command as it stands, the six cells xor2_1, a21oi_2, mux2_1, fa_1, nor3_4
+and inv_8 over -40, 27 and 125 C by 0.6, 0.9, 1.2 and 1.8 V, all with the tt models. A second fit runs the same cells
+at hot150_1v8 (150 C, 1.8 V, model extrapolation) and at the kit's tt_025C_1v80 and ff_n40C_1v95. Both write into
+build/grid. The target then merges one library per corner, runs ``signoff run signoff/sky130.toml`` and writes the
+error histograms with ``irvex histogram``. signoff/sky130.toml includes the locked limits of the full specification,
+which name 16 corners, and gives a ``lib`` for all of them but ss_100C_1v60.
 
-The first run judged all three kit corners, with the fit on commit 10dac86. It took 824 s of wall time on 6 workers.
-signoff passed all 621 arcs items, so our tables agree with ngspice at every kit corner, and it failed the reference
-check at ss_100C_1v60.
+- A cell whose fit fails at a corner is left out of that corner's library with its message, and the fit exits 3 so
+  that the target goes on to the judgement.
+- A cell whose model misses at a corner is named in ``GRID_LEFT_OUT_sky130A`` in the Makefile and left out by
+  ``irvex merge -left-out``. It stands on signoff/pending as sky130:liberty:CELL/CORNER/present with its measured
+  error.
+- The target ends after signoff unless the verdict is SIGNOFF PASS, or SIGNOFF OPEN with every failed item on
+  signoff/pending, so no histogram is drawn from a failed report.
 
-============== =========== ========= ========================================
+ss_100C_1v60 is not fitted. In ``make kit-corners`` on commit 10dac86 (since replaced by ``make grid``) its median
+error against the kit's tables was 27.19 % against the bound of 25 %, with every cell 20 to 34 % faster than the
+kit's tables, and it stands on signoff/pending with that figure.
+
+At 0.6 V and at 0.9 V at -40 C the pull-up devices are near or below their threshold, so the delays and slews reach
+microseconds. The windows are sized from the drive current of each point as at every corner (section "Decks"), and
+the input slews are extended past the kit's index to the cells' own output slews (section "Input slews past the
+kit's index").
+
+Results of the grid
+~~~~~~~~~~~~~~~~~~~
+
+The grid was fitted with commit cd9cba5, by the two fit commands of ``make grid`` into build/grid. The second ran
+beside the last round of the first on 4 workers, so it was started by hand rather than by the target, with the same
+command line. ``make grid-signoff`` then judged the libraries with commit 04c3e42, which adds the left-out cells
+below. Both fits ran two rounds, one extension each, and no point failed to settle.
+
+================================= ================ ================ ================
+figure                            grid, 12 corners hot150_1v8, tt   both
+                                                   and ff
+================================= ================ ================ ================
+workers                           8                4
+decks                             504              126              630
+wall time in ngspice runs         6749.4 s         2091.2 s
+summed ngspice time               53,912.8 s       8342.5 s         62,255.3 s
+of which loading models           3492.1 s         711.3 s          4203.4 s
+scheduling ratio                  1.00             1.00
+================================= ================ ================ ================
+
+The first fit shared the machine with a ``make lib`` and a clean-clone ``bash .ci/run`` for most of its first round
+and with the second fit in its second round, so its wall time is longer than the cores alone would need. The extension added 2 to 32 slew rows at each corner,
+most at cold_0v6, where the last input slew is 952.8 us, and at room_0v6 (6.35 us) and cold_0v9 (1.195 us).
+
+The first judgement failed 17 items, all at cold_0v6 but one. We left those cells out with ``GRID_LEFT_OUT_sky130A``
+and they stand on signoff/pending with the errors below. The second judgement ended in SIGNOFF OPEN, with every
+failed item one of those rows or the ss_100C_1v60 row. It passed 2910 of 2910 arcs items at 15 corners.
+
+========= ========= ================================================================================
+cell      corner    error that leaves it out
+========= ========= ================================================================================
+xor2_1    cold_0v6  slew +55.0 % at the last extended slew, and input capacitance 40 % below ngspice
+a21oi_2   cold_0v6  slew +19.4 % at an extended slew, and B1 input capacitance 35 % above ngspice
+mux2_1    cold_0v6  slew +98.5 % at the last extended slew, and +36.9 % between grid points
+fa_1      cold_0v6  slew +101.1 % at the last extended slew, and CIN input capacitance 39 % above ngspice
+nor3_4    cold_0v6  slew +9.0 % between grid points, and input capacitances 49 to 60 % above ngspice
+inv_8     cold_0v9  fall slew -7.4 % on the grid at 518.6 ns
+========= ========= ================================================================================
+
+The slew misses lie at input ramps of 0.3 to 1 ms, where the window holds two such ramps and the step is a few
+microseconds against output slews of 50 to 100 us, the weakness that irvex:fit:edge-steps keeps open. The
+capacitance misses come with the slow charge of stack nodes at 0.6 V. Our charge runs to the end of a window that
+lasts hundreds of microseconds, so it takes in nodes that only leakage moves, and signoff's charge over swing is
+smaller. In a one-off trial on a21oi_2 and nor3_4 at cold_0v6 with the deck writer of commit c20b980, a charge that
+ended where the output settled gave erratic values on the long falling edges, from 1.24 to 3.00 fF on a21oi_2's
+pins. We take the cause to be the gate current ringing under trapezoidal steps, since a single time point of it read
+-2 nA, and kept the whole window.
+Only inv_8 is left at cold_0v6.
+
+The worst remaining item at each corner, as a share of its bound of 5 % or 2 ps, is below. A table value inside the
+range of ngspice values over the allowed side states counts as no error.
+
+============== ===== ===== ================================================ ========== ========== =======
+corner         items share worst item                                       table      ngspice    error
+============== ===== ===== ================================================ ========== ========== =======
+tt_025C_1v80   192   0.43  a21oi_2 A1 to Y fall delay, between              81.09 ps   82.88 ps   -2.17 %
+ff_n40C_1v95   192   0.37  nor3_4 C to Y fall delay, between                35.60 ps   36.34 ps   -2.05 %
+cold_0v6       8     0.62  inv_8 rise slew, between                         57.86 us   59.72 us   -3.12 %
+cold_0v9       184   0.48  xor2_1 B to X positive rise delay, on the grid   24.18 ns   24.77 ns   -2.38 %
+cold_1v2       192   0.39  inv_8 fall slew, on the grid                     891.8 ps   909.4 ps   -1.93 %
+cold_1v8       192   0.44  mux2_1 S to X negative rise slew, between        46.19 ps   45.19 ps   +2.21 %
+room_0v6       192   0.38  mux2_1 A0 to X fall slew, between                72.43 ns   73.85 ns   -1.91 %
+room_0v9       192   0.41  nor3_4 A to Y fall slew, on the grid             5.848 ns   5.969 ns   -2.03 %
+room_1v2       192   0.34  fa_1 B to SUM negative rise slew, between        68.41 ps   67.27 ps   +1.69 %
+room_1v8       192   0.35  nor3_4 C to Y fall delay, between                207.6 ps   211.3 ps   -1.75 %
+hot_0v6        204   0.38  mux2_1 A0 to X rise slew, between                5.902 ns   6.016 ns   -1.90 %
+hot_0v9        192   0.30  inv_8 fall slew, on the grid                     1.880 ns   1.909 ns   -1.51 %
+hot_1v2        192   0.37  fa_1 CIN to SUM negative fall slew, on the grid  94.49 ps   92.79 ps   +1.83 %
+hot_1v8        192   0.78  inv_8 fall delay, between                        28.42 ps   29.98 ps   -5.20 %
+hot150_1v8     192   0.26  nor3_4 B to Y fall delay, between                90.89 ps   92.09 ps   -1.30 %
+(model
+extrapolation)
+============== ===== ===== ================================================ ========== ========== =======
+
+The inv_8 item at hot_1v8 is 5.2 % off but 1.56 ps, within the 2 ps floor. signoff's reference check compared three
+corners, tt_025C_1v80 and ff_n40C_1v95 with the kit's libraries of those corners and room_1v8 with the kit's
+tt_025C_1v80 tables, which it matched to that corner.
+
+============== =========== ========= =======
 corner         kit median  bound     verdict
-============== =========== ========= ========================================
+============== =========== ========= =======
 tt_025C_1v80   15.55 %     25 %      pass
-ss_100C_1v60   27.19 %     25 %      fail, corner left out
 ff_n40C_1v95   12.92 %     25 %      pass
-============== =========== ========= ========================================
+room_1v8       15.57 %     25 %      pass
+============== =========== ========= =======
 
-At ss_100C_1v60 every cell is faster than the kit's tables. The medians by cell are 20.3 % (a21oi_2), 21.7 % (inv_8),
-23.8 % (xor2_1), 28.2 % (nor3_4), 30.2 % (mux2_1) and 33.7 % (fa_1), all of them on the fast side, and the error is
-largest at the least slew and load (43 % in the lowest quarter of both axes) and least at the greatest (16 %). The
-same tables are 7 to 19 % faster than the kit at tt_025C_1v80. The kit's ss library also has its own index, to 5 ns
-and 341 fF, where ours stops at 1.5 ns and 157 fF, so the comparison interpolates the kit's coarser tables at our
-points. We left the whole corner out. It stands in signoff/pending with its median, and the index of each kit corner
-stands there as not built yet. Leaving out fa_1 alone would give 24.6 %, but no cell is within 20 % of the kit there,
-so that would only hide the corner's offset.
+The medians at tt_025C_1v80 and ff_n40C_1v95 are those of the run of commit 10dac86 on the kit's index, so the
+extended rows did not move them.
 
-The configuration now gives a ``lib`` only for tt_025C_1v80 and ff_n40C_1v95. Its 13 grid corners have none and
-stand in signoff/pending as not built yet, as does ss_100C_1v60 with its error. signoff run on the same libraries
-with commit df47744 ended in SIGNOFF OPEN, every failed item being one of those rows. It passed 414 of 414 arcs items
-and the reference check at both corners, with the medians above. The worst arcs item of each cell, as a share of its
-bound, is below.
+Error histograms
+~~~~~~~~~~~~~~~~
 
-========= ================================================ ===== ========== ============ =========
-cell      worst item                                       share table (ps) ngspice (ps) error
-========= ================================================ ===== ========== ============ =========
-xor2_1    ff_n40C_1v95 B to X positive rise delay, between 0.28  60.05      60.91        -1.41 %
-a21oi_2   ff_n40C_1v95 B1 fall delay, between              0.13  9.55       9.80         -2.56 %
-mux2_1    tt_025C_1v80 S to X positive fall slew, between  0.16  62.99      63.48        -0.78 %
-fa_1      tt_025C_1v80 CIN to SUM negative fall slew,      0.36  33.08      33.79        -2.11 %
-          between
-nor3_4    ff_n40C_1v95 C fall delay, between               0.37  35.60      36.34        -2.05 %
-inv_8     tt_025C_1v80 fall slew, between points           0.26  413.04     418.52       -1.31 %
-========= ================================================ ===== ========== ============ =========
-
-In the first run, with ss_100C_1v60 still judged, the worst share at that corner was 0.34 (a21oi_2 B1 fall delay
-between points).
+``irvex histogram`` groups the error of every delay and slew entry by temperature, against signoff's direct runs and
+against the kit's tables where signoff compared them. ``make grid-signoff`` writes doc/histogram_sky130A.rst and
+doc/histogram_sky130A.png, the note "Error histograms of sky130A", and draws the PNG with gnuplot. The committed
+pair comes from the judgement of commit 04c3e42. Against the direct runs the median of magnitudes is below 0.1 % at
+every temperature. Against the kit's tables it is 12.92 % at -40 C, 15.55 % at 25 C and 15.57 % at 27 C, the medians
+of signoff's reference check.
 
 History before each edge
 ------------------------
