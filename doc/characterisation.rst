@@ -52,8 +52,9 @@ For each case (one side state and one output) the deck works as follows.
    switches through two inner stages that the output's drive current does not see.
 4. When the output is not within 1 % of V_dd of its rail at the end of the window, the window doubles and the
    transient runs again, at most eight times. A point that is still unsettled fails its cell at that corner. The
-   next load of the same slew row starts from the window that the last load settled in, scaled by its own load,
-   and every slew row starts from the formula again, so a deck split by rows measures what the whole deck does.
+   next load of the same slew row starts from the larger of its own window and the window that the last load
+   settled in, and every slew row starts from the formula again, so a deck split by rows measures what the whole
+   deck does.
 
 5. The delay is measured from the input threshold to the output threshold, and the slew between the slew
    thresholds.
@@ -67,7 +68,8 @@ Every transient logs an ``irvex_window`` line with its window, step, drive curre
 its rail at the end of the window, and an ``irvex_unsettled`` line ends with that distance, so a failed point shows
 how far it was from settling. tests/limits.test holds these limits to their values. It runs one inv_1 point that
 settles on its fourth doubling and fails with three allowed, one that settles just inside the 1 % and one just past
-it, one window against its formula, two loads of one row that carry the doublings and two rows that do not, and a
+it, one window against its formula, a next load that starts from the last settled window and one whose own window
+is longer, a next load after an unsettled point, two rows that start afresh, and a
 halved step at one point of inv_1 and xor2_1 at cold_1v2, which moves no delay or slew by more than 0.25 %.
 
 Below the pull-up threshold the drive current of the output stage can say little about the edge. At cold_0v6 the
@@ -76,7 +78,7 @@ and its pull-down, which sizes the window, 21.7 nA. The first window was 0.41 us
 doublings, at 26.6 us, with a delay of 20.6 us. This is one point at 10 ps and 0.5 fF, from a one-off run of the deck
 writer of commit 86e63d1 with ten doublings allowed. With the four
 doublings of earlier commits xor2_1 and mux2_1 failed at cold_0v6. Eight doublings allow a window 256 times the
-first, and passing them on within a row keeps the cost to the first load of each row.
+first, and the floor within a row keeps most of that cost to the first load of each row.
 
 Every deck sets gmin to 1e-12 explicitly. At -40 C part of the DC voltage of a floating stack node comes from gmin
 rather than leakage, so the value must not be left to a default.
