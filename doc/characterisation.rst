@@ -366,8 +366,8 @@ Results of the grid
 ~~~~~~~~~~~~~~~~~~~
 
 The grid was fitted with commit cd9cba5, by the two fit commands of ``make grid`` into build/grid. The second ran
-beside the last round of the first on 4 workers, so it was started by hand rather than by the target, with the same
-command line. ``make grid-signoff`` then judged the libraries with commit 04c3e42, which adds the left-out cells
+beside the last round of the first on 4 workers, so it ran as a command of its own, outside the target, with the
+same command line. ``make grid-signoff`` then judged the libraries with commit 04c3e42, which adds the left-out cells
 below. Both fits ran two rounds, one extension each, and no point failed to settle.
 
 ================================= ================ ================ ================
