@@ -334,6 +334,9 @@ The extended index adds 66 decks in a second round, 2 to 12 slew rows at each co
 93 to 159 decks. The clean-clone run of commit 2c9efa7 shared the machine's 8 cores with the grid run below, so its
 times are not comparable with the table. It took 34 min 21 s in all, 227 s of tcltest and 1817 s of
 characterisation, with 14,164.8 s of summed ngspice time over 1789.8 s of wall time, a scheduling ratio of 1.01.
+The clean-clone run of commit f1a1730 had the machine to itself. It took 17 min 24 s in all, 184 s of tcltest and
+847 s of characterisation, with 6497.6 s of summed ngspice time over 825.9 s of wall time, a ratio of 1.01, and
+ended in SIGNOFF PASS.
 
 Droop grid
 ----------
