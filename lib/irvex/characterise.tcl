@@ -333,6 +333,7 @@ proc ::irvex::characterise::run {build kit corners cells workers {refine 0}} {
     set deck_count 0
     set failed [dict create]
     set edges [dict create]
+    set active [lmap corner $corners {dict get $corner name}]
     set round 0
     while {[llength $decks] > 0} {
         incr deck_count [llength $decks]
@@ -344,9 +345,14 @@ proc ::irvex::characterise::run {build kit corners cells workers {refine 0}} {
         incr piece_count $pieces
 
         # Measure
+        # Only corners that ran decks in this round have new rows, so the others keep their tables.
         set decks {}
+        set extended {}
         foreach corner $corners {
             set name [dict get $corner name]
+            if {$name ni $active} {
+                continue
+            }
             set largest 0.0
             set last ""
             foreach cell $cells {
@@ -386,8 +392,12 @@ proc ::irvex::characterise::run {build kit corners cells workers {refine 0}} {
                 }
                 dict set plans $name $cell $plan
                 lappend decks {*}[decks $kit $corner $plan $first [expr {$round + 1}]]
+                if {$name ni $extended} {
+                    lappend extended $name
+                }
             }
         }
+        set active $extended
         incr round
     }
 
