@@ -10,6 +10,12 @@ SIGNOFF_sky130A := signoff/sky130-ci.toml
 LIMITS_sky130A := signoff/sky130-ci.limits.toml
 SAMPLE_sky130A := irvex_sky130A_tt_025C_1v80.lib
 
+# Alpha-power fit of the path cells, over the requirements' supplies and the kit's fit-only ones
+FIT_CELLS_sky130A := sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__inv_1
+FIT_TEMPS_sky130A := -40 125
+FIT_SUPPLIES_sky130A := 0.6 0.9 1.2 1.8
+FITS := $(BUILD)/fit/$(KIT)
+
 # Wall time of the characterisation against summed ngspice time over the workers plus one model load
 SCHEDULING_LIMIT := 1.3
 
@@ -27,7 +33,7 @@ define CHECK_STEP
 @printf '== %s took %s s\n' '$(1)' $$(( $$(date +%s) - $$(cat $(BUILD)/.step) ))
 endef
 
-.PHONY: lib fit merge side check test signoff samples map pending tools packages benchmark
+.PHONY: lib fit merge side check test signoff samples map pending tools packages benchmark alpha-power
 
 lib: tools fit merge
 
@@ -46,6 +52,10 @@ fit:
 
 merge:
 	$(IRVEX) merge -kit $(KIT) -corners {$(CORNERS_$(KIT))}
+
+alpha-power: tools
+	$(IRVEX) fit -kit $(KIT) -cells {$(FIT_CELLS_$(KIT))} -temps {$(FIT_TEMPS_$(KIT))} -vdd {$(FIT_SUPPLIES_$(KIT))} \
+	    -models alpha-power $(JOBS_OPTION)
 
 # The committed sample is rebuilt by every CI run; signoff's rebuilt check compares the two.
 samples: merge
@@ -75,7 +85,7 @@ endif
 
 pending:
 	$(IRVEX) pending signoff/pending -configuration $(SIGNOFF_$(KIT)) -kit $(KIT) -corners {$(CORNERS_$(KIT))} \
-	    -cells {$(CELLS_$(KIT)) $(LEFT_OUT_$(KIT))} $(if $(strip $(LEFT_OUT_$(KIT))),-report $(SIDE_REPORT))
+	    -cells {$(CELLS_$(KIT)) $(LEFT_OUT_$(KIT))} $(if $(strip $(LEFT_OUT_$(KIT))),-report $(SIDE_REPORT)) -fits $(FITS)
 
 test:
 	tclsh tests/all.tcl
@@ -90,6 +100,7 @@ check: tools packages
 	$(call CHECK_STEP,characterisation,lib)
 	$(call CHECK_STEP,benchmark,benchmark)
 	$(call CHECK_STEP,left-out cells,side)
+	$(call CHECK_STEP,alpha-power fit,alpha-power)
 	$(call CHECK_STEP,yosys map,map)
 	$(call CHECK_STEP,pending,pending)
 	$(call CHECK_STEP,signoff,signoff)
@@ -168,3 +179,15 @@ grid-signoff: tools packages
 	@tail -n 1 $(BUILD)/signoff-$(KIT)-grid.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || \
 	    { echo "grid signoff did not pass: $$(tail -n 1 $(BUILD)/signoff-$(KIT)-grid.txt)"; exit 1; }
 	$(IRVEX) histogram -kit $(KIT) -report $(GRID_REPORT) -out doc -run "make grid on commit $$(git describe --always --dirty)"
+
+# ALPHA-POWER FIT OF THE REQUIRED CELLS
+# The six required cells at the three temperatures of the grid. It takes about half an hour of ngspice on 8 cores,
+# so make check leaves it out. The pending check then judges the list's fit rows against this run alone.
+FIT_GRID_BUILD := $(BUILD)/fit-grid
+
+.PHONY: fit-grid
+
+fit-grid: tools
+	$(IRVEX) fit -kit $(KIT) -cells {$(REQUIRED_$(KIT))} -temps {$(GRID_TEMPS_$(KIT))} -vdd {$(GRID_SUPPLIES_$(KIT))} \
+	    -models alpha-power -build $(FIT_GRID_BUILD) $(JOBS_OPTION)
+	$(IRVEX) pending signoff/pending -fits $(FIT_GRID_BUILD)/fit/$(KIT)

@@ -63,3 +63,14 @@ dict set kit index_halvings {
     sky130_fd_sc_hd__inv_1 2
     sky130_fd_sc_hd__inv_8 2
 }
+
+# ALPHA-POWER FIT
+# -40 C keeps only 1.2 and 1.8 V of the requirements' grid above the pull-up threshold, so the fit adds two supplies
+# at every temperature. Neither is a Liberty corner.
+dict set kit fit_supplies {1.35 1.65}
+dict set kit unseen_supplies {1.05 1.5}
+dict set kit threshold_deck [file join $::irvex::root tests cases sky130_threshold.sp]
+dict set kit threshold_device pfet
+
+# The largest net of parity4 is an XOR output driving the next XOR's A pin, 3.84 fF in our tt_025C_1v80 library.
+dict set kit path_load 4e-15

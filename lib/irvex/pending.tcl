@@ -515,6 +515,12 @@ proc ::irvex::pending::judge_left_out {row part context} {
     if {![regexp {^[-+]?[0-9]+(\.[0-9]+)?\s*%} $reason]} {
         return [verdict $row fail "a left-out part gives its measured error first, as a number with %"]
     }
+    if {[string match */fit_* [file dirname $part]]} {
+        return [judge_fit_left_out $row $part $context]
+    }
+    if {![dict exists $context run] && [dict exists $context fits]} {
+        return [verdict $row ok "not judged, since only a fit was given"]
+    }
     if {![dict exists $context run]} {
         return [verdict $row fail "no run was given, so the part's absence cannot be judged"]
     }
@@ -562,6 +568,33 @@ proc ::irvex::pending::judge_left_out {row part context} {
         return [verdict $row fail "$fresh, and signoff passed the cell there: put it back into the library and remove the row"]
     }
     verdict $row ok $fresh
+}
+
+# Judging a left-out fit, CELL/fit_TEMPERATURE/ARC or CELL/fit_TEMPERATURE/supply_SUPPLY. A fit of a cell or
+# temperature that this run did not fit is judged by the run that does.
+proc ::irvex::pending::judge_fit_left_out {row part context} {
+    if {![dict exists $context fits]} {
+        return [verdict $row fail "no fit was given (-fits), so the fit's absence cannot be judged"]
+    }
+    set fits [dict get $context fits]
+    set fields [split $part /]
+    if {[llength $fields] != 3} {
+        return [verdict $row fail "$part is not CELL/fit_TEMPERATURE/ARC or CELL/fit_TEMPERATURE/supply_SUPPLY"]
+    }
+    lassign $fields cell label
+    if {$cell ni [dict get $fits cells] || $label ni [dict get $fits labels]} {
+        return [verdict $row ok "outside this run's fit"]
+    }
+    if {![dict exists $fits parts $part]} {
+        return [verdict $row fail "$part is not a fit of this run"]
+    }
+    if {[dict get $fits parts $part]} {
+        return [verdict $row fail "$part is written in build/fit, so it is not left out"]
+    }
+    if {![dict exists $fits left_out $part]} {
+        return [verdict $row ok "fit left out"]
+    }
+    verdict $row ok "fresh: [dict get $fits left_out $part message]"
 }
 
 # Judging a present row of another configuration. Signoff's run of that configuration judges its own rows, so
@@ -686,8 +719,17 @@ proc ::irvex::pending::judge_row {row context} {
 
 # Missing parts without rows
 proc ::irvex::pending::unlisted_parts {verdicts context} {
+    set missing {}
+    if {[dict exists $context fits]} {
+        set keys [lmap verdict $verdicts {dict get $verdict key}]
+        dict for {part present} [dict get $context fits parts] {
+            if {!$present && "irvex:left-out:$part" ni $keys} {
+                lappend missing $part
+            }
+        }
+    }
     if {![dict exists $context run]} {
-        return {}
+        return $missing
     }
     set run [dict get $context run]
     set name [expr {[dict exists $context configuration] ? [dict get $context configuration] : ""}]
@@ -699,7 +741,6 @@ proc ::irvex::pending::unlisted_parts {verdicts context} {
             lappend listed $part
         }
     }
-    set missing {}
     foreach corner [dict get $run corners] {
         foreach cell [dict get $run cells] {
             set present [expr {[dict exists $run libraries $corner] && [dict exists $run libraries $corner $cell]}]
@@ -711,13 +752,105 @@ proc ::irvex::pending::unlisted_parts {verdicts context} {
     return $missing
 }
 
-# Judging all rows
+# Judging all rows. The third list holds the written fits that miss the unseen-points gate.
 proc ::irvex::pending::judge {rows context} {
     if {![dict exists $context cases]} {
         dict set context cases [gate_cases [dict get $context tests]]
     }
     set verdicts [lmap row $rows {judge_row $row $context}]
-    list $verdicts [unlisted_parts $verdicts $context]
+    set misses [expr {[dict exists $context fits] ? [dict get $context fits misses] : {}}]
+    list $verdicts [unlisted_parts $verdicts $context] $misses
+}
+
+# UNSEEN-POINTS GATE
+
+# Fits a run expected, whether each is written, the written rows that miss the bound and the left-out ones' errors.
+# A supply counts as written where the cell has rows at that temperature on it. Where the cell has none there, its
+# arcs' rows leave it out, and its supplies need none.
+proc ::irvex::pending::fits {folder} {
+    set manifest [file join $folder manifest.tsv]
+    set parts [dict create]
+    set cells {}
+    set labels {}
+    set number 0
+    foreach line [split [::irvex::read_file $manifest] \n] {
+        incr number
+        if {$line eq ""} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 3 || ![string match fit_* [lindex $fields 1]]} {
+            ::irvex::fail PARSE "$manifest:$number: '$line' is not a cell, a fit temperature and an arc"
+        }
+        dict set parts [join $fields /] 0
+        if {[lindex $fields 0] ni $cells} {
+            lappend cells [lindex $fields 0]
+        }
+        if {[lindex $fields 1] ni $labels} {
+            lappend labels [lindex $fields 1]
+        }
+    }
+    if {[dict size $parts] == 0} {
+        ::irvex::fail PARSE "$manifest names no fit"
+    }
+    set misses {}
+    set left_out [dict create]
+    foreach cell $cells {
+        set path [file join $folder $cell.tsv]
+        if {![file exists $path]} {
+            continue
+        }
+        set written [dict create]
+        foreach row [::irvex::fit::read_rows $path] {
+            set label [::irvex::fit::temperature_label [dict get $row temperature]]
+            set part $cell/$label/[::irvex::fit::arc_name [dict get $row related] [dict get $row output] [dict get $row edge]]
+            if {[dict get $row cell] ne $cell || ![dict exists $parts $part]} {
+                ::irvex::fail PARSE "$path holds a fit of $part, which the run's manifest does not name"
+            }
+            dict set parts $part 1
+            dict lappend written $label {*}[dict get $row supplies]
+            if {[dict get $row unseen_share] > 1.0} {
+                lappend misses [format "the written fit %s at %s F has an unseen error of %s %%, %s of the bound, at %s V, %s s and %s F" $part \
+                    [dict get $row load] [dict get $row unseen_error] [dict get $row unseen_share] \
+                    [dict get $row unseen_vdd] [dict get $row unseen_slew] [dict get $row unseen_load]]
+            }
+        }
+        foreach part [dict keys $parts $cell/*/supply_*] {
+            lassign [split $part /] -> label supply
+            set vdd [string map {v .} [string range $supply 7 end]]
+            if {![dict exists $written $label] || [::irvex::measure::nearest [dict get $written $label] $vdd] >= 0} {
+                dict set parts $part 1
+            }
+        }
+        set path [file join $folder $cell.left_out]
+        if {![file exists $path]} {
+            continue
+        }
+        set number 0
+        foreach line [split [string trimright [::irvex::read_file $path] \n] \n] {
+            incr number
+            set fields [split $line \t]
+            if {[llength $fields] != 5} {
+                ::irvex::fail PARSE "$path:$number: a left-out fit is a temperature, an arc, a share, an error and a message"
+            }
+            lassign $fields label arc share error message
+            dict set left_out $cell/$label/$arc [dict create share $share error $error message $message]
+        }
+    }
+
+    # Nothing judged
+    foreach label $labels {
+        set arcs [lmap {part present} $parts {
+            if {![string match */$label/* $part] || [string match */supply_* $part] || !$present} {
+                continue
+            }
+            set part
+        }]
+        if {[llength $arcs] == 0} {
+            lappend misses "no fit at $label is written, so the gate judged no unseen point there"
+        }
+    }
+    dict create parts $parts misses $misses left_out $left_out cells $cells labels $labels
 }
 
 # Run of one kit
