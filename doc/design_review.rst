@@ -10,7 +10,10 @@ from the review of the change that added a21oi_2, mux2_1 and fa_1 and the kit co
 fa_1 and a21oi_2 and with made-up pending rows. Row 51 was found by a probe of fa_1 while that review ran. Rows 52
 to 61 come from the review of the change that extends the input slews per corner, carries windows within a slew row,
 leaves failed cells out of the merge and adds the droop grid and its histograms. That review read the code of commits
-86e63d1 and cd9cba5 and the fa_1 logs of a first grid run that was stopped for it, and ran no simulation.
+86e63d1 and cd9cba5 and the fa_1 logs of a first grid run that was stopped for it, and ran no simulation. Rows 62
+to 73 come from the review of the alpha-power fit's design before it was built. That review read the design, the
+requirements and the first draft of lib/irvex/fit.tcl and alpha.tcl, and ran no simulation. Its estimates in row 62
+were replaced by the runs named there.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
 that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
@@ -413,3 +416,77 @@ signoff/pending row that keeps it open.
      - minor
      - Each line names its round. A reporter that fails still stops the pool with running children, which we left.
      - tests/pool.test (pool-1.3, 1.4)
+   * - 62
+     - The draft fitted a Vth and alpha for every arc and load, where the requirements' command and its issue ask for
+       one Vth and alpha per cell and temperature, with K1 and K2 per input. The extra freedom hid how far the asked
+       model misses.
+     - serious
+     - One Vth and alpha per cell and temperature, shared by all its arcs and loads, with K1 and K2 per arc and load.
+       The shared fit misses where one pair must follow both the pull-up and the pull-down edge. The alpha-power fit
+       note gives the measured misses (section "Results").
+     - tests/alpha.test (alpha-1.x), the fit of make check
+   * - 63
+     - A dropped supply left no row, so a fit narrowed from 0.9 to 1.35 V passed CI with its range unnoted.
+     - serious
+     - Each dropped supply is a part of the run, CELL/fit_TEMPERATURE/supply_SUPPLY, that stands on the list with the
+       error of the fit that dropped it, and the pending check fails while it is absent with no row.
+     - tests/pending.test (section FIT ROWS), tests/fit.test (fit-8.x)
+   * - 64
+     - No unseen point lay at T_n between two fitted loads, which is the point the noise model reads, and no point
+       tested the slew alone at a fitted load.
+     - serious
+     - The unseen decks run 1, 1.5, 2.5, 3.5 and 4 T_n at the fitted loads and the midpoints between them, and every
+       point counts unless its supply, slew and load are all fitted ones.
+     - tests/fit.test (fit-6.x)
+   * - 65
+     - The gate could never fail CI, because every miss became a left-out row. A temperature whose arcs all missed
+       would pass after judging nothing.
+     - serious
+     - The pending check fails when a fit temperature has no written arc.
+     - tests/fit.test (gate cases fit-11.x)
+   * - 66
+     - Levenberg-Marquardt clamped its joint step at a bound, so a case just past a bound crawled to the iteration
+       limit instead of ending on the bound. The normal matrix of Vth and alpha was never checked.
+     - moderate
+     - A parameter on its bound with its descent pointing outward is held while the other moves, and a singular
+       normal matrix of Vth and alpha fails as FIT_SINGULAR. A fit that converges within the limit passes, so the
+       count may reach the limit on the converging step.
+     - tests/alpha.test (alpha-2.5 and alpha-2.9 failed before the hold)
+   * - 67
+     - A miss could mean a training miss or an unseen miss, and the two give different supply ranges.
+     - moderate
+     - Only training points and named failures drop a supply. Unseen points judge the result and never choose it.
+     - doc/fit.rst, section "Design"
+   * - 68
+     - A fit that failed by name had no error to give first on its pending row.
+     - moderate
+     - A named failure keeps the values the fit ended with, and its row gives their worst training error.
+     - tests/fit.test (fit-7.x)
+   * - 69
+     - A row for a fit outside the CI sample was undecided in CI.
+     - moderate
+     - In CI such a row is accepted as outside the run. make fit-grid judges it against its own fit.
+     - tests/pending.test (section FIT ROWS)
+   * - 70
+     - The fit takes the slowest side state at each point, which makes T_s and so the filtered noise larger than the
+       state the path plays, and the maximum over states can bend where two states cross.
+     - moderate
+     - None in this release. It matches our Liberty tables, and the noise model that reads T_s is not built yet.
+     - not covered yet, irvex:noise:command
+   * - 71
+     - The fitter had no tests of its limits, its worst picks or its inputs.
+     - serious
+     - tests/alpha.test and tests/fit.test cover each limit from both sides, each worst pick in both orders, and
+       missing and garbled inputs.
+     - tests/alpha.test, tests/fit.test
+   * - 72
+     - Least squares minimise the RMS share, while the gate bounds the worst share.
+     - minor
+     - None. We keep plain least squares as the requirements' fitter, and the note says so.
+     - doc/fit.rst, section "Design"
+   * - 73
+     - The slew convention of t_in and the source of the path load were not stated.
+     - minor
+     - t_in is the Liberty slew with the kit's thresholds and derate. The path load is a kit value with its source in
+       a comment, and the fit prints it.
+     - doc/fit.rst, section "Design"

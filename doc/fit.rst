@@ -1,53 +1,134 @@
 Alpha-power fit
 ===============
 
-The alpha-power fit of irvex fit is not built in this release, which characterises cells and writes their Liberty
-only. This note gives the fit's design and the supply rules that sky130A needs at every temperature of the
-requirements' grid.
-
-Design
-------
-
-For each arc (input and output edge), temperature and load we fit the delay model of equation (3) in "Analysis of
-probability and energy of nanometre CMOS circuits in presence of noise",
+``irvex fit`` fits the delay model of equation (3) in "Analysis of probability and energy of nanometre CMOS circuits
+in presence of noise" to our own ngspice runs,
 
 ::
 
    T_s = K1 * t_in + K2 * V_dd / (V_dd - Vth)^alpha
 
-with t_in the input transition. The noise model reads T_s at t_in = T_n, so the fit covers only that region.
+with t_in the input transition. The noise model reads T_s at t_in = T_n (10 ps), the noise sample period of the
+requirements' noise command, and at a path instance's load. This note gives the design, the supply rules that
+sky130A needs and the measured results.
 
-- Input transitions run from T_n to 4 T_n, and the index gains a point at T_n.
-- Loads run over every index point up to the largest load that a path instance drives.
-- Supplies are those of the temperature that lie above the pull-up threshold.
-- Vth and alpha come from a count-limited grid search followed by Levenberg-Marquardt. K1 and K2 are solved by
-  linear least squares at each step.
-- The fit starts from every supply and drops the lowest while it misses, down to three supplies. A temperature
-  with fewer than three supplies is refused with a named error, because Vth and alpha are not determined by one or
-  two.
+Design
+------
 
-A fit fails, and nothing is written for it, when the iteration count reaches its limit, when Vth or alpha lies on a
-bound, when the normal matrix is singular or when any K is negative. The bounds are:
+Vth and alpha are fitted once per cell and temperature, as the requirements' ``irvex fit`` command asks. K1 and K2
+are fitted per arc and load, where an arc is a related pin, an output and an output edge. All of a cell's arcs and
+loads at one temperature therefore form one fit, with one pair of constants for each arc and load.
 
-========= ================================== =====
-parameter lower                              upper
-========= ================================== =====
-Vth       0.05 V                             0.95 of the lowest fitted supply
-alpha     1.0                                3.0
-========= ================================== =====
+- **Slews.** The fit uses 1, 2, 3 and 4 T_n. t_in is the input slew as the kit's Liberty measures it (20 to 80 % on
+  sky130A, with its derate), the same convention as our tables.
+- **Loads.** Every point of the cell's own load index (the kit's index, split as for its Liberty) up to and
+  including the first at or above the path load. The path load is 4 fF in the kit file, since the largest net of
+  parity4 is an XOR output driving the next XOR's A pin, 3.84 fF in our tt_025C_1v80 library.
+- **Supplies.** Those of the temperature that lie above the pull-up threshold, from the requirements' grid and the
+  kit's fit-only supplies (section "Fit-only supplies").
+- **Delay.** A point's delay is that of the slowest side state, as in our Liberty tables.
+- **Decks.** The arc deck of the Liberty characterisation, with its windows and measures. At each fitted supply one
+  deck per related pin and output runs the fit points, and at every supply a second one runs the unseen points.
 
-The fit is held to points that it never saw. We run the cells directly at supplies, slews and loads between the
-fitted ones, and the worst error of the fitted T_s must lie within the specification's bound of 5 % or 2 ps,
-whichever is larger. An arc, temperature and supply range whose fit misses is left out of build/fit and stands on
-signoff/pending by name with its worst error. build/fit/KIT/CELL.tsv holds one row for each fit.
+The fitter first searches a fixed grid of 24 Vth by 21 alpha values inside the bounds, then runs Levenberg-Marquardt
+on Vth and alpha from the best grid point. At every evaluation K1 and K2 of each arc and load are solved by weighted
+linear least squares. Each residual is the point's error over max(5 % of its delay, 2 ps), the specification's bound,
+so the least squares weigh every point as the bound does. The pass mark is the worst point, which least squares do
+not minimise, and we keep plain least squares.
+
+A fit fails, and nothing is written for it, in these cases:
+
+============================== ===================================================================
+error                          when
+============================== ===================================================================
+FIT_ITERATIONS                 200 iterations pass without convergence
+FIT_BOUND                      Vth or alpha ends within 1e-6 of its range from a bound
+FIT_SINGULAR                   the normal matrix of an arc's K1 and K2, or of Vth and alpha, is singular
+FIT_NEGATIVE                   any K1 or K2 is negative
+FIT_SUPPLIES                   fewer than three supplies lie above the threshold (an error of the run)
+============================== ===================================================================
+
+The bounds are 0.05 V to 0.95 of the lowest fitted supply for Vth, and 1.0 to 3.0 for alpha. A parameter that
+reaches a bound with its descent pointing outward is held there while the other moves. Without this the joint step
+was clamped each time and the free parameter crawled until the iteration limit, so a case just past a bound ended as
+FIT_ITERATIONS.
+
+The fit starts from every supply and drops the lowest while it fails or while its worst training point lies outside
+the bound, down to three supplies. Unseen points never choose the supplies. Each dropped supply is a part of the run
+that is left out and stands on signoff/pending with the error of the fit that dropped it.
+
+Unseen points
+-------------
+
+Each cell and temperature is held to direct ngspice runs at points the fit never saw.
+
+- Supplies run from the lowest to the highest fitted one, with the kit's unseen supplies 1.05 V and 1.5 V where they
+  lie between them.
+- Slews are 1, 1.5, 2.5, 3.5 and 4 T_n. Loads are the fitted ones and the midpoints between them.
+- A point counts unless its supply, slew and load are all fitted ones. T_n at a midpoint load is the point that the
+  noise model reads.
+- Between two fitted loads, T_s is interpolated linearly in the load from the two loads' fits, as the noise model
+  reads it. Such a point counts for both loads.
+
+The worst error of T_s over an arc's unseen points must lie within 5 % or 2 ps, whichever is larger. This is an
+accuracy gate. An arc whose worst training or unseen point misses is left out of build/fit/KIT/CELL.tsv and stands on
+signoff/pending as ``irvex:left-out:CELL/fit_TEMPERATURE/ARC`` with its error first, such as
+``sky130_fd_sc_hd__inv_1/fit_hot/A-Y_fall``. A dropped supply stands as ``CELL/fit_TEMPERATURE/supply_SUPPLY``.
+
+make check holds the fit to the gate with ``irvex pending -fits build/fit/KIT``, which fails on:
+
+- a written row whose worst unseen error exceeds the bound;
+- a fit temperature with no written arc at all, where the gate judged nothing;
+- an arc or supply of the run that is neither written nor on the list;
+- a row on the list for an arc or supply that is written.
+
+A row for a cell or temperature that the run did not fit is judged by ``make fit-grid``, which runs the same check on
+its own fit.
+
+Output
+------
+
+build/fit/KIT/CELL.tsv holds one row for each arc and load that passed.
+
+================= =============================================================
+column            content
+================= =============================================================
+cell              the cell
+related, output   the arc's related pin and output
+edge              the output edge, rise or fall
+temperature       degrees C
+load              F
+vth, alpha        the cell's Vth (V) and alpha at that temperature
+k1, k2            the arc's and load's K1 and K2 (s V^(alpha - 1))
+supplies          the fitted supplies, comma separated
+iterations        Levenberg-Marquardt iterations of the cell's fit
+rms_share         RMS training error of the cell's fit, as a share of the bound
+training_share    worst training error of this arc and load, as a share of the bound
+unseen_error      worst unseen error of this arc and load in %, signed
+unseen_share      the same as a share of the bound
+unseen_vdd        supply of that point (V)
+unseen_slew       slew of that point (s)
+unseen_load       load of that point (F)
+================= =============================================================
+
+CELL.left_out holds each left-out arc and supply with its share, its error in % and its message, and manifest.tsv
+holds every arc and supply that the run fitted. ``irvex fit`` prints the thresholds and supplies of each
+temperature, then per cell a line with the count of written fits and the worst unseen error, a line per temperature
+with Vth and alpha, and a line per left-out part.
 
 Pull-up threshold
 -----------------
 
 The sky130_fd_sc_hd pull-up devices are sky130_fd_pr__pfet_01v8_hvt. We take the threshold as the gate-source
 voltage at which the drain current is 100 nA times W/L, with the bulk tied to the source. A supply counts as above
-the threshold when it exceeds the threshold measured with the drain-source voltage equal to that supply. The table
-also gives the linear-region threshold at 50 mV, which is about 0.89 V at 27 C.
+the threshold when it exceeds the threshold measured with the drain-source voltage equal to that supply.
+
+``irvex fit`` runs tests/cases/sky130_threshold.sp at each temperature of the fit, with its ``.temp`` line and its list
+of drain-source voltages set to the run's, and reads the pfet lines. No threshold is kept in the code. The table
+below comes from the same deck as it stands, with ``.temp`` set to each temperature, and also gives the
+linear-region threshold at 50 mV::
+
+   OMP_NUM_THREADS=1 ngspice -b tests/cases/sky130_threshold.sp
 
 ===================== ====== ====== ====== ====== ====== ====== ======
 \|Vds\| (V)           0.05   0.6    0.9    1.2    1.35   1.65   1.8
@@ -60,21 +141,15 @@ nfet_01v8, 27 C       0.693  0.640  0.626  0.615  0.610  0.602  0.598
 nfet_01v8, 125 C      0.632  0.571  0.555  0.543  0.537  0.527  0.523
 ===================== ====== ====== ====== ====== ====== ====== ======
 
-All values are \|Vgs\| in volts for W 1 um and L 0.15 um on typical devices. They come from a single-device ngspice
-run of tests/cases/sky130_threshold.sp, with ``.temp`` set to each temperature::
-
-   OMP_NUM_THREADS=1 ngspice -b tests/cases/sky130_threshold.sp
-
-Comparing every supply with the 50 mV threshold instead gives the same lists below.
+All values are \|Vgs\| in volts for W 1 um and L 0.15 um on typical devices.
 
 Fit-only supplies
 -----------------
 
 The requirements' grid is -40, 27 and 125 C at 0.6, 0.9, 1.2 and 1.8 V. On that grid, -40 C keeps only two supplies
 above the pull-up threshold, so every cell would be refused there. At 27 C and 125 C exactly three remain, so the
-fitter could never drop a supply after a miss.
-
-The sky130A kit file therefore adds 1.35 V and 1.65 V to the fit grid at every temperature.
+fitter could never drop a supply after a miss. The sky130A kit file therefore adds 1.35 V and 1.65 V to the fit at
+every temperature.
 
 ============ ================================== ==========================================
 temp (C)     grid supplies above the threshold  with the fit-only supplies
@@ -84,32 +159,7 @@ temp (C)     grid supplies above the threshold  with the fit-only supplies
 125          0.9, 1.2, 1.8                      0.9, 1.2, 1.35, 1.65, 1.8
 ============ ================================== ==========================================
 
-The lowest supply is the marginal one. At 27 C, 0.9 V clears the threshold by 92 mV at 0.9 V drain bias and by only
-7 mV at 50 mV. At 125 C, 0.6 V falls 11 mV short, so it stays out of the fit.
-
-- The fit-only supplies are characterised over the fit's slews and loads only. They are not Liberty corners, so the
-  locked signoff corners do not change.
-- They are never used as unseen points. The unseen supplies stay 1.05 V and 1.5 V, and an unseen supply counts only
-  where it lies between two fitted supplies. At -40 C that leaves 1.5 V, because 1.05 V lies below the lowest fitted
-  supply of 1.2 V.
-- irvex fit decides which supplies are above the threshold from the same DC run at each temperature, not from
-  figures kept in the code.
-- The -vdd list of the command sets the Liberty corners. The fit-only supplies come from the kit file and are added
-  to it for the fit.
-
-CI
---
-
-The CI sample fits the path cells (xor2_1 and inv_1) at 125 C on 0.9, 1.2, 1.35, 1.65 and 1.8 V, and at -40 C on
-1.2, 1.35, 1.65 and 1.8 V, with the unseen supplies between them. A refusal for too few supplies is an error of the
-run and never a pending row, so CI fails when a temperature of the sample cannot be fitted.
-
-At -40 C and 1.2 V the cells switch in nanoseconds. tests/cases/fa1_settle.sp, the deck behind the delay table of
-"irvex noise" (section "Corner"), run with ``.temp`` -40 and ``vdd`` 1.2, gives 0.18 to 1.57 ns for xor2_1 A to X and
-0.70 to 2.12 ns for fa_1 from A, each with a 10 fF load. The -40 C transients therefore cost about as much as the
-125 C ones.
-
-We allow the fit and its unseen points at -40 C and 125 C 2 minutes of CI wall time on 8 cores. This is an estimate,
-scaled from the summed ngspice time of the five-cell CI sample of the first landing (1011 s over 3 corners), a run
-that is not kept. The -40 C fit has four fitted supplies and one unseen supply against five and two at 125 C, so we
-expect it to take less time than the 125 C fit. make check prints the measured time.
+- The fit-only supplies are not Liberty corners, so the locked signoff corners do not change.
+- They are never unseen points. An unseen supply counts only between two fitted supplies, so at -40 C only 1.5 V
+  remains, because 1.05 V lies below the lowest fitted supply of 1.2 V.
+- The -vdd list of the command sets the Liberty corners, and the fit adds the kit's fit-only supplies to it.

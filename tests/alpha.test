@@ -49,6 +49,22 @@ test alpha-1.2 {a second synthetic set is recovered} -body {
     missed [::irvex::alpha::fit [synthetic 0.6 1.8 0.4 8e-12]] 0.6 1.8 0.4 8e-12
 } -result {}
 
+test alpha-1.3 {two groups sharing Vth and alpha keep their own K1 and K2} -body {
+    set points {}
+    foreach {group k1 k2} {A-X_rise@0 0.25 12e-12 A-X_fall@1 0.6 5e-12} {
+        foreach point [synthetic 0.42 1.35 $k1 $k2] {
+            lappend points [list {*}$point $group]
+        }
+    }
+    set fit [::irvex::alpha::fit $points]
+    set result [missed [dict merge $fit {k1 0.25 k2 12e-12}] 0.42 1.35 0.25 12e-12]
+    foreach {group k1 k2} {A-X_rise@0 0.25 12e-12 A-X_fall@1 0.6 5e-12} {
+        lassign [dict get $fit groups $group] fitted_k1 fitted_k2
+        lappend result [expr {abs($fitted_k1 - $k1) < 1e-3 * $k1 && abs($fitted_k2 - $k2) < 1e-3 * $k2}]
+    }
+    list $result [dict exists $fit k1]
+} -result {{1 1} 0}
+
 # BOUNDS
 
 # Margins are 1 % of each range: Vth 0.05 to 0.855 V (0.95 of 0.9 V), alpha 1 to 3.

@@ -118,5 +118,25 @@ test cli-3.2 {the grid target writes the histograms when signoff is open or pass
     list [grid_signoff "SIGNOFF OPEN"] [grid_signoff "SIGNOFF PASS"]
 } -result {{0 1} {0 1}}
 
+# ALPHA-POWER FIT ARGUMENTS
+
+test cli-5.1 {an unknown model exits non-zero} -body {
+    irvex fit -kit sky130A -cells sky130_fd_sc_hd__inv_1 -temps 27 -vdd {1.2 1.8} -models {liberty alpha} -build $build
+} -result {1 {irvex: -models entry 'alpha' is neither liberty nor alpha-power}}
+
+test cli-5.2 {the alpha-power fit with corners exits non-zero} -body {
+    irvex fit -kit sky130A -cells sky130_fd_sc_hd__inv_1 -temps 27 -vdd {1.2 1.8} -corners tt_025C_1v80 -models alpha-power \
+        -build $build
+} -result {1 {irvex: the alpha-power fit spans the supplies of a temperature, so it takes -temps and -vdd, not -corners}}
+
+test cli-5.3 {the alpha-power fit without temperatures exits non-zero} -body {
+    list [irvex fit -kit sky130A -cells sky130_fd_sc_hd__inv_1 -vdd {1.2 1.8} -models alpha-power -build $build] \
+        [irvex fit -kit sky130A -cells sky130_fd_sc_hd__inv_1 -corners tt_025C_1v80 -models alpha-power -build $build]
+} -match glob -result {{1 {irvex: *-temps and -vdd*}} {1 {irvex: the alpha-power fit takes -temps and -vdd}}}
+
+test cli-5.4 {bad fit models write nothing} -body {
+    glob -nocomplain -directory $build *
+} -result {}
+
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -515,5 +515,63 @@ test pending-9.4 {a garbled, unclosed, looping or incomplete configuration fails
     }
 } -result {{irvex: unclosed.toml:2: the value of cells is not closed} {irvex: string.toml:1: a string is not closed on its line} {irvex: trailing.toml:1: the value of name is followed by '"grid"'} {irvex: twice.toml:3: name is set twice in one [[corner]]} {irvex: nameless.toml: a [[corner]] has no name} {irvex: loop.toml includes itself} {irvex: lost.toml includes nokit.limits.toml, which is not there}}
 
+# FIT ROWS
+
+set fit_run [file join $::irvex::root tests cases fit run]
+
+proc with_fits {context {folder ""}} {
+    dict set context fits [::irvex::pending::fits [expr {$folder eq "" ? $::fit_run : $folder}]]
+    return $context
+}
+
+test pending-10.1 {a left-out fit of an absent part stands with its fresh error} -body {
+    set row "irvex:left-out:$inverter/fit_cold/A-Y_fall  -24.04 % at 1.8 V and 10 ps\n"
+    list [judge $row [with_fits [context]]] [message $row [with_fits [context]]]
+} -result {ok {fresh: worst training error -24.04 % (2.84 of the bound) at 1.8 V and 10 ps on 1.35, 1.65, 1.8 V}}
+
+test pending-10.2 {a left-out fit of a written part fails} -body {
+    set row "irvex:left-out:$inverter/fit_hot/A-Y_rise  -4.5 %\n"
+    list [judge $row [with_fits [context]]] [message $row [with_fits [context]]]
+} -result {fail {sky130_fd_sc_hd__inv_1/fit_hot/A-Y_rise is written in build/fit, so it is not left out}}
+
+test pending-10.3 {a left-out fit without its error as a number fails} -body {
+    judge "irvex:left-out:$inverter/fit_cold/A-Y_fall  misses at 1.8 V\n" [with_fits [context]]
+} -result fail
+
+test pending-10.4 {a left-out fit of a cell or temperature outside the run's fit stands} -body {
+    set text "irvex:left-out:$nand/fit_cold/A-Y_rise  7 %\nirvex:left-out:$inverter/fit_room/A-Y_rise  7 %\n"
+    list [judge $text [with_fits [context]]] [messages $text [with_fits [context]]]
+} -result {{ok ok} {{outside this run's fit} {outside this run's fit}}}
+
+test pending-10.5 {a left-out fit of an arc the cell does not have fails} -body {
+    set row "irvex:left-out:$inverter/fit_cold/B-Y_rise  7 %\n"
+    list [judge $row [with_fits [context]]] [message $row [with_fits [context]]]
+} -result {fail {sky130_fd_sc_hd__inv_1/fit_cold/B-Y_rise is not a fit of this run}}
+
+test pending-10.6 {an absent fit with no row is missing} -body {
+    missing "irvex:left-out:$inverter/fit_cold/A-Y_fall  -24.04 %\n" [with_fits [context]]
+} -result {sky130_fd_sc_hd__inv_1/fit_cold/supply_1v2 sky130_fd_sc_hd__inv_1/fit_hot/A-Y_fall sky130_fd_sc_hd__inv_1/fit_hot/supply_0v9 sky130_fd_sc_hd__inv_1/fit_hot/supply_1v2}
+
+test pending-10.7 {a supply is written where the cell has rows on it at that temperature} -body {
+    judge "irvex:left-out:$inverter/fit_cold/supply_1v35  4 %\nirvex:left-out:$inverter/fit_cold/supply_1v2  -32.04 %\n" [with_fits [context]]
+} -result {fail ok}
+
+# The rows at 125 C are dropped, so fit_hot has none.
+test pending-10.8 {a supply needs no row where the cell has no row at that temperature} -body {
+    set folder [makeDirectory fit_cold_only]
+    foreach file [list manifest.tsv $inverter.left_out] {
+        file copy -force [file join $fit_run $file] $folder
+    }
+    set lines [split [::irvex::read_file [file join $fit_run $inverter.tsv]] \n]
+    ::irvex::write_file [file join $folder $inverter.tsv] [join [lrange $lines 0 1] \n]\n
+    set rows "irvex:left-out:$inverter/fit_cold/A-Y_fall  -24.04 %\nirvex:left-out:$inverter/fit_cold/supply_1v2  -32.04 %\n"
+    missing $rows [with_fits [context] $folder]
+} -result {sky130_fd_sc_hd__inv_1/fit_hot/A-Y_rise sky130_fd_sc_hd__inv_1/fit_hot/A-Y_fall}
+
+test pending-10.9 {a left-out library part with only a fit given is not judged} -body {
+    set row "irvex:left-out:$nor/cold_1v2  6 %\n"
+    list [judge $row [with_fits [context]]] [message $row [with_fits [context]]]
+} -result {ok {not judged, since only a fit was given}}
+
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -53,7 +53,7 @@ proc ::irvex::fit::arc_name {related output edge} {
 proc ::irvex::fit::threshold_deck {kit temp supplies} {
     set path [dict get $kit threshold_deck]
     set text [::irvex::read_file $path]
-    if {[regsub -line -all {^\.temp\s+\S+\s*$} $text ".temp $temp" text] != 1} {
+    if {[regsub -line -all {^\.temp[ \t]+\S+[ \t]*$} $text ".temp $temp" text] != 1} {
         ::irvex::fail DECK "$path holds no single .temp line to set the temperature on"
     }
     set list [join [lmap value $supplies {::irvex::deck::number $value}]]

@@ -9,7 +9,7 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 | command | what it does |
 |---|---|
 | `make lib KIT=sky130A` | the main job: characterises the CI sample and merges one library per corner into build/lib/KIT/CORNER/ |
-| `make check` | the tests: tcltest, a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, a Yosys map of tests/cases/parity4.v onto every library written, the pending check and `signoff run` |
+| `make check` | the tests: tcltest, a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, the alpha-power fit of the path cells, a Yosys map of tests/cases/parity4.v onto every library written, the pending check and `signoff run` |
 
 The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1, nor3_4, a21oi_2, mux2_1 and fa_1 at tt_025C_1v80, hot_1v2 and cold_1v2. lib/samples/ holds its tt_025C_1v80 library, which `make samples` rebuilds and signoff compares with every fresh build.
 
@@ -20,6 +20,7 @@ Both run as they are on a fresh machine of this project's kind, whose image carr
 ```
 bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1} -corners {tt_025C_1v80 hot_1v2}
 bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__inv_1} -temps {-40 125} -vdd {1.2 1.8}
+bin/irvex fit -kit sky130A -cells {sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__inv_1} -temps {-40 125} -vdd {0.6 0.9 1.2 1.8} -models alpha-power
 bin/irvex merge -kit sky130A
 bin/irvex benchmark -kit sky130A -limit 1.3
 bin/irvex pending signoff/pending -configuration signoff/sky130-ci.toml -kit sky130A -corners {tt_025C_1v80 hot_1v2 cold_1v2} -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4}
@@ -30,7 +31,9 @@ bin/irvex histogram -kit sky130A -report build/signoff/sky130/report.json -out d
 
 `irvex fit` plans its decks before it runs them. An arc deck covers one related pin and one output. A deck with more transients than its share of the run (all transients over the workers, each counted by its cell's weight in the kit file) is split into pieces by input-slew rows, and the pieces run longest first. It prints a line as each deck ends, with the count done of the round's total. At each corner it extends the input slews past the kit's index until they reach every output slew of the run's cells, in further rounds of decks that cover the new rows only. At the end the command prints the summed ngspice time, the wall time and the scheduling ratio, which is the wall time over the summed time per worker plus one model load. `irvex benchmark` holds the last fit's ratio to a limit, and `make check` fails when it exceeds the limit set in the Makefile (`SCHEDULING_LIMIT`).
 
-`make grid` runs the requirements' first command, the six required cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) over the droop grid of -40, 27 and 125 C by 0.6, 0.9, 1.2 and 1.8 V, then the same cells at hot150_1v8 (model extrapolation), tt_025C_1v80 and ff_n40C_1v95, all under build/grid. It merges them, runs `signoff run signoff/sky130.toml`, which judges every corner of the full specification, and writes the error histograms of doc/ with `irvex histogram`. A cell that fails its fit is left out of that corner's library and printed. ss_100C_1v60 is left out of that configuration while its median error against the kit's tables misses the bound (characterisation note, section "Droop grid"). The target takes hours and runs outside `make check`.
+With `-temps` and `-vdd` the command also fits the alpha-power delay of equation (3) in "Analysis of probability and energy of nanometre CMOS circuits in presence of noise", T_s = K1 t_in + K2 Vdd / (Vdd - Vth)^alpha, with Vth and alpha per cell and temperature and K1 and K2 per arc and load. `-models` picks what is built, `liberty`, `alpha-power` or both, and `-models alpha-power` runs the fit alone. The fit finds the supplies above the pull-up threshold with a DC run at each temperature, adds the kit's fit-only supplies (1.35 and 1.65 V on sky130A), and holds every fit to direct runs at supplies, slews and loads that it never saw. It writes build/fit/KIT/CELL.tsv, a row for each arc and load that passed, and prints a line per cell. The design and the results are in the alpha-power fit note (doc/fit.rst). `make check` fits xor2_1 and inv_1 at -40 and 125 C (`make alpha-power`), and `make fit-grid` fits the six required cells at -40, 27 and 125 C outside `make check`.
+
+`make grid` runs the requirements' first command, the six required cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) over the droop grid of -40, 27 and 125 C by 0.6, 0.9, 1.2 and 1.8 V, then the same cells at hot150_1v8 (model extrapolation), tt_025C_1v80 and ff_n40C_1v95, all under build/grid. That command fits the alpha-power delay of those cells too, into build/grid/fit. It merges the libraries, runs `signoff run signoff/sky130.toml`, which judges every corner of the full specification, and writes the error histograms of doc/ with `irvex histogram`. A cell that fails its fit is left out of that corner's library and printed. ss_100C_1v60 is left out of that configuration while its median error against the kit's tables misses the bound (characterisation note, section "Droop grid"). The target takes hours and runs outside `make check`.
 
 Three studies run outside `make check`. `make index-study` characterises the CI sample on an index split once more than the written one (`irvex fit -refine 1`) and runs `irvex index`, which interpolates the written index at the new points against the arcs bound. `make hold-study` runs `irvex hold`, which plays one point of nor3_4, xor2_1, a21oi_2 and fa_1 per corner from the DC point and after holds of 1, 10 and 100 ns, beside the written library. `make history-study` runs `irvex history` on the sign-off bench's decks that the last `make check` left, and fails unless every edge there starts from the DC point as ours do. Their figures are in the characterisation note (sections "Index" and "History before each edge").
 
@@ -51,6 +54,7 @@ signoff/pending lists every part of the requirements that is not built yet and e
 - a left-out part that is in its merged library, that gives no measured error, or that signoff now passes in the side build;
 - a cell and corner of the run that is missing from its merged library with no row that leaves it out;
 - a present row of another configuration (`-configuration` names the run's own) that does not fit that configuration's file: a corner there without a lib stands only as "not built yet", and a cell row gives its measured error at a corner with a lib;
+- a fit of the alpha-power run (`-fits build/fit/KIT`) whose written row misses the bound at its unseen points, a fit temperature with no written arc, an arc or supply of that run that is neither written nor listed as irvex:left-out:CELL/fit_TEMPERATURE/ARC or CELL/fit_TEMPERATURE/supply_SUPPLY, and a listed one that is written;
 - a row of ours that neither says "not built yet", starts with "tool:", nor has the form irvex:left-out:CELL/CORNER[/ARC].
 
 A tcltest case that implements a gate carries `-constraints gate`, and its file sets `testConstraint gate 1`. A cell of the CI sample whose model misses goes into `LEFT_OUT_KIT` in the Makefile and onto the list as irvex:left-out:CELL/CORNER with its error. `make side` still characterises it under build/side and runs `signoff run --only arcs` on it there, and the pending check prints that fresh error beside its row.
@@ -59,4 +63,5 @@ A tcltest case that implements a gate carries `-constraints gate`, and its file 
 
 - doc/characterisation.rst: decks, windows, index and the measured results
 - doc/design_review.rst: the review findings with their fixes and covering tests
-- doc/fit.rst and doc/noise.rst: the design of the parts not built yet
+- doc/fit.rst: the alpha-power fit, its supplies and its measured results
+- doc/noise.rst: the design of the noise model, not built yet
