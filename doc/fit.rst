@@ -57,6 +57,14 @@ The fit starts from every supply and drops the lowest while it fails or while it
 the bound, down to three supplies. Unseen points never choose the supplies. Each dropped supply is a part of the run
 that is left out and stands on signoff/pending with the error of the fit that dropped it.
 
+An arc whose K1 or K2 comes out negative at any load is left out of its cell's fit, and the cell is fitted again
+without it, from every supply, while another arc remains. A negative K1 is a delay that falls as the input slows,
+which equation (3) cannot follow. In the make fit-grid run on commit 5ced919, before this rule, every negative K was
+a K1, and all but one lay at the smallest load. Without this rule one such arc at one load left every arc of the
+cell out, as it did for fa_1 at all three temperatures. The left-out arc stands on signoff/pending with the error of
+the fit that left it out. The last arc is never taken out, so a cell whose arcs are all negative fails as a whole
+with FIT_NEGATIVE.
+
 Unseen points
 -------------
 

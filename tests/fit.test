@@ -247,6 +247,57 @@ test fit-8.1 {each dropped supply comes with the attempt that dropped it} -body 
     list [::irvex::fit::dropped $outcome] [::irvex::fit::dropped [dict create supplies {1.35 1.65 1.8} attempts [lrange $attempts 2 2]]]
 } -result {{{0.9 {status fail code FIT_MISS message {worst training point +25.33 %} supplies {0.9 1.2 1.35 1.65 1.8}}} {1.2 {status fail code FIT_NEGATIVE message {K1 of A-Y_fall@0 is negative} supplies {1.2 1.35 1.65 1.8}}}} {}}
 
+# Points of one arc at one load from equation (3) with Vth 0.42 V and alpha 1.35
+proc arc_points {group k1 k2} {
+    set points {}
+    foreach vdd {0.9 1.2 1.35 1.65 1.8} {
+        foreach slew {1e-11 2e-11 3e-11 4e-11} {
+            lappend points [list $vdd $slew [expr {$k1 * $slew + $k2 * $vdd / pow($vdd - 0.42, 1.35)}] $group]
+        }
+    }
+    return $points
+}
+
+set slowing [concat [arc_points A-Y_rise@0 0.25 1.2e-11] [arc_points A-Y_rise@1 0.3 1.6e-11]]
+set quickening [arc_points B-Y_fall@0 -0.05 1e-11]
+
+test fit-8.2 {an arc whose K1 comes out negative is left out and the rest refitted, in either order} -body {
+    lmap points [list [concat $slowing $quickening] [concat $quickening $slowing]] {
+        lassign [::irvex::fit::fit_arcs $points] outcome excluded
+        list [dict get $outcome status] [lsort [dict keys [dict get $outcome fit groups]]] \
+            [format %.4f [dict get $outcome fit vth]] [dict keys $excluded] [dict get $excluded B-Y_fall code]
+    }
+} -result [lrepeat 2 {pass {A-Y_rise@0 A-Y_rise@1} 0.4200 B-Y_fall FIT_NEGATIVE}]
+
+test fit-8.3 {the last arc left is never taken out, and its negative K fails the fit} -body {
+    lassign [::irvex::fit::fit_arcs $quickening] outcome excluded
+    list [dict get $outcome status] [dict get $outcome code] [dict size $excluded]
+} -result {fail FIT_NEGATIVE 0}
+
+test fit-8.4 {a fit that fails on a bound, with a K of each arc positive, takes no arc out} -body {
+    set points [concat $slowing [lmap point [arc_points B-Y_fall@0 0.1 1e-11] {
+        if {[lindex $point 0] == 1.8 && [lindex $point 1] == 4e-11} {
+            lset point 2 [expr {1.3 * [lindex $point 2]}]
+        }
+        set point
+    }]]
+    lassign [::irvex::fit::fit_arcs $points] outcome excluded
+    list [dict get $outcome status] [dict get $outcome code] [dict size $excluded] \
+        [::irvex::fit::negative_arcs [dict get $outcome values]]
+} -result {fail FIT_BOUND 0 {}}
+
+test fit-8.5 {negative K1 or K2 marks its arc once, and a K of zero does not} -body {
+    ::irvex::fit::negative_arcs {groups {
+        A-Y_rise@0 {0.0 1e-11 {}} A-Y_fall@0 {0.2 -1e-13 {}} A-Y_fall@1 {-0.1 1e-11 {}} B-Y_rise@0 {-0.2 1e-11 {}}
+    }}
+} -result {A-Y_fall B-Y_rise}
+
+test fit-8.6 {a left-out arc is judged on the fit that left it out} -body {
+    lassign [::irvex::fit::fit_arcs [concat $slowing $quickening]] outcome excluded
+    set verdict [::irvex::fit::judge [dict get $excluded B-Y_fall] B-Y_fall {5e-16} {} {1.2 1.5 1.8}]
+    list [dict get $verdict status] [string match "the fit on 1.35, 1.65, 1.8 V failed, FIT_NEGATIVE: K1 of B-Y_fall@0 is negative (-0.05*), worst training error there *" [dict get $verdict message]]
+} -result {fail 1}
+
 # ROWS
 
 set header "# [join $::irvex::fit::columns \t]"

@@ -400,6 +400,51 @@ proc ::irvex::fit::judge {outcome name loads data candidates} {
     dict create status pass share $share error $error worst $worst entries $entries message ""
 }
 
+# Arc of a fit group ARC@LOAD
+proc ::irvex::fit::group_arc {group} {
+    regsub {@[0-9]+$} $group ""
+}
+
+# Arcs with a negative K1 or K2 at any load
+proc ::irvex::fit::negative_arcs {values} {
+    set result {}
+    dict for {group constants} [dict get $values groups] {
+        if {[lindex $constants 0] < 0.0 || [lindex $constants 1] < 0.0} {
+            lappend result [group_arc $group]
+        }
+    }
+    lsort -unique $result
+}
+
+# The cell's fit, refitted without each arc whose K comes out negative while another arc remains. A negative K1 is
+# a delay that falls as the input slows, which equation (3) cannot follow, and without this one such arc at one
+# load left every arc of the cell out. Returns the outcome and each left-out arc with the outcome that left it out.
+proc ::irvex::fit::fit_arcs {points} {
+    set excluded [dict create]
+    while 1 {
+        set used [lmap point $points {
+            if {[dict exists $excluded [group_arc [lindex $point 3]]]} {
+                continue
+            }
+            set point
+        }]
+        set outcome [::irvex::alpha::select $used]
+        if {[dict get $outcome status] eq "pass" || [dict get $outcome code] ne "FIT_NEGATIVE"
+            || ![dict exists $outcome values]} {
+            break
+        }
+        set negative [negative_arcs [dict get $outcome values]]
+        set remaining [lsort -unique [lmap point $used {group_arc [lindex $point 3]}]]
+        if {[llength $negative] == 0 || [llength $negative] >= [llength $remaining]} {
+            break
+        }
+        foreach name $negative {
+            dict set excluded $name $outcome
+        }
+    }
+    list $outcome $excluded
+}
+
 # Supplies the fit dropped, each with the attempt that dropped it
 proc ::irvex::fit::dropped {outcome} {
     set result {}
@@ -530,7 +575,7 @@ proc ::irvex::fit::supplies {build kit temps supplies workers} {
 proc ::irvex::fit::cell_temperature {plan temp level data} {
     set cell [dict get $plan cell]
     set label [temperature_label $temp]
-    set outcome [::irvex::alpha::select [fit_points $plan $data [dict get $level fitted]]]
+    lassign [fit_arcs [fit_points $plan $data [dict get $level fitted]]] outcome excluded
     set key [expr {[dict exists $outcome fit] ? "fit" : "values"}]
     set candidates [concat [dict get $level fitted] [dict get $level unseen]]
     set rows {}
@@ -540,7 +585,11 @@ proc ::irvex::fit::cell_temperature {plan temp level data} {
         lassign $arc related output edge
         set name [arc_name $related $output $edge]
         set loads [dict get $plan fit_loads $output fit]
-        set verdict [judge $outcome $name $loads $data $candidates]
+        if {[dict exists $excluded $name]} {
+            set verdict [judge [dict get $excluded $name] $name $loads $data $candidates]
+        } else {
+            set verdict [judge $outcome $name $loads $data $candidates]
+        }
         if {[dict get $verdict status] ne "pass"} {
             lappend left_out [left_out_line $label $name $verdict]
             continue
