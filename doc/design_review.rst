@@ -2,18 +2,22 @@ Design review
 =============
 
 The plan ("irvex architecture") was reviewed before any design work, and so was every later change to it before it
-was built. Each finding was shown with a concrete case, most of them worked with short ngspice, OpenSTA or Yosys
-runs. The runs behind rows 13 to 19 are given in "irvex noise" (section "Runs behind these figures"), and those
-behind row 15 in "Alpha-power fit" (section "Pull-up threshold"). Rows 31 to 41 come from the review of the history
-rule, worked with ngspice runs of nor3_4 and of decks written in the form of the sign-off bench. Rows 42 to 51 come
-from the review of the change that added a21oi_2, mux2_1 and fa_1 and the kit corners, worked with ngspice runs of
-fa_1 and a21oi_2 and with made-up pending rows. Row 51 was found by a probe of fa_1 while that review ran. Rows 52
-to 61 come from the review of the change that extends the input slews per corner, carries windows within a slew row,
-leaves failed cells out of the merge and adds the droop grid and its histograms. That review read the code of commits
-86e63d1 and cd9cba5 and the fa_1 logs of a first grid run that was stopped for it, and ran no simulation. Rows 62
-to 73 come from the review of the alpha-power fit's design before it was built. That review read the design, the
-requirements and the first draft of lib/irvex/fit.tcl and alpha.tcl, and ran no simulation. Its estimates in row 62
-were replaced by the runs named there.
+was built, except the rule of rows 74 to 79, which was reviewed in its first built version. Each finding was shown
+with a concrete case, most of them worked with short ngspice, OpenSTA or Yosys runs. The runs behind rows 13 to 19
+are given in "irvex noise" (section "Runs behind these figures"), and those behind row 15 in "Alpha-power fit"
+(section "Pull-up threshold"). Rows 31 to 41 come from the review of the history rule, worked with ngspice runs of
+nor3_4 and of decks written in the form of the sign-off bench. Rows 42 to 51 come from the review of the change that
+added a21oi_2, mux2_1 and fa_1 and the kit corners, worked with ngspice runs of fa_1 and a21oi_2 and with made-up
+pending rows. Row 51 was found by a probe of fa_1 while that review ran. Rows 52 to 61 come from the review of the
+change that extends the input slews per corner, carries windows within a slew row, leaves failed cells out of the
+merge and adds the droop grid and its histograms. That review read the code of commits 86e63d1 and cd9cba5 and the
+fa_1 logs of a first grid run that was stopped for it, and ran no simulation. Rows 62 to 73 come from the review of
+the alpha-power fit's design before it was built. That review read the design, the requirements and the first draft
+of lib/irvex/fit.tcl and alpha.tcl, and ran no simulation. Its estimates in row 62 were replaced by the runs named
+there. Rows 74 to 79 come from the review of the rule that takes an arc with a negative K out of its cell's fit.
+That review read commit 568347e, the note and the requirements, and replayed the fit of fa_1 and xor2_1 on deck logs
+already simulated by make fit-grid and make alpha-power, with no new simulation. It also planted four bugs in a
+scratch copy of the rule, none of which the tests of that commit caught.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
 that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
@@ -490,3 +494,43 @@ signoff/pending row that keeps it open.
      - t_in is the Liberty slew with the kit's thresholds and derate. The path load is a kit value with its source in
        a comment, and the fit prints it.
      - doc/fit.rst, section "Design"
+   * - 74
+     - Supplies are dropped before an arc is taken out, so a negative K that goes away on fewer supplies still costs
+       every arc of the cell its low supplies, and the arc with the negative K is then written. xor2_1 at 125 C drops
+       0.9 V for K1 of B-X_fall@0, where taking B-X_fall out would let the other three arcs pass from 1.2 V.
+     - serious
+     - The order stays supplies first and the note says why. It is the order of the fit's requirements, and it keeps
+       every arc that a path through the cell needs. The dropped supplies stand on signoff/pending.
+     - doc/fit.rst, section "Design", and the supply rows of signoff/pending
+   * - 75
+     - Every arc taken out in one round carried the message of the first negative constant, often another arc's, and
+       the message read as a supply limit.
+     - moderate
+     - Each taken-out arc names its own negative constants, and its message says it was taken out of the cell's fit.
+     - tests/fit.test (fit-8.5, fit-8.7)
+   * - 76
+     - A whole arc is taken out when only some of its loads are negative.
+     - moderate
+     - None. T_s is read between neighbouring loads from the smallest up to the path load, so an arc with a gap in its
+       loads could not be read there. The note says so.
+     - doc/fit.rst, section "Design"
+   * - 77
+     - The note said a negative K1 is a delay that falls as the input slows, while the fa_1 A-SUM fall delay rises
+       with slew and its K1 still came out negative, and it counted negative constants from messages that name only
+       the first.
+     - moderate
+     - The note now says that a negative K marks an arc that the shared Vth and alpha cannot follow, and gives no
+       count.
+     - doc/fit.rst, section "Design"
+   * - 78
+     - The tests missed four planted bugs in the rule: only a single last arc kept, arcs taken out on any failure
+       code, the remaining arcs counted over all points, and one round only.
+     - moderate
+     - Cases with a scripted fit for two rounds, for two arcs both negative, for the arcs counted in the fit, and for
+       the other failure codes. Each fails under its planted bug.
+     - tests/fit.test (fit-8.7 to fit-8.10)
+   * - 79
+     - The per-temperature summary said "passed" with a Vth and alpha fitted over only some of the cell's arcs.
+     - minor
+     - The line names the arcs the fit was made without.
+     - tests/fit.test (fit-8.11)

@@ -57,12 +57,24 @@ The fit starts from every supply and drops the lowest while it fails or while it
 the bound, down to three supplies. Unseen points never choose the supplies. Each dropped supply is a part of the run
 that is left out and stands on signoff/pending with the error of the fit that dropped it.
 
-An arc whose K1 or K2 comes out negative at any load is left out of its cell's fit, and the cell is fitted again
-without it, from every supply, while another arc remains. A negative K1 is a delay that falls as the input slows,
-which equation (3) cannot follow. In the make fit-grid run on commit 5ced919, before this rule, every negative K was
-a K1, and all but one lay at the smallest load. Without this rule one such arc at one load left every arc of the
-cell out, as it did for fa_1 at all three temperatures. The left-out arc stands on signoff/pending with the error of
-the fit that left it out. The last arc is never taken out, so a cell whose arcs are all negative fails as a whole
+An arc whose K1 or K2 comes out negative at any load is taken out of its cell's fit, and the cell is fitted again
+without it, from every supply, while another arc remains. A negative K marks an arc whose supply dependence the
+cell's shared Vth and alpha cannot follow, so the least squares trade its slew term against its supply term. It need
+not mean a delay that falls as the input slows. Without this rule one such arc at one load left every arc of the
+cell out, as it did for fa_1 and mux2_1 in the make fit-grid run on commit 5ced919.
+
+- **Supplies first.** Supplies are dropped before an arc is taken out, so an arc goes only when the fit on the
+  fewest supplies still holds a negative K. This is the order of the fit's requirements, and it keeps every arc that
+  a path through the cell needs, at the cost of low supplies for all of the cell's arcs. An arc that was negative
+  only on more supplies is then written on the supplies that remain.
+- **Whole arcs.** An arc goes with all of its loads, even where only one load is negative. The unseen judgement, and
+  the noise model after it, read T_s between neighbouring loads from the smallest up to the path load, so an arc
+  with a gap in its loads could not be read there.
+- **Report.** The left-out arc stands on signoff/pending with its own negative constants and its training error in
+  the fit that took it out. The per-temperature summary line names the arcs that its Vth and alpha were fitted
+  without.
+
+The last arcs are never all taken out. When every arc that remains holds a negative K, the cell fails as a whole
 with FIT_NEGATIVE.
 
 Unseen points

@@ -283,20 +283,76 @@ test fit-8.4 {a fit that fails on a bound, with a K of each arc positive, takes 
     }]]
     lassign [::irvex::fit::fit_arcs $points] outcome excluded
     list [dict get $outcome status] [dict get $outcome code] [dict size $excluded] \
-        [::irvex::fit::negative_arcs [dict get $outcome values]]
+        [::irvex::fit::negative_constants [dict get $outcome values]]
 } -result {fail FIT_BOUND 0 {}}
 
-test fit-8.5 {negative K1 or K2 marks its arc once, and a K of zero does not} -body {
-    ::irvex::fit::negative_arcs {groups {
-        A-Y_rise@0 {0.0 1e-11 {}} A-Y_fall@0 {0.2 -1e-13 {}} A-Y_fall@1 {-0.1 1e-11 {}} B-Y_rise@0 {-0.2 1e-11 {}}
+test fit-8.5 {each negative K1 or K2 is named under its arc, and a K of zero is not} -body {
+    ::irvex::fit::negative_constants {groups {
+        A-Y_rise@0 {0.0 1e-11 {}} A-Y_fall@1 {-0.1 1e-11 {}} A-Y_fall@0 {0.2 -1e-13 {}} B-Y_rise@0 {-0.2 1e-11 {}}
     }}
-} -result {A-Y_fall B-Y_rise}
+} -result {A-Y_fall {K2 of A-Y_fall@0 is negative (-1e-13), K1 of A-Y_fall@1 is negative (-0.1)} B-Y_rise {K1 of B-Y_rise@0 is negative (-0.2)}}
 
 test fit-8.6 {a left-out arc is judged on the fit that left it out} -body {
     lassign [::irvex::fit::fit_arcs [concat $slowing $quickening]] outcome excluded
     set verdict [::irvex::fit::judge [dict get $excluded B-Y_fall] B-Y_fall {5e-16} {} {1.2 1.5 1.8}]
     list [dict get $verdict status] [string match "the fit on 1.35, 1.65, 1.8 V failed, FIT_NEGATIVE: K1 of B-Y_fall@0 is negative (-0.05*), worst training error there *" [dict get $verdict message]]
 } -result {fail 1}
+
+# Scripted outcomes of the cell's fit, looked up by the arcs it holds
+proc scripted {script points} {
+    dict get $script [lsort -unique [lmap point $points {::irvex::fit::group_arc [lindex $point 3]}]]
+}
+
+proc negative {code args} {
+    set groups [dict create]
+    foreach {group k1} $args {
+        dict set groups $group [list $k1 1e-11 {0.5 2.5 1.8 1e-11}]
+    }
+    dict create status fail code $code message "first negative" supplies {1.35 1.65 1.8} \
+        values [dict create vth 0.5 alpha 1.5 iterations 4 groups $groups] attempts {}
+}
+
+set passing {status pass code "" message "" supplies {1.35 1.65 1.8} fit {} attempts {}}
+set tags [lmap group {A@0 B@0 B@1 C@0 D@0} {list 1.8 1e-11 2e-11 $group}]
+
+test fit-8.7 {arcs are taken out over rounds, each with its own constants, until the fit passes} -body {
+    set script [dict create {A B C D} [negative FIT_NEGATIVE A@0 -0.1 B@0 0.2 B@1 -0.3 C@0 0.1 D@0 0.1] \
+        {C D} [negative FIT_NEGATIVE C@0 -0.4 D@0 0.1] D $passing]
+    lassign [::irvex::fit::fit_arcs $tags [list scripted $script]] outcome excluded
+    list [dict get $outcome status] [dict map {arc left} $excluded {dict get $left message}]
+} -result {pass {A {K1 of A@0 is negative (-0.1)} B {K1 of B@1 is negative (-0.3)} C {K1 of C@0 is negative (-0.4)}}}
+
+test fit-8.8 {two arcs both negative are kept and fail, and two of three are taken out} -body {
+    set two [lrange $tags 0 2]
+    set both [dict create {A B} [negative FIT_NEGATIVE A@0 -0.1 B@0 -0.2 B@1 0.1]]
+    lassign [::irvex::fit::fit_arcs $two [list scripted $both]] outcome excluded
+    set first [list [dict get $outcome code] [dict size $excluded]]
+    set three [dict create {A B C} [negative FIT_NEGATIVE A@0 -0.1 B@0 -0.2 B@1 0.1 C@0 0.1] C $passing]
+    lassign [::irvex::fit::fit_arcs [lrange $tags 0 3] [list scripted $three]] outcome excluded
+    list $first [dict get $outcome status] [dict keys $excluded]
+} -result {{FIT_NEGATIVE 0} pass {A B}}
+
+test fit-8.9 {the arcs that remain are counted in the fit, not in all points} -body {
+    set script [dict create {A B C} [negative FIT_NEGATIVE A@0 -0.1 B@0 0.2 B@1 0.1 C@0 0.1] \
+        {B C} [negative FIT_NEGATIVE B@0 -0.2 B@1 0.1 C@0 -0.1]]
+    lassign [::irvex::fit::fit_arcs [lrange $tags 0 3] [list scripted $script]] outcome excluded
+    list [dict get $outcome code] [dict keys $excluded]
+} -result {FIT_NEGATIVE A}
+
+test fit-8.10 {a fit that fails with another code takes out no arc, even with a negative K} -body {
+    lmap code {FIT_BOUND FIT_MISS FIT_SINGULAR} {
+        set script [dict create {A B C} [negative $code A@0 -0.1 B@0 0.2 B@1 0.1 C@0 0.1]]
+        lassign [::irvex::fit::fit_arcs [lrange $tags 0 3] [list scripted $script]] outcome excluded
+        list [dict get $outcome code] [dict size $excluded]
+    }
+} -result {{FIT_BOUND 0} {FIT_MISS 0} {FIT_SINGULAR 0}}
+
+test fit-8.11 {the summary names the arcs taken out of a temperature's fit} -body {
+    set outcome [dict create status pass code "" supplies {1.35 1.65 1.8} excluded {A-SUM_fall B-SUM_fall} \
+        fit {vth 0.774 alpha 1.5557 supplies {1.35 1.65 1.8} iterations 5}]
+    lindex [::irvex::fit::summary_lines [dict create summaries [list [list sky130_fd_sc_hd__fa_1 12 30 {} {} \
+        [list [list 125 $outcome]]]]]] 1
+} -result {  125 C: Vth 0.7740 V, alpha 1.5557 on 1.35, 1.65, 1.8 V after 5 iterations without A-SUM_fall, B-SUM_fall, passed}
 
 # ROWS
 

@@ -405,21 +405,25 @@ proc ::irvex::fit::group_arc {group} {
     regsub {@[0-9]+$} $group ""
 }
 
-# Arcs with a negative K1 or K2 at any load
-proc ::irvex::fit::negative_arcs {values} {
-    set result {}
-    dict for {group constants} [dict get $values groups] {
-        if {[lindex $constants 0] < 0.0 || [lindex $constants 1] < 0.0} {
-            lappend result [group_arc $group]
+# Negative constants of each arc, as a message naming each
+proc ::irvex::fit::negative_constants {values} {
+    set result [dict create]
+    foreach group [lsort -dictionary [dict keys [dict get $values groups]]] {
+        foreach name {K1 K2} constant [lrange [dict get $values groups $group] 0 1] {
+            if {$constant < 0.0} {
+                dict lappend result [group_arc $group] [format "%s of %s is negative (%.4g)" $name $group $constant]
+            }
         }
     }
-    lsort -unique $result
+    dict map {arc messages} $result {join $messages ", "}
 }
 
-# The cell's fit, refitted without each arc whose K comes out negative while another arc remains. A negative K1 is
-# a delay that falls as the input slows, which equation (3) cannot follow, and without this one such arc at one
-# load left every arc of the cell out. Returns the outcome and each left-out arc with the outcome that left it out.
-proc ::irvex::fit::fit_arcs {points} {
+# The cell's fit, refitted without each arc whose K comes out negative while another arc remains. A negative K
+# marks an arc that the cell's shared Vth and alpha cannot follow, and without this one such arc at one load left
+# every arc of the cell out. Supplies are dropped first, as select does, so an arc is taken out only when the fit on
+# the fewest supplies still holds a negative K. Returns the outcome and each arc taken out with the outcome of the
+# fit that took it out, whose message names that arc's own negative constants.
+proc ::irvex::fit::fit_arcs {points {selector ::irvex::alpha::select}} {
     set excluded [dict create]
     while 1 {
         set used [lmap point $points {
@@ -428,18 +432,18 @@ proc ::irvex::fit::fit_arcs {points} {
             }
             set point
         }]
-        set outcome [::irvex::alpha::select $used]
+        set outcome [{*}$selector $used]
         if {[dict get $outcome status] eq "pass" || [dict get $outcome code] ne "FIT_NEGATIVE"
             || ![dict exists $outcome values]} {
             break
         }
-        set negative [negative_arcs [dict get $outcome values]]
+        set negative [negative_constants [dict get $outcome values]]
         set remaining [lsort -unique [lmap point $used {group_arc [lindex $point 3]}]]
-        if {[llength $negative] == 0 || [llength $negative] >= [llength $remaining]} {
+        if {[dict size $negative] == 0 || [dict size $negative] >= [llength $remaining]} {
             break
         }
-        foreach name $negative {
-            dict set excluded $name $outcome
+        dict for {name message} $negative {
+            dict set excluded $name [dict replace [dict remove $outcome attempts] message $message]
         }
     }
     list $outcome $excluded
@@ -587,6 +591,7 @@ proc ::irvex::fit::cell_temperature {plan temp level data} {
         set loads [dict get $plan fit_loads $output fit]
         if {[dict exists $excluded $name]} {
             set verdict [judge [dict get $excluded $name] $name $loads $data $candidates]
+            dict set verdict message "taken out of the cell's fit, [dict get $verdict message]"
         } else {
             set verdict [judge $outcome $name $loads $data $candidates]
         }
@@ -613,6 +618,7 @@ proc ::irvex::fit::cell_temperature {plan temp level data} {
         }
         lappend left_out [left_out_line $label [supply_part $vdd] $verdict]
     }
+    dict set outcome excluded [dict keys $excluded]
     dict create rows $rows left_out $left_out worst $worst outcome $outcome
 }
 
@@ -730,9 +736,12 @@ proc ::irvex::fit::summary_lines {result} {
             set key [expr {[dict exists $outcome fit] ? "fit" : "values"}]
             if {[dict exists $outcome $key]} {
                 set values [dict get $outcome $key]
-                lappend lines [format "  %s C: Vth %.4f V, alpha %.4f on %s V after %d iterations, %s" $temp \
+                set without [expr {[dict exists $outcome excluded] ? [dict get $outcome excluded] : {}}]
+                lappend lines [format "  %s C: Vth %.4f V, alpha %.4f on %s V after %d iterations%s, %s" $temp \
                     [dict get $values vth] [dict get $values alpha] [join [dict get $values supplies] ", "] \
-                    [dict get $values iterations] [expr {[dict get $outcome status] eq "pass" ? "passed" : [dict get $outcome code]}]]
+                    [dict get $values iterations] \
+                    [expr {[llength $without] ? " without [join $without {, }]" : ""}] \
+                    [expr {[dict get $outcome status] eq "pass" ? "passed" : [dict get $outcome code]}]]
             } else {
                 lappend lines "  $temp C: [dict get $outcome code] on [join [dict get $outcome supplies] {, }] V: [dict get $outcome message]"
             }
