@@ -556,8 +556,8 @@ test pending-10.7 {a supply is written where the cell has rows on it at that tem
     judge "irvex:left-out:$inverter/fit_cold/supply_1v35  4 %\nirvex:left-out:$inverter/fit_cold/supply_1v2  -32.04 %\n" [with_fits [context]]
 } -result {fail ok}
 
-# The rows at 125 C are dropped, so fit_hot has none.
-test pending-10.8 {a supply needs no row where the cell has no row at that temperature} -body {
+# The rows at 125 C are dropped, so fit_hot has none. Its fit dropped 0.9 and 1.2 V and failed on 1.35 to 1.8 V.
+test pending-10.8 {where the cell has no row at a temperature, a supply needs a row only if the run dropped it} -body {
     set folder [makeDirectory fit_cold_only]
     foreach file [list manifest.tsv $inverter.left_out] {
         file copy -force [file join $fit_run $file] $folder
@@ -565,8 +565,9 @@ test pending-10.8 {a supply needs no row where the cell has no row at that tempe
     set lines [split [::irvex::read_file [file join $fit_run $inverter.tsv]] \n]
     ::irvex::write_file [file join $folder $inverter.tsv] [join [lrange $lines 0 1] \n]\n
     set rows "irvex:left-out:$inverter/fit_cold/A-Y_fall  -24.04 %\nirvex:left-out:$inverter/fit_cold/supply_1v2  -32.04 %\n"
-    missing $rows [with_fits [context] $folder]
-} -result {sky130_fd_sc_hd__inv_1/fit_hot/A-Y_rise sky130_fd_sc_hd__inv_1/fit_hot/A-Y_fall}
+    set hot "irvex:left-out:$inverter/fit_hot/supply_0v9  25.33 %\nirvex:left-out:$inverter/fit_hot/supply_1v35  4 %\n"
+    list [missing $rows [with_fits [context] $folder]] [judge $hot [with_fits [context] $folder]]
+} -result {{sky130_fd_sc_hd__inv_1/fit_hot/A-Y_rise sky130_fd_sc_hd__inv_1/fit_hot/A-Y_fall sky130_fd_sc_hd__inv_1/fit_hot/supply_0v9 sky130_fd_sc_hd__inv_1/fit_hot/supply_1v2} {ok fail}}
 
 test pending-10.9 {a left-out library part with only a fit given is not judged} -body {
     set row "irvex:left-out:$nor/cold_1v2  6 %\n"

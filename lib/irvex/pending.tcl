@@ -815,26 +815,33 @@ proc ::irvex::pending::fits {folder} {
                     [dict get $row unseen_vdd] [dict get $row unseen_slew] [dict get $row unseen_load]]
             }
         }
+        set path [file join $folder $cell.left_out]
+        if {[file exists $path]} {
+            set number 0
+            foreach line [split [string trimright [::irvex::read_file $path] \n] \n] {
+                incr number
+                set fields [split $line \t]
+                if {[llength $fields] != 5} {
+                    ::irvex::fail PARSE "$path:$number: a left-out fit is a temperature, an arc, a share, an error and a message"
+                }
+                lassign $fields label arc share error message
+                dict set left_out $cell/$label/$arc [dict create share $share error $error message $message]
+            }
+        }
+
+        # A temperature with no written row has no supplies to read, so there a supply is left out when the run
+        # dropped it, and otherwise it served the fit that failed.
         foreach part [dict keys $parts $cell/*/supply_*] {
             lassign [split $part /] -> label supply
             set vdd [string map {v .} [string range $supply 7 end]]
-            if {![dict exists $written $label] || [::irvex::measure::nearest [dict get $written $label] $vdd] >= 0} {
+            if {[dict exists $written $label]} {
+                set present [expr {[::irvex::measure::nearest [dict get $written $label] $vdd] >= 0}]
+            } else {
+                set present [expr {![dict exists $left_out $part]}]
+            }
+            if {$present} {
                 dict set parts $part 1
             }
-        }
-        set path [file join $folder $cell.left_out]
-        if {![file exists $path]} {
-            continue
-        }
-        set number 0
-        foreach line [split [string trimright [::irvex::read_file $path] \n] \n] {
-            incr number
-            set fields [split $line \t]
-            if {[llength $fields] != 5} {
-                ::irvex::fail PARSE "$path:$number: a left-out fit is a temperature, an arc, a share, an error and a message"
-            }
-            lassign $fields label arc share error message
-            dict set left_out $cell/$label/$arc [dict create share $share error $error message $message]
         }
     }
 
