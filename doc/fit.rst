@@ -183,3 +183,70 @@ temp (C)     grid supplies above the threshold  with the fit-only supplies
 - They are never unseen points. An unseen supply counts only between two fitted supplies, so at -40 C only 1.5 V
   remains, because 1.05 V lies below the lowest fitted supply of 1.2 V.
 - The -vdd list of the command sets the Liberty corners, and the fit adds the kit's fit-only supplies to it.
+
+CI
+--
+
+make check runs ``make alpha-power`` as its step "alpha-power fit" and prints the step's time. It fits xor2_1 and
+inv_1, the cells of the parity4 paths, at -40 C and 125 C on the requirements' supplies with the fit-only ones, holds
+them to their unseen points, and then judges the run with ``irvex pending -fits build/fit/sky130A``.
+
+Results
+-------
+
+The CI fit was run with ``make alpha-power JOBS=8`` on commit 27359d0. It ran 63 decks in 107.5 s of wall time on 8
+workers, with 722.6 s of ngspice time summed over the decks. The worst unseen error is signed as the fit's T_s
+against ngspice's delay, with its share of the bound in brackets.
+
+====== ========= ======= ======= ============== ============ =================================================
+cell   temp (C)  Vth (V) alpha   supplies (V)   arcs written worst unseen error
+====== ========= ======= ======= ============== ============ =================================================
+inv_1  -40       0.955   1.634   1.35 to 1.8    1 of 2       -4.16 % (0.83), A-Y rise, 1.35 V, 40 ps, 0.604 fF
+inv_1  125       0.635   1.761   1.35 to 1.8    1 of 2       -4.50 % (0.90), A-Y rise, 1.35 V, 40 ps, 0.604 fF
+xor2_1 -40       1.054   1.439   1.35 to 1.8    3 of 4       +3.59 % (0.72), B-X fall, 1.8 V, 15 ps, 0.5 fF
+xor2_1 125       0.767   1.571   1.35 to 1.8    4 of 4       -3.58 % (0.72), B-X rise, 1.8 V, 10 ps, 0.664 fF
+====== ========= ======= ======= ============== ============ =================================================
+
+The six cells of the requirements were fitted with ``make fit-grid JOBS=8`` on commit 6c97caa, at -40, 27 and 125 C.
+It ran 594 decks in 1889 s of wall time on 8 workers, with 14195 s of ngspice time summed over the decks. Its own
+pending step failed, because the run's left-out parts were not yet on signoff/pending and because the pending check
+then took a supply at a temperature with no written fit as written. Commit 27359d0 adds the rows and corrects that
+rule, and ``irvex pending signoff/pending -fits build/fit-grid/fit/sky130A`` then passes on the run's output.
+
+======= ========= ======= ======= ============== ============ =================================================
+cell    temp (C)  Vth (V) alpha   supplies (V)   arcs written worst unseen error
+======= ========= ======= ======= ============== ============ =================================================
+xor2_1  -40       1.054   1.439   1.35 to 1.8    3 of 4       +3.59 % (0.72), B-X fall, 1.8 V, 15 ps, 0.5 fF
+xor2_1  27        0.926   1.513   1.35 to 1.8    4 of 4       -4.28 % (0.86), B-X rise, 1.8 V, 10 ps, 0.664 fF
+xor2_1  125       0.767   1.571   1.35 to 1.8    4 of 4       -3.58 % (0.72), B-X rise, 1.8 V, 10 ps, 0.664 fF
+a21oi_2 -40       0.981   1.601   1.35 to 1.8    1 of 6       -4.22 % (0.84), A2-Y rise, 1.35 V, 40 ps, 4.38 fF
+a21oi_2 27        0.816   1.698   1.35 to 1.8    2 of 6       -4.83 % (0.97), B1-Y rise, 1.35 V, 40 ps, 4.38 fF
+a21oi_2 125       0.683   1.664   1.35 to 1.8    4 of 6       -6.22 % (0.94), B1-Y fall, 1.35 V, 40 ps, 0.69 fF
+mux2_1  -40       0.985   1.395   1.35 to 1.8    3 of 6       -2.51 % (0.50), S-X rise, 1.35 V, 35 ps, 6.41 fF
+mux2_1  27        0.849   1.520   1.2 to 1.8     3 of 6       -2.56 % (0.51), A0-X rise, 1.8 V, 10 ps, 0.706 fF
+mux2_1  125       0.777   1.509   1.35 to 1.8    6 of 6       -4.14 % (0.83), A0-X rise, 1.8 V, 10 ps, 1.87 fF
+fa_1    -40       0.958   1.404   1.35 to 1.8    3 of 12      -3.13 % (0.63), A-COUT rise, 1.8 V, 10 ps, 0.701 fF
+fa_1    27        0.836   1.503   1.2 to 1.8     3 of 12      -2.71 % (0.54), A-COUT rise, 1.8 V, 10 ps, 0.701 fF
+fa_1    125       0.772   1.502   1.35 to 1.8    6 of 12      -4.92 % (0.98), A-COUT fall, 1.35 V, 40 ps, 0.701 fF
+nor3_4  -40       1.021   1.663   1.35 to 1.8    2 of 6       -2.68 % (0.54), A-Y rise, 1.8 V, 10 ps, 0.7 fF
+nor3_4  27        0.877   1.741   1.35 to 1.8    2 of 6       -1.80 % (0.36), A-Y rise, 1.8 V, 10 ps, 4.72 fF
+nor3_4  125       0.706   1.757   1.35 to 1.8    4 of 6       -4.82 % (0.96), C-Y rise, 1.35 V, 10 ps, 0.7 fF
+inv_8   -40       none    none    none           0 of 2       none, FIT_BOUND with alpha at 3
+inv_8   27        none    none    none           0 of 2       none, FIT_BOUND with alpha at 3
+inv_8   125       none    none    none           0 of 2       none, FIT_BOUND with alpha at 3
+======= ========= ======= ======= ============== ============ =================================================
+
+Every written fit holds its unseen points within the bound, as the gate requires. What misses is left out and
+stands on signoff/pending with its error.
+
+- **Falls.** Of the 54 fits of a falling arc at one temperature, 12 were written, against 38 of the 54 rising ones.
+  Each cell shares one Vth and alpha between its pull-up and pull-down, and the fall arcs that miss do so mostly at
+  1.8 V and 10 ps, where the delay is shortest. a21oi_2 and nor3_4 miss there by 13 to 31 % at -40 C and 27 C, and
+  inv_1 by 24 % at -40 C in the CI fit.
+- **Negative K.** The mux2_1 falls at -40 C and 27 C were taken out of their cell's fit with a negative K1. So were
+  all six fa_1 falls and three of its SUM rises at -40 C and 27 C, and five falls and one SUM rise at 125 C.
+- **inv_8.** Its fit ends with alpha on the upper bound of 3 at every temperature, with Vth between 0.24 and 0.59 V,
+  so nothing is written for it.
+- **Supplies.** 1.2 V is dropped for every cell and temperature except mux2_1 and fa_1 at 27 C, and 0.9 V wherever
+  it is fitted. The fits therefore cover 1.35 to 1.8 V, or 1.2 to 1.8 V, and no unseen point at 1.05 V lies within
+  them.
