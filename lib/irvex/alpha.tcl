@@ -33,14 +33,19 @@ proc ::irvex::alpha::delay {fit vdd slew} {
     expr {[dict get $fit k1] * $slew + [dict get $fit k2] * [drive $vdd $threshold [dict get $fit alpha]]}
 }
 
-# Error of a model value as its share of the bound, and in per cent
-proc ::irvex::alpha::share {model reference} {
+# The bound at a reference delay
+proc ::irvex::alpha::bound {reference} {
     variable relative
     variable floor
+    expr {max($relative * $reference, $floor)}
+}
+
+# Error of a model value as its share of the bound, and in per cent
+proc ::irvex::alpha::share {model reference} {
     if {![::irvex::table::finite $model] || ![::irvex::table::finite $reference] || !($reference > 0.0)} {
         ::irvex::fail FIT_DATA "no error of $model s against a reference of $reference s"
     }
-    expr {abs($model - $reference) / max($relative * $reference, $floor)}
+    expr {abs($model - $reference) / [bound $reference]}
 }
 
 proc ::irvex::alpha::percent {model reference} {
@@ -63,13 +68,11 @@ proc ::irvex::alpha::worst {entries} {
 # K1 and K2 of each group of points by weighted least squares at one Vth and alpha. A point is a supply, a slew, a
 # delay and, where fits share Vth and alpha, the name of its group.
 proc ::irvex::alpha::constants {points threshold alpha} {
-    variable relative
-    variable floor
     variable singular
     set sums [dict create]
     foreach point $points {
         lassign $point vdd slew value group
-        set weight [expr {1.0 / max($relative * $value, $floor)}]
+        set weight [expr {1.0 / [bound $value]}]
         set x [expr {$weight * $slew}]
         set y [expr {$weight * [drive $vdd $threshold $alpha]}]
         set z [expr {$weight * $value}]
@@ -95,14 +98,12 @@ proc ::irvex::alpha::constants {points threshold alpha} {
 
 # Residuals in shares of the bound, with the constants of each group
 proc ::irvex::alpha::residuals {points threshold alpha} {
-    variable relative
-    variable floor
     set constants [constants $points $threshold $alpha]
     set result {}
     foreach point $points {
         lassign $point vdd slew value group
         lassign [dict get $constants $group] k1 k2
-        lappend result [expr {($k1 * $slew + $k2 * [drive $vdd $threshold $alpha] - $value) / max($relative * $value, $floor)}]
+        lappend result [expr {($k1 * $slew + $k2 * [drive $vdd $threshold $alpha] - $value) / [bound $value]}]
     }
     list $result $constants
 }

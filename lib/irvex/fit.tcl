@@ -183,21 +183,26 @@ proc ::irvex::fit::write_deck {folder kit corner plan related output slews loads
     ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
 }
 
-# Decks of one temperature: the fit points at each fitted supply, the unseen points at every supply
-proc ::irvex::fit::decks {build kit temp level plans} {
+# Deck kinds at one supply with their slews: the unseen points at every supply, the fit points at a fitted one
+proc ::irvex::fit::deck_kinds {level vdd} {
     variable fit_multiples
     variable unseen_multiples
+    set kinds [list unseen [slews $unseen_multiples]]
+    if {[::irvex::measure::nearest [dict get $level fitted] $vdd] >= 0} {
+        lappend kinds fit [slews $fit_multiples]
+    }
+    return $kinds
+}
+
+# Decks of one temperature
+proc ::irvex::fit::decks {build kit temp level plans} {
     set decks {}
     foreach vdd [lsort -real [concat [dict get $level fitted] [dict get $level unseen]]] {
         set corner [::irvex::kit::grid_corner $kit $temp $vdd]
         dict for {cell plan} $plans {
             foreach related [dict keys [dict get $plan cases]] {
                 foreach output [::irvex::characterise::outputs $plan $related] {
-                    set kinds [list unseen [slews $unseen_multiples]]
-                    if {[::irvex::measure::nearest [dict get $level fitted] $vdd] >= 0} {
-                        lappend kinds fit [slews $fit_multiples]
-                    }
-                    foreach {kind slews} $kinds {
+                    foreach {kind slews} [deck_kinds $level $vdd] {
                         set loads [dict get $plan fit_loads $output $kind]
                         set folder [deck_folder $build $kit $temp $vdd $cell $related $output $kind]
                         write_deck $folder $kit $corner $plan $related $output $slews $loads
@@ -243,19 +248,13 @@ proc ::irvex::fit::edge_delays {log cases slews loads} {
 
 # Measured delays of one cell and temperature by arc, kind and supply
 proc ::irvex::fit::cell_data {build kit temp level plan status} {
-    variable fit_multiples
-    variable unseen_multiples
     set cell [dict get $plan cell]
     set data [dict create]
     foreach related [dict keys [dict get $plan cases]] {
         foreach output [::irvex::characterise::outputs $plan $related] {
             set cases [::irvex::characterise::output_cases $plan $related $output]
             foreach vdd [lsort -real [concat [dict get $level fitted] [dict get $level unseen]]] {
-                set kinds [list unseen [slews $unseen_multiples]]
-                if {[::irvex::measure::nearest [dict get $level fitted] $vdd] >= 0} {
-                    lappend kinds fit [slews $fit_multiples]
-                }
-                foreach {kind slews} $kinds {
+                foreach {kind slews} [deck_kinds $level $vdd] {
                     set folder [deck_folder $build $kit $temp $vdd $cell $related $output $kind]
                     if {![dict exists $status $folder] || [dict get $status $folder status] != 0} {
                         ::irvex::fail TOOL "ngspice did not end cleanly in $folder (deck.sp, deck.log)"
