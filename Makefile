@@ -8,9 +8,20 @@ LEFT_OUT_sky130A :=
 CORNERS_sky130A := tt_025C_1v80 hot_1v2 cold_1v2
 SIGNOFF_sky130A := signoff/sky130-ci.toml
 LIMITS_sky130A := signoff/sky130-ci.limits.toml
-SAMPLE_sky130A := irvex_sky130A_tt_025C_1v80.lib
+SAMPLE_CORNER_sky130A := tt_025C_1v80
 
-# Alpha-power fit of the path cells, over the requirements' supplies and the kit's fit-only ones
+CELLS_ihp-sg13g2 := sg13g2_inv_1 sg13g2_inv_8 sg13g2_xor2_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_a21oi_2 sg13g2_mux2_1
+LEFT_OUT_ihp-sg13g2 :=
+CORNERS_ihp-sg13g2 := typ_1p20V_25C hot_1v0 cold_0v6
+SIGNOFF_ihp-sg13g2 := signoff/ihp-sg13g2-ci.toml
+LIMITS_ihp-sg13g2 := signoff/ihp-sg13g2-ci.limits.toml
+SAMPLE_CORNER_ihp-sg13g2 := typ_1p20V_25C
+
+# make check runs every step below for each kit in turn
+KITS := sky130A ihp-sg13g2
+
+# Alpha-power fit of the path cells, over the requirements' supplies and the kit's fit-only ones. The CI sample of
+# ihp-sg13g2 has no fit yet, and its row on signoff/pending says so.
 FIT_CELLS_sky130A := sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__inv_1
 FIT_TEMPS_sky130A := -40 125
 FIT_SUPPLIES_sky130A := 0.6 0.9 1.2 1.8
@@ -33,7 +44,7 @@ define CHECK_STEP
 @printf '== %s took %s s\n' '$(1)' $$(( $$(date +%s) - $$(cat $(BUILD)/.step) ))
 endef
 
-.PHONY: lib fit merge side check test signoff samples map pending tools packages benchmark alpha-power
+.PHONY: lib fit merge side check kit-check test signoff samples map pending tools packages benchmark alpha-power
 
 lib: tools fit merge
 
@@ -54,12 +65,16 @@ merge:
 	$(IRVEX) merge -kit $(KIT) -corners {$(CORNERS_$(KIT))}
 
 alpha-power: tools
+ifeq ($(strip $(FIT_CELLS_$(KIT))),)
+	@echo "the CI sample of $(KIT) has no alpha-power fit (signoff/pending, irvex:fit:$(KIT))"
+else
 	$(IRVEX) fit -kit $(KIT) -cells {$(FIT_CELLS_$(KIT))} -temps {$(FIT_TEMPS_$(KIT))} -vdd {$(FIT_SUPPLIES_$(KIT))} \
 	    -models alpha-power $(JOBS_OPTION)
+endif
 
 # The committed sample is rebuilt by every CI run; signoff's rebuilt check compares the two.
 samples: merge
-	cp $(BUILD)/lib/$(KIT)/tt_025C_1v80/$(SAMPLE_$(KIT)) lib/samples/
+	cp $(BUILD)/lib/$(KIT)/$(SAMPLE_CORNER_$(KIT))/irvex_$(KIT)_$(SAMPLE_CORNER_$(KIT)).lib lib/samples/
 
 benchmark:
 	$(IRVEX) benchmark -kit $(KIT) -limit $(SCHEDULING_LIMIT)
@@ -85,7 +100,8 @@ endif
 
 pending:
 	$(IRVEX) pending signoff/pending -configuration $(SIGNOFF_$(KIT)) -kit $(KIT) -corners {$(CORNERS_$(KIT))} \
-	    -cells {$(CELLS_$(KIT)) $(LEFT_OUT_$(KIT))} $(if $(strip $(LEFT_OUT_$(KIT))),-report $(SIDE_REPORT)) -fits $(FITS)
+	    -cells {$(CELLS_$(KIT)) $(LEFT_OUT_$(KIT))} $(if $(strip $(LEFT_OUT_$(KIT))),-report $(SIDE_REPORT)) \
+	    $(if $(strip $(FIT_CELLS_$(KIT))),-fits $(FITS))
 
 test:
 	tclsh tests/all.tcl
@@ -97,14 +113,17 @@ signoff:
 check: tools packages
 	@mkdir -p $(BUILD)
 	$(call CHECK_STEP,tcltest,test)
-	$(call CHECK_STEP,characterisation,lib)
-	$(call CHECK_STEP,benchmark,benchmark)
-	$(call CHECK_STEP,left-out cells,side)
-	$(call CHECK_STEP,alpha-power fit,alpha-power)
-	$(call CHECK_STEP,yosys map,map)
-	$(call CHECK_STEP,pending,pending)
-	$(call CHECK_STEP,signoff,signoff)
-	@tail -n 1 $(BUILD)/signoff-$(KIT).txt
+	@for kit in $(KITS); do $(MAKE) --no-print-directory kit-check KIT=$$kit || exit 1; done
+	@for kit in $(KITS); do printf '%s: ' $$kit; tail -n 1 $(BUILD)/signoff-$$kit.txt; done
+
+kit-check:
+	$(call CHECK_STEP,characterisation $(KIT),lib)
+	$(call CHECK_STEP,benchmark $(KIT),benchmark)
+	$(call CHECK_STEP,left-out cells $(KIT),side)
+	$(call CHECK_STEP,alpha-power fit $(KIT),alpha-power)
+	$(call CHECK_STEP,yosys map $(KIT),map)
+	$(call CHECK_STEP,pending $(KIT),pending)
+	$(call CHECK_STEP,signoff $(KIT),signoff)
 
 # INDEX STUDY
 # The CI sample on an index split once more than the written one, with the written index interpolated at the
@@ -143,8 +162,9 @@ history-study:
 	$(IRVEX) history -bench $(BENCH)
 
 # DROOP GRID
-# The requirements' cells over the droop grid of temperatures and supplies, then at hot150_1v8 (model extrapolation)
-# and the kit's tt and ff corners, all judged by signoff/sky130.toml. ss_100C_1v60 is left out of that configuration.
+# The requirements' cells over the droop grid of temperatures and supplies, then at the 150 C corner (model
+# extrapolation) and the kit's corners, all judged by the kit's full configuration. sky130A leaves ss_100C_1v60 out of
+# signoff/sky130.toml, and ihp-sg13g2 runs all three of its kit corners.
 # A fit that fails a cell exits 3 and leaves the cell out of its corner, so the target goes on to the judgement.
 # The whole target takes hours of ngspice, so make check leaves it out.
 REQUIRED_sky130A := sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__fa_1 \
@@ -156,6 +176,14 @@ GRID_SIGNOFF_sky130A := signoff/sky130.toml
 # Cells whose models miss at a grid corner, as CELL/CORNER, each with its row on signoff/pending
 GRID_LEFT_OUT_sky130A := sky130_fd_sc_hd__xor2_1/cold_0v6 sky130_fd_sc_hd__a21oi_2/cold_0v6 sky130_fd_sc_hd__mux2_1/cold_0v6 \
     sky130_fd_sc_hd__fa_1/cold_0v6 sky130_fd_sc_hd__nor3_4/cold_0v6 sky130_fd_sc_hd__inv_8/cold_0v9
+REQUIRED_ihp-sg13g2 := sg13g2_xor2_1 sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_nor3_2 sg13g2_inv_8
+GRID_TEMPS_ihp-sg13g2 := -40 27 125
+GRID_SUPPLIES_ihp-sg13g2 := 0.6 0.8 1.0 1.2
+GRID_CORNERS_ihp-sg13g2 := hot150_1v2 typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+GRID_SIGNOFF_ihp-sg13g2 := signoff/ihp-sg13g2.toml
+GRID_LEFT_OUT_ihp-sg13g2 :=
+# The alpha-power fit of ihp-sg13g2 is not built yet (signoff/pending), so its grid builds Liberty alone.
+GRID_MODELS_ihp-sg13g2 := -models liberty
 GRID_BUILD := $(BUILD)/grid
 GRID_REPORT := $(BUILD)/signoff/$(basename $(notdir $(GRID_SIGNOFF_$(KIT))))/report.json
 
@@ -167,7 +195,7 @@ grid:
 
 grid-fit: tools
 	$(IRVEX) fit -kit $(KIT) -cells {$(REQUIRED_$(KIT))} -temps {$(GRID_TEMPS_$(KIT))} -vdd {$(GRID_SUPPLIES_$(KIT))} \
-	    -build $(GRID_BUILD) $(JOBS_OPTION); status=$$?; test $$status -eq 0 -o $$status -eq 3
+	    $(GRID_MODELS_$(KIT)) -build $(GRID_BUILD) $(JOBS_OPTION); status=$$?; test $$status -eq 0 -o $$status -eq 3
 	$(IRVEX) fit -kit $(KIT) -cells {$(REQUIRED_$(KIT))} -corners {$(GRID_CORNERS_$(KIT))} -build $(GRID_BUILD) $(JOBS_OPTION); \
 	    status=$$?; test $$status -eq 0 -o $$status -eq 3
 

@@ -20,13 +20,13 @@ set template [file join [file dirname [file normalize [info script]]] cases inpu
 set bound 0.005
 
 # CHARGE OVER SWING
-proc charge_over_swing {cell} {
-    global kit corner build
+proc charge_over_swing {kit corner cell} {
+    global build
     set plan [::irvex::characterise::prepare $kit $cell]
     set deck [lindex [::irvex::characterise::decks $kit $corner $plan] end]
     set folder [file join $build charge $cell]
     ::irvex::characterise::write_piece $folder $kit $corner $plan [dict merge $deck {first 0 last 0 piece 1 pieces 1}]
-    set status [::irvex::pool::run [list $folder] 1]
+    set status [::irvex::pool::run [list $folder] 1 "" [::irvex::kit::environment $kit]]
     if {[dict get $status $folder status] != 0} {
         error "ngspice exited [dict get $status $folder status] in $folder"
     }
@@ -40,8 +40,9 @@ proc charge_over_swing {cell} {
 set steps 600
 
 # The related input sweeps from rail to rail while each side input stays at its level in the capacitance deck.
-proc admittance_curve {plan case} {
-    global kit corner build vdd steps template
+proc admittance_curve {kit corner plan case} {
+    global build steps template
+    set vdd [dict get $corner vdd]
     set cell [dict get $plan cell]
     set related [dict get $case related]
     set load [::irvex::deck::number [::irvex::characterise::middle [dict get $plan loads]]]
@@ -76,7 +77,7 @@ proc admittance_curve {plan case} {
     set folder [file join $build admittance $cell $related]
     ::irvex::write_file [file join $folder deck.sp] $text
     ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
-    set status [::irvex::pool::run [list $folder] 1]
+    set status [::irvex::pool::run [list $folder] 1 "" [::irvex::kit::environment $kit]]
     if {[dict get $status $folder status] != 0} {
         error "ngspice exited [dict get $status $folder status] in $folder"
     }
@@ -93,8 +94,8 @@ proc admittance_curve {plan case} {
     return $curve
 }
 
-proc integrate {curve} {
-    global vdd steps
+proc integrate {curve vdd} {
+    global steps
     set integral 0.0
     foreach low [lrange $curve 0 end-1] high [lrange $curve 1 end] {
         set integral [expr {$integral + ($low + $high) / 2.0 * $vdd / $steps}]
@@ -116,7 +117,7 @@ set small_signal [dict create]
 # We compare fa_1 A alone. The admittance of B and CIN dips to -92 fF and -123 fF within a few millivolts, which
 # 600 steps integrate 0.7 % and 6 % off, so those two would need a sweep at 0.1 mV.
 foreach {cell compared} {sky130_fd_sc_hd__inv_1 A sky130_fd_sc_hd__nand2_1 {A B} sky130_fd_sc_hd__fa_1 A} {
-    lassign [charge_over_swing $cell] plan capacitances
+    lassign [charge_over_swing $kit $corner $cell] plan capacitances
     dict set plans $cell $plan
     foreach case [::irvex::characterise::capacitance_cases $plan] {
         set pin [dict get $case related]
@@ -126,11 +127,11 @@ foreach {cell compared} {sky130_fd_sc_hd__inv_1 A sky130_fd_sc_hd__nand2_1 {A B}
                 [dict get $capacitances $pin rise] [dict get $capacitances $pin fall]]
             continue
         }
-        set curve [admittance_curve $plan $case]
+        set curve [admittance_curve $kit $corner $plan $case]
         dict set curves $cell $pin $curve
-        dict set small_signal $cell $pin [integrate $curve]
+        dict set small_signal $cell $pin [integrate $curve $vdd]
         puts [format "%s %s charge over swing: %.6g rise, %.6g fall; integrated admittance: %.6g" $cell $pin \
-            [dict get $capacitances $pin rise] [dict get $capacitances $pin fall] [integrate $curve]]
+            [dict get $capacitances $pin rise] [dict get $capacitances $pin fall] [dict get $small_signal $cell $pin]]
     }
 }
 
@@ -258,6 +259,28 @@ test capacitance-4.3 {fa_1 A rise capacitance agrees with its integrated admitta
 test capacitance-4.4 {fa_1 A fall capacitance agrees with its integrated admittance, B low and CIN high} -body {
     agreement [dict get $measured sky130_fd_sc_hd__fa_1 A fall] [dict get $small_signal sky130_fd_sc_hd__fa_1 A]
 } -result agrees
+
+# IHP INV_1
+
+set ihp [::irvex::kit::load ihp-sg13g2]
+set typical [::irvex::kit::corner $ihp typ_1p20V_25C]
+lassign [charge_over_swing $ihp $typical sg13g2_inv_1] ihp_plan ihp_measured
+set ihp_curve [admittance_curve $ihp $typical $ihp_plan [lindex [::irvex::characterise::capacitance_cases $ihp_plan] 0]]
+set ihp_integral [integrate $ihp_curve [dict get $typical vdd]]
+puts [format "sg13g2_inv_1 A charge over swing: %.6g rise, %.6g fall; integrated admittance: %.6g" \
+    [dict get $ihp_measured A rise] [dict get $ihp_measured A fall] $ihp_integral]
+
+test capacitance-5.1 {IHP inv_1 rise capacitance agrees with the integrated admittance} -body {
+    agreement [dict get $ihp_measured A rise] $ihp_integral
+} -result agrees
+
+test capacitance-5.2 {IHP inv_1 fall capacitance agrees with the integrated admittance} -body {
+    agreement [dict get $ihp_measured A fall] $ihp_integral
+} -result agrees
+
+test capacitance-5.3 {the IHP value is that of a 0.13 um inverter gate, in farads} -body {
+    list [llength $ihp_curve] [expr {$ihp_integral > 1e-15 && $ihp_integral < 6e-15}]
+} -result [list [expr {$steps + 1}] 1]
 
 cleanupTests
 file delete -force [temporaryDirectory]

@@ -26,6 +26,24 @@ test characterise-1.3 {a kit without halvings keeps its index} -body {
     ::irvex::characterise::extend_index $local any_cell [list [dict create index_1 {1 3} index_2 {10 30}]]
 } -result {{index_1 {1 3} index_2 {10 30}}}
 
+test characterise-1.7 {a cell's load halvings split the load axis alone, on top of the kit's default} -body {
+    set groups [list [dict create index_1 {1 3} index_2 {10 30}]]
+    set local $kit
+    dict set local index_halvings {default 1}
+    dict set local load_halvings {special_cell 1}
+    lmap cell {special_cell other_cell} {
+        set group [lindex [::irvex::characterise::extend_index $local $cell $groups] 0]
+        list [dict get $group index_1] [dict get $group index_2]
+    }
+} -result {{{1 2.0 3} {10 15.0 20.0 25.0 30}} {{1 2.0 3} {10 20.0 30}}}
+
+test characterise-1.8 {a load halving count below 1 or garbled is refused} -body {
+    lmap count {0 two} {
+        catch {::irvex::kit::check nokit [dict replace $kit load_halvings [list special_cell $count]]} message
+        set message
+    }
+} -result {{irvex: kit nokit: load_halvings of special_cell, '0', is not a whole number of at least 1} {irvex: kit nokit: load_halvings of special_cell, 'two', is not a whole number of at least 1}}
+
 test characterise-1.4 {a group's index is found inside the measured index} -body {
     ::irvex::model::positions {0.01 1.5} 1e-9 {1e-11 5e-10 1.5e-9}
 } -result {0 2}

@@ -169,4 +169,82 @@ test corners-4.3 {the window of a fa_1 edge uses its own self capacitance} -body
     regexp -all {\(\$c \+ 1e-14\)} $text
 } -result 2
 
+# IHP KIT
+
+set ihp [::irvex::kit::load ihp-sg13g2]
+
+test corners-5.1 {the IHP kit corners, their supplies and model sections} -body {
+    lmap name {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C hot_1v0 cold_0v6 hot150_1v2} {
+        set corner [::irvex::kit::corner $ihp $name]
+        set models [::irvex::kit::models $ihp $corner]
+        list $name [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] [dict get $corner extrapolated] \
+            [lmap pair $models {list [file tail [lindex $pair 0]] [lindex $pair 1]}]
+    }
+} -result {{typ_1p20V_25C tt 25 1.2 0 {{cornerMOSlv.lib mos_tt}}} {slow_1p08V_125C ss 125 1.08 0 {{cornerMOSlv.lib mos_ss}}} {fast_1p32V_m40C ff -40 1.32 0 {{cornerMOSlv.lib mos_ff}}} {hot_1v0 tt 125 1.0 0 {{cornerMOSlv.lib mos_tt}}} {cold_0v6 tt -40 0.6 0 {{cornerMOSlv.lib mos_tt}}} {hot150_1v2 tt 150 1.2 1 {{cornerMOSlv.lib mos_tt}}}}
+
+test corners-5.2 {every IHP model section is in the kit's corner library} -body {
+    set text [::irvex::read_file [lindex [dict get $ihp models tt] 0 0]]
+    lmap section {mos_tt mos_ss mos_ff} {regexp -line -nocase "^\\.lib\\s+$section\\s*\$" $text}
+} -result {1 1 1}
+
+test corners-5.3 {IHP cells take VDD and VSS as supplies, in netlist order} -body {
+    set header [::irvex::liberty::read_header [dict get $ihp liberty]]
+    set cell sg13g2_xor2_1
+    set fields [::irvex::deck::netlist_fields $ihp [::irvex::kit::corner $ihp hot_1v0] $header $cell \
+        [::irvex::liberty::read_cell [dict get $ihp liberty] $cell]]
+    list [::irvex::kit::ports $ihp $cell] [dict get $fields SUPPLIES] [dict get $fields INSTANCE] [dict get $fields VDD]
+} -result {{X A B VDD VSS} {v_VDD VDD 0 {vdd}
+v_VSS VSS 0 0} {x_cell X A B VDD VSS sg13g2_xor2_1} 1}
+
+test corners-5.4 {an IHP deck folder gets one thread and the kit's own .spiceinit, and ngspice gets PDK} -body {
+    set lines [split [::irvex::deck::spiceinit $ihp] \n]
+    list [lindex $lines 0] [llength [lsearch -all -regexp $lines {^osdi\s.*\$PDK_ROOT/\$PDK/.*psp103\.osdi}]] \
+        [::irvex::kit::environment $ihp] [::irvex::kit::environment $kit]
+} -result {{set num_threads=1} 1 {PDK ihp-sg13g2} {}}
+
+test corners-5.5 {a .spiceinit variable that neither the shell nor the kit sets fails with its name} -body {
+    set saved [array get ::env PDK]
+    array unset ::env PDK
+    try {
+        catch {::irvex::kit::check nokit [dict remove $ihp environment]} message
+    } finally {
+        array set ::env $saved
+    }
+    set message
+} -result {irvex: kit nokit: its .spiceinit reads $PDK, which is not set}
+
+test corners-5.6 {the shell's PDK stands in where the kit sets none} -body {
+    set saved [array get ::env PDK]
+    set ::env(PDK) ihp-sg13g2
+    try {
+        ::irvex::kit::check nokit [dict remove $ihp environment]
+    } finally {
+        array unset ::env PDK
+        array set ::env $saved
+    }
+} -result {}
+
+test corners-5.7 {a missing .spiceinit and an environment that is not a dict are refused} -body {
+    lmap {key value} {spiceinit_file /nowhere/.spiceinit environment {PDK}} {
+        catch {::irvex::kit::check nokit [dict replace $ihp $key $value]} message
+        set message
+    }
+} -result {{irvex: kit nokit: cannot read its .spiceinit /nowhere/.spiceinit} {irvex: kit nokit: environment is not a dict of names and values}}
+
+test corners-5.8 {a kit load without PDK_ROOT fails with its name} -body {
+    set saved [array get ::env PDK_ROOT]
+    array unset ::env PDK_ROOT
+    array unset ::irvex::kit::cache ihp-sg13g2
+    try {
+        catch {::irvex::kit::load ihp-sg13g2} message
+    } finally {
+        array set ::env $saved
+    }
+    set message
+} -result {irvex: PDK_ROOT is not set}
+
+test corners-5.9 {the IHP area comes from its LEF} -body {
+    format %.4f [::irvex::kit::area $ihp sg13g2_inv_1]
+} -result [format %.4f [expr {1.44 * 3.78}]]
+
 cleanupTests

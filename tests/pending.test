@@ -574,5 +574,36 @@ test pending-10.9 {a left-out library part with only a fit given is not judged} 
     list [judge $row [with_fits [context]]] [message $row [with_fits [context]]]
 } -result {ok {not judged, since only a fit was given}}
 
+# ROWS OF THE OTHER KIT
+
+# The IHP run of make check judges the sky130A rows as parts of that kit's run, and the other way round.
+proc with_ihp_run {context} {
+    dict set context configuration ihp-sg13g2-ci
+    dict set context run [dict create kit ihp-sg13g2 cells {sg13g2_inv_1 sg13g2_nand2_1} corners {typ_1p20V_25C hot_1v0 cold_0v6} \
+        libraries [dict create typ_1p20V_25C {sg13g2_inv_1 A-Y sg13g2_nand2_1 {A-Y B-Y}}]]
+    return $context
+}
+
+test pending-11.1 {a left-out cell or fit of the other kit stands in this kit's run} -body {
+    set text "irvex:left-out:$nor/cold_1v2  6 %\nirvex:left-out:$inverter/fit_cold/A-Y_fall  -24.04 %\n"
+    list [judge $text [with_ihp_run [context]]] [messages $text [with_ihp_run [context]]]
+} -result {{ok ok} {{a cell of sky130A, judged by that kit's run} {a fit of sky130A, judged by that kit's run}}}
+
+test pending-11.2 {a left-out cell that no kit's netlist holds fails} -body {
+    set row "irvex:left-out:sg13g2_nokit_1/cold_0v6  6 %\n"
+    list [judge $row [with_ihp_run [context]]] [message $row [with_ihp_run [context]]]
+} -result {fail {sg13g2_nokit_1/cold_0v6 is not CELL/CORNER or CELL/CORNER/ARC of a cell and corner of this run}}
+
+test pending-11.3 {a left-out cell of the run's own kit is judged by the run} -body {
+    set row "irvex:left-out:sg13g2_inv_1/typ_1p20V_25C  6 %\n"
+    list [judge $row [with_ihp_run [context]]] [message $row [with_ihp_run [context]]]
+} -result {fail {sg13g2_inv_1 is in the merged library of typ_1p20V_25C}}
+
+test pending-11.4 {a run without the kit's name judges another kit's cell as before} -body {
+    set context [with_ihp_run [context]]
+    dict unset context run kit
+    judge "irvex:left-out:$nor/cold_1v2  6 %\n" $context
+} -result fail
+
 cleanupTests
 file delete -force [temporaryDirectory]

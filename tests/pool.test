@@ -118,6 +118,36 @@ test pool-3.3 {each end is timed from the pool's start} -body {
     }
 } -result {1 1}
 
+# ENVIRONMENT
+
+# A stand-in ngspice prints the PDK it was started with into the deck's log.
+proc environment_run {environment} {
+    set bin [makeDirectory environment_bin]
+    set script [file join $bin ngspice]
+    ::irvex::write_file $script "#!/bin/sh\necho \"PDK=\${PDK-unset}\"\n"
+    file attributes $script -permissions 0755
+    set folder [makeDirectory environment[incr ::batch]]
+    set path $::env(PATH)
+    set ::env(PATH) $bin:$path
+    try {
+        ::irvex::pool::run [list $folder] 1 "" $environment
+    } finally {
+        set ::env(PATH) $path
+    }
+    string trim [::irvex::read_file [file join $folder deck.log]]
+}
+
+test pool-4.1 {a kit's environment reaches ngspice and leaves the shell's as it was} -body {
+    set saved [array get ::env PDK]
+    set ::env(PDK) sky130A
+    try {
+        list [environment_run {PDK ihp-sg13g2}] [environment_run {}] $::env(PDK)
+    } finally {
+        array unset ::env PDK
+        array set ::env $saved
+    }
+} -result {PDK=ihp-sg13g2 PDK=sky130A sky130A}
+
 # WORKERS
 
 test pool-2.1 {one worker is the least} -body {

@@ -97,13 +97,22 @@ proc ::irvex::characterise::halvings {kit cell refine} {
     expr {$halvings + $refine}
 }
 
+# Halvings of the load axis beyond those of both axes
+proc ::irvex::characterise::load_halvings {kit cell} {
+    if {[dict exists $kit load_halvings $cell]} {
+        return [dict get $kit load_halvings $cell]
+    }
+    return 0
+}
+
 # Kit index with its halvings
 proc ::irvex::characterise::extend_index {kit cell groups {refine 0}} {
     set halvings [halvings $kit $cell $refine]
+    set counts [list index_1 $halvings index_2 [expr {$halvings + [load_halvings $kit $cell]}]]
     lmap group $groups {
         foreach axis {index_1 index_2} {
             set values [dict get $group $axis]
-            for {set k 0} {$k < $halvings} {incr k} {
+            for {set k 0} {$k < [dict get $counts $axis]} {incr k} {
                 set values [halve $values]
             }
             dict set group $axis $values
@@ -270,7 +279,7 @@ proc ::irvex::characterise::run_round {build kit corners plans decks workers own
         lappend folders $folder
     }
     set started [clock milliseconds]
-    set status [::irvex::pool::run $folders $workers [list ::irvex::characterise::progress $round $labels]]
+    set status [::irvex::pool::run $folders $workers [list ::irvex::characterise::progress $round $labels] [::irvex::kit::environment $kit]]
     list $folders $status [expr {([clock milliseconds] - $started) / 1000.0}] [llength $pieces]
 }
 

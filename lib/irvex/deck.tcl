@@ -29,6 +29,9 @@ proc ::irvex::deck::fill {template fields} {
 
 proc ::irvex::deck::spiceinit {kit} {
     set lines [list "set num_threads=1"]
+    if {[dict exists $kit spiceinit_file]} {
+        lappend lines [string trimright [::irvex::read_file [dict get $kit spiceinit_file]]]
+    }
     foreach line [split [dict get $kit spiceinit] \n] {
         set line [string trim $line]
         if {$line ne ""} {

@@ -556,7 +556,7 @@ proc ::irvex::fit::supplies {build kit temps supplies workers} {
         lappend folders $folder
         dict set labels $folder "pull-up threshold at $temp C"
     }
-    set status [::irvex::pool::run $folders $workers [list ::irvex::fit::progress $labels]]
+    set status [::irvex::pool::run $folders $workers [list ::irvex::fit::progress $labels] [::irvex::kit::environment $kit]]
     set result [dict create]
     foreach temp $temps folder $folders {
         if {[dict get $status $folder status] != 0} {
@@ -676,7 +676,7 @@ proc ::irvex::fit::run {build kit cells temps supplies workers} {
         dict set labels [lindex $deck 1] [lindex $deck 2]
     }
     set pool_started [clock milliseconds]
-    set status [::irvex::pool::run $folders $workers [list ::irvex::fit::progress $labels]]
+    set status [::irvex::pool::run $folders $workers [list ::irvex::fit::progress $labels] [::irvex::kit::environment $kit]]
     set seconds [expr {([clock milliseconds] - $pool_started) / 1000.0}]
 
     # Fits

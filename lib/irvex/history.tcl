@@ -339,7 +339,7 @@ proc ::irvex::history::study {build kit cell pin output sense edge corners slew_
     }
 
     # Run
-    set status [::irvex::pool::run $folders $workers]
+    set status [::irvex::pool::run $folders $workers "" [::irvex::kit::environment $kit]]
 
     # Collect
     set rows {}

@@ -1,6 +1,7 @@
 namespace eval ::irvex::kit {
     variable cache
     array set cache {}
+    variable ngspice_variables {sourcepath}
 }
 
 proc ::irvex::kit::load {name} {
@@ -53,10 +54,21 @@ proc ::irvex::kit::check {name kit} {
             }
         }
     }
+    check_spiceinit $name $kit
     foreach key {window_factor self_capacitance seconds_per_transient} {
         set value [dict get $kit $key]
         if {![::irvex::table::finite $value] || $value <= 0.0} {
             ::irvex::fail KIT "kit $name: $key '$value' is not a positive number"
+        }
+    }
+    if {[dict exists $kit load_halvings]} {
+        if {[catch {dict size [dict get $kit load_halvings]}]} {
+            ::irvex::fail KIT "kit $name: load_halvings is not a dict of cells and counts"
+        }
+        dict for {cell count} [dict get $kit load_halvings] {
+            if {![string is integer -strict $count] || $count < 1} {
+                ::irvex::fail KIT "kit $name: load_halvings of $cell, '$count', is not a whole number of at least 1"
+            }
         }
     }
     foreach key {transient_weights cell_self_capacitance} {
@@ -72,6 +84,43 @@ proc ::irvex::kit::check {name kit} {
             }
         }
     }
+}
+
+# The kit's own .spiceinit may read environment variables, which must be set in the shell or by the kit. Variables
+# that ngspice itself keeps are not looked up.
+proc ::irvex::kit::check_spiceinit {name kit} {
+    variable ngspice_variables
+    if {[catch {dict size [environment $kit]}]} {
+        ::irvex::fail KIT "kit $name: environment is not a dict of names and values"
+    }
+    if {![dict exists $kit spiceinit_file]} {
+        return
+    }
+    set path [dict get $kit spiceinit_file]
+    if {![file readable $path]} {
+        ::irvex::fail KIT "kit $name: cannot read its .spiceinit $path"
+    }
+    foreach line [split [::irvex::read_file $path] \n] {
+        if {[string match {\**} [string trim $line]]} {
+            continue
+        }
+        foreach {match variable} [regexp -all -inline {\$([A-Za-z_][A-Za-z0-9_]*)} $line] {
+            if {$variable in $ngspice_variables || [dict exists [environment $kit] $variable]} {
+                continue
+            }
+            if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+                ::irvex::fail KIT "kit $name: its .spiceinit reads \$$variable, which is not set"
+            }
+        }
+    }
+}
+
+# Variables that decks of the kit run with
+proc ::irvex::kit::environment {kit} {
+    if {[dict exists $kit environment]} {
+        return [dict get $kit environment]
+    }
+    return {}
 }
 
 # PER-CELL VALUES

@@ -537,6 +537,9 @@ proc ::irvex::pending::judge_left_out {row part context} {
         return [verdict $row ok "corner left out"]
     }
     lassign $fields cell corner arc
+    if {$cell ni [dict get $run cells] && [set owner [other_kit $cell $context]] ne ""} {
+        return [verdict $row ok "a cell of $owner, judged by that kit's run"]
+    }
     if {[llength $fields] > 3 || $cell ni [dict get $run cells] || $corner ni [dict get $run corners]} {
         return [verdict $row fail "$part is not CELL/CORNER or CELL/CORNER/ARC of a cell and corner of this run"]
     }
@@ -573,6 +576,11 @@ proc ::irvex::pending::judge_left_out {row part context} {
 # Judging a left-out fit, CELL/fit_TEMPERATURE/ARC or CELL/fit_TEMPERATURE/supply_SUPPLY. A fit of a cell or
 # temperature that this run did not fit is judged by the run that does.
 proc ::irvex::pending::judge_fit_left_out {row part context} {
+    set cell [lindex [split $part /] 0]
+    if {![dict exists $context fits] && [dict exists $context run] && $cell ni [dict get $context run cells]
+            && [set owner [other_kit $cell $context]] ne ""} {
+        return [verdict $row ok "a fit of $owner, judged by that kit's run"]
+    }
     if {![dict exists $context fits]} {
         return [verdict $row fail "no fit was given (-fits), so the fit's absence cannot be judged"]
     }
@@ -595,6 +603,25 @@ proc ::irvex::pending::judge_fit_left_out {row part context} {
         return [verdict $row ok "fit left out"]
     }
     verdict $row ok "fresh: [dict get $fits left_out $part message]"
+}
+
+# Another kit whose netlist holds the cell, or nothing. A kit that does not load owns no cell here, so its rows fail
+# as parts of no run.
+proc ::irvex::pending::other_kit {cell context} {
+    if {![dict exists $context run kit]} {
+        return ""
+    }
+    set own [dict get $context run kit]
+    foreach path [lsort [glob -nocomplain -directory [file join $::irvex::root kits] *.tcl]] {
+        set name [file rootname [file tail $path]]
+        if {$name eq $own || [catch {::irvex::kit::load $name} kit]} {
+            continue
+        }
+        if {![catch {::irvex::kit::ports $kit $cell}]} {
+            return $name
+        }
+    }
+    return ""
 }
 
 # Judging a present row of another configuration. Signoff's run of that configuration judges its own rows, so
@@ -869,5 +896,5 @@ proc ::irvex::pending::run {build kit corners cells} {
             dict set libraries $corner [library_parts $path]
         }
     }
-    dict create cells $cells corners $corners libraries $libraries
+    dict create kit [dict get $kit name] cells $cells corners $corners libraries $libraries
 }

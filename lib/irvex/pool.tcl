@@ -19,15 +19,16 @@ proc ::irvex::pool::workers {requested} {
 
 # Status, end time and notice rank by folder
 # A reporter, when given, is called as each deck ends with the count ended, the total, the seconds so far, the folder
-# and the exit status.
-proc ::irvex::pool::run {folders workers {reporter ""}} {
+# and the exit status. The environment, a dict of names and values, is set for each ngspice run alone.
+proc ::irvex::pool::run {folders workers {reporter ""} {environment {}}} {
     variable runs
     if {[auto_execok ngspice] eq ""} {
         ::irvex::fail TOOL "ngspice is not on PATH"
     }
     set state ::irvex::pool::run[incr runs]
     upvar #0 $state run
-    array set run [list running 0 ended 0 started [clock milliseconds] results {} notice {} total [llength $folders]]
+    array set run [list running 0 ended 0 started [clock milliseconds] results {} notice {} total [llength $folders] \
+        environment [lmap {name value} $environment {string cat $name = $value}]]
     set ::env(OMP_NUM_THREADS) 1
 
     set queue $folders
@@ -52,8 +53,8 @@ proc ::irvex::pool::run {folders workers {reporter ""}} {
 # would close at once, and a blocking close would stall the pool on that one deck.
 proc ::irvex::pool::start {state folder} {
     upvar #0 $state run
-    set script {cd "$1" || exit 127; ngspice -b deck.sp > deck.log 2>&1; echo "ngspice exit $?"}
-    set channel [open "|[list sh -c $script sh $folder]" r]
+    set script {cd "$1" || exit 127; shift; env "$@" ngspice -b deck.sp > deck.log 2>&1; echo "ngspice exit $?"}
+    set channel [open "|[list sh -c $script sh $folder {*}$run(environment)]" r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::irvex::pool::finish $state $channel $folder]
     dict set run(results) $folder [dict create output {}]
