@@ -34,6 +34,56 @@ test fit-1.2 {a threshold deck without a .temp line, or with two, fails} -body {
     }
 } -match glob -result {{{IRVEX DECK} {irvex: */threshold1.sp holds no single .temp line *}} {{IRVEX DECK} {irvex: */threshold2.sp holds no single .temp line *}}}
 
+# IHP THRESHOLD
+
+# The IHP deck runs at -40 C over the grid's lowest and highest supplies. A second deck holds each device at the
+# threshold read at 0.6 V and must draw the deck's constant current, 100 nA times W/L, within 1 %.
+set ihp [::irvex::kit::load ihp-sg13g2]
+set threshold_folder [makeDirectory ihp_threshold]
+::irvex::write_file [file join $threshold_folder deck.sp] [::irvex::fit::threshold_deck $ihp -40 {0.6 1.2}]
+::irvex::write_file [file join $threshold_folder .spiceinit] [::irvex::deck::spiceinit $ihp]
+::irvex::pool::run [list $threshold_folder] 1 "" [::irvex::kit::environment $ihp]
+set threshold_log [file join $threshold_folder deck.log]
+set ihp_thresholds [dict create]
+foreach device {pfet nfet} {
+    catch {dict set ihp_thresholds $device [::irvex::fit::thresholds [::irvex::read_file $threshold_log] $threshold_log $device {0.6 1.2}]}
+}
+
+proc ihp_current {device vgs vds} {
+    global ihp
+    set folder [makeDirectory ihp_current_$device]
+    set model [lindex [dict get $ihp models tt] 0]
+    set sign [expr {$device eq "pfet" ? -1 : 1}]
+    set type [expr {$device eq "pfet" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    ::irvex::write_file [file join $folder deck.sp] [join [list "* $device at a fixed bias" \
+        ".lib \"[lindex $model 0]\" [lindex $model 1]" ".temp -40" \
+        "X1 d g 0 0 $type w=1u l=0.13u ng=1" "Vd d 0 [expr {$sign * $vds}]" "Vg g 0 [expr {$sign * $vgs}]" \
+        ".control" "op" "let current = abs(i(Vd))" "echo irvex_current \$&current" ".endc" ".end"] \n]\n
+    ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $ihp]
+    ::irvex::pool::run [list $folder] 1 "" [::irvex::kit::environment $ihp]
+    if {![regexp -line {^irvex_current (\S+)$} [::irvex::read_file [file join $folder deck.log]] -> current]} {
+        error "no current in $folder/deck.log"
+    }
+    return $current
+}
+
+test fit-1.3 {IHP thresholds at -40 C lie between 0.35 and 0.55 V and fall as the drain voltage rises} -body {
+    lmap device {pfet nfet} {
+        set low [dict get $ihp_thresholds $device 0.6]
+        set high [dict get $ihp_thresholds $device 1.2]
+        list $device [expr {$low > 0.35 && $low < 0.55}] [expr {$high < $low}]
+    }
+} -result {{pfet 1 1} {nfet 1 1}}
+
+test fit-1.4 {each IHP device held at its threshold draws the deck's current in a second simulation} -body {
+    set target [expr {100e-9 * 1.0 / 0.13}]
+    lmap device {pfet nfet} {
+        set current [ihp_current $device [dict get $ihp_thresholds $device 0.6] 0.6]
+        set error [expr {$current / $target - 1.0}]
+        expr {abs($error) < 0.01 ? "agrees" : [format "%s %.4g A against %.4g A" $device $current $target]}
+    }
+} -result {agrees agrees}
+
 set supplies {0.6 0.9 1.2 1.35 1.65 1.8}
 
 test fit-2.1 {pull-up thresholds are read by supply from the log} -body {

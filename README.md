@@ -1,6 +1,6 @@
 # irvex
 
-irvex characterises standard cells of sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell) in ngspice 45 at drooped supplies and high temperature, and writes NLDM Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 package with one command, `bin/irvex`. Later releases add the playback of OpenSTA's paths in ngspice and the probability that a short path computes correctly with noise on its nodes.
+irvex characterises standard cells of sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell) side by side in ngspice 45 at drooped supplies and high temperature, and writes NLDM Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 package with one command, `bin/irvex`. Later releases add the playback of OpenSTA's paths in ngspice and the probability that a short path computes correctly with noise on its nodes.
 
 Every table value and capacitance comes from our own ngspice runs. From the kit's Liberty we read only the header (units, thresholds, derate, templates), each cell's index, pins, functions and arc split.
 
@@ -8,10 +8,17 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 
 | command | what it does |
 |---|---|
-| `make lib KIT=sky130A` | the main job: characterises the CI sample and merges one library per corner into build/lib/KIT/CORNER/ |
-| `make check` | the tests: tcltest, a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, the alpha-power fit of the path cells, a Yosys map of tests/cases/parity4.v onto every library written, the pending check and `signoff run` |
+| `make lib KIT=sky130A` | the main job: characterises the CI sample of a kit (`KIT=ihp-sg13g2` for the other) and merges one library per corner into build/lib/KIT/CORNER/ |
+| `make check` | the tests: tcltest, then for each kit in turn a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, the alpha-power fit of the path cells, a Yosys map of tests/cases/parity4.v onto every library written, the pending check and `signoff run` |
 
-The CI sample is sky130_fd_sc_hd__inv_1, inv_8, xor2_1, buf_1, nand2_1, nor3_4, a21oi_2, mux2_1 and fa_1 at tt_025C_1v80, hot_1v2 and cold_1v2. lib/samples/ holds its tt_025C_1v80 library, which `make samples` rebuilds and signoff compares with every fresh build.
+## Kits
+
+| kit | cells | CI corners | CI configuration |
+|---|---|---|---|
+| sky130A | sky130_fd_sc_hd__ inv_1, inv_8, xor2_1, buf_1, nand2_1, nor3_4, a21oi_2, mux2_1, fa_1 | tt_025C_1v80, hot_1v2, cold_1v2 | signoff/sky130-ci.toml |
+| ihp-sg13g2 | sg13g2_ inv_1, inv_8, xor2_1, buf_1, nand2_1, nor3_2, a21oi_2, mux2_1 | typ_1p20V_25C, hot_1v0, cold_0v6 | signoff/ihp-sg13g2-ci.toml |
+
+The cells above are each kit's CI sample. buf_1 and nand2_1 are there for the Yosys map, and inv_1 for the paths. sg13g2_stdcell has no nor3_4, so nor3_2 stands in for it, and it has no full adder, so the full-adder study runs on sky130A alone. The IHP decks load the kit's PSP models through its own .spiceinit, which each deck folder gets a copy of, and ngspice runs with PDK=ihp-sg13g2 whatever the shell sets. lib/samples/ holds the typical library of each kit (tt_025C_1v80 and typ_1p20V_25C), which `make samples KIT=...` rebuilds and signoff compares with every fresh build.
 
 Both run as they are on a fresh machine of this project's kind, whose image carries every tool below but gnuplot, and both stop with the tool's name when one is missing. `make check` installs Debian's gnuplot-nox first when gnuplot is not on PATH, because its tests draw a histogram. `bash .ci/run` also installs the Debian packages (tcl, tcllib, make and gnuplot-nox) and then runs `make check`.
 
@@ -33,7 +40,7 @@ bin/irvex histogram -kit sky130A -report build/signoff/sky130/report.json -out d
 
 With `-temps` and `-vdd` the command also fits the alpha-power delay of equation (3) in "Analysis of probability and energy of nanometre CMOS circuits in presence of noise", T_s = K1 t_in + K2 Vdd / (Vdd - Vth)^alpha, with Vth and alpha per cell and temperature and K1 and K2 per arc and load. `-models` picks what is built, `liberty`, `alpha-power` or both, and `-models alpha-power` runs the fit alone. The fit finds the supplies above the pull-up threshold with a DC run at each temperature, adds the kit's fit-only supplies (1.35 and 1.65 V on sky130A), and holds every fit to direct runs at supplies, slews and loads that it never saw. It writes build/fit/KIT/CELL.tsv, a row for each arc and load that passed, and prints a line per cell. The design and the results are in the alpha-power fit note (doc/fit.rst). `make check` fits xor2_1 and inv_1 at -40 and 125 C (`make alpha-power`), and `make fit-grid` fits the six required cells at -40, 27 and 125 C outside `make check`.
 
-`make grid` runs the requirements' first command, the six required cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) over the droop grid of -40, 27 and 125 C by 0.6, 0.9, 1.2 and 1.8 V, then the same cells at hot150_1v8 (model extrapolation), tt_025C_1v80 and ff_n40C_1v95, all under build/grid. That command fits the alpha-power delay of those cells too, into build/grid/fit. It merges the libraries, runs `signoff run signoff/sky130.toml`, which judges every corner of the full specification, and writes the error histograms of doc/ with `irvex histogram`. A cell that fails its fit is left out of that corner's library and printed. ss_100C_1v60 is left out of that configuration while its median error against the kit's tables misses the bound (characterisation note, section "Droop grid"). The target takes hours and runs outside `make check`.
+`make grid` (sky130A unless `KIT=ihp-sg13g2` is given) runs the requirements' first command, the six required cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) over the droop grid of -40, 27 and 125 C by 0.6, 0.9, 1.2 and 1.8 V, then the same cells at hot150_1v8 (model extrapolation), tt_025C_1v80 and ff_n40C_1v95, all under build/grid. That command fits the alpha-power delay of those cells too, into build/grid/fit. It merges the libraries, runs `signoff run signoff/sky130.toml`, which judges every corner of the full specification, and writes the error histograms of doc/ with `irvex histogram`. A cell that fails its fit is left out of that corner's library and printed. ss_100C_1v60 is left out of that configuration while its median error against the kit's tables misses the bound (characterisation note, section "Droop grid"). The target takes hours and runs outside `make check`. `make grid KIT=ihp-sg13g2` runs sg13g2_xor2_1, a21oi_2, mux2_1, nor3_2 and inv_8 over -40, 27 and 125 C by 0.6, 0.8, 1.0 and 1.2 V, then at hot150_1v2 (model extrapolation), typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and judges them by signoff/ihp-sg13g2.toml. It builds Liberty only, because the alpha-power fit of that kit is not built yet.
 
 Three studies run outside `make check`. `make index-study` characterises the CI sample on an index split once more than the written one (`irvex fit -refine 1`) and runs `irvex index`, which interpolates the written index at the new points against the arcs bound. `make hold-study` runs `irvex hold`, which plays one point of nor3_4, xor2_1, a21oi_2 and fa_1 per corner from the DC point and after holds of 1, 10 and 100 ns, beside the written library. `make history-study` runs `irvex history` on the sign-off bench's decks that the last `make check` left, and fails unless every edge there starts from the DC point as ours do. Their figures are in the characterisation note (sections "Index" and "History before each edge").
 
@@ -43,7 +50,7 @@ Grid corners are named by temperature (cold for -40 C, room for 27 C, hot for 12
 
 The project needs these tools of the machine image: tclsh 8.6 with tcltest and tcllib (json), ngspice 45, OpenSTA (`sta`), Yosys, the process kits under `$PDK_ROOT`, and `signoff`. The histograms are drawn with gnuplot (Debian's gnuplot-nox).
 
-`signoff` is the project's sign-off. `make check` runs `signoff run signoff/sky130-ci.toml` on the libraries it has just built, and only a last line of SIGNOFF PASS is signed off. The limits in signoff/*.limits.toml are the specification's locked limits, copied unchanged.
+`signoff` is the project's sign-off. `make check` runs `signoff run signoff/sky130-ci.toml` and `signoff run signoff/ihp-sg13g2-ci.toml` on the libraries it has just built, and only a last line of SIGNOFF PASS is signed off. The limits in signoff/*.limits.toml are the specification's locked limits, copied unchanged.
 
 ## Open items
 
@@ -56,6 +63,8 @@ signoff/pending lists every part of the requirements that is not built yet and e
 - a present row of another configuration (`-configuration` names the run's own) that does not fit that configuration's file: a corner there without a lib stands only as "not built yet", and a cell row gives its measured error at a corner with a lib;
 - a fit of the alpha-power run (`-fits build/fit/KIT`) whose written row misses the bound at its unseen points, a fit temperature with no written arc, an arc or supply of that run that is neither written nor listed as irvex:left-out:CELL/fit_TEMPERATURE/ARC or CELL/fit_TEMPERATURE/supply_SUPPLY, and a listed one that is written;
 - a row of ours that neither says "not built yet", starts with "tool:", nor has the form irvex:left-out:CELL/CORNER[/ARC].
+
+`make check` runs the pending check once for each kit. A left-out cell or fit of a cell that another kit's netlist holds stands in that run, because the other kit's run judges it, and a cell that no kit's netlist holds fails.
 
 A tcltest case that implements a gate carries `-constraints gate`, and its file sets `testConstraint gate 1`. A cell of the CI sample whose model misses goes into `LEFT_OUT_KIT` in the Makefile and onto the list as irvex:left-out:CELL/CORNER with its error. `make side` still characterises it under build/side and runs `signoff run --only arcs` on it there, and the pending check prints that fresh error beside its row.
 
