@@ -20,11 +20,13 @@ SAMPLE_CORNER_ihp-sg13g2 := typ_1p20V_25C
 # make check runs every step below for each kit in turn
 KITS := sky130A ihp-sg13g2
 
-# Alpha-power fit of the path cells, over the requirements' supplies and the kit's fit-only ones. The CI sample of
-# ihp-sg13g2 has no fit yet, and its row on signoff/pending says so.
+# Alpha-power fit of the path cells, over the requirements' supplies and the kit's fit-only ones
 FIT_CELLS_sky130A := sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__inv_1
 FIT_TEMPS_sky130A := -40 125
 FIT_SUPPLIES_sky130A := 0.6 0.9 1.2 1.8
+FIT_CELLS_ihp-sg13g2 := sg13g2_xor2_1 sg13g2_inv_1
+FIT_TEMPS_ihp-sg13g2 := -40 125
+FIT_SUPPLIES_ihp-sg13g2 := 0.6 0.8 1.0 1.2
 FITS := $(BUILD)/fit/$(KIT)
 
 # Wall time of the characterisation against summed ngspice time over the workers plus one model load
@@ -149,7 +151,12 @@ HOLD_ARCS_sky130A := "-cell sky130_fd_sc_hd__nor3_4 -pin A -edge rise" \
     "-cell sky130_fd_sc_hd__a21oi_2 -pin A1 -edge rise" \
     "-cell sky130_fd_sc_hd__fa_1 -pin A -output SUM -sense positive_unate -edge rise"
 
+HOLD_ARCS_ihp-sg13g2 := "-cell sg13g2_nor3_2 -pin A -edge rise" \
+    "-cell sg13g2_xor2_1 -pin B -sense negative_unate -edge rise" \
+    "-cell sg13g2_a21oi_2 -pin A1 -edge rise"
+
 hold-study: tools
+	@test -n '$(strip $(HOLD_ARCS_$(KIT)))' || { echo "no hold arcs are set for $(KIT)"; exit 1; }
 	@for arc in $(HOLD_ARCS_$(KIT)); do \
 	  $(IRVEX) hold -kit $(KIT) $$arc $(HOLD_POINT) || exit 1; \
 	done
@@ -182,7 +189,7 @@ GRID_SUPPLIES_ihp-sg13g2 := 0.6 0.8 1.0 1.2
 GRID_CORNERS_ihp-sg13g2 := hot150_1v2 typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 GRID_SIGNOFF_ihp-sg13g2 := signoff/ihp-sg13g2.toml
 GRID_LEFT_OUT_ihp-sg13g2 :=
-# The alpha-power fit of ihp-sg13g2 is not built yet (signoff/pending), so its grid builds Liberty alone.
+# The grid of ihp-sg13g2 builds Liberty alone. Its alpha-power fit over the grid is not run yet (signoff/pending).
 GRID_MODELS_ihp-sg13g2 := -models liberty
 GRID_BUILD := $(BUILD)/grid
 GRID_REPORT := $(BUILD)/signoff/$(basename $(notdir $(GRID_SIGNOFF_$(KIT))))/report.json

@@ -50,13 +50,10 @@ dict set kit index_halvings {
 
 # On that index five points still missed at hot_1v0, all in the first load interval, by up to 8.5 % (nor3_2 C to
 # Y fall at 796 ps and 12.45 fF). There the delay at a slow input grows faster with the load than the line between
-# the two loads, while along the slew it stays within 0.7 % of the line (nand2_1 A to Y rise at 6.6 fF). These cells
-# split their load axis once more.
-dict set kit load_halvings {
-    sg13g2_xor2_1 1
-    sg13g2_nand2_1 1
-    sg13g2_nor3_2 1
-}
+# the two loads, while along the slew it stays within 0.7 % of the line (nand2_1 A to Y rise at 6.6 fF). A further
+# halving of the load axis only halved such errors, so the first load interval is split into five intervals of one
+# ratio, 1.65 on the cells of drive 1.
+dict set kit first_load_points 4
 
 # ALPHA-POWER FIT
 dict set kit fit_supplies {}

@@ -26,23 +26,34 @@ test characterise-1.3 {a kit without halvings keeps its index} -body {
     ::irvex::characterise::extend_index $local any_cell [list [dict create index_1 {1 3} index_2 {10 30}]]
 } -result {{index_1 {1 3} index_2 {10 30}}}
 
-test characterise-1.7 {a cell's load halvings split the load axis alone, on top of the kit's default} -body {
-    set groups [list [dict create index_1 {1 3} index_2 {10 30}]]
+test characterise-1.7 {the first load interval splits geometrically after the kit's halvings, and the rest stays} -body {
+    set groups [list [dict create index_1 {1 3} index_2 {1 16 30}]]
     set local $kit
     dict set local index_halvings {default 1}
-    dict set local load_halvings {special_cell 1}
-    lmap cell {special_cell other_cell} {
-        set group [lindex [::irvex::characterise::extend_index $local $cell $groups] 0]
-        list [dict get $group index_1] [dict get $group index_2]
-    }
-} -result {{{1 2.0 3} {10 15.0 20.0 25.0 30}} {{1 2.0 3} {10 20.0 30}}}
+    dict set local first_load_points 3
+    set group [lindex [::irvex::characterise::extend_index $local any_cell $groups] 0]
+    list [dict get $group index_1] [dict get $group index_2]
+} -result {{1 2.0 3} {1 1.707 2.915 4.978 8.5 16 23.0 30}}
 
-test characterise-1.8 {a load halving count below 1 or garbled is refused} -body {
-    lmap count {0 two} {
-        catch {::irvex::kit::check nokit [dict replace $kit load_halvings [list special_cell $count]]} message
+# The index study reads the written index as every second point of the refined one.
+test characterise-1.8 {a refined index holds the split index at every second point} -body {
+    set groups [list [dict create index_1 {1 3} index_2 {1 16 30}]]
+    set local $kit
+    dict set local index_halvings {default 0}
+    dict set local first_load_points 1
+    set written [dict get [lindex [::irvex::characterise::extend_index $local any_cell $groups] 0] index_2]
+    set refined [dict get [lindex [::irvex::characterise::extend_index $local any_cell $groups 1] 0] index_2]
+    list $written [lmap {even odd} [concat $refined {{}}] {set even}]
+} -result {{1 4 16 30} {1 4 16 30}}
+
+test characterise-1.9 {a garbled or negative count, or a first load of 0, is refused} -body {
+    set messages [lmap count {-1 two} {
+        catch {::irvex::kit::check nokit [dict replace $kit first_load_points $count]} message
         set message
-    }
-} -result {{irvex: kit nokit: load_halvings of special_cell, '0', is not a whole number of at least 1} {irvex: kit nokit: load_halvings of special_cell, 'two', is not a whole number of at least 1}}
+    }]
+    catch {::irvex::characterise::split_first {0 5 10} 2} message
+    lappend messages $message
+} -result {{irvex: kit nokit: first_load_points '-1' is not a whole number of 0 or more} {irvex: kit nokit: first_load_points 'two' is not a whole number of 0 or more} {irvex: a load axis starting 0, 5 has no geometric split of its first interval}}
 
 test characterise-1.4 {a group's index is found inside the measured index} -body {
     ::irvex::model::positions {0.01 1.5} 1e-9 {1e-11 5e-10 1.5e-9}

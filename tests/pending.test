@@ -587,7 +587,7 @@ proc with_ihp_run {context} {
 test pending-11.1 {a left-out cell or fit of the other kit stands in this kit's run} -body {
     set text "irvex:left-out:$nor/cold_1v2  6 %\nirvex:left-out:$inverter/fit_cold/A-Y_fall  -24.04 %\n"
     list [judge $text [with_ihp_run [context]]] [messages $text [with_ihp_run [context]]]
-} -result {{ok ok} {{a cell of sky130A, judged by that kit's run} {a fit of sky130A, judged by that kit's run}}}
+} -result {{ok ok} {{a cell of sky130A, judged by that kit's run} {a fit of sky130A, not judged in this kit's run}}}
 
 test pending-11.2 {a left-out cell that no kit's netlist holds fails} -body {
     set row "irvex:left-out:sg13g2_nokit_1/cold_0v6  6 %\n"

@@ -97,22 +97,43 @@ proc ::irvex::characterise::halvings {kit cell refine} {
     expr {$halvings + $refine}
 }
 
-# Halvings of the load axis beyond those of both axes
-proc ::irvex::characterise::load_halvings {kit cell} {
-    if {[dict exists $kit load_halvings $cell]} {
-        return [dict get $kit load_halvings $cell]
+# The first load interval split geometrically into count + 1 intervals of one ratio, each point to four digits
+proc ::irvex::characterise::split_first {values count} {
+    if {$count == 0} {
+        return $values
+    }
+    lassign $values low high
+    if {!($low > 0.0) || !($high > $low)} {
+        ::irvex::fail ARC "a load axis starting $low, $high has no geometric split of its first interval"
+    }
+    set points [list $low]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend points [format %.4g [expr {$low * pow($high / $low, double($k) / ($count + 1))}]]
+    }
+    concat $points [lrange $values 1 end]
+}
+
+proc ::irvex::characterise::first_load_points {kit} {
+    if {[dict exists $kit first_load_points]} {
+        return [dict get $kit first_load_points]
     }
     return 0
 }
 
-# Kit index with its halvings
+# Kit index with its halvings, then the split of the first load interval, then the study's refinement
 proc ::irvex::characterise::extend_index {kit cell groups {refine 0}} {
-    set halvings [halvings $kit $cell $refine]
-    set counts [list index_1 $halvings index_2 [expr {$halvings + [load_halvings $kit $cell]}]]
+    set halvings [halvings $kit $cell 0]
+    set points [first_load_points $kit]
     lmap group $groups {
         foreach axis {index_1 index_2} {
             set values [dict get $group $axis]
-            for {set k 0} {$k < [dict get $counts $axis]} {incr k} {
+            for {set k 0} {$k < $halvings} {incr k} {
+                set values [halve $values]
+            }
+            if {$axis eq "index_2"} {
+                set values [split_first $values $points]
+            }
+            for {set k 0} {$k < $refine} {incr k} {
                 set values [halve $values]
             }
             dict set group $axis $values

@@ -61,14 +61,10 @@ proc ::irvex::kit::check {name kit} {
             ::irvex::fail KIT "kit $name: $key '$value' is not a positive number"
         }
     }
-    if {[dict exists $kit load_halvings]} {
-        if {[catch {dict size [dict get $kit load_halvings]}]} {
-            ::irvex::fail KIT "kit $name: load_halvings is not a dict of cells and counts"
-        }
-        dict for {cell count} [dict get $kit load_halvings] {
-            if {![string is integer -strict $count] || $count < 1} {
-                ::irvex::fail KIT "kit $name: load_halvings of $cell, '$count', is not a whole number of at least 1"
-            }
+    if {[dict exists $kit first_load_points]} {
+        set count [dict get $kit first_load_points]
+        if {![string is integer -strict $count] || $count < 0} {
+            ::irvex::fail KIT "kit $name: first_load_points '$count' is not a whole number of 0 or more"
         }
     }
     foreach key {transient_weights cell_self_capacitance} {

@@ -579,7 +579,7 @@ proc ::irvex::pending::judge_fit_left_out {row part context} {
     set cell [lindex [split $part /] 0]
     if {![dict exists $context fits] && [dict exists $context run] && $cell ni [dict get $context run cells]
             && [set owner [other_kit $cell $context]] ne ""} {
-        return [verdict $row ok "a fit of $owner, judged by that kit's run"]
+        return [verdict $row ok "a fit of $owner, not judged in this kit's run"]
     }
     if {![dict exists $context fits]} {
         return [verdict $row fail "no fit was given (-fits), so the fit's absence cannot be judged"]
