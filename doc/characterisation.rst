@@ -136,7 +136,8 @@ of the pieces, because every deck of a run comes from one kit.
 Index
 -----
 
-We write the kit's index with every interval split at its midpoint on both axes. The inverters get a second split,
+On sky130A we write the kit's index with every interval split at its midpoint on both axes (ihp-sg13g2 has its own
+rule, in section "ihp-sg13g2"). The inverters get a second split,
 so their tables are 25 by 25 where the other cells have 13 by 13. Every table size has its own template
 (irvex_delay_13x13, irvex_delay_25x25), because ABC refuses a table whose index is longer than its template's.
 
@@ -463,6 +464,119 @@ doc/histogram_sky130A.png, the note "Error histograms of sky130A", and draws the
 pair comes from the judgement of commit 04c3e42. Against the direct runs the median of magnitudes is below 0.1 % at
 every temperature. Against the kit's tables it is 12.92 % at -40 C, 15.55 % at 25 C and 15.57 % at 27 C, the medians
 of signoff's reference check.
+
+ihp-sg13g2
+----------
+
+The second kit runs through the same decks, pool and merge as sky130A. Its kit file (kits/ihp-sg13g2.tcl) names the
+cell netlist libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, the kit Liberty sg13g2_stdcell_typ_1p20V_25C.lib for
+the header, index, functions and arc split, and the sections mos_tt, mos_ss and mos_ff of the corner library
+libs.tech/ngspice/models/cornerMOSlv.lib. The cells have the supply pins VDD and VSS and no separate bulk pins.
+
+- The MOS models are PSP, compiled as OSDI libraries that the kit's own .spiceinit loads from $PDK_ROOT/$PDK. Every
+  deck folder gets a copy of that file behind our ``set num_threads=1``, and the pool starts ngspice with PDK set to
+  ihp-sg13g2 for that run alone, because the shell of this machine sets PDK to sky130A. ``irvex::kit::load`` fails
+  with the variable's name when the .spiceinit reads one that neither the shell nor the kit file sets.
+- sg13g2_stdcell writes a ``when`` on its conditional timing groups and, beside them, a ``non_unate`` group with no
+  ``when`` (xor2_1 A and B, mux2_1 S) or a group of all the states (a21oi_2 B1). We write the same split, and the
+  unconditional group holds the slowest of its states at each point.
+- The CI sample is sg13g2_inv_1, inv_8, xor2_1, buf_1, nand2_1, nor3_2, a21oi_2 and mux2_1 at typ_1p20V_25C, hot_1v0
+  (125 C, 1.0 V) and cold_0v6 (-40 C, 0.6 V), judged by signoff/ihp-sg13g2-ci.toml. nor3_2 stands in for nor3_4,
+  which the kit lacks, and there is no full adder.
+- The window factor and self capacitance are those of sky130A. In the CI sample on the kit's index halved once, 68 of
+  44,934 transients needed a doubled window and none stayed unsettled.
+
+Device thresholds
+~~~~~~~~~~~~~~~~~
+
+tests/cases/ihp_threshold.sp is the IHP counterpart of the sky130A threshold deck. It sweeps the gate of one
+sg13_lv_pmos and one sg13_lv_nmos of W 1 um and L 0.13 um at a fixed drain voltage and reads the gate voltage where
+the drain current is 100 nA times W/L. The table gives its readings at the lowest and highest grid supply, from
+ngspice runs of the deck at each temperature on commit dac7b13. tests/fit.test runs the deck at -40 C and holds each
+device at the threshold it read at 0.6 V in a second deck, where it must draw the target current within 1 %.
+
+========= ============= ============= ============= =============
+temp (C)  pull-up 0.6 V pull-up 1.2 V pull-down 0.6 pull-down 1.2
+========= ============= ============= ============= =============
+-40       0.457 V       0.432 V       0.449 V       0.430 V
+27        0.406 V       0.382 V       0.399 V       0.378 V
+125       0.315 V       0.291 V       0.316 V       0.291 V
+150       0.289 V       0.265 V       0.292 V       0.266 V
+========= ============= ============= ============= =============
+
+Every supply of the IHP grid therefore lies above the threshold of a single device, by 0.14 to 0.15 V at cold_0v6.
+The stacked cells have less than that across each device of a stack, and we measured no stack threshold. The windows
+at cold_0v6 are sized from the drive current of each point, as at every corner.
+
+Index
+~~~~~
+
+The kit's index is 7 by 7, from 18.6 ps to 2.507 ns and from 1 fF to 300 fF on the cells of drive 1. A first run
+of the CI sample on that index, with the deck writer of commit 2b7cf27 and a draft of the kit file, passed signoff's
+reference check but missed the arcs bound at 17 of 300 points between grid points, by up to 14.3 % (nor3_2 C to Y
+fall at hot_1v0). Halving every interval once left five misses, all at hot_1v0 and all at the midpoint of the first
+load interval, by up to 8.5 %. There the delay at a slow input rises faster with the load than the line between the
+two loads. Along the slew it stays close to the line (nand2_1 A to Y rise at 6.6 fF and 796 ps is 0.7 % off the line
+between 640.8 and 951.9 ps).
+
+A review found that one more halving of the load axis only halves that error and that other cells missed where
+signoff did not look (design review row 80). The kit file now keeps one halving of both axes and splits the first
+load interval into five intervals of one ratio (``first_load_points``), 1.65 on the cells of drive 1, so those
+tables are 15 by 17 (17 by 17 with the extended slews).
+
+The index study of ``make index-study`` ran at hot_1v0 and typ_1p20V_25C on commit c27e490 (``irvex fit -refine 1``
+into a scratch build, then ``irvex index``). It took 1192.7 s of wall time on 8 workers, with 8978.5 s of ngspice
+time summed. Every delay table held the bound at every point off the written index. The tables that missed are all
+transition tables.
+
+========= ======= ============= ==================================================
+cell      hot_1v0 typ_1p20V_25C worst table
+========= ======= ============= ==================================================
+inv_1     0.77    0.66          rise_transition at 38.1 ps
+inv_8     0.83    0.70          cell_rise at 8656 ps and 10.7 fF (hot_1v0)
+buf_1     0.24    0.21          cell_fall at 6204 ps and 17.8 fF (hot_1v0)
+nand2_1   0.77    0.69          rise_transition at 38.1 ps and 1 fF (hot_1v0)
+nor3_2    0.70    0.88          C to Y rise_transition at 38.1 ps and 1 fF (typ)
+a21oi_2   2.09    2.83          B1 fall_transition, the group of three states
+mux2_1    5.22    8.79          S non_unate transitions, and A0 and A1 (two states)
+xor2_1    25.72   26.36         A and B non_unate transitions
+========= ======= ============= ==================================================
+
+The shares are the worst point off the written index as a share of 5 % or 2 ps. Every table that misses belongs to a
+group of several side states, but one. Such a group's slew entry is the output slew of the state with the slowest
+delay, so it jumps where that state changes between two grid points, and no index interpolates a jump. xor2_1's
+non_unate group holds a state of each sense, whose output slews differ by up to a factor of two. The one table of a
+single state that misses is mux2_1 S to X negative_unate rise_transition at hot_1v0, 1.46 times the bound at
+6204 ps and 1.649 fF, in the extended slews. Both stand on signoff/pending as irvex:index:state-slews. signoff's
+arcs check, which compares the slew of the state whose delay it found slowest, passes these tables.
+
+Results of the CI sample
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``make lib KIT=ihp-sg13g2 JOBS=2`` on commit c27e490, which ran beside the IHP grid run,
+and ``signoff run signoff/ihp-sg13g2-ci.toml`` on its libraries, which ended in SIGNOFF PASS with 732 arcs items.
+The run planned 120 decks over two rounds, one extension of the slews at each corner, and took 4433.0 s of ngspice
+time summed. The median error against the kit's typ_1p20V_25C tables is 3.05 % (signoff reference, bound 25 %).
+hot_1v0 and cold_0v6 are not compared, because the kit ships no library there. The worst item of each cell, as a share
+of its bound of 5 % or 2 ps, is given below.
+
+========= ================================================== ===== ========== ============ =========
+cell      worst item                                         share table (ps) ngspice (ps) error
+========= ================================================== ===== ========== ============ =========
+inv_1     typ_1p20V_25C rise slew, between points (796 ps)   0.39  223.8      228.2        -1.93 %
+inv_8     typ_1p20V_25C fall delay, between points           0.42  41.87      42.77        -2.11 %
+xor2_1    typ_1p20V_25C B to X fall slew with A high,        0.17  644.7      650.1        -0.83 %
+          between points (2196 ps)
+buf_1     cold_0v6 fall delay, on the grid, 300 fF           0.20  12540      12660        -0.99 %
+nand2_1   hot_1v0 A fall slew, on the grid (4978 ps)         0.22  1672       1690         -1.09 %
+nor3_2    cold_0v6 A fall slew, between points (6204 ps)     0.32  1001       1017         -1.60 %
+a21oi_2   hot_1v0 B1 fall slew with A1 and A2 low, between   0.66  17.56      16.25        +8.07 %
+mux2_1    typ_1p20V_25C S to X fall slew with A0 high and    0.98  35.53      33.57        +5.84 %
+          A1 low, on the grid (3743 ps)
+========= ================================================== ===== ========== ============ =========
+
+The a21oi_2 and mux2_1 items lie within the 2 ps floor. The mux2_1 item is the same one-state table that the index
+study found 1.46 times the bound between grid points at hot_1v0.
 
 History before each edge
 ------------------------

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan ("irvex architecture") was reviewed before any design work, and so was every later change to it before it
-was built, except the rule of rows 74 to 79, which was reviewed in its first built version. Each finding was shown
+was built, except the rule of rows 74 to 79 and the ihp-sg13g2 kit of rows 80 to 83, which were reviewed in their
+first built versions. Each finding was shown
 with a concrete case, most of them worked with short ngspice, OpenSTA or Yosys runs. The runs behind rows 13 to 19
 are given in "irvex noise" (section "Runs behind these figures"), and those behind row 15 in "Alpha-power fit"
 (section "Pull-up threshold"). Rows 31 to 41 come from the review of the history rule, worked with ngspice runs of
@@ -17,7 +18,10 @@ of lib/irvex/fit.tcl and alpha.tcl, and ran no simulation. Its estimates in row 
 there. Rows 74 to 79 come from the review of the rule that takes an arc with a negative K out of its cell's fit.
 That review read commit 568347e, the note and the requirements, and replayed the fit of fa_1 and xor2_1 on deck logs
 already simulated by make fit-grid and make alpha-power, with no new simulation. It also planted four bugs in a
-scratch copy of the rule, none of which the tests of that commit caught.
+scratch copy of the rule, none of which the tests of that commit caught. Rows 80 to 83 come from the review of the
+ihp-sg13g2 kit, its CI configuration and the pending check across two kits, in commit 3bcb979 and the work after it.
+That review read the code, ran the tcltest files it touched, ran short arc decks on one core at the midpoints of the
+first load interval and judged made-up pending rows.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
 that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
@@ -534,3 +538,36 @@ signoff/pending row that keeps it open.
      - minor
      - The line names the arcs the fit was made without.
      - tests/fit.test (fit-8.11)
+   * - 80
+     - The load halvings of commit 3bcb979 covered only the cells where signoff's one point between grid points
+       missed, and even those still missed between their own points. At hot_1v0 inv_8 A to Y rise at 796 ps and
+       47.55 fF gave 157.6 ps against 184.0 ps (-14.3 %), and nor3_2 C to Y fall at 3125 ps and 6.725 fF missed by
+       5.5 % on its doubled load axis. The delay bends within the first load interval, so a halving only halves the
+       error there.
+     - serious
+     - The first load interval of every cell is split into five intervals of one ratio in place of the load halvings,
+       checked by the index study at hot_1v0 and typ_1p20V_25C. Every table of one side state then holds the bound
+       but one of mux2_1. The output slew of a group of several states still jumps where its slowest state changes,
+       which no index can interpolate, and stands on signoff/pending.
+     - doc/characterisation.rst, section "ihp-sg13g2", tests/characterise.test (characterise-1.7 to 1.9), and
+       irvex:index:state-slews
+   * - 81
+     - The row irvex:fit:ihp-sg13g2, worded as not built yet, kept the built unseen-points gate of the IHP fit on the
+       list, because the gate table ties only irvex:fit:alpha-power to that gate.
+     - serious
+     - make check fits sg13g2_xor2_1 and inv_1 at -40 and 125 C and judges them with -fits, and the row is gone. The
+       general case stays the listed miss pending-4.5.
+     - make check, step "alpha-power fit ihp-sg13g2"
+   * - 82
+     - A fit row of a sky130A cell that no make check run fits passed the IHP run with the words "judged by that
+       kit's run", though only make fit-grid judges it.
+     - moderate
+     - Such a row now reads "not judged in this kit's run". The rows of make fit-grid are judged by that target, as
+       before.
+     - tests/pending.test (pending-11.1)
+   * - 83
+     - make hold-study KIT=ihp-sg13g2 ran nothing and passed, since no hold arcs were set for the kit.
+     - minor
+     - The IHP hold arcs are nor3_2 A rise, xor2_1 B negative rise and a21oi_2 A1 rise, and the target fails on an
+       empty list. The IHP hold study has not been run.
+     - make -n hold-study KIT=ihp-sg13g2

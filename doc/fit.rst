@@ -189,7 +189,9 @@ CI
 
 make check runs ``make alpha-power`` as its step "alpha-power fit" and prints the step's time. It fits xor2_1 and
 inv_1, the cells of the parity4 paths, at -40 C and 125 C on the requirements' supplies with the fit-only ones, holds
-them to their unseen points, and then judges the run with ``irvex pending -fits build/fit/sky130A``.
+them to their unseen points, and then judges the run with ``irvex pending -fits build/fit/sky130A``. It does the same
+for sg13g2_xor2_1 and sg13g2_inv_1 on the ihp-sg13g2 grid supplies of 0.6 to 1.2 V. That kit has no fit-only
+supplies, and its unseen supplies are 0.7, 0.9 and 1.1 V.
 
 Results
 -------
@@ -206,6 +208,22 @@ inv_1  125       0.635   1.761   1.35 to 1.8    1 of 2       -4.50 % (0.90), A-Y
 xor2_1 -40       1.054   1.439   1.35 to 1.8    3 of 4       +3.59 % (0.72), B-X fall, 1.8 V, 15 ps, 0.5 fF
 xor2_1 125       0.767   1.571   1.35 to 1.8    4 of 4       -3.58 % (0.72), B-X rise, 1.8 V, 10 ps, 0.664 fF
 ====== ========= ======= ======= ============== ============ =================================================
+
+The IHP fit was run with ``make alpha-power KIT=ihp-sg13g2 JOBS=2`` on commit c27e490, beside the IHP grid run. It
+ran 66 decks in 461.4 s of wall time on 2 workers, with 921.0 s of ngspice time summed over the decks. The IHP
+pull-up thresholds it measured lie between 0.29 and 0.46 V, so every grid supply is fitted.
+
+============= ========= ======= ======= ============== ============ ===============================================
+cell          temp (C)  Vth (V) alpha   supplies (V)   arcs written worst unseen error
+============= ========= ======= ======= ============== ============ ===============================================
+inv_1         -40       0.416   2.358   0.8 to 1.2     1 of 2       +3.56 % (0.71), A-Y fall, 0.9 V, 10 ps, 3.60 fF
+inv_1         125       0.321   2.191   0.8 to 1.2     2 of 2       -5.36 % (0.65), A-Y rise, 1.2 V, 10 ps, 3.60 fF
+xor2_1        -40       0.448   2.169   0.6 to 1.2     4 of 4       +4.44 % (0.89), A-X rise, 1.0 V, 10 ps, 1.32 fF
+xor2_1        125       0.354   2.041   0.6 to 1.2     4 of 4       -3.11 % (0.62), B-X rise, 1.2 V, 10 ps, 3.60 fF
+============= ========= ======= ======= ============== ============ ===============================================
+
+xor2_1 keeps every supply down to 0.6 V at both temperatures. inv_1 drops 0.6 V at both, and its rise at -40 C
+misses by 8.37 % at 1.2 V and 10 ps, where the bound is the 2 ps floor. The three parts stand on signoff/pending.
 
 The six cells of the requirements were fitted with ``make fit-grid JOBS=8`` on commit 6c97caa, at -40, 27 and 125 C.
 It ran 594 decks in 1889 s of wall time on 8 workers, with 14195 s of ngspice time summed over the decks. Its own

@@ -38,7 +38,7 @@ bin/irvex histogram -kit sky130A -report build/signoff/sky130/report.json -out d
 
 `irvex fit` plans its decks before it runs them. An arc deck covers one related pin and one output. A deck with more transients than its share of the run (all transients over the workers, each counted by its cell's weight in the kit file) is split into pieces by input-slew rows, and the pieces run longest first. It prints a line as each deck ends, with the count done of the round's total. At each corner it extends the input slews past the kit's index until they reach every output slew of the run's cells, in further rounds of decks that cover the new rows only. At the end the command prints the summed ngspice time, the wall time and the scheduling ratio, which is the wall time over the summed time per worker plus one model load. `irvex benchmark` holds the last fit's ratio to a limit, and `make check` fails when it exceeds the limit set in the Makefile (`SCHEDULING_LIMIT`).
 
-With `-temps` and `-vdd` the command also fits the alpha-power delay of equation (3) in "Analysis of probability and energy of nanometre CMOS circuits in presence of noise", T_s = K1 t_in + K2 Vdd / (Vdd - Vth)^alpha, with Vth and alpha per cell and temperature and K1 and K2 per arc and load. `-models` picks what is built, `liberty`, `alpha-power` or both, and `-models alpha-power` runs the fit alone. The fit finds the supplies above the pull-up threshold with a DC run at each temperature, adds the kit's fit-only supplies (1.35 and 1.65 V on sky130A), and holds every fit to direct runs at supplies, slews and loads that it never saw. It writes build/fit/KIT/CELL.tsv, a row for each arc and load that passed, and prints a line per cell. The design and the results are in the alpha-power fit note (doc/fit.rst). `make check` fits xor2_1 and inv_1 at -40 and 125 C (`make alpha-power`), and `make fit-grid` fits the six required cells at -40, 27 and 125 C outside `make check`.
+With `-temps` and `-vdd` the command also fits the alpha-power delay of equation (3) in "Analysis of probability and energy of nanometre CMOS circuits in presence of noise", T_s = K1 t_in + K2 Vdd / (Vdd - Vth)^alpha, with Vth and alpha per cell and temperature and K1 and K2 per arc and load. `-models` picks what is built, `liberty`, `alpha-power` or both, and `-models alpha-power` runs the fit alone. The fit finds the supplies above the pull-up threshold with a DC run at each temperature, adds the kit's fit-only supplies (1.35 and 1.65 V on sky130A, none on ihp-sg13g2), and holds every fit to direct runs at supplies, slews and loads that it never saw. It writes build/fit/KIT/CELL.tsv, a row for each arc and load that passed, and prints a line per cell. The design and the results are in the alpha-power fit note (doc/fit.rst). `make check` fits xor2_1 and inv_1 of each kit at -40 and 125 C (`make alpha-power`), and `make fit-grid` fits the six required cells at -40, 27 and 125 C outside `make check`.
 
 `make grid` (sky130A unless `KIT=ihp-sg13g2` is given) runs the requirements' first command, the six required cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) over the droop grid of -40, 27 and 125 C by 0.6, 0.9, 1.2 and 1.8 V, then the same cells at hot150_1v8 (model extrapolation), tt_025C_1v80 and ff_n40C_1v95, all under build/grid. That command fits the alpha-power delay of those cells too, into build/grid/fit. It merges the libraries, runs `signoff run signoff/sky130.toml`, which judges every corner of the full specification, and writes the error histograms of doc/ with `irvex histogram`. A cell that fails its fit is left out of that corner's library and printed. ss_100C_1v60 is left out of that configuration while its median error against the kit's tables misses the bound (characterisation note, section "Droop grid"). The target takes hours and runs outside `make check`. `make grid KIT=ihp-sg13g2` runs sg13g2_xor2_1, a21oi_2, mux2_1, nor3_2 and inv_8 over -40, 27 and 125 C by 0.6, 0.8, 1.0 and 1.2 V, then at hot150_1v2 (model extrapolation), typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and judges them by signoff/ihp-sg13g2.toml. It builds Liberty only, because the alpha-power fit of that kit is not built yet.
 
