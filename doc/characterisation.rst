@@ -521,8 +521,9 @@ between 640.8 and 951.9 ps).
 
 A review found that one more halving of the load axis only halves that error and that other cells missed where
 signoff did not look (design review row 80). The kit file now keeps one halving of both axes and splits the first
-load interval into five intervals of one ratio (``first_load_points``), 1.65 on the cells of drive 1, so those
-tables are 15 by 17 (17 by 17 with the extended slews).
+load interval into five intervals of one ratio (``first_load_points``), 1.65 on the cells of drive 1, so the
+written index is 13 slews by 17 loads before the slew extension. With the extended slews the CI libraries hold 15 by 17
+tables at typ_1p20V_25C, 17 by 17 at hot_1v0 and 23 by 17 at cold_0v6.
 
 The index study of ``make index-study`` ran at hot_1v0 and typ_1p20V_25C on commit c27e490 (``irvex fit -refine 1``
 into a scratch build, then ``irvex index``). It took 1192.7 s of wall time on 8 workers, with 8978.5 s of ngspice
