@@ -579,6 +579,75 @@ mux2_1    typ_1p20V_25C S to X fall slew with A0 high and    0.98  35.53      33
 The a21oi_2 and mux2_1 items lie within the 2 ps floor. The mux2_1 item is the same one-state table that the index
 study found 1.46 times the bound between grid points at hot_1v0.
 
+Droop grid of ihp-sg13g2
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make grid KIT=ihp-sg13g2 JOBS=6`` runs sg13g2_xor2_1, a21oi_2, mux2_1, nor3_2 and inv_8 over -40, 27 and 125 C by
+0.6, 0.8, 1.0 and 1.2 V, then at hot150_1v2 (150 C, 1.2 V, model extrapolation) and the kit corners typ_1p20V_25C,
+slow_1p08V_125C and fast_1p32V_m40C, and judges all 16 corners with ``signoff run signoff/ihp-sg13g2.toml``. It builds
+Liberty alone, because the alpha-power fit of these cells over the grid is not built yet. The fits ran on commit
+4595658 beside the CI sample run of the section above, and the judgement and the histograms on commit 2e4fe8f.
+
+=============================== ================ ================
+figure                          grid, 12 corners 150 C and kit
+                                                 corners
+=============================== ================ ================
+workers                         6                6
+decks                           348              104
+wall time in ngspice runs       2602.5 s         672.8 s
+summed ngspice time             15,548.8 s       3945.9 s
+scheduling ratio                1.00             1.02
+=============================== ================ ================
+
+Both fits ran two rounds, one extension of the slews each, and no point failed to settle. The first judgement failed
+one item of 3354, mux2_1 S to X rise slew with A0 high and A1 low at slow_1p08V_125C, between grid points at 4360 ps
+and 1.325 fF, 44.02 ps against 40.87 ps (+7.7 %, 1.54 of the bound). It is the one-state table that the index study
+found short of the bound at hot_1v0. We left mux2_1 out of that corner with ``GRID_LEFT_OUT_ihp-sg13g2``, and it stands
+on signoff/pending with that error. The second judgement ended in SIGNOFF OPEN with the left-out row its only open
+item, and passed 3311 of 3311 arcs items.
+
+================ ===== ===== ================================================ ========== ========== =======
+corner           items share worst item                                       table      ngspice    error
+================ ===== ===== ================================================ ========== ========== =======
+cold_0v6         204   0.32  nor3_2 A to Y fall slew, between (6204 ps)       1001 ps    1017 ps    -1.60 %
+cold_0v8         210   0.37  a21oi_2 B1 to Y fall slew, between, 324 fF       4342 ps    4424 ps    -1.85 %
+cold_1v0         204   0.54  a21oi_2 B1 to Y fall slew, A2 high, between      15.62 ps   14.53 ps   +7.48 %
+cold_1v2         192   0.38  mux2_1 S to X rise slew, A0 high, between        22.25 ps   21.50 ps   +3.50 %
+room_0v6         204   0.38  xor2_1 B to X fall slew, A high, on the grid     7977 ps    8132 ps    -1.91 %
+room_0v8         204   0.53  mux2_1 S to X fall slew, A0 high, between        119.5 ps   116.4 ps   +2.63 %
+room_1v0         198   0.77  mux2_1 S to X fall slew, A0 high, between        52.78 ps   50.82 ps   +3.87 %
+room_1v2         192   0.53  inv_8 rise delay, between                        132.7 ps   136.3 ps   -2.63 %
+hot_0v6          198   0.40  nor3_2 B to Y fall slew, between                 2910 ps    2969 ps    -1.99 %
+hot_0v8          204   0.45  a21oi_2 B1 to Y fall slew, A2 high, between      1246 ps    1275 ps    -2.24 %
+hot_1v0          192   0.66  a21oi_2 B1 to Y fall slew, A1 and A2 low         17.56 ps   16.25 ps   +8.07 %
+hot_1v2          192   0.23  nor3_2 A to Y fall slew, between                 50.84 ps   50.26 ps   +1.15 %
+hot150_1v2       192   0.23  a21oi_2 A1 to Y rise delay, between              262.1 ps   265.2 ps   -1.17 %
+(model
+extrapolation)
+typ_1p20V_25C    192   0.98  mux2_1 S to X fall slew, A0 high, on the grid    35.53 ps   33.57 ps   +5.84 %
+slow_1p08V_125C  152   0.29  a21oi_2 B1 to Y fall delay, A1 high, between      424.4 ps   430.7 ps   -1.45 %
+fast_1p32V_m40C  192   0.56  mux2_1 S to X fall slew, A0 high, on the grid    18.84 ps   17.72 ps   +6.27 %
+================ ===== ===== ================================================ ========== ========== =======
+
+The items at cold_1v0, hot_1v0, typ_1p20V_25C and fast_1p32V_m40C lie within the 2 ps floor. The reference check
+of the second judgement compared four corners, the three kit corners with the kit's libraries of those corners and
+room_1v2 with the kit's typ_1p20V_25C tables, which it matched to that corner. slow_1p08V_125C gave 2.47 % in the first
+judgement, with mux2_1 in it.
+
+================ =========== ========= =======
+corner           kit median  bound     verdict
+================ =========== ========= =======
+typ_1p20V_25C    2.90 %      25 %      pass
+slow_1p08V_125C  3.28 %      25 %      pass
+fast_1p32V_m40C  3.12 %      25 %      pass
+room_1v2         2.85 %      25 %      pass
+================ =========== ========= =======
+
+doc/histogram_ihp-sg13g2.rst and its PNG, the note "Error histograms of ihp-sg13g2", come from the second judgement.
+Against the direct runs the median of magnitudes is 0.15 % or less at every temperature. Against the kit's tables the
+worst entries are xor2_1's non_unate transitions, up to 71 % below the kit's, which we take to be the two sides
+holding different states in that group, though we have not measured it apart.
+
 History before each edge
 ------------------------
 
