@@ -67,12 +67,8 @@ merge:
 	$(IRVEX) merge -kit $(KIT) -corners {$(CORNERS_$(KIT))}
 
 alpha-power: tools
-ifeq ($(strip $(FIT_CELLS_$(KIT))),)
-	@echo "the CI sample of $(KIT) has no alpha-power fit (signoff/pending, irvex:fit:$(KIT))"
-else
 	$(IRVEX) fit -kit $(KIT) -cells {$(FIT_CELLS_$(KIT))} -temps {$(FIT_TEMPS_$(KIT))} -vdd {$(FIT_SUPPLIES_$(KIT))} \
 	    -models alpha-power $(JOBS_OPTION)
-endif
 
 # The committed sample is rebuilt by every CI run; signoff's rebuilt check compares the two.
 samples: merge
@@ -102,8 +98,7 @@ endif
 
 pending:
 	$(IRVEX) pending signoff/pending -configuration $(SIGNOFF_$(KIT)) -kit $(KIT) -corners {$(CORNERS_$(KIT))} \
-	    -cells {$(CELLS_$(KIT)) $(LEFT_OUT_$(KIT))} $(if $(strip $(LEFT_OUT_$(KIT))),-report $(SIDE_REPORT)) \
-	    $(if $(strip $(FIT_CELLS_$(KIT))),-fits $(FITS))
+	    -cells {$(CELLS_$(KIT)) $(LEFT_OUT_$(KIT))} $(if $(strip $(LEFT_OUT_$(KIT))),-report $(SIDE_REPORT)) -fits $(FITS)
 
 test:
 	tclsh tests/all.tcl
