@@ -29,6 +29,10 @@ FIT_TEMPS_ihp-sg13g2 := -40 125
 FIT_SUPPLIES_ihp-sg13g2 := 0.6 0.8 1.0 1.2
 FITS := $(BUILD)/fit/$(KIT)
 
+# Corner of parity4's playback, one CI corner of each kit
+PATH_CORNER_sky130A := hot_1v2
+PATH_CORNER_ihp-sg13g2 := hot_1v0
+
 # Wall time of the characterisation against summed ngspice time over the workers plus one model load
 SCHEDULING_LIMIT := 1.3
 
@@ -46,7 +50,7 @@ define CHECK_STEP
 @printf '== %s took %s s\n' '$(1)' $$(( $$(date +%s) - $$(cat $(BUILD)/.step) ))
 endef
 
-.PHONY: lib fit merge side check kit-check test signoff samples map pending tools packages benchmark alpha-power
+.PHONY: lib fit merge side check kit-check test signoff samples map path pending tools packages benchmark alpha-power
 
 lib: tools fit merge
 
@@ -79,6 +83,9 @@ benchmark:
 
 map:
 	$(IRVEX) map -kit $(KIT) -corners {$(CORNERS_$(KIT))} -netlist tests/cases/parity4.v
+
+path:
+	$(IRVEX) path -kit $(KIT) -netlist tests/cases/parity4.v -corner $(PATH_CORNER_$(KIT)) $(JOBS_OPTION)
 
 # Left-out cells are still characterised apart from the library, and signoff's arcs check judges them there.
 # That run fails while they miss, so only its report counts. A configuration error (exit 2) stops the step.
@@ -119,6 +126,7 @@ kit-check:
 	$(call CHECK_STEP,left-out cells $(KIT),side)
 	$(call CHECK_STEP,alpha-power fit $(KIT),alpha-power)
 	$(call CHECK_STEP,yosys map $(KIT),map)
+	$(call CHECK_STEP,irvex path $(KIT),path)
 	$(call CHECK_STEP,pending $(KIT),pending)
 	$(call CHECK_STEP,signoff $(KIT),signoff)
 

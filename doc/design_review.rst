@@ -21,7 +21,10 @@ already simulated by make fit-grid and make alpha-power, with no new simulation.
 scratch copy of the rule, none of which the tests of that commit caught. Rows 80 to 83 come from the review of the
 ihp-sg13g2 kit, its CI configuration and the pending check across two kits, in commit 3bcb979 and the work after it.
 That review read the code, ran the tcltest files it touched, ran short arc decks on one core at the midpoints of the
-first load interval and judged made-up pending rows.
+first load interval and judged made-up pending rows. Rows 84 to 88 come from the review of the design of irvex path
+(the path playback note) before it was built. That review ran OpenSTA 3.1.0 and ngspice on parity4 mapped by hand
+onto both kits, with our hot_1v0 and hot_1v2 libraries and decks that write_path_spice wrote, and read OpenSTA's
+SDF writer and reader.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
 that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
@@ -571,3 +574,39 @@ signoff/pending row that keeps it open.
      - The IHP hold arcs are nor3_2 A rise, xor2_1 B negative rise and a21oi_2 A1 rise, and the target fails on an
        empty list. The IHP hold study has not been run.
      - make -n hold-study KIT=ihp-sg13g2
+   * - 84
+     - OpenSTA's SDF reader lets an IOPATH without COND annotate every timing group of its two pins. On IHP xor2_1
+       write_sdf put the disabled default group's zero IOPATH between the two COND entries, and after read_sdf the
+       ``when B`` arcs read 0. Both worst paths from a0 use only B=0 arcs, so their arrivals still agreed. With a1,
+       a2 and a3 held high the falling arrival dropped from 631.263 to 221.118 ps.
+     - serious
+     - Every group that shares its pins with another carries an ``sdf_cond``, and the default group is written
+       after the conditional groups of its pin, so its IOPATH comes first. The read-back compares every arc delay
+       of the design as well as the two paths.
+     - tests/libwrite.test, tests/path.test (path-3.4, path-8.9) and make check, step "irvex path"
+   * - 85
+     - write_sdf writes three decimals by default. The IHP paths then read back at 741.000 and 729.000 ps against
+       740.253 and 728.005 ps, 0.10 and 0.14 % off.
+     - moderate
+     - write_sdf takes ``-digits 6``, and both sessions report with six digits.
+     - tests/path.test (path-8.9) and make check, step "irvex path"
+   * - 86
+     - The gate and the second simulation shared the deck's temperature, model and load lines. An IHP deck at 27 C
+       gave -3.7 and +0.6 %, and one without the 4 fF load +3.5 and +9.4 %, all inside the bound.
+     - serious
+     - The command reads the finished deck's ``.temp``, model lines, sources and load back against the corner and
+       STA's load before ngspice runs. The whole-netlist deck has its own template, decks/design.sp.
+     - tests/path.test (path-7.1 to 7.8, with the planted faults path_room_temperature.patch and
+       path_no_load.patch)
+   * - 87
+     - The second simulation failed whenever two vectors of the other inputs gave the path's edges. From a2 the side
+       pin u_xor2/A is a0^a1, so (0,0) and (1,1) both do, and a valid path would fail.
+     - minor
+     - The kept vectors must agree at the side pins of the path's cells, and the first is played.
+     - tests/netlist.test (netlist-7.5 and 7.8)
+   * - 88
+     - No tolerance was set for the input ramp. write_path_spice prints four digits, so the sky130A ramp of
+       204.123 ps is written as 2.041e-10 s, 0.011 % short, and an exact comparison refuses every sky130A deck.
+     - minor
+     - The ramp may differ by 0.05 % at most.
+     - tests/path.test (path-5.1) and make check, step "irvex path sky130A"

@@ -61,3 +61,13 @@ dict set kit unseen_supplies {0.7 0.9 1.1}
 dict set kit threshold_deck [file join $::irvex::root tests cases ihp_threshold.sp]
 dict set kit threshold_device pfet
 dict set kit path_load 4e-15
+
+# PATHS
+# Kit-neutral cells of tests/cases/parity4.v, with their pins unchanged
+dict set kit cell_map {
+    XOR2 sg13g2_xor2_1
+    INV sg13g2_inv_1
+}
+
+# The second input slew of the kit's index
+dict set kit path_slew 9.66e-11

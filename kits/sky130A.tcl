@@ -74,3 +74,13 @@ dict set kit threshold_device pfet
 
 # The largest net of parity4 is an XOR output driving the next XOR's A pin, 3.84 fF in our tt_025C_1v80 library.
 dict set kit path_load 4e-15
+
+# PATHS
+# Kit-neutral cells of tests/cases/parity4.v, with their pins unchanged
+dict set kit cell_map {
+    XOR2 sky130_fd_sc_hd__xor2_1
+    INV sky130_fd_sc_hd__inv_1
+}
+
+# The fourth input slew of the kit's index for xor2_1 and inv_1
+dict set kit path_slew 1.224745e-10

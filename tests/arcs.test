@@ -227,4 +227,87 @@ test worst-2.6 {no states fail} -body {
     ::irvex::model::worst {}
 } -returnCodes error -match glob -result {irvex: no states to choose from}
 
+# SDF CONDITIONS
+
+# Related pin, sense, when and sdf_cond of each group in writing order
+proc conditions {function groups} {
+    lmap group [::irvex::model::sdf_conditions made_up [::irvex::arcs::groups [cell $function $groups]]] {
+        list [dict get $group related_pin] [dict get $group timing_sense] [dict get $group when] [dict get $group sdf_cond]
+    }
+}
+
+test sdf-1.1 {IHP xor2 takes the Verilog form of each when, and each default goes last without one} -body {
+    conditions "A ^ B" {
+        {A positive_unate !B combinational} {A non_unate "" combinational} {A negative_unate B combinational}
+        {B positive_unate !A combinational} {B non_unate "" combinational} {B negative_unate A combinational}
+    }
+} -result {{A positive_unate !B {B == 1'b0}} {A negative_unate B {B == 1'b1}} {A non_unate {} {}} {B positive_unate !A {A == 1'b0}} {B negative_unate A {A == 1'b1}} {B non_unate {} {}}}
+
+test sdf-1.2 {a default first or last ends after its own pins' groups and before the next pins'} -body {
+    list [conditions "A ^ B" {
+        {A non_unate "" combinational} {A positive_unate !B combinational} {A negative_unate B combinational}
+        {B non_unate "" combinational}
+    }] [conditions "A ^ B" {
+        {A positive_unate !B combinational} {A negative_unate B combinational} {A non_unate "" combinational}
+        {B non_unate "" combinational}
+    }]
+} -result {{{A positive_unate !B {B == 1'b0}} {A negative_unate B {B == 1'b1}} {A non_unate {} {}} {B non_unate {} {}}} {{A positive_unate !B {B == 1'b0}} {A negative_unate B {B == 1'b1}} {A non_unate {} {}} {B non_unate {} {}}}}
+
+test sdf-1.3 {sky130 xor2 takes the side state of each unate group and keeps its order} -body {
+    conditions "A ^ B" {
+        {A positive_unate "" combinational} {A negative_unate "" combinational}
+        {B positive_unate "" combinational} {B negative_unate "" combinational}
+    }
+} -result {{A positive_unate {} {B == 1'b0}} {A negative_unate {} {B == 1'b1}} {B positive_unate {} {A == 1'b0}} {B negative_unate {} {A == 1'b1}}}
+
+test sdf-1.4 {a group of two side states takes their products ORed} -body {
+    conditions "A ^ B ^ C" {{A positive_unate "" combinational} {A negative_unate "" combinational}}
+} -result {{A positive_unate {} {(B == 1'b0 && C == 1'b0) || (B == 1'b1 && C == 1'b1)}} {A negative_unate {} {(B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)}}}
+
+test sdf-1.5 {a group one side state short of all takes a condition, and one holding all takes none} -body {
+    list [conditions "A ^ (B & C)" {{A positive_unate "" combinational} {A negative_unate "" combinational}}] \
+        [conditions "A ^ (B & C)" {{A non_unate "" combinational} {A negative_unate "B & C" combinational}}]
+} -result {{{A positive_unate {} {(B == 1'b0 && C == 1'b0) || (B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)}} {A negative_unate {} {B == 1'b1 && C == 1'b1}}} {{A negative_unate {B & C} {B == 1'b1 && C == 1'b1}} {A non_unate {} {}}}}
+
+test sdf-1.6 {a group alone on its pins takes none, with or without when} -body {
+    list [conditions "!A" {{A negative_unate "" combinational}}] \
+        [conditions "A & B" {{A positive_unate B combinational} {B positive_unate A combinational}}]
+} -result {{{A negative_unate {} {}}} {{A positive_unate B {}} {B positive_unate A {}}}}
+
+test sdf-1.7 {a when that is no product keeps its tree} -body {
+    conditions "!(A & (B | C))" {{A negative_unate "B & C" combinational} {A negative_unate "B ^ C" combinational}}
+} -result {{A negative_unate {B & C} {B == 1'b1 && C == 1'b1}} {A negative_unate {B ^ C} {(B == 1'b1) ^ (C == 1'b1)}}}
+
+test sdf-1.8 {kit cells: sky130 fa_1 SUM from A and IHP a21oi_2 from B1} -body {
+    set result {}
+    foreach {path name output related} [list $sky130_lib sky130_fd_sc_hd__fa_1 SUM A $ihp_lib sg13g2_a21oi_2 Y B1] {
+        set groups [::irvex::arcs::groups [::irvex::liberty::read_cell $path $name]]
+        foreach group [::irvex::model::sdf_conditions $name $groups] {
+            if {[dict get $group output] eq $output && [dict get $group related_pin] eq $related} {
+                lappend result [list [dict get $group timing_sense] [dict get $group when] [dict get $group sdf_cond]]
+            }
+        }
+    }
+    return $result
+} -result {{positive_unate {} {(B == 1'b0 && CIN == 1'b0) || (B == 1'b1 && CIN == 1'b1)}} {negative_unate {} {(B == 1'b0 && CIN == 1'b1) || (B == 1'b1 && CIN == 1'b0)}} {negative_unate {(A1 * !A2)} {A1 == 1'b1 && A2 == 1'b0}} {negative_unate {(!A1 * A2)} {A1 == 1'b0 && A2 == 1'b1}} {negative_unate {(!A1 * !A2)} {A1 == 1'b0 && A2 == 1'b0}} {negative_unate {} {}}}
+
+test sdf-2.1 {a when equal to a sibling's side state fails} -body {
+    conditions "A ^ B" {{A positive_unate "" combinational} {A non_unate !B combinational} {A negative_unate "" combinational}}
+} -returnCodes error -result {irvex: made_up A to X: two timing groups would have the sdf_cond 'B == 1'b0', so SDF cannot tell them apart}
+
+test sdf-2.2 {two whens spelled apart but equal in Verilog fail} -body {
+    conditions "A ^ B" {{A positive_unate !B combinational} {A non_unate B' combinational} {A negative_unate B combinational}}
+} -returnCodes error -result {irvex: made_up A to X: two timing groups would have the sdf_cond 'B == 1'b0', so SDF cannot tell them apart}
+
+test sdf-2.3 {two groups holding every side state fail} -body {
+    conditions "!A" {{A negative_unate "" combinational} {A negative_unate "" combinational}}
+} -returnCodes error -result {irvex: made_up A to X: two timing groups would have no sdf_cond, so SDF cannot tell them apart}
+
+test sdf-2.4 {a garbled when fails} -body {
+    ::irvex::model::sdf_conditions made_up {
+        {output X related_pin A timing_sense positive_unate when "!B &" states {{side {B 0} sense positive_unate}}}
+        {output X related_pin A timing_sense negative_unate when B states {{side {B 1} sense negative_unate}}}
+    }
+} -returnCodes error -result {irvex: function '!B &': operand missing at the end}
+
 cleanupTests

@@ -105,6 +105,63 @@ test text-1.2 {text parses back to the same tree} -body {
     return $failures
 } -result {}
 
+# VERILOG
+
+# Truth table of a Verilog condition in Tcl expr, whose operators bind as Verilog's do
+proc verilog_truth {text pins} {
+    set expression [regsub -all {([A-Za-z_][A-Za-z0-9_]*) == 1'b([01])} $text {$value(\1) == \2}]
+    set expression [regsub -all {1'b([01])} $expression {\1}]
+    set count [llength $pins]
+    set table {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set bit [expr {$count - 1}]
+        foreach pin $pins {
+            set value($pin) [expr {($code >> $bit) & 1}]
+            incr bit -1
+        }
+        append table [expr $expression]
+    }
+    return $table
+}
+
+test verilog-1.1 {a literal becomes a comparison} -body {
+    lmap text {!B B B' !!B} {::irvex::function::verilog [::irvex::function::parse $text]}
+} -result {{B == 1'b0} {B == 1'b1} {B == 1'b0} {B == 1'b1}}
+
+test verilog-1.2 {a product of two literals in kit style} -body {
+    lmap text {"(A1 * !A2)" "!A1&A2" "A1' A2'"} {::irvex::function::verilog [::irvex::function::parse $text]}
+} -result {{A1 == 1'b1 && A2 == 1'b0} {A1 == 1'b0 && A2 == 1'b1} {A1 == 1'b0 && A2 == 1'b0}}
+
+test verilog-1.3 {trees that are no product bracket every mixed operand} -body {
+    lmap text {"A&!B | !A&B" "A & (B | !C)" "A ^ !B" "!(A & B)" "(A ^ B) & C" "!A | 1"} {
+        ::irvex::function::verilog [::irvex::function::parse $text]
+    }
+} -result {{(A == 1'b1 && B == 1'b0) || (A == 1'b0 && B == 1'b1)} {A == 1'b1 && (B == 1'b1 || C == 1'b0)} {(A == 1'b1) ^ (B == 1'b0)} {!(A == 1'b1 && B == 1'b1)} {((A == 1'b1) ^ (B == 1'b1)) && C == 1'b1} {A == 1'b0 || 1'b1}}
+
+test verilog-1.4 {the Verilog form has the truth table of the function} -body {
+    set failures {}
+    foreach {text pins} {
+        "(A&!B) | (!A&B)" {A B}  "!(C & (B | A))" {A B C}  "A ^ B ^ !C" {A B C}  "(A0&!S) | (A1&S)" {A0 A1 S}
+        "!(A ^ B) + C'" {A B C}  "(A1 * !A2)" {A1 A2}  "A & 0 | B" {A B}
+    } {
+        set verilog [::irvex::function::verilog [::irvex::function::parse $text]]
+        if {[verilog_truth $verilog $pins] ne [truth $text $pins]} {
+            lappend failures $text
+        }
+    }
+    return $failures
+} -result {}
+
+test verilog-2.1 {a garbled condition fails in the parser} -body {
+    ::irvex::function::verilog [::irvex::function::parse "!B &"]
+} -returnCodes error -result {irvex: function '!B &': operand missing at the end}
+
+test verilog-2.2 {a garbled tree fails} -body {
+    lmap tree {{nand {pin A} {pin B}} {and {pin A}} {const 2} {not {pin}} {}} {
+        list [catch {::irvex::function::verilog $tree} message] $message
+    }
+} -result {{1 {irvex: not a function tree: nand {pin A} {pin B}}} {1 {irvex: not a function tree: and {pin A}}} {1 {irvex: not a function tree: const 2}} {1 {irvex: not a function tree: pin}} {1 {irvex: not a function tree: }}}
+
 # GARBLED FUNCTIONS
 
 foreach {number text message} {

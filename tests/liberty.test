@@ -70,6 +70,13 @@ test parse-1.5 {several unquoted arguments} -body {
     ::irvex::liberty::parse {wire_load_from_area (0, 635, 0_1k);}
 } -result {{type complex name wire_load_from_area args {0 635 0_1k}}}
 
+test parse-1.6 {an sdf_cond keeps its quotes, brackets and operators} -body {
+    ::irvex::liberty::parse {
+        when : "!B";
+        sdf_cond : "(B == 1'b0 && C == 1'b0) || (B == 1'b1 && C == 1'b1)";
+    }
+} -result {{type simple name when value !B} {type simple name sdf_cond value {(B == 1'b0 && C == 1'b0) || (B == 1'b1 && C == 1'b1)}}}
+
 test parse-2.1 {an unclosed group fails with the line it opens on} -body {
     ::irvex::liberty::parse "library (x) \{\n  cell (a) \{\n    area : 1;\n  \}\n"
 } -returnCodes error -match glob -result {irvex: line 1: group library (x) is not closed}

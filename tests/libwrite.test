@@ -766,5 +766,187 @@ test libwrite-7.7 {a cell named to be left out is not merged, and one the fit di
         [catch {::irvex::merge::library $build $kit $corner irvex_test_and2} message] $message
 } -result {irvex_test_inv {irvex_test_xor2 {its model misses at tt_025C_1v80 and stands on signoff/pending}} 1 {irvex: irvex_test_and2 is to be left out at tt_025C_1v80, but the last fit there did not run it}}
 
+# SDF CONDITIONS
+
+proc scaled_arc {related sense when factor} {
+    set arc [arc $related $sense $when]
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        dict set arc $kind [scaled_table [dict get $arc $kind] $factor]
+    }
+    return $arc
+}
+
+# XOR with the timing groups of the IHP kit, or of sky130A, and unequal tables throughout
+proc sdf_xor2 {name kit} {
+    global pg_pins
+    if {$kit eq "ihp-sg13g2"} {
+        set arcs [list [scaled_arc A positive_unate !B 1.0] [scaled_arc A non_unate "" 1.4] \
+            [scaled_arc A negative_unate B 0.7] [scaled_arc B positive_unate !A 0.9] \
+            [scaled_arc B non_unate "" 1.3] [scaled_arc B negative_unate A 0.6]]
+    } else {
+        set arcs [list [scaled_arc A positive_unate "" 1.0] [scaled_arc A negative_unate "" 0.7] \
+            [scaled_arc B positive_unate "" 0.9] [scaled_arc B negative_unate "" 0.6]]
+    }
+    dict create name $name area 8.7584 footprint "" pg_pins $pg_pins units {time 1e-9 capacitance 1e-12} \
+        pins [dict create A [input_pin 4.4e-15] B [input_pin 4.6e-15] X [output_pin (A^B) $arcs]]
+}
+
+# Conditions and order of model::sdf_conditions on the groups of a made-up cell
+proc with_conditions {cell} {
+    set ordered {}
+    foreach group [::irvex::model::sdf_conditions [dict get $cell name] [::irvex::arcs::groups $cell]] {
+        foreach arc [dict get $cell pins X timing] {
+            if {[dict get $arc related_pin] eq [dict get $group related_pin]
+                    && [dict get $arc timing_sense] eq [dict get $group timing_sense]
+                    && [dict get $arc when] eq [dict get $group when]} {
+                lappend ordered [dict replace $arc sdf_cond [dict get $group sdf_cond]]
+            }
+        }
+    }
+    dict set cell pins X timing $ordered
+    return $cell
+}
+
+proc group_lines {text} {
+    lmap line [lsearch -all -inline -regexp [split $text \n] {^ +(related_pin|timing_sense|timing_type|when|sdf_cond) :}] {
+        string trim $line
+    }
+}
+
+test libwrite-8.1 {sdf_cond follows when, or timing_type where there is no when} -body {
+    set cell [inverter]
+    set cell [change_arc $cell Y 0 sdf_cond "A == 1'b1"]
+    set with [group_lines [::irvex::libwrite::cell $cell]]
+    set cell [change_arc $cell Y 0 when B]
+    list $with [group_lines [::irvex::libwrite::cell $cell]]
+} -result {{{related_pin : "A";} {timing_sense : "negative_unate";} {timing_type : "combinational";} {sdf_cond : "A == 1'b1";}} {{related_pin : "A";} {timing_sense : "negative_unate";} {timing_type : "combinational";} {when : "B";} {sdf_cond : "A == 1'b1";}}}
+
+test libwrite-8.2 {an empty or missing sdf_cond writes none} -body {
+    set cell [change_arc [inverter] Y 0 sdf_cond ""]
+    list [regexp sdf_cond [::irvex::libwrite::cell $cell]] [regexp sdf_cond [::irvex::libwrite::cell [inverter]]]
+} -result {0 0}
+
+test libwrite-8.3 {an sdf_cond with a quote fails} -body {
+    ::irvex::libwrite::cell [change_arc [inverter] Y 0 sdf_cond {A == "1"}]
+} -returnCodes error -result {irvex: sdf_cond cannot be written as a Liberty string: 'A == "1"'}
+
+# Tables of each side state, a constant that grows with the state's place in the plan
+proc state_edges {plan} {
+    set edges [dict create]
+    set rows [llength [dict get $plan slews]]
+    set step 0
+    foreach related [dict keys [dict get $plan cases]] {
+        foreach output [::irvex::characterise::outputs $plan $related] {
+            set columns [llength [dict get $plan output_loads $output]]
+            foreach case [::irvex::characterise::output_cases $plan $related $output] {
+                incr step
+                set table [lrepeat $rows [lrepeat $columns [expr {$step * 1e-11}]]]
+                foreach edge {rise fall} {
+                    dict set edges $related [::irvex::model::state_key $output [dict get $case side]] $edge \
+                        [dict create delay $table slew $table]
+                }
+            }
+        }
+    }
+    return $edges
+}
+
+proc model_text {kit_name cell} {
+    set kit [::irvex::kit::load $kit_name]
+    set plan [::irvex::characterise::prepare $kit $cell]
+    set capacitances [dict create A {rise 1e-15 fall 1e-15} B {rise 1e-15 fall 1e-15}]
+    ::irvex::libwrite::cell [::irvex::model::cell $kit $plan [state_edges $plan] $capacitances]
+}
+
+test libwrite-8.4 {model::cell writes the IHP xor2 whens with their sdf_cond and each default last} -body {
+    group_lines [model_text ihp-sg13g2 sg13g2_xor2_1]
+} -result {{related_pin : "A";} {timing_sense : "positive_unate";} {timing_type : "combinational";} {when : "!B";} {sdf_cond : "B == 1'b0";} {related_pin : "A";} {timing_sense : "negative_unate";} {timing_type : "combinational";} {when : "B";} {sdf_cond : "B == 1'b1";} {related_pin : "A";} {timing_sense : "non_unate";} {timing_type : "combinational";} {related_pin : "B";} {timing_sense : "positive_unate";} {timing_type : "combinational";} {when : "!A";} {sdf_cond : "A == 1'b0";} {related_pin : "B";} {timing_sense : "negative_unate";} {timing_type : "combinational";} {when : "A";} {sdf_cond : "A == 1'b1";} {related_pin : "B";} {timing_sense : "non_unate";} {timing_type : "combinational";}}
+
+test libwrite-8.5 {model::cell writes the side state of each sky130 xor2 group} -body {
+    group_lines [model_text sky130A sky130_fd_sc_hd__xor2_1]
+} -result {{related_pin : "A";} {timing_sense : "positive_unate";} {timing_type : "combinational";} {sdf_cond : "B == 1'b0";} {related_pin : "A";} {timing_sense : "negative_unate";} {timing_type : "combinational";} {sdf_cond : "B == 1'b1";} {related_pin : "B";} {timing_sense : "positive_unate";} {timing_type : "combinational";} {sdf_cond : "A == 1'b0";} {related_pin : "B";} {timing_sense : "negative_unate";} {timing_type : "combinational";} {sdf_cond : "A == 1'b1";}}
+
+test libwrite-8.6 {our readers take a library with sdf_cond} -body {
+    set path [library sdf_read tt_025C_1v80 25 1.8 0 [list [with_conditions [sdf_xor2 irvex_test_ihp_xor2 ihp-sg13g2]]]]
+    set tree [::irvex::liberty::parse [::irvex::read_file $path]]
+    set cell_group [::irvex::library::find_group [dict get [lindex $tree 0] body] cell irvex_test_ihp_xor2]
+    set pin_group [::irvex::library::find_group [dict get $cell_group body] pin X]
+    set conditions [lmap timing [::irvex::library::groups [dict get $pin_group body] timing] {
+        ::irvex::library::attribute [dict get $timing body] sdf_cond
+    }]
+    set cell [::irvex::liberty::read_cell $path irvex_test_ihp_xor2]
+    list $conditions [lmap arc [dict get $cell pins X timing] {dict get $arc timing_sense}] \
+        [dict get [::irvex::pending::library_parts $path] irvex_test_ihp_xor2]
+} -result {{{B == 1'b0} {B == 1'b1} {} {A == 1'b0} {A == 1'b1} {}} {positive_unate negative_unate non_unate positive_unate negative_unate non_unate} {A-X B-X}}
+
+# TOOLS READ THE SDF BACK
+
+# Arc delays of u1 from a fresh OpenSTA, before and after it reads the SDF that the first one wrote
+proc sdf_round_trip {name cell} {
+    set path [library sdf_$name tt_025C_1v80 25 1.8 0 [list $cell]]
+    set folder [file dirname $path]
+    set inputs [lsort [dict keys [dict filter [dict get $cell pins] script {pin data} {
+        expr {[dict get $data direction] eq "input"}
+    }]]]
+    set ports [string tolower [join $inputs {, }]]
+    set connections [join [lmap pin $inputs {string cat .$pin ( [string tolower $pin] )}] {, }]
+    set netlist [file join $folder top.v]
+    ::irvex::libwrite::write_file $netlist [join [list \
+        "module top ($ports, x);" "  input $ports;" {  output x;} \
+        "  [dict get $cell name] u1 ($connections, .X(x));" endmodule] \n]\n
+    set sdf [file join $folder top.sdf]
+    set setup [list "read_liberty $path" "read_verilog $netlist" "link_design top" \
+        {set_input_transition 0.1 [all_inputs]} {set_load 0.01 [get_ports x]}]
+    set report [lmap pin $inputs {string cat "report_edges -from u1/$pin -to u1/X -digits 6"}]
+    set first [run sta -no_init -exit [sta_script sdf_${name}_write [join [concat $setup $report \
+        [list "write_sdf -digits 6 $sdf"]] \n]]]
+    set second [run sta -no_init -exit [sta_script sdf_${name}_read [join [concat $setup \
+        [list "read_sdf $sdf"] $report] \n]]]
+    set edges {}
+    foreach output [list $first $second] {
+        lappend edges [lsearch -all -inline -regexp [split $output \n] {^[A-Z]+ -> |^  }]
+    }
+    list [concat [complaints $first] [complaints $second]] {*}$edges
+}
+
+# Complaints, report lines, distinct delays, and whether the read-back gives the same report
+proc sdf_verdict {trip} {
+    lassign $trip complaints before after
+    set delays [lsort -unique [regexp -all -inline {[0-9]+\.[0-9]{6}} [join $before]]]
+    list $complaints [llength $before] [llength $delays] [expr {$before eq $after ? "same" : "changed"}]
+}
+
+test libwrite-9.1 {every IHP xor2 arc keeps its delays through write_sdf and read_sdf} -body {
+    sdf_verdict [sdf_round_trip ihp [with_conditions [sdf_xor2 irvex_test_ihp_xor2 ihp-sg13g2]]]
+} -result {{} 26 12 same}
+
+test libwrite-9.2 {every sky130 xor2 arc keeps its delays through write_sdf and read_sdf} -body {
+    sdf_verdict [sdf_round_trip sky130 [with_conditions [sdf_xor2 irvex_test_sky130_xor2 sky130A]]]
+} -result {{} 12 8 same}
+
+test libwrite-9.3 {with the default between its conditional groups the read-back changes} -body {
+    set cell [with_conditions [sdf_xor2 irvex_test_kit_order_xor2 ihp-sg13g2]]
+    set timing [dict get $cell pins X timing]
+    dict set cell pins X timing [lmap index {0 2 1 3 5 4} {lindex $timing $index}]
+    sdf_verdict [sdf_round_trip kit_order $cell]
+} -result {{} 26 12 changed}
+
+test libwrite-9.4 {a bracketed OR of side states in COND keeps every arc} -body {
+    global pg_pins
+    set arcs [list [scaled_arc A positive_unate "" 1.0] [scaled_arc A negative_unate "" 0.7] \
+        [scaled_arc B positive_unate "" 0.9] [scaled_arc B negative_unate "" 0.6] \
+        [scaled_arc C positive_unate "" 1.2] [scaled_arc C negative_unate "" 0.5]]
+    set cell [dict create name irvex_test_xor3 area 20.0192 footprint "" pg_pins $pg_pins \
+        units {time 1e-9 capacitance 1e-12} pins [dict create A [input_pin 4.4e-15] B [input_pin 4.6e-15] \
+        C [input_pin 4.2e-15] X [output_pin (A^B^C) $arcs]]]
+    set cell [with_conditions $cell]
+    list [dict get [lindex [dict get $cell pins X timing] 0] sdf_cond] [sdf_verdict [sdf_round_trip xor3 $cell]]
+} -result {{(B == 1'b0 && C == 1'b0) || (B == 1'b1 && C == 1'b1)} {{} 18 12 same}}
+
+test libwrite-9.5 {without sdf_cond the read-back changes} -body {
+    set cell [sdf_xor2 irvex_test_plain_xor2 sky130A]
+    sdf_verdict [sdf_round_trip plain $cell]
+} -result {{} 12 8 changed}
+
 file delete -force $work
 cleanupTests

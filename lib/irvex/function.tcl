@@ -1,6 +1,7 @@
 namespace eval ::irvex::function {
     variable precedence {or 1 and 2 xor 3 not 4 pin 5 const 5}
     variable symbols {or " | " and " & " xor " ^ "}
+    variable verilog_symbols {or " || " and " && " xor " ^ "}
 }
 
 # PARSING
@@ -186,4 +187,69 @@ proc ::irvex::function::text {tree} {
         set right_text ($right_text)
     }
     return $left_text[dict get $symbols $kind]$right_text
+}
+
+# VERILOG
+
+# Pin and value of a literal, or nothing for any other tree
+proc ::irvex::function::Literal {tree} {
+    switch -- [lindex $tree 0] {
+        pin {
+            if {[llength $tree] == 2 && [lindex $tree 1] ne ""} {
+                return [list [lindex $tree 1] 1]
+            }
+        }
+        not {
+            if {[llength $tree] == 2} {
+                set literal [Literal [lindex $tree 1]]
+                if {$literal ne ""} {
+                    return [list [lindex $literal 0] [expr {1 - [lindex $literal 1]}]]
+                }
+            }
+        }
+    }
+    return ""
+}
+
+# Text and kind of one tree
+proc ::irvex::function::Verilog {tree} {
+    variable verilog_symbols
+    set literal [Literal $tree]
+    if {$literal ne ""} {
+        lassign $literal pin value
+        return [list "$pin == 1'b$value" compare]
+    }
+
+    set kind [lindex $tree 0]
+    if {$kind eq "const" && [llength $tree] == 2 && [lindex $tree 1] in {0 1}} {
+        return [list "1'b[lindex $tree 1]" const]
+    }
+    if {$kind eq "not" && [llength $tree] == 2} {
+        lassign [Verilog [lindex $tree 1]] inner inner_kind
+        if {$inner_kind in {and or xor}} {
+            set inner ($inner)
+        }
+        return [list !$inner not]
+    }
+    if {$kind ni {and or xor} || [llength $tree] != 3} {
+        ::irvex::fail ARGS "not a function tree: $tree"
+    }
+
+    # Bracket every operand of another operator, and a comparison under ^,
+    # even where Verilog precedence would not need it, so that the text
+    # reads without those rules.
+    set texts {}
+    foreach operand [lrange $tree 1 2] {
+        lassign [Verilog $operand] text operand_kind
+        if {($operand_kind in {and or xor} && $operand_kind ne $kind) || ($kind eq "xor" && $operand_kind eq "compare")} {
+            set text ($text)
+        }
+        lappend texts $text
+    }
+    list [join $texts [dict get $verilog_symbols $kind]] $kind
+}
+
+# Verilog form of a condition, as sdf_cond takes it
+proc ::irvex::function::verilog {tree} {
+    lindex [Verilog $tree] 0
 }

@@ -223,6 +223,9 @@ proc ::irvex::libwrite::timing_group {pin timing time_unit capacitance_unit} {
     if {[dict get $timing when] ne ""} {
         append text "                when : [quoted when [dict get $timing when]];\n"
     }
+    if {[dict exists $timing sdf_cond] && [dict get $timing sdf_cond] ne ""} {
+        append text "                sdf_cond : [quoted sdf_cond [dict get $timing sdf_cond]];\n"
+    }
     foreach kind $tables {
         append text [table_group $kind $template $timing $time_unit $capacitance_unit]
     }

@@ -143,12 +143,13 @@ proc ::irvex::model::cell {kit plan edges capacitances} {
     set output_loads [dict get $plan output_loads]
 
     set timing [dict create]
-    foreach group [dict get $plan groups] {
+    foreach group [sdf_conditions [dict get $plan cell] [dict get $plan groups]] {
         set rows [positions [dict get $group index_1] $time $slews]
         set columns [positions [dict get $group index_2] $capacitance [dict get $output_loads [dict get $group output]]]
         set related [dict get $group related_pin]
         set arc [dict create related_pin $related timing_sense [dict get $group timing_sense] \
             timing_type [dict get $group timing_type] when [dict get $group when] \
+            sdf_cond [dict get $group sdf_cond] \
             template [::irvex::library::template_name [llength $rows] [llength $columns]] \
             index_1 [lmap value [dict get $group index_1] {expr {$value * $time}}] \
             index_2 [lmap value [dict get $group index_2] {expr {$value * $capacitance}}]]
@@ -194,6 +195,99 @@ proc ::irvex::model::cell {kit plan edges capacitances} {
     dict create name [dict get $plan cell] area [::irvex::kit::area $kit [dict get $plan cell]] \
         footprint [dict get $cell_data footprint] pg_pins [dict get $cell_data pg_pins] pins $pins \
         units [dict create time $time capacitance $capacitance]
+}
+
+# SDF CONDITIONS
+
+# Verilog product of one side state
+proc ::irvex::model::side_product {side} {
+    set tree ""
+    dict for {pin value} $side {
+        set literal [expr {$value ? [list pin $pin] : [list not [list pin $pin]]}]
+        set tree [expr {$tree eq "" ? $literal : [list and $tree $literal]}]
+    }
+    ::irvex::function::verilog $tree
+}
+
+# Condition of one group among others of its pins
+proc ::irvex::model::group_condition {group toggling} {
+    if {[dict get $group when] ne ""} {
+        return [::irvex::function::verilog [::irvex::function::parse [dict get $group when]]]
+    }
+    set sides [lmap state [dict get $group states] {dict get $state side}]
+    set partial 0
+    foreach side $toggling {
+        if {$side ni $sides} {
+            set partial 1
+        }
+    }
+    if {!$partial} {
+        return ""
+    }
+    if {[llength $sides] == 1} {
+        return [side_product [lindex $sides 0]]
+    }
+    join [lmap side $sides {string cat ( [side_product $side] )}] " || "
+}
+
+# Groups in writing order, each with its sdf_cond
+proc ::irvex::model::sdf_conditions {cell groups} {
+    set members [dict create]
+    set toggling [dict create]
+    set index 0
+    foreach group $groups {
+        set pair [list [dict get $group output] [dict get $group related_pin]]
+        dict lappend members $pair $index
+        if {![dict exists $toggling $pair]} {
+            dict set toggling $pair {}
+        }
+        foreach state [dict get $group states] {
+            if {[dict get $state side] ni [dict get $toggling $pair]} {
+                dict lappend toggling $pair [dict get $state side]
+            }
+        }
+        incr index
+    }
+
+    # Conditions
+    set defaults [dict create]
+    dict for {pair indices} $members {
+        lassign $pair output related
+        set taken {}
+        foreach index $indices {
+            set group [lindex $groups $index]
+            set condition ""
+            if {[llength $indices] > 1} {
+                set condition [group_condition $group [dict get $toggling $pair]]
+                if {$condition in $taken} {
+                    set what [expr {$condition eq "" ? "no sdf_cond" : "the sdf_cond '$condition'"}]
+                    ::irvex::fail ARC "$cell $related to $output: two timing groups would have $what, so SDF cannot tell them apart"
+                }
+                lappend taken $condition
+                if {$condition eq ""} {
+                    dict set defaults $pair $index
+                }
+            }
+            lset groups $index [dict replace $group sdf_cond $condition]
+        }
+    }
+
+    # write_sdf writes the groups of a pin in reverse order. A default group written after its conditional ones
+    # therefore gets the first, unconditional IOPATH, and the COND entries then set their own groups.
+    set order {}
+    for {set index 0} {$index < [llength $groups]} {incr index} {
+        if {$index ni [dict values $defaults]} {
+            lappend order $index
+        }
+    }
+    dict for {pair default} $defaults {
+        set last -1
+        foreach index [dict get $members $pair] {
+            set last [expr {max($last, [lsearch -exact $order $index])}]
+        }
+        set order [linsert $order [expr {$last + 1}] $default]
+    }
+    lmap index $order {lindex $groups $index}
 }
 
 # WORST STATE

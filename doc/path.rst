@@ -1,0 +1,137 @@
+Path playback
+=============
+
+``irvex path`` times a short path with OpenSTA on our own Liberty of one corner, plays the same path back in ngspice
+with the kit's transistor netlists and models, and prints both arrivals stage by stage and for the whole path.
+
+::
+
+    bin/irvex path -kit ihp-sg13g2 -netlist tests/cases/parity4.v -corner hot_1v0
+
+Design
+------
+
+tests/cases/parity4.v is the first document's four-bit parity chain of three XORs followed by five inverters. It
+instantiates the kit-neutral cells XOR2 (A B X) and INV (A Y). Each kit file maps them to its own cells in
+``cell_map``, and the pins keep their names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - XOR2
+     - INV
+     - input transition
+     - output load
+   * - sky130A
+     - sky130_fd_sc_hd__xor2_1
+     - sky130_fd_sc_hd__inv_1
+     - 122.47 ps
+     - 4 fF
+   * - ihp-sg13g2
+     - sg13g2_xor2_1
+     - sg13g2_inv_1
+     - 96.6 ps
+     - 4 fF
+
+The input transition is a slew of the kit's own index (``path_slew``), and the output load is the kit's
+``path_load``, which covers the largest net of parity4. The command works in build/path/KIT/CORNER/ and runs these
+steps.
+
+1. It reads the structural Verilog, maps each instance through the cell map and writes the mapped netlist. A
+   cell that the map lacks, a net with no driver or two, a pin that the kit's cell lacks and a loop of instances
+   each fail with their names.
+2. It needs our merged library of the corner, build/lib/KIT/CORNER/irvex_KIT_CORNER.lib, and stops with the
+   commands that build it (``irvex fit`` and ``irvex merge``) when it is missing.
+3. sta/path.tcl reads the library and the mapped netlist, sets a virtual clock, zero input and output delays, the
+   input transition on every input and the output load on every output, and sets
+   ``sta_cond_default_arcs_enabled`` to 0, so that each stage is timed by the ``when`` group of the side state that
+   the deck plays. It runs report_checks for the worst path, whose start is the chain's input, and then from that
+   input with ``-rise_from`` and ``-fall_from``. write_path_spice writes one deck for each of the two paths, and
+   write_sdf the design's SDF.
+4. We check and complete each written deck (below) and run it in ngspice.
+5. sta/read_check.tcl reads the SDF into a fresh OpenSTA with the same constraints and reports the two paths again.
+
+write_path_spice
+----------------
+
+The installed OpenSTA (3.1.0) has two faults here.
+
+- Its subcircuit reader takes the last token of every X line of a subcircuit for a cell name, so it refuses the
+  kit netlists. We hand it a file of the used cells' ``.subckt`` lines alone, and our deck includes the kit
+  netlist in its place.
+- It holds every side input of a non-unate arc low, whatever sense the path needs (OpenSTA issue 474). On the
+  falling path of sky130A at hot_1v2, a0 falls and u_xor1/X rises, which needs B high, and the deck holds B at 0 V.
+
+For each stage we read the gate line, the pin order from the kit netlist and the side-input sources, and evaluate
+the cell's function from our library with the written side levels. When the sense does not give the edges that
+report_checks printed at the stage's input and output, we take the one side state that does, set its sources in
+the deck and print the correction. No such state, or more than one, fails the command with the instance's name,
+since the report does not say which of several states STA timed.
+
+The same check covers the stimulus.
+
+- Every supply source must be at the corner's supply or at 0 V, as the library's ``voltage_map`` says.
+- The input source must ramp from one rail to the other in the input transition over the slew thresholds' share of
+  the swing, times the library's slew derate (100/60 of it at 20 and 80 %). write_path_spice prints four
+  significant digits, so the ramp may differ from that by 0.05 % at most.
+- write_path_spice puts no capacitor for the output load, so our deck adds one of ``path_load`` at the path's end.
+
+decks/path.sp then adds the corner's models, temperature and supply, replaces the transient with a 1 ps maximum
+step and a stop time of three STA arrivals plus the ramp, and writes the stage nodes with ``wrdata``. Before
+ngspice runs, the command reads back from the finished deck its ``.temp``, its model lines, every supply source
+and the load capacitor, and fails with the line's name when one differs from the corner or from the load that STA
+was given.
+
+Measures
+--------
+
+Each node of the path must cross its threshold once. The input's threshold is the library's
+``input_threshold_pct`` of the edge, and each stage output's is its ``output_threshold_pct``. A node that crosses
+it more than once or never, or ends more than 1 % of the supply from its final rail, fails the command with its
+name. The SPICE arrival of a node is its crossing time less the input's, so the input arrives at 0 as in STA.
+
+Second simulation
+-----------------
+
+For every path we also write a deck of the whole mapped netlist, with no write_path_spice. Its side inputs are
+found by a logic simulation of the netlist: among all vectors of the other primary inputs, those in which every
+node of the path takes the edges that report_checks printed. They must all give the same levels at the side pins
+of the path's cells, and the first of them is played. None, or two with different side levels, fails. The deck
+takes its own template, decks/design.sp, filled from the kit file and the corner. The two decks must give the
+path's arrival within 1 %, which catches a swapped edge or a wrong side level in either.
+
+Gate
+----
+
+The whole-path arrival of STA must agree with ngspice within 10 % for each edge. This is an accuracy gate. The
+command exits non-zero when it misses, and make check runs it on sky130A at hot_1v2 and on ihp-sg13g2 at hot_1v0.
+The report also prints each stage's delay and its error, because STA propagates the slowest slew of a pin over all
+its arcs, so a single stage can differ by more than the whole path.
+
+SDF
+---
+
+write_sdf writes six decimals of the library's time unit (``-digits 6``, since its default of three moves the IHP
+arrivals by 0.14 %). A fresh OpenSTA reads the SDF back. Each path's arrival must agree within 0.1 % with the
+first session, and so must every arc delay of every instance, which both sessions print with ``report_edges``. Any
+error or warning in either log fails.
+
+An SDF IOPATH without COND annotates every timing group between the same two pins, so the last of them would set
+the delays of all. Each timing group of our Liberty that shares its pins with another therefore carries an
+``sdf_cond``.
+
+- A group with a ``when`` takes its Verilog form, such as ``B == 1'b0`` for ``!B``.
+- A sky130A unate group of a non-unate pair, which has no ``when``, takes the condition of its side states.
+- The IHP ``non_unate`` default group, which holds every state, takes none. OpenSTA's reader lets its IOPATH
+  annotate every group of the two pins, so we write it after the conditional groups of its pin. write_sdf writes
+  the groups of a pin in reverse, so its IOPATH comes first and the COND entries then set their own groups.
+
+Limits
+------
+
+- ``sta_cond_default_arcs_enabled 0`` also turns off a group without ``when`` on a pin that has groups with one.
+  On IHP mux2_1 that leaves A0 with no path, and the command fails on "No paths found". The cell map of parity4
+  does not reach it.
+- The command plays the two worst paths from the chain's input. Paths through other side states, such as the
+  ``when B`` arcs of the IHP XORs, are held only by the arc comparison of the SDF read-back.

@@ -1,0 +1,522 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib irvex irvex.tcl]
+configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irvex-tests-[pid]]
+file mkdir [temporaryDirectory]
+testConstraint gate 1
+
+set here [file dirname [file normalize [info script]]]
+set irvex [file join $::irvex::root bin irvex]
+set parity4 [file join $here cases parity4.v]
+set ihp [::irvex::kit::load ihp-sg13g2]
+set sky [::irvex::kit::load sky130A]
+set sample [file join $::irvex::root lib samples irvex_ihp-sg13g2_typ_1p20V_25C.lib]
+set typical [::irvex::kit::corner $ihp typ_1p20V_25C]
+
+# Command run as from a shell
+proc irvex {args} {
+    set code [catch {exec [info nameofexecutable] $::irvex {*}$args 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list $status $output]
+    }
+    return [list 0 $output]
+}
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no failure"
+}
+
+# The falling first stage of this path, timed by OpenSTA 3.1.0 from the committed IHP sample with
+# report_checks -rise_from a0 -fall_through u_xor1/X, needs u_xor1/B high.
+set report {Startpoint: a0 (input port clocked by virtual)
+Endpoint: y (output port clocked by virtual)
+Path Group: virtual
+Path Type: max
+
+        Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------
+               0.000000    0.000000    0.000000   clock virtual (rise edge)
+                           0.000000    0.000000   clock network delay (ideal)
+                           0.000000    0.000000 ^ input external delay
+   0.005826    0.096600    0.000000    0.000000 ^ a0 (in)
+               0.096600    0.000000    0.000000 ^ u_xor1/A (sg13g2_xor2_1)
+   0.005832    0.059323    0.093921    0.093921 v u_xor1/X (sg13g2_xor2_1)
+               0.059323    0.000000    0.093921 v u_xor2/A (sg13g2_xor2_1)
+   0.005832    0.059323    0.118951    0.212872 v u_xor2/X (sg13g2_xor2_1)
+               0.059323    0.000000    0.212872 v u_xor3/A (sg13g2_xor2_1)
+   0.003749    0.049761    0.112486    0.325358 v u_xor3/X (sg13g2_xor2_1)
+               0.049761    0.000000    0.325358 v u_inv1/A (sg13g2_inv_1)
+   0.003749    0.026451    0.040196    0.365554 ^ u_inv1/Y (sg13g2_inv_1)
+               0.026451    0.000000    0.365554 ^ u_inv2/A (sg13g2_inv_1)
+   0.003749    0.017268    0.027885    0.393440 v u_inv2/Y (sg13g2_inv_1)
+               0.017268    0.000000    0.393440 v u_inv3/A (sg13g2_inv_1)
+   0.003749    0.021502    0.027020    0.420460 ^ u_inv3/Y (sg13g2_inv_1)
+               0.021502    0.000000    0.420460 ^ u_inv4/A (sg13g2_inv_1)
+   0.003749    0.016480    0.025842    0.446302 v u_inv4/Y (sg13g2_inv_1)
+               0.016480    0.000000    0.446302 v u_inv5/A (sg13g2_inv_1)
+   0.004000    0.022403    0.027425    0.473728 ^ u_inv5/Y (sg13g2_inv_1)
+               0.022403    0.000000    0.473728 ^ y (out)
+                                       0.473728   data arrival time
+
+               0.000000 1000.000000 1000.000000   clock virtual (rise edge)
+                           0.000000 1000.000000   clock network delay (ideal)
+                           0.000000 1000.000000   clock reconvergence pessimism
+                           0.000000 1000.000000   output external delay
+                                    1000.000000   data required time
+---------------------------------------------------------------------------------------
+                                    1000.000000   data required time
+                                      -0.473728   data arrival time
+---------------------------------------------------------------------------------------
+                                     999.526306   slack (MET)
+}
+
+# REPORT_CHECKS
+
+test path-1.1 {a full report gives each stage with its edges, delay and arrival} -body {
+    set path [::irvex::path::parse_report $report report]
+    set first [lindex [dict get $path stages] 0]
+    set last [lindex [dict get $path stages] end]
+    list [dict get $path start] [dict get $path start_edge] [dict get $path end] [dict get $path end_edge] \
+        [dict get $path arrival] [llength [dict get $path stages]] \
+        [dict get $first instance] [dict get $first input] [dict get $first input_edge] [dict get $first output] \
+        [dict get $first output_edge] [dict get $first delay] [dict get $first capacitance] \
+        [dict get $last instance] [dict get $last output_edge] [dict get $last arrival]
+} -result {a0 rise y rise 0.473728 8 u_xor1 A rise X fall 0.093921 0.005832 u_inv5 rise 0.473728}
+
+test path-1.2 {the stage delays add up to the arrival within the rounding of eight delays} -body {
+    set sum 0.0
+    foreach stage [dict get [::irvex::path::parse_report $report report] stages] {
+        set sum [expr {$sum + [dict get $stage delay]}]
+    }
+    expr {abs($sum - 0.473728) <= 8 * 0.5e-6}
+} -result 1
+
+test path-1.3 {a garbled line in the path fails with its line number} -body {
+    set garbled [string map {"v u_xor2/X (sg13g2_xor2_1)" "v u_xor2/X sg13g2_xor2_1"} $report]
+    failure {::irvex::path::parse_report $garbled report}
+} -result {irvex: report:15: unparsed report line '   0.005832    0.059323    0.118951    0.212872 v u_xor2/X sg13g2_xor2_1'}
+
+test path-1.4 {a garbled number fails} -body {
+    failure {::irvex::path::parse_report [string map {0.118951 0.1189x1} $report] report}
+} -match glob -result {irvex: report:15: unparsed report line*}
+
+test path-1.5 {a report with no arrival line fails} -body {
+    failure {::irvex::path::parse_report [string map {"data arrival time" "arrival"} $report] report}
+} -match glob -result {irvex: report:*: unparsed report line*}
+
+test path-1.6 {an empty report fails} -body {
+    failure {::irvex::path::parse_report "" report}
+} -result {irvex: report: no Startpoint at an input port}
+
+test path-1.7 {an output pin without its input pin fails} -body {
+    set lines [split $report \n]
+    list [failure {::irvex::path::parse_report [join [lreplace $lines 13 13] \n] report}] \
+        [failure {::irvex::path::parse_report [join [lreplace $lines 12 13] \n] report}]
+} -result {{irvex: report: an odd count of cell pins, 15, cannot pair into stages} {irvex: report:13: u_xor1/A and u_xor2/X are not pins of one cell}}
+
+test path-1.8 {an arrival that is not the end's time fails} -body {
+    failure {::irvex::path::parse_report [string map {"0.473728   data arrival time" "0.473828   data arrival time"} $report] report}
+} -result {irvex: report: the data arrival time 0.473828 is not the end's time 0.473728}
+
+# SECTIONS OF THE LOG
+
+test path-2.1 {a log without the arc section fails} -body {
+    failure {::irvex::path::sections "irvex_start a0\nirvex_report rise\nx\nirvex_end\nirvex_report fall\nx\nirvex_end" log}
+} -result {irvex: log: no arcs section}
+
+test path-2.2 {an unfinished section fails} -body {
+    failure {::irvex::path::sections "irvex_start a0\nirvex_report rise\nx" log}
+} -result {irvex: log: section reports rise does not end}
+
+test path-2.3 {the sections come back by name} -body {
+    set sections [::irvex::path::sections "banner\nirvex_start a0\nirvex_report rise\nr1\nirvex_end\nirvex_report fall\nf1\nf2\nirvex_end\nirvex_arcs\nirvex_edges u/A u/X\na\nirvex_end" log]
+    list [dict get $sections start] [dict get $sections reports rise] [dict get $sections reports fall] [dict get $sections arcs]
+} -result {a0 r1 {f1
+f2} {irvex_edges u/A u/X
+a}}
+
+# ARC DELAYS BEFORE AND AFTER READ_SDF
+
+set edges {irvex_edges u_xor1/A u_xor1/X
+A -> X combinational
+  Condition: B
+  ^ -> v 0.093921:0.093921
+  v -> ^ 0.114864:0.114864
+A -> X combinational
+  Disabled by cond_default
+  v -> v 0.000000:0.000000
+  ^ -> v 0.000000:0.000000
+A -> X combinational
+  Condition: !B
+  ^ -> ^ 0.132368:0.132368
+  v -> v 0.131109:0.131109}
+
+test path-3.1 {the arcs are keyed by pins, group, condition and edges} -body {
+    set arcs [::irvex::path::parse_arcs $edges arcs]
+    list [dict size $arcs] [dict get $arcs {u_xor1/A u_xor1/X 0 B ^v}] [dict get $arcs {u_xor1/A u_xor1/X 2 !B vv}]
+} -result {6 {0.093921 0.093921} {0.131109 0.131109}}
+
+test path-3.2 {equal arcs give no miss} -body {
+    set arcs [::irvex::path::parse_arcs $edges arcs]
+    ::irvex::path::compare_arcs $arcs $arcs 0.001
+} -result {}
+
+test path-3.3 {an arc 0.09 % off passes and 0.11 % off fails, in both orders} -body {
+    set arcs [::irvex::path::parse_arcs $edges arcs]
+    set near [::irvex::path::parse_arcs [string map {0.114864:0.114864 0.114967:0.114967} $edges] arcs]
+    set far [::irvex::path::parse_arcs [string map {0.114864:0.114864 0.114991:0.114991} $edges] arcs]
+    list [llength [::irvex::path::compare_arcs $arcs $near 0.001]] [llength [::irvex::path::compare_arcs $near $arcs 0.001]] \
+        [llength [::irvex::path::compare_arcs $arcs $far 0.001]] [llength [::irvex::path::compare_arcs $far $arcs 0.001]]
+} -result {0 0 2 2}
+
+test path-3.4 {a zeroed when arc after read_sdf is a miss} -body {
+    set arcs [::irvex::path::parse_arcs $edges arcs]
+    set zeroed [::irvex::path::parse_arcs [string map {0.093921:0.093921 0.000000:0.000000} $edges] arcs]
+    ::irvex::path::compare_arcs $arcs $zeroed 0.001
+} -result {{u_xor1/A u_xor1/X 0 B ^v is 0.0 after read_sdf against 0.093921} {u_xor1/A u_xor1/X 0 B ^v is 0.0 after read_sdf against 0.093921}}
+
+test path-3.5 {an arc missing on either side is a miss} -body {
+    set arcs [::irvex::path::parse_arcs $edges arcs]
+    set fewer [::irvex::path::parse_arcs [join [lrange [split $edges \n] 0 end-1] \n] arcs]
+    list [::irvex::path::compare_arcs $arcs $fewer 0.001] [::irvex::path::compare_arcs $fewer $arcs 0.001]
+} -result {{{u_xor1/A u_xor1/X 2 !B vv is missing after read_sdf}} {{u_xor1/A u_xor1/X 2 !B vv appears only after read_sdf}}}
+
+test path-3.6 {a garbled arc line fails} -body {
+    failure {::irvex::path::parse_arcs [string map {"^ -> v 0.093921:0.093921" "^ -> v 0.093921"} $edges] arcs}
+} -result {irvex: arcs:4: unparsed arc line '  ^ -> v 0.093921'}
+
+test path-3.7 {no arc at all fails} -body {
+    failure {::irvex::path::parse_arcs "irvex_edges u/A u/X" arcs}
+} -result {irvex: arcs: no arc delays}
+
+# CROSSINGS AND SETTLING
+
+test path-4.1 {a rising crossing is interpolated between the two points around it} -body {
+    # Half of 0.9 V between 0.2 V at 1 ns and 0.8 V at 2 ns lies at 1 + 0.25/0.6 ns.
+    format %.6f [expr {1e9 * [::irvex::path::crossing {0 1e-9 2e-9 3e-9} {0 0.2 0.8 0.9} 0.45 rise node]}]
+} -result 1.416667
+
+test path-4.2 {a falling crossing} -body {
+    format %.6f [expr {1e9 * [::irvex::path::crossing {0 1e-9 2e-9} {1.2 1.0 0.2} 0.6 fall node]}]
+} -result 1.500000
+
+test path-4.3 {a node that crosses twice fails} -body {
+    failure {::irvex::path::crossing {0 1 2 3} {0 1 0.2 1} 0.5 rise n}
+} -result {irvex: n crosses 0.5 V 3 times}
+
+test path-4.4 {a node that never crosses fails} -body {
+    failure {::irvex::path::crossing {0 1 2} {0 0.4 0.49} 0.5 rise n}
+} -result {irvex: n never crosses 0.5 V}
+
+test path-4.5 {a crossing against the reported edge fails} -body {
+    failure {::irvex::path::crossing {0 1 2} {1 0.6 0.1} 0.5 rise n}
+} -result {irvex: n crosses 0.5 V in a fall, where STA has a rise}
+
+test path-4.6 {an end 0.99 % of the supply from the rail settles and 1.01 % does not} -body {
+    list [failure {::irvex::path::settled {0 1.18812} rise 1.2 n}] [failure {::irvex::path::settled {0 1.18788} rise 1.2 n}] \
+        [failure {::irvex::path::settled {1.2 0.01212} fall 1.2 n}]
+} -result {{no failure} {irvex: n ends at 1.18788 V, not within 1 % of its rail 1.2 V} {irvex: n ends at 0.01212 V, not within 1 % of its rail 0 V}}
+
+test path-4.7 {waveforms are read by column, and a short or garbled row fails} -setup {
+    set file [makeFile "time v(a0) v(y)\n0 0 1.2\n1e-12 0.1 1.2\n" waves_good.txt]
+    set short [makeFile "time v(a0) v(y)\n0 0 1.2\n1e-12 0.1\n" waves_short.txt]
+    set garbled [makeFile "time v(a0) v(y)\n0 0 1.2\n1e-12 0.1 x\n" waves_garbled.txt]
+} -body {
+    list [::irvex::path::read_waves $file 2] [failure {::irvex::path::read_waves $short 2}] \
+        [failure {::irvex::path::read_waves $garbled 2}] [failure {::irvex::path::read_waves $file 3}]
+} -match glob -result {{{0 1e-12} {0 0.1} {1.2 1.2}} {irvex: *:3: 2 values, not 3} {irvex: *:3: 'x' is not a number} {irvex: *: 3 columns in the header, not time and 3 nodes}}
+
+test path-4.8 {a missing waveform file fails} -body {
+    failure {::irvex::path::read_waves [file join [temporaryDirectory] none.txt] 2}
+} -match glob -result {irvex: cannot read *none.txt}
+
+# INPUT RAMP
+
+proc source_deck {points node} {
+    dict create source [dict create node $node points $points]
+}
+
+test path-5.1 {a ramp 0.04 % long passes and one 0.06 % long fails} -body {
+    set ramp 1.61e-10
+    set near [source_deck [list {0 0} [list [expr {$ramp * 1.0004}] 1.2] {1e-9 1.2}] a0]
+    set far [source_deck [list {0 0} [list [expr {$ramp * 1.0006}] 1.2] {1e-9 1.2}] a0]
+    list [failure {::irvex::path::check_source $near a0 rise $ramp 1.2 deck}] \
+        [failure {::irvex::path::check_source $far a0 rise $ramp 1.2 deck}]
+} -result {{no failure} {irvex: deck: the input ramp lasts 1.61097e-10 s, not the 1.61e-10 s that the input transition and slew thresholds give}}
+
+test path-5.2 {a falling ramp must start at the supply} -body {
+    set deck [source_deck {{0 0} {1.61e-10 1.2} {1e-9 1.2}} a0]
+    failure {::irvex::path::check_source $deck a0 fall 1.61e-10 1.2 deck}
+} -result {irvex: deck: the input source is at 0 V at 0 s, not at 1.2 V for a fall}
+
+test path-5.3 {a source on another node fails} -body {
+    failure {::irvex::path::check_source [source_deck {{0 0} {1.61e-10 1.2} {1e-9 1.2}} a1] a0 rise 1.61e-10 1.2 deck}
+} -result {irvex: deck: the input source drives a1, not a0}
+
+test path-5.4 {the ramp spans the whole swing, 100/60 of the slew at 20 and 80 %} -body {
+    format %.6g [::irvex::path::ramp $ihp [::irvex::liberty::read_header $sample]]
+} -result 1.61e-10
+
+# SIDE INPUTS
+
+set xor [::irvex::function::parse "(A^B)"]
+
+test path-6.1 {the XOR senses by side level, with the path on A and on B} -body {
+    list [::irvex::path::sense $xor A {B 0}] [::irvex::path::sense $xor A {B 1}] \
+        [::irvex::path::sense $xor B {A 0}] [::irvex::path::sense $xor B {A 1}]
+} -result {positive negative positive negative}
+
+test path-6.2 {one side state gives each sense of an XOR} -body {
+    list [::irvex::path::side_states $xor A {B 0} negative] [::irvex::path::side_states $xor B {A 1} positive]
+} -result {{{B 1}} {{A 0}}}
+
+test path-6.3 {a NAND has no negative state from a low side input, and no positive one at all} -body {
+    set nand [::irvex::function::parse "!(A&B)"]
+    list [::irvex::path::sense $nand A {B 0}] [::irvex::path::side_states $nand A {B 0} positive]
+} -result {none {}}
+
+test path-6.4 {a mux from a data input has two side states of one sense} -body {
+    llength [::irvex::path::side_states [::irvex::function::parse "(A0&!S)|(A1&S)"] A0 {A1 0 S 0} positive]
+} -result 2
+
+# Decks that OpenSTA writes for a path through the given pin edges, with the committed IHP sample at its corner
+proc sample_deck {name launch through} {
+    set folder [makeDirectory path_$name]
+    set design [::irvex::path::design $::ihp $::sample $::parity4 ""]
+    ::irvex::netlist::write $design [file join $folder parity4.v]
+    ::irvex::write_file [file join $folder cells.subckt] "[::irvex::path::subcircuits $::ihp $design]\n"
+    ::irvex::write_file [file join $folder models.sp] "* models\n"
+    set script [file join $folder $name.tcl]
+    ::irvex::write_file $script [join [list \
+        [list read_liberty $::sample] [list read_verilog [file join $folder parity4.v]] "link_design parity4" \
+        "set sta_cond_default_arcs_enabled 0" "create_clock -name virtual -period 1000" \
+        "set_input_delay 0 -clock virtual \[all_inputs\]" "set_output_delay 0 -clock virtual \[all_outputs\]" \
+        "set_input_transition 0.0966 \[all_inputs\]" "set_load 0.004 \[all_outputs\]" \
+        "puts irvex_report" \
+        "report_checks $launch $through -path_delay max -format full -fields {slew capacitance input_pin} -digits 6" \
+        "puts irvex_end" \
+        [list write_path_spice -path_args "$launch $through -path_delay max" -spice_file [file join $folder $name] \
+            -lib_subckt_file [file join $folder cells.subckt] -model_file [file join $folder models.sp] \
+            -power VDD -ground VSS -simulator ngspice]] \n]\n
+    set log [exec sta -no_init -no_splash -exit $script]
+    regexp {irvex_report\n(.*)\nirvex_end} $log -> report
+    set path [::irvex::path::parse_report $report $name]
+    set deck [::irvex::path::parse_deck [::irvex::read_file [file join $folder ${name}_1.sp]] $name]
+    list $path $deck
+}
+
+test path-6.5 {a wrong XOR level on B, with the path on A, is set high and printed} -body {
+    lassign [sample_deck a_on_path "-rise_from a0" "-fall_through u_xor1/X"] path deck
+    set deck [::irvex::path::check_stages $deck $path $ihp $typical $sample deck]
+    set line [lsearch -inline -regexp [dict get $deck lines] {^v\S* u_xor1/B 0 }]
+    list [dict get $deck corrections] $line
+} -result {{{u_xor1/B: write_path_spice held it at 0 V, which blocks A rise to X fall, so the deck holds it at 1.2 V}} {v1 u_xor1/B 0 1.2}}
+
+test path-6.6 {a wrong XOR level on A, with the path on B, is set high and printed} -body {
+    lassign [sample_deck b_on_path "-rise_from a1" "-fall_through u_xor1/X"] path deck
+    set deck [::irvex::path::check_stages $deck $path $ihp $typical $sample deck]
+    set line [lsearch -inline -regexp [dict get $deck lines] {^v\S* u_xor1/A 0 }]
+    list [dict get $deck corrections] $line
+} -result {{{u_xor1/A: write_path_spice held it at 0 V, which blocks B rise to X fall, so the deck holds it at 1.2 V}} {v1 u_xor1/A 0 1.2}}
+
+test path-6.7 {a right side level is left alone} -body {
+    lassign [sample_deck positive "-rise_from a0" "-rise_through u_xor1/X"] path deck
+    dict get [::irvex::path::check_stages $deck $path $ihp $typical $sample deck] corrections
+} -result {}
+
+test path-6.8 {a supply source off its rail fails with its pin} -body {
+    lassign [sample_deck supply "-rise_from a0" "-rise_through u_xor1/X"] path deck
+    set lines [lmap line [dict get $deck lines] {regsub {^(v\S* u_xor2/VDD 0) \S+$} $line {\1 1.1}}]
+    dict set deck lines $lines
+    set text [join [concat [list "* Path" "**************" "* Input source"] [lrange $lines 2 end] [list .end]] \n]
+    failure {::irvex::path::check_stages [::irvex::path::parse_deck $text supply] $path $ihp $typical $sample deck}
+} -result {irvex: deck: supply u_xor2/VDD is at 1.1 V, not at 1.2 V}
+
+# FINISHED DECK
+
+proc finished_deck {kit corner args} {
+    set lines [list "* title"]
+    foreach pair [::irvex::kit::models $kit $corner] {
+        lappend lines [format {.lib "%s" %s} {*}$pair]
+    }
+    lappend lines ".temp [dict get $corner temp]" "v1 n1 0 [dict get $corner vdd]" "v2 n2 0 0" \
+        "cload y 0 [::irvex::deck::number [dict get $kit path_load]]"
+    foreach {from to} $args {
+        set lines [lmap line $lines {expr {$line eq $from ? $to : $line}}]
+    }
+    join $lines \n
+}
+
+test path-7.1 {a deck at the corner passes} -body {
+    failure {::irvex::path::check_deck [finished_deck $ihp $typical] $ihp $typical y deck}
+} -result {no failure}
+
+test path-7.2 {a deck at another temperature fails} -body {
+    failure {::irvex::path::check_deck [finished_deck $ihp $typical ".temp 25" ".temp 27"] $ihp $typical y deck}
+} -result {irvex: deck: .temp 27 is not the corner's 25 C}
+
+test path-7.3 {a deck without its output load, or with another, fails} -body {
+    list [failure {::irvex::path::check_deck [finished_deck $ihp $typical "cload y 0 4e-15" ""] $ihp $typical y deck}] \
+        [failure {::irvex::path::check_deck [finished_deck $ihp $typical "cload y 0 4e-15" "cload y 0 8e-15"] $ihp $typical y deck}] \
+        [failure {::irvex::path::check_deck [finished_deck $ihp $typical] $ihp $typical n4 deck}]
+} -result {{irvex: deck: 0 output load capacitors, not one} {irvex: deck: the output load is 'y 0 8e-15', not 4e-15 F at y as STA has it} {irvex: deck: the output load is 'y 0 4e-15', not 4e-15 F at n4 as STA has it}}
+
+test path-7.4 {a deck with another process's models fails} -body {
+    set slow [::irvex::kit::corner $ihp slow_1p08V_125C]
+    failure {::irvex::path::check_deck [finished_deck $ihp $typical] $ihp [dict merge $typical [dict create process ss]] y deck}
+} -match glob -result {irvex: deck: the model lines * are not those of process ss}
+
+test path-7.5 {a source between the rails fails} -body {
+    failure {::irvex::path::check_deck [finished_deck $ihp $typical "v2 n2 0 0" "v2 n2 0 0.6"] $ihp $typical y deck}
+} -result {irvex: deck:5: source v2 is at 0.6 V, neither rail of 1.2 V}
+
+# A played-back deck from a copy of decks/, patched with a planted fault when one is named
+proc planted_deck {fault} {
+    set root [makeDirectory path_root_[expr {$fault eq "" ? "clean" : [file rootname $fault]}]]
+    file mkdir [file join $root decks]
+    foreach template [glob -directory [file join $::irvex::root decks] *.sp] {
+        file copy -force $template [file join $root decks]
+    }
+    if {$fault ne ""} {
+        exec patch --quiet [file join $root decks path.sp] [file join $::here faults $fault]
+    }
+    set saved $::irvex::root
+    set ::irvex::root $root
+    try {
+        set path [dict create start a0 end y]
+        set deck [dict create lines [list "v1 a0 0 pwl(" "+0 0" "+1.61e-10 1.2" "+1e-9 1.2" "+)"]]
+        set text [::irvex::path::playback_deck $::ihp $::typical {module parity4} $path $deck rise 1e-9 {a0 y}]
+    } finally {
+        set ::irvex::root $saved
+    }
+    failure {::irvex::path::check_deck $text $::ihp $::typical y deck}
+}
+
+test path-7.6 {the played-back deck of the product passes its check} -body {
+    planted_deck ""
+} -result {no failure}
+
+test path-7.7 {a deck template that plays 27 C fails its check} -body {
+    planted_deck path_room_temperature.patch
+} -result {irvex: deck: .temp 27 is not the corner's 25 C}
+
+test path-7.8 {a deck template without the output load fails its check} -body {
+    planted_deck path_no_load.patch
+} -result {irvex: deck: 0 output load capacitors, not one}
+
+# LIBRARY AND ARGUMENTS
+
+test path-8.1 {a corner without our library asks for irvex fit first} -body {
+    set build [makeDirectory path_empty_build]
+    failure {::irvex::path::library $build $ihp [::irvex::kit::corner $ihp hot_1v0]}
+} -match glob -result {irvex: no library of ihp-sg13g2 at hot_1v0 (*): run `irvex fit -kit ihp-sg13g2 -cells {sg13g2_inv_1 sg13g2_xor2_1} -corners {hot_1v0}` and `irvex merge -kit ihp-sg13g2 -corners {hot_1v0}` first}
+
+test path-8.2 {an unknown corner exits non-zero with its name} -body {
+    irvex path -kit ihp-sg13g2 -netlist $parity4 -corner warm_1v0 -build [makeDirectory path_cli_build]
+} -result {1 {irvex: unknown corner 'warm_1v0' for kit ihp-sg13g2}}
+
+test path-8.3 {an unknown kit exits non-zero} -body {
+    irvex path -kit nokit -netlist $parity4 -corner hot_1v0
+} -match glob -result {1 {irvex: unknown kit 'nokit'*}}
+
+test path-8.4 {the command without a netlist exits non-zero} -body {
+    irvex path -kit ihp-sg13g2 -corner hot_1v0
+} -result {1 {irvex: -netlist is required}}
+
+test path-8.5 {a kit without a cell map cannot run paths} -body {
+    failure {::irvex::path::settings [dict remove $ihp cell_map]}
+} -result {irvex: kit ihp-sg13g2 sets no cell_map, which irvex path needs}
+
+# A build that holds the committed IHP sample as its library of typ_1p20V_25C
+proc sample_build {name} {
+    set build [makeDirectory path_build_$name]
+    set folder [file join $build lib ihp-sg13g2 typ_1p20V_25C]
+    file mkdir $folder
+    file copy -force $::sample $folder
+    return $build
+}
+
+test path-8.6 {a garbled netlist exits non-zero with its line} -body {
+    set netlist [makeFile "module broken (input wire a, output wire y);\n    INV u1 (.A(a) .Y(y));\nendmodule\n" broken.v]
+    lassign [irvex path -kit ihp-sg13g2 -netlist $netlist -corner typ_1p20V_25C -build [sample_build garbled]] status output
+    list $status [string match "irvex: *broken.v:2*" $output]
+} -result {1 1}
+
+test path-8.7 {a loop of instances exits non-zero and names them} -body {
+    lassign [irvex path -kit ihp-sg13g2 -netlist [file join $here cases cycle.v] -corner typ_1p20V_25C -build [sample_build cycle]] status output
+    list $status [string match "irvex: *u_xor1*" $output] [string match "irvex: *u_inv1*" $output]
+} -result {1 1 1}
+
+test path-8.8 {a machine without OpenSTA exits non-zero and names it} -body {
+    set tools [makeDirectory path_tools]
+    file link -symbolic [file join $tools ngspice] [auto_execok ngspice]
+    set code [catch {exec env PATH=$tools [info nameofexecutable] $irvex path -kit ihp-sg13g2 -netlist $parity4 \
+        -corner typ_1p20V_25C -build [sample_build tool] 2>@1} output]
+    list $code [lindex [split $output \n] 0]
+} -result {1 {irvex: sta (OpenSTA) is not on PATH}}
+
+test path-8.9 {parity4 on the IHP sample passes, with the whole netlist within 1 % and the SDF read back} -body {
+    lassign [irvex path -kit ihp-sg13g2 -netlist $parity4 -corner typ_1p20V_25C -build [sample_build run] -jobs 2] status output
+    list $status [regexp -all -line {^  whole path: .*: pass$} $output] \
+        [regexp -all -line {^  whole mapped netlist: .*: pass$} $output] [regexp -all -line {^  after read_sdf: .*: pass$} $output] \
+        [regexp -line {^every arc delay read back} $output]
+} -result {0 2 2 2 1}
+
+# WHOLE-PATH GATE
+
+# A run whose falling path has the given STA and SPICE arrivals in ps
+proc gate_result {sta spice} {
+    set stage [dict create instance u_inv1 cell sg13g2_inv_1 input A input_edge rise output Y output_edge fall \
+        delay [expr {$sta * 1e-3}] arrival [expr {$sta * 1e-3}]]
+    set result [dict create design parity4 kit ihp-sg13g2 corner hot_1v0 extrapolated 0 slew 9.66e-11 load 4e-15 \
+        time_unit 1e-9 arcs {}]
+    foreach edge {rise fall} {
+        set measured [expr {$edge eq "rise" ? 100.0 : $spice}]
+        set timed [expr {$edge eq "rise" ? 100.0 : $sta}]
+        dict set stage delay [expr {$timed * 1e-3}]
+        dict set stage arrival [expr {$timed * 1e-3}]
+        dict set result paths $edge [dict create start a0 start_edge $edge end y end_edge fall \
+            arrival [expr {$timed * 1e-3}] stages [list $stage]]
+        dict set result decks $edge [dict create spice [list 0.0 0.0 [expr {$measured * 1e-12}]] \
+            design [expr {$measured * 1e-12}] corrections {}]
+        dict set result again $edge [expr {$timed * 1e-3}]
+    }
+    return $result
+}
+
+test path-9.1 {a path 9.99 % slow in STA passes and 10.01 % fails} -constraints gate -body {
+    list [llength [lindex [::irvex::path::report [gate_result 109.99 100.0]] 1]] \
+        [lindex [::irvex::path::report [gate_result 110.01 100.0]] 1]
+} -result {0 {{a0 fall path: STA 110.01 ps against SPICE 100.00 ps, +10.01 %, beyond 10 %}}}
+
+test path-9.2 {a path 9.99 % fast in STA passes and 10.01 % fails} -constraints gate -body {
+    list [llength [lindex [::irvex::path::report [gate_result 90.01 100.0]] 1]] \
+        [lindex [::irvex::path::report [gate_result 89.99 100.0]] 1]
+} -result {0 {{a0 fall path: STA 89.99 ps against SPICE 100.00 ps, -10.01 %, beyond 10 %}}}
+
+test path-9.3 {the whole-netlist deck 1.01 % from the played-back one fails} -body {
+    set result [gate_result 100.0 100.0]
+    dict set result decks fall design 101.01e-12
+    set near [gate_result 100.0 100.0]
+    dict set near decks fall design 100.99e-12
+    list [lindex [::irvex::path::report $near] 1] [lindex [::irvex::path::report $result] 1]
+} -result {{} {{a0 fall path: the whole netlist gives 101.01 ps against 100.00 ps played back, +1.010 %}}}
+
+test path-9.4 {an arrival 0.11 % off after read_sdf fails and 0.09 % passes} -body {
+    set far [gate_result 100.0 100.0]
+    dict set far again fall 0.10011
+    set near [gate_result 100.0 100.0]
+    dict set near again fall 0.09991
+    list [lindex [::irvex::path::report $near] 1] [lindex [::irvex::path::report $far] 1]
+} -result {{} {{a0 fall path: 100.110 ps after read_sdf against 100.000 ps before}}}
+
+test path-9.5 {a measured arrival of zero is no pass} -body {
+    failure {::irvex::path::report [gate_result 100.0 0.0]}
+} -result {irvex: cannot compare 1e-10 with 0}
+
+cleanupTests
