@@ -54,10 +54,13 @@ endef
 
 lib: tools fit merge
 
-# gnuplot draws the error histograms and is not on the machine image, so the tests install it from Debian.
+# gnuplot draws the error histograms and is not on the machine image, so the tests install it from Debian, and
+# patch too, which applies the planted faults.
 packages:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot (Debian package gnuplot-nox)"; exit 1; }
+	@command -v patch >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch >/dev/null; }
+	@command -v patch >/dev/null || { echo "missing tool: patch (Debian package patch)"; exit 1; }
 
 # The machine image carries these; a missing one stops the job here with its name.
 tools:

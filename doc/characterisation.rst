@@ -27,6 +27,12 @@ exactly.
 - fa_1 has two outputs. Each input reaches COUT in one ``positive_unate`` group of two states (the other two inputs
   unequal), and SUM in a ``positive_unate`` and a ``negative_unate`` group of two states each.
 
+A group that shares its input and output pin with another carries an ``sdf_cond``, so that an SDF written by OpenSTA
+keeps the groups apart. A group with a ``when`` takes its Verilog form (``B == 1'b0`` for ``!B``). A sky130A group
+without one takes the condition of its own side states, such as ``B == 1'b0`` on the ``positive_unate`` group of
+xor2_1 A. A group that holds every state of its pins, the IHP default, takes none and is written after the
+conditional groups of its pin. The reason is in the path playback note, section "SDF".
+
 Decks
 -----
 

@@ -76,6 +76,8 @@ The same check covers the stimulus.
   the swing, times the library's slew derate (100/60 of it at 20 and 80 %). write_path_spice prints four
   significant digits, so the ramp may differ from that by 0.05 % at most.
 - write_path_spice puts no capacitor for the output load, so our deck adds one of ``path_load`` at the path's end.
+- Our library declares no wire load and the design has no parasitics yet, so STA loads each net with the pin
+  capacitances of its cells and the deck with the cells themselves.
 
 decks/path.sp then adds the corner's models, temperature and supply, replaces the transient with a 1 ps maximum
 step and a stop time of three STA arrivals plus the ramp, and writes the stage nodes with ``wrdata``. Before
@@ -127,11 +129,69 @@ the delays of all. Each timing group of our Liberty that shares its pins with an
   annotate every group of the two pins, so we write it after the conditional groups of its pin. write_sdf writes
   the groups of a pin in reverse, so its IOPATH comes first and the COND entries then set their own groups.
 
+Results
+-------
+
+``irvex path`` on the libraries that ``make lib`` built at commit 5874f40 for each kit's CI corners, with the command of
+that commit's working tree, gave these arrivals. The figures are in picoseconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and corner
+     - path
+     - STA
+     - SPICE
+     - error
+     - whole netlist
+     - after read_sdf
+   * - sky130A hot_1v2
+     - a0 rise to y fall
+     - 1283.82
+     - 1284.36
+     - -0.04 %
+     - +0.001 %
+     - +0.0000 %
+   * - sky130A hot_1v2
+     - a0 fall to y fall
+     - 1304.59
+     - 1308.70
+     - -0.31 %
+     - +0.001 %
+     - +0.0000 %
+   * - ihp-sg13g2 hot_1v0
+     - a0 rise to y fall
+     - 740.25
+     - 734.35
+     - +0.80 %
+     - -0.000 %
+     - +0.0000 %
+   * - ihp-sg13g2 hot_1v0
+     - a0 fall to y rise
+     - 728.01
+     - 685.27
+     - +6.24 %
+     - +0.000 %
+     - -0.0001 %
+
+- On the falling sky130A path a0 falls and u_xor1/X rises, so u_xor1/B must be high. write_path_spice held it at
+  0 V, and the command set it to 1.2 V and said so. No other side level was wrong.
+- The IHP falling path is the widest. STA gives each pin the slowest slew of all arcs into it, so at u_xor1/X it
+  takes 89.8 ps, where the deck's own arc (A falling, B low) gives 53.4 ps. Each next stage then starts from a
+  slower edge than the deck plays, and u_inv1 alone is timed 31.7 % slow.
+- Single inverter stages differ by up to 13.5 % in both kits (u_inv5, at the 4 fF load), in both directions, while
+  the whole paths stay within 1 % except the IHP falling one. A stage is timed from a ramp and played from the
+  previous gate's curved edge.
+- The whole-netlist deck agrees with the played-back one to 0.001 %, since both hold the same transistors and the
+  same side levels.
+
 Limits
 ------
 
 - ``sta_cond_default_arcs_enabled 0`` also turns off a group without ``when`` on a pin that has groups with one.
   On IHP mux2_1 that leaves A0 with no path, and the command fails on "No paths found". The cell map of parity4
   does not reach it.
+- With default arcs turned off, write_sdf gives the IHP default group a zero IOPATH. Our read-back turns them off
+  as well, but a tool that reads this SDF with default arcs enabled would time the ``non_unate`` groups at zero.
 - The command plays the two worst paths from the chain's input. Paths through other side states, such as the
   ``when B`` arcs of the IHP XORs, are held only by the arc comparison of the SDF read-back.

@@ -140,6 +140,34 @@ test path-2.3 {the sections come back by name} -body {
 f2} {irvex_edges u/A u/X
 a}}
 
+# An OpenSTA run of a script from a scratch sta/ folder, as its log or its failure
+proc scratch_sta {name body} {
+    set root [makeDirectory path_sta_$name]
+    file mkdir [file join $root sta]
+    ::irvex::write_file [file join $root sta $name.tcl] $body
+    set saved $::irvex::root
+    set ::irvex::root $root
+    try {
+        catch {::irvex::path::sta $root $name.tcl {value 3}} result
+    } finally {
+        set ::irvex::root $saved
+    }
+    return $result
+}
+
+test path-2.4 {a warning in OpenSTA's log fails} -body {
+    scratch_sta warning {puts "Warning: planted in a test"}
+} -match glob -result {irvex: OpenSTA: Warning: planted in a test (*warning.log)}
+
+test path-2.5 {an OpenSTA script that stops fails} -body {
+    scratch_sta stop {puts $value; no_such_command}
+} -match glob -result {irvex: OpenSTA*}
+
+test path-2.6 {a clean OpenSTA run gives its log, with the variables set} -body {
+    scratch_sta clean {puts "value $value"}
+} -result {value 3
+}
+
 # ARC DELAYS BEFORE AND AFTER READ_SDF
 
 set edges {irvex_edges u_xor1/A u_xor1/X
@@ -272,16 +300,16 @@ test path-6.1 {the XOR senses by side level, with the path on A and on B} -body 
 } -result {positive negative positive negative}
 
 test path-6.2 {one side state gives each sense of an XOR} -body {
-    list [::irvex::path::side_states $xor A {B 0} negative] [::irvex::path::side_states $xor B {A 1} positive]
+    list [::irvex::path::side_states $xor A negative] [::irvex::path::side_states $xor B positive]
 } -result {{{B 1}} {{A 0}}}
 
 test path-6.3 {a NAND has no negative state from a low side input, and no positive one at all} -body {
     set nand [::irvex::function::parse "!(A&B)"]
-    list [::irvex::path::sense $nand A {B 0}] [::irvex::path::side_states $nand A {B 0} positive]
+    list [::irvex::path::sense $nand A {B 0}] [::irvex::path::side_states $nand A positive]
 } -result {none {}}
 
 test path-6.4 {a mux from a data input has two side states of one sense} -body {
-    llength [::irvex::path::side_states [::irvex::function::parse "(A0&!S)|(A1&S)"] A0 {A1 0 S 0} positive]
+    llength [::irvex::path::side_states [::irvex::function::parse "(A0&!S)|(A1&S)"] A0 positive]
 } -result 2
 
 # Decks that OpenSTA writes for a path through the given pin edges, with the committed IHP sample at its corner
@@ -466,6 +494,15 @@ test path-8.9 {parity4 on the IHP sample passes, with the whole netlist within 1
         [regexp -all -line {^  whole mapped netlist: .*: pass$} $output] [regexp -all -line {^  after read_sdf: .*: pass$} $output] \
         [regexp -line {^every arc delay read back} $output]
 } -result {0 2 2 2 1}
+
+test path-8.10 {the command at a corner without our library exits non-zero and asks for irvex fit} -body {
+    lassign [irvex path -kit sky130A -netlist $parity4 -corner hot_1v2 -build [makeDirectory path_no_library]] status output
+    list $status [string match {irvex: no library of sky130A at hot_1v2 (*): run `irvex fit -kit sky130A *} $output]
+} -result {1 1}
+
+test path-8.11 {a -top that the netlist does not hold fails} -body {
+    failure {::irvex::path::design $ihp $sample $parity4 parity8}
+} -match glob -result {irvex: *parity4.v holds module parity4, not parity8}
 
 # WHOLE-PATH GATE
 

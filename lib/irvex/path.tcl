@@ -99,7 +99,7 @@ proc ::irvex::path::sta {folder script variables} {
     set failed [catch {exec sta -no_init -no_splash -threads 1 -exit $run > $log 2>@1}]
     set text [::irvex::read_file $log]
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|Warning)\b} $line]} {
+        if {[regexp {^\s*(Error|Warning)\y} $line]} {
             ::irvex::fail STA "OpenSTA: [string trim $line] ($log)"
         }
     }
@@ -469,23 +469,14 @@ proc ::irvex::path::check_source {deck start edge ramp vdd label} {
     }
 }
 
-# Side states that give a stage its reported edges
-proc ::irvex::path::side_states {tree input sides sense} {
-    set pins [dict keys $sides]
-    set count [llength $pins]
-    set states {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values {}
-        set bit [expr {$count - 1}]
-        foreach pin $pins {
-            dict set values $pin [expr {($code >> $bit) & 1}]
-            incr bit -1
+# Side states that give a stage the sense of its reported edges
+proc ::irvex::path::side_states {tree input sense} {
+    lmap state [::irvex::arcs::states $tree $input] {
+        if {[dict get $state sense] ne "${sense}_unate"} {
+            continue
         }
-        if {[sense $tree $input $values] eq $sense} {
-            lappend states $values
-        }
+        dict get $state side
     }
-    return $states
 }
 
 proc ::irvex::path::sense {tree input sides} {
@@ -570,7 +561,7 @@ proc ::irvex::path::check_stages {deck path kit corner liberty label} {
         if {$written eq $wanted} {
             continue
         }
-        set states [side_states $tree [dict get $gate input] $sides $wanted]
+        set states [side_states $tree [dict get $gate input] $wanted]
         set edges "[dict get $gate input] [dict get $expected input_edge] to $output [dict get $expected output_edge]"
         if {[llength $states] == 0} {
             ::irvex::fail DECK "$label: no side state of $instance gives $edges"
@@ -579,6 +570,9 @@ proc ::irvex::path::check_stages {deck path kit corner liberty label} {
             ::irvex::fail DECK "$label: [llength $states] side states of $instance give $edges, and the report does not say which one STA timed"
         }
         dict for {port value} [lindex $states 0] {
+            if {![dict exists $sides $port]} {
+                ::irvex::fail DECK "$label: $instance/$port of the function has no side source in the deck"
+            }
             if {$value == [dict get $sides $port]} {
                 continue
             }
@@ -976,11 +970,17 @@ proc ::irvex::path::run {build kit corner netlist top workers} {
 # JUDGEMENT
 
 # Relative error of a first value against a reference
-proc ::irvex::path::error {value reference} {
+proc ::irvex::path::relative {value reference} {
     if {![::irvex::table::finite $value] || ![::irvex::table::finite $reference] || $reference <= 0.0} {
         ::irvex::fail MEASURE "cannot compare [::irvex::deck::number $value] with [::irvex::deck::number $reference]"
     }
     expr {($value - $reference) / $reference}
+}
+
+# Difference against a reference, and whether it lies within a bound
+proc ::irvex::path::within {value reference bound} {
+    set difference [relative $value $reference]
+    list $difference [expr {abs($difference) <= $bound ? "pass" : "FAIL"}]
 }
 
 # Report lines and failures of a run
@@ -1015,13 +1015,12 @@ proc ::irvex::path::report {result} {
             lappend lines [format "  %-14s %-7s %-6s %9.2f %9.2f %+7.2f%% %11.2f %11.2f %+7.2f%%" \
                 [dict get $stage instance]/[dict get $stage output] [join [lrange [split [dict get $stage cell] _] end-1 end] _] \
                 [dict get $stage output_edge] [expr {$delay * 1e12}] [expr {($output - $input) * 1e12}] \
-                [expr {100.0 * [error $delay [expr {$output - $input}]]}] [expr {$arrival * 1e12}] [expr {$output * 1e12}] \
-                [expr {100.0 * [error $arrival $output]}]]
+                [expr {100.0 * [relative $delay [expr {$output - $input}]]}] [expr {$arrival * 1e12}] [expr {$output * 1e12}] \
+                [expr {100.0 * [relative $arrival $output]}]]
         }
         set sta [expr {[dict get $path arrival] * $unit}]
         set measured [lindex $spice end]
-        set whole [error $sta $measured]
-        set verdict [expr {abs($whole) <= $whole_path_bound ? "pass" : "FAIL"}]
+        lassign [within $sta $measured $whole_path_bound] whole verdict
         lappend lines [format "  whole path: STA %.2f ps, SPICE %.2f ps, error %+.2f %% (bound %g %%): %s" \
             [expr {$sta * 1e12}] [expr {$measured * 1e12}] [expr {100.0 * $whole}] [expr {100.0 * $whole_path_bound}] $verdict]
         if {$verdict ne "pass"} {
@@ -1031,8 +1030,7 @@ proc ::irvex::path::report {result} {
         }
 
         set design [dict get $data design]
-        set apart [error $design $measured]
-        set verdict [expr {abs($apart) <= $second_deck_bound ? "pass" : "FAIL"}]
+        lassign [within $design $measured $second_deck_bound] apart verdict
         lappend lines [format "  whole mapped netlist: SPICE %.2f ps, %+.3f %% from the played-back deck (bound %g %%): %s" \
             [expr {$design * 1e12}] [expr {100.0 * $apart}] [expr {100.0 * $second_deck_bound}] $verdict]
         if {$verdict ne "pass"} {
@@ -1041,8 +1039,7 @@ proc ::irvex::path::report {result} {
         }
 
         set again [expr {[dict get $result again $edge] * $unit}]
-        set shift [error $again $sta]
-        set verdict [expr {abs($shift) <= $sdf_bound ? "pass" : "FAIL"}]
+        lassign [within $again $sta $sdf_bound] shift verdict
         lappend lines [format "  after read_sdf: STA %.3f ps, %+.4f %% (bound %g %%): %s" \
             [expr {$again * 1e12}] [expr {100.0 * $shift}] [expr {100.0 * $sdf_bound}] $verdict]
         if {$verdict ne "pass"} {

@@ -1,6 +1,6 @@
 # irvex
 
-irvex characterises standard cells of sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell) side by side in ngspice 45 at drooped supplies and high temperature, and writes NLDM Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 package with one command, `bin/irvex`. Later releases add the playback of OpenSTA's paths in ngspice and the probability that a short path computes correctly with noise on its nodes.
+irvex characterises standard cells of sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell) side by side in ngspice 45 at drooped supplies and high temperature, and writes NLDM Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 package with one command, `bin/irvex`. It also times a short path with OpenSTA on our own Liberty and plays it back in ngspice. A later release adds the probability that a short path computes correctly with noise on its nodes.
 
 Every table value and capacitance comes from our own ngspice runs. From the kit's Liberty we read only the header (units, thresholds, derate, templates), each cell's index, pins, functions and arc split.
 
@@ -9,7 +9,7 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 | command | what it does |
 |---|---|
 | `make lib KIT=sky130A` | the main job: characterises the CI sample of a kit (`KIT=ihp-sg13g2` for the other) and merges one library per corner into build/lib/KIT/CORNER/ |
-| `make check` | the tests: tcltest, then for each kit in turn a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, the alpha-power fit of the path cells, a Yosys map of tests/cases/parity4.v onto every library written, the pending check and `signoff run` |
+| `make check` | the tests: tcltest, then for each kit in turn a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, the alpha-power fit of the path cells, a Yosys map of tests/cases/parity4.v onto every library written, `irvex path` on parity4, the pending check and `signoff run` |
 
 ## Kits
 
@@ -20,7 +20,7 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 
 The cells above are each kit's CI sample. buf_1 and nand2_1 are there for the Yosys map, and inv_1 for the paths. sg13g2_stdcell has no nor3_4, so nor3_2 stands in for it, and it has no full adder, so the full-adder study runs on sky130A alone. The IHP decks load the kit's PSP models through its own .spiceinit, which each deck folder gets a copy of, and ngspice runs with PDK=ihp-sg13g2 whatever the shell sets. lib/samples/ holds the typical library of each kit (tt_025C_1v80 and typ_1p20V_25C), which `make samples KIT=...` rebuilds and signoff compares with every fresh build.
 
-Both run as they are on a fresh machine of this project's kind, whose image carries every tool below but gnuplot, and both stop with the tool's name when one is missing. `make check` installs Debian's gnuplot-nox first when gnuplot is not on PATH, because its tests draw a histogram. `bash .ci/run` also installs the Debian packages (tcl, tcllib, make and gnuplot-nox) and then runs `make check`.
+Both run as they are on a fresh machine of this project's kind, whose image carries every tool below but gnuplot, and both stop with the tool's name when one is missing. `make check` installs Debian's gnuplot-nox first when gnuplot is not on PATH, because its tests draw a histogram, and Debian's patch when it is missing, because the tests apply their planted faults with it. `bash .ci/run` also installs the Debian packages (tcl, tcllib, make, patch and gnuplot-nox) and then runs `make check`.
 
 `irvex fit` takes the kit, the cells and either named corners or a grid of temperatures and supplies:
 
@@ -32,6 +32,7 @@ bin/irvex merge -kit sky130A
 bin/irvex benchmark -kit sky130A -limit 1.3
 bin/irvex pending signoff/pending -configuration signoff/sky130-ci.toml -kit sky130A -corners {tt_025C_1v80 hot_1v2 cold_1v2} -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_4}
 bin/irvex map -kit sky130A -corners {tt_025C_1v80} -netlist tests/cases/parity4.v
+bin/irvex path -kit ihp-sg13g2 -netlist tests/cases/parity4.v -corner hot_1v0
 bin/irvex lookup -lib build/lib/sky130A/hot_1v2/irvex_sky130A_hot_1v2.lib -cell sky130_fd_sc_hd__inv_1 -pin Y -related A -table cell_rise -slew 0.1n -load 5f
 bin/irvex histogram -kit sky130A -report build/signoff/sky130/report.json -out doc -run "make grid on commit 86e63d1"
 ```
@@ -41,6 +42,43 @@ bin/irvex histogram -kit sky130A -report build/signoff/sky130/report.json -out d
 With `-temps` and `-vdd` the command also fits the alpha-power delay of equation (3) in "Analysis of probability and energy of nanometre CMOS circuits in presence of noise", T_s = K1 t_in + K2 Vdd / (Vdd - Vth)^alpha, with Vth and alpha per cell and temperature and K1 and K2 per arc and load. `-models` picks what is built, `liberty`, `alpha-power` or both, and `-models alpha-power` runs the fit alone. The fit finds the supplies above the pull-up threshold with a DC run at each temperature, adds the kit's fit-only supplies (1.35 and 1.65 V on sky130A, none on ihp-sg13g2), and holds every fit to direct runs at supplies, slews and loads that it never saw. It writes build/fit/KIT/CELL.tsv, a row for each arc and load that passed, and prints a line per cell. The design and the results are in the alpha-power fit note (doc/fit.rst). `make check` fits xor2_1 and inv_1 of each kit at -40 and 125 C (`make alpha-power`), and `make fit-grid` fits the six required cells at -40, 27 and 125 C outside `make check`.
 
 `make grid` (sky130A unless `KIT=ihp-sg13g2` is given) runs the requirements' first command, the six required cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) over the droop grid of -40, 27 and 125 C by 0.6, 0.9, 1.2 and 1.8 V, then the same cells at hot150_1v8 (model extrapolation), tt_025C_1v80 and ff_n40C_1v95, all under build/grid. That command fits the alpha-power delay of those cells too, into build/grid/fit. It merges the libraries, runs `signoff run signoff/sky130.toml`, which judges every corner of the full specification, and writes the error histograms of doc/ with `irvex histogram`. A cell that fails its fit is left out of that corner's library and printed. ss_100C_1v60 is left out of that configuration while its median error against the kit's tables misses the bound (characterisation note, section "Droop grid"). The target takes hours and runs outside `make check`. `make grid KIT=ihp-sg13g2` runs sg13g2_xor2_1, a21oi_2, mux2_1, nor3_2 and inv_8 over -40, 27 and 125 C by 0.6, 0.8, 1.0 and 1.2 V, then at hot150_1v2 (model extrapolation), typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and judges them by signoff/ihp-sg13g2.toml. It builds Liberty only, because the alpha-power fit of that kit is not built yet.
+
+`irvex path` maps a kit-neutral netlist onto the kit's cells, times it with OpenSTA on our own library of one corner, writes each of the two worst paths from the chain's input with write_path_spice and plays them back in ngspice. It also plays a deck of the whole mapped netlist and reads the SDF back into a fresh OpenSTA. It needs the corner's library under build/lib and names the `irvex fit` and `irvex merge` commands that build it when it is missing. Each check has its bound in the path playback note, and the command exits non-zero when one misses. `make check` runs it on sky130A at hot_1v2 and on ihp-sg13g2 at hot_1v0. This is what the IHP run printed on the libraries of `make lib` at commit 5874f40 (the path playback note has both kits):
+
+```
+$ bin/irvex path -kit ihp-sg13g2 -netlist tests/cases/parity4.v -corner hot_1v0
+parity4 on ihp-sg13g2 at hot_1v0, input transition 96.6 ps, output load 4 fF
+
+a0 rise to y fall
+  stage          cell    edge      STA ps  SPICE ps    error  STA arr ps SPICE arr ps    error
+  u_xor1/X       xor2_1  rise      175.17    168.14   +4.18%      175.17      168.14   +4.18%
+  u_xor2/X       xor2_1  rise      180.68    181.83   -0.64%      355.85      349.98   +1.68%
+  u_xor3/X       xor2_1  rise      163.29    162.36   +0.57%      519.14      512.34   +1.33%
+  u_inv1/Y       inv_1   fall       61.53     55.79  +10.29%      580.67      568.13   +2.21%
+  u_inv2/Y       inv_1   rise       42.40     42.37   +0.08%      623.07      610.50   +2.06%
+  u_inv3/Y       inv_1   fall       38.80     39.71   -2.29%      661.87      650.21   +1.79%
+  u_inv4/Y       inv_1   rise       38.73     38.51   +0.57%      700.60      688.72   +1.73%
+  u_inv5/Y       inv_1   fall       39.65     45.63  -13.11%      740.25      734.35   +0.80%
+  whole path: STA 740.25 ps, SPICE 734.35 ps, error +0.80 % (bound 10 %): pass
+  whole mapped netlist: SPICE 734.35 ps, -0.000 % from the played-back deck (bound 1 %): pass
+  after read_sdf: STA 740.253 ps, +0.0000 % (bound 0.1 %): pass
+
+a0 fall to y rise
+  stage          cell    edge      STA ps  SPICE ps    error  STA arr ps SPICE arr ps    error
+  u_xor1/X       xor2_1  fall      175.19    170.82   +2.56%      175.19      170.82   +2.56%
+  u_xor2/X       xor2_1  fall      172.89    159.54   +8.37%      348.08      330.36   +5.36%
+  u_xor3/X       xor2_1  fall      163.56    148.66  +10.02%      511.63      479.02   +6.81%
+  u_inv1/Y       inv_1   rise       57.65     43.76  +31.73%      569.28      522.78   +8.89%
+  u_inv2/Y       inv_1   fall       41.27     39.82   +3.64%      610.55      562.60   +8.52%
+  u_inv3/Y       inv_1   rise       38.91     38.40   +1.35%      649.46      600.99   +8.06%
+  u_inv4/Y       inv_1   fall       38.51     39.44   -2.37%      687.97      640.44   +7.42%
+  u_inv5/Y       inv_1   rise       40.04     44.83  -10.70%      728.01      685.27   +6.24%
+  whole path: STA 728.01 ps, SPICE 685.27 ps, error +6.24 % (bound 10 %): pass
+  whole mapped netlist: SPICE 685.27 ps, +0.000 % from the played-back deck (bound 1 %): pass
+  after read_sdf: STA 728.005 ps, -0.0001 % (bound 0.1 %): pass
+
+every arc delay read back from the SDF within 0.1 %
+```
 
 Three studies run outside `make check`. `make index-study` characterises the CI sample on an index split once more than the written one (`irvex fit -refine 1`) and runs `irvex index`, which interpolates the written index at the new points against the arcs bound. `make hold-study` runs `irvex hold`, which plays one point of nor3_4, xor2_1, a21oi_2 and fa_1 per corner from the DC point and after holds of 1, 10 and 100 ns, beside the written library. `make history-study` runs `irvex history` on the sign-off bench's decks that the last `make check` left, and fails unless every edge there starts from the DC point as ours do. Their figures are in the characterisation note (sections "Index" and "History before each edge").
 
@@ -74,3 +112,4 @@ A tcltest case that implements a gate carries `-constraints gate`, and its file 
 - doc/design_review.rst: the review findings with their fixes and covering tests
 - doc/fit.rst: the alpha-power fit, its supplies and its measured results
 - doc/noise.rst: the design of the noise model, not built yet
+- doc/path.rst: the playback of OpenSTA's paths in ngspice, its checks and its results
