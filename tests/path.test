@@ -365,6 +365,52 @@ test path-6.8 {a supply source off its rail fails with its pin} -body {
     failure {::irvex::path::check_stages [::irvex::path::parse_deck $text supply] $path $ihp $typical $sample deck}
 } -result {irvex: deck: supply u_xor2/VDD is at 1.1 V, not at 1.2 V}
 
+# A deck in the form that write_path_spice writes, with one stage
+set written {* Path from a0 ^ to y v
+.include "models.sp"
+.include "rise_1.subckt"
+.tran 1e-13 8.32e-10
+
+**************
+* Input source
+**************
+
+v1 a0 0 pwl(
++0.000e+00 0.000e+00
++1.610e-10 1.200e+00
++8.320e-10 1.200e+00
++)
+
+*****************
+* Stage instances
+*****************
+
+xstage1 a0 y stage1
+
+.subckt stage1 a0 y
+* Gate u_inv1 A -> Y
+xu_inv1 y a0 u_inv1/VDD u_inv1/VSS sg13g2_inv_1
+v1 u_inv1/VDD 0 1.200
+v2 u_inv1/VSS 0 0.000
+.ends
+
+.end}
+
+test path-6.9 {a written deck gives its input source and gate} -body {
+    set deck [::irvex::path::parse_deck $written deck]
+    set stage [lindex [dict get $deck stages] 0]
+    list [dict get $deck source node] [llength [dict get $deck source points]] [dict get $stage gate cell] \
+        [dict get $stage gate nodes] [dict get $stage sources u_inv1/VDD value]
+} -result {a0 3 sg13g2_inv_1 {y a0 u_inv1/VDD u_inv1/VSS} 1.2}
+
+test path-6.10 {a garbled or unfinished written deck fails} -body {
+    list [failure {::irvex::path::parse_deck [string map {"+8.320e-10 1.200e+00" "+8.320e-10"} $written] deck}] \
+        [failure {::irvex::path::parse_deck [string map {"+)" ""} $written] deck}] \
+        [failure {::irvex::path::parse_deck [string range $written 0 end-4] deck}] \
+        [failure {::irvex::path::parse_deck [string map {"v2 u_inv1/VSS 0 0.000" "e1 u_inv1/VSS 0 a0 0 1"} $written] deck}] \
+        [failure {::irvex::path::parse_deck [string map {"v2 u_inv1/VSS" "xu_load y u_load/VDD sg13g2_inv_1\nv2 u_inv1/VSS"} $written] deck}]
+} -result {{irvex: deck:13: '+8.320e-10' inside the input source} {irvex: deck:14: '' inside the input source} {irvex: deck: no input source section, or no .end} {irvex: deck:26: unparsed deck line 'e1 u_inv1/VSS 0 a0 0 1'} {irvex: deck:26: instance xu_load is no gate of the path, and a load cell off the path is not supported}}
+
 # FINISHED DECK
 
 proc finished_deck {kit corner args} {

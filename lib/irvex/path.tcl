@@ -369,28 +369,28 @@ proc ::irvex::path::parse_deck {text label} {
     set number $first
     set stage ""
     set source ""
+    set reading 0
     foreach line [lrange $lines $first [expr {$end - 1}]] {
         set where "$label:[expr {$number + 1}]"
         set index [expr {$number - $first}]
         incr number
-        if {$source ne ""} {
+        if {$reading} {
             if {[regexp {^\+\)$} $line]} {
                 dict set deck source $source
-                set source done
+                set reading 0
             } elseif {[regexp {^\+(\S+)\s+(\S+)$} $line -> time level]} {
                 dict lappend source points [list [number $time $where] [number $level $where]]
-            } elseif {$source ne "done"} {
+            } else {
                 ::irvex::fail PARSE "$where: '$line' inside the input source"
             }
-            if {$source ne "done"} {
-                continue
-            }
+            continue
         }
         if {$stage eq "" && [regexp {^v(\S*)\s+(\S+)\s+0\s+pwl\($} $line -> name node]} {
-            if {[dict size [dict get $deck source]] > 0} {
+            if {$source ne ""} {
                 ::irvex::fail PARSE "$where: a second input source"
             }
             set source [dict create node $node points {}]
+            set reading 1
             continue
         }
         if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
@@ -434,8 +434,8 @@ proc ::irvex::path::parse_deck {text label} {
     if {$stage ne ""} {
         ::irvex::fail PARSE "$label: subcircuit [dict get $stage name] does not end"
     }
-    if {$source ne "done"} {
-        ::irvex::fail PARSE "$label: the input source does not end"
+    if {$source eq "" || $reading} {
+        ::irvex::fail PARSE "$label: the input source is missing or does not end"
     }
     return $deck
 }
