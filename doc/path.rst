@@ -82,16 +82,17 @@ The same check covers the stimulus.
 decks/path.sp then adds the corner's models, temperature and supply, replaces the transient with a 1 ps maximum
 step and a stop time of three STA arrivals plus the ramp, and writes the stage nodes with ``wrdata``. Before
 ngspice runs, the command reads back from the finished deck its ``.temp``, its model lines, every supply source
-and the load capacitor, and fails with the line's name when one differs from the corner or from the load that STA
-was given.
+and the load capacitor, and fails with that line when one differs from the corner or from the load that STA was
+given.
 
 Measures
 --------
 
-Each node of the path must cross its threshold once. The input's threshold is the library's
-``input_threshold_pct`` of the edge, and each stage output's is its ``output_threshold_pct``. A node that crosses
-it more than once or never, or ends more than 1 % of the supply from its final rail, fails the command with its
-name. The SPICE arrival of a node is its crossing time less the input's, so the input arrives at 0 as in STA.
+Each node of the path must cross its threshold once. The chain's input and each stage's input pin are read at the
+library's ``input_threshold_pct`` of their edge, and each stage's output pin at its ``output_threshold_pct``. A
+node that crosses its threshold more than once or never, or ends more than 1 % of the supply from its final rail,
+fails the command with its name. The SPICE arrival of a node is its crossing time less the chain input's, so the
+input arrives at 0 as in STA, and a stage's delay runs from its input pin's crossing to its output pin's.
 
 Second simulation
 -----------------

@@ -343,14 +343,14 @@ test path-6.5 {a wrong XOR level on B, with the path on A, is set high and print
     set deck [::irvex::path::check_stages $deck $path $ihp $typical $sample deck]
     set line [lsearch -inline -regexp [dict get $deck lines] {^v\S* u_xor1/B 0 }]
     list [dict get $deck corrections] $line
-} -result {{{u_xor1/B: write_path_spice held it at 0 V, which blocks A rise to X fall, so the deck holds it at 1.2 V}} {v1 u_xor1/B 0 1.2}}
+} -result {{{u_xor1/B: write_path_spice held it at 0 V, which does not give A rise to X fall, so the deck holds it at 1.2 V}} {v1 u_xor1/B 0 1.2}}
 
 test path-6.6 {a wrong XOR level on A, with the path on B, is set high and printed} -body {
     lassign [sample_deck b_on_path "-rise_from a1" "-fall_through u_xor1/X"] path deck
     set deck [::irvex::path::check_stages $deck $path $ihp $typical $sample deck]
     set line [lsearch -inline -regexp [dict get $deck lines] {^v\S* u_xor1/A 0 }]
     list [dict get $deck corrections] $line
-} -result {{{u_xor1/A: write_path_spice held it at 0 V, which blocks B rise to X fall, so the deck holds it at 1.2 V}} {v1 u_xor1/A 0 1.2}}
+} -result {{{u_xor1/A: write_path_spice held it at 0 V, which does not give B rise to X fall, so the deck holds it at 1.2 V}} {v1 u_xor1/A 0 1.2}}
 
 test path-6.7 {a right side level is left alone} -body {
     lassign [sample_deck positive "-rise_from a0" "-rise_through u_xor1/X"] path deck

@@ -581,7 +581,7 @@ proc ::irvex::path::check_stages {deck path kit corner liberty label} {
             set old [lindex $lines $index]
             set level [expr {$value ? $vdd : 0.0}]
             lset lines $index [lreplace [regexp -all -inline {\S+} $old] end end [::irvex::deck::number $level]]
-            lappend corrections [format "%s/%s: write_path_spice held it at %s V, which blocks %s, so the deck holds it at %s V" \
+            lappend corrections [format "%s/%s: write_path_spice held it at %s V, which does not give %s, so the deck holds it at %s V" \
                 $instance $port [::irvex::deck::number [dict get $stage sources $node value]] $edges [::irvex::deck::number $level]]
         }
     }
