@@ -247,4 +247,15 @@ test corners-5.9 {the IHP area comes from its LEF} -body {
     format %.4f [::irvex::kit::area $ihp sg13g2_inv_1]
 } -result [format %.4f [expr {1.44 * 3.78}]]
 
+test corners-5.10 {supply pins take the corner's supply or their fixed level} -body {
+    set sky [::irvex::kit::load sky130A]
+    list [::irvex::kit::supply_level $sky VPWR 1.2] [::irvex::kit::supply_level $sky VPB 0.6] \
+        [::irvex::kit::supply_level $sky VGND 1.2] [::irvex::kit::supply_level $ihp VDD 1.08]
+} -result {1.2 0.6 0.0 1.08}
+
+test corners-5.11 {a pin that is no supply fails} -body {
+    catch {::irvex::kit::supply_level $ihp A 1.2} message
+    set message
+} -result {irvex: kit ihp-sg13g2 has no supply pin A}
+
 cleanupTests

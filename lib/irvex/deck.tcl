@@ -41,6 +41,11 @@ proc ::irvex::deck::spiceinit {kit} {
     return [join $lines \n]\n
 }
 
+# Model lines of a corner
+proc ::irvex::deck::models {kit corner} {
+    join [lmap pair [::irvex::kit::models $kit $corner] {format {.lib "%s" %s} {*}$pair}] \n
+}
+
 proc ::irvex::deck::number {value} {
     format %.6g $value
 }
@@ -116,7 +121,7 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_data {hold 0}} {
     }
     dict create \
         CELL $cell CORNER [dict get $corner name] \
-        MODELS [join [lmap pair [::irvex::kit::models $kit $corner] {format {.lib "%s" %s} {*}$pair}] \n] \
+        MODELS [models $kit $corner] \
         NETLIST [dict get $kit netlist] TEMP [dict get $corner temp] VDD [number $vdd] \
         TD [number $::irvex::deck::start] RAMP [number [ramp_factor $header]] \
         SUPPLIES [join $supplies \n] INPUTS [join $inputs \n] \

@@ -203,6 +203,15 @@ proc ::irvex::kit::corner {kit name} {
     ::irvex::fail ARGS "unknown corner '$name' for kit [dict get $kit name]"
 }
 
+# Level of a supply pin at a corner's supply
+proc ::irvex::kit::supply_level {kit pin vdd} {
+    if {![dict exists $kit supplies $pin]} {
+        ::irvex::fail KIT "kit [dict get $kit name] has no supply pin $pin"
+    }
+    set level [dict get $kit supplies $pin]
+    expr {$level eq "vdd" ? double($vdd) : double($level)}
+}
+
 # Model files of a corner
 proc ::irvex::kit::models {kit corner} {
     set process [dict get $corner process]

@@ -5,8 +5,8 @@ namespace eval ::irvex::merge {}
 # Header corner with its templates
 proc ::irvex::merge::header_corner {kit corner fragments} {
     set voltage_map [dict create]
-    dict for {pin level} [dict get $kit supplies] {
-        dict set voltage_map $pin [expr {$level eq "vdd" ? [dict get $corner vdd] : double($level)}]
+    foreach pin [dict keys [dict get $kit supplies]] {
+        dict set voltage_map $pin [::irvex::kit::supply_level $kit $pin [dict get $corner vdd]]
     }
     dict set corner voltage_map $voltage_map
 

@@ -534,7 +534,7 @@ proc ::irvex::path::check_stages {deck path kit corner liberty label} {
             }
             set value [dict get $stage sources $node value]
             if {[dict exists $supplies $port]} {
-                set level [expr {[dict get $supplies $port] eq "vdd" ? $vdd : double([dict get $supplies $port])}]
+                set level [::irvex::kit::supply_level $kit $port $vdd]
                 if {abs($value - $level) > $level_tolerance * $vdd} {
                     ::irvex::fail DECK "$label: supply $instance/$port is at $value V, not at $level V"
                 }
@@ -592,10 +592,6 @@ proc ::irvex::path::check_stages {deck path kit corner liberty label} {
 
 # DECKS
 
-proc ::irvex::path::models {kit corner} {
-    join [lmap pair [::irvex::kit::models $kit $corner] {format {.lib "%s" %s} {*}$pair}] \n
-}
-
 proc ::irvex::path::control {stop nodes waves} {
     variable step
     ::irvex::deck::fill waves.sp [dict create STEP [::irvex::deck::number $step] STOP [::irvex::deck::number $stop] \
@@ -604,7 +600,7 @@ proc ::irvex::path::control {stop nodes waves} {
 
 proc ::irvex::path::common_fields {kit corner design path edge output stop nodes} {
     dict create DESIGN [dict get $design module] START [dict get $path start] EDGE $edge \
-        CORNER [dict get $corner name] MODELS [models $kit $corner] NETLIST [dict get $kit netlist] \
+        CORNER [dict get $corner name] MODELS [::irvex::deck::models $kit $corner] NETLIST [dict get $kit netlist] \
         TEMP [dict get $corner temp] OUTPUT $output LOAD [::irvex::deck::number [dict get $kit path_load]] \
         CONTROL [control $stop $nodes waves.txt]
 }
@@ -632,8 +628,8 @@ proc ::irvex::path::design_deck {kit corner header design path edge sides stop n
     set vdd [dict get $corner vdd]
     set fields [common_fields $kit $corner $design $path $edge [dict get $path end] $stop $nodes]
     set supplies {}
-    dict for {pin level} [dict get $kit supplies] {
-        lappend supplies "v$pin $pin 0 [::irvex::deck::number [expr {$level eq "vdd" ? $vdd : double($level)}]]"
+    foreach pin [dict keys [dict get $kit supplies]] {
+        lappend supplies "v$pin $pin 0 [::irvex::deck::number [::irvex::kit::supply_level $kit $pin $vdd]]"
     }
     set inputs {}
     foreach input [dict get $design inputs] {
@@ -778,7 +774,7 @@ proc ::irvex::path::settled {values edge vdd label} {
 }
 
 proc ::irvex::path::threshold {header kind edge vdd} {
-    expr {[dict get $header thresholds ${kind}_threshold_pct_$edge] / 100.0 * $vdd}
+    ::irvex::deck::threshold $header ${kind}_threshold_pct_$edge $vdd
 }
 
 # Arrival in seconds at each measured node after the start node's crossing
@@ -878,7 +874,7 @@ proc ::irvex::path::run {build kit corner netlist top workers} {
     set subcircuits [file join $folder cells.subckt]
     ::irvex::write_file $subcircuits "[subcircuits $kit $design]\n"
     set models [file join $folder models.sp]
-    ::irvex::write_file $models "[models $kit $corner]\n"
+    ::irvex::write_file $models "[::irvex::deck::models $kit $corner]\n"
     lassign [rails $kit] power ground
     set sdf [file join $folder $name.sdf]
     set common [dict create liberty $liberty netlist $mapped top $name period $period \
