@@ -14,13 +14,34 @@ if {[file exists $pending]} {
     close $channel
 }
 
-# RUN EVERY FILE
+# FILES TO RUN
+set files [lsort [glob -directory $here *.test]]
+if {[llength $argv] > 0} {
+    set chosen {}
+    foreach {option name} $argv {
+        if {$option ne "-file" || $name eq ""} {
+            puts stderr "usage: tclsh tests/all.tcl ?-file NAME.test ...?"
+            exit 2
+        }
+        set path [file join $here $name]
+        if {[file dirname $name] ne "." || [file extension $name] ne ".test" || ![file isfile $path]} {
+            puts stderr "no test file $name in [file tail $here]/"
+            exit 2
+        }
+        if {$path ni $chosen} {
+            lappend chosen $path
+        }
+    }
+    set files $chosen
+}
+
+# RUN THE FILES
 set passed 0
 set failed 0
 set misses {}
 set stale {}
 set broken {}
-foreach file [lsort [glob -directory $here *.test]] {
+foreach file $files {
     set tail [file tail $file]
     set started [clock milliseconds]
     catch {exec [info nameofexecutable] $file 2>@1} output

@@ -144,6 +144,10 @@ test pending-2.3 {a missed kit median fails, as check or as goal} -body {
         [message "sky130-ci:reference  26 %\n" $context]
 } -result {{fail fail} {names the accuracy gate kit-median (median error against the kit's tables, 25 %), which never stands on the list}}
 
+test pending-2.3b {a kit median worded as not built yet fails} -body {
+    judge "sky130-ci:reference  the kit median is not built yet\n" [context]
+} -result fail
+
 test pending-2.4 {a goal that is no accuracy figure stands} -body {
     judge "sky130-ci:goals:area_um2  12 % over, the cells are still the kit's\n" [context]
 } -result ok

@@ -93,6 +93,24 @@ test pool-3.4 {each deck's own exit status comes back, also when the shell's is 
     lmap folder $folders {dict get $status $folder status}
 } -result {3 0}
 
+# A stand-in sh first on PATH exits 0 without starting ngspice or printing its status line. The pool must not
+# read that silence as a deck that ran.
+test pool-3.5 {a shell that exits 0 without a status line gives status -1} -body {
+    set bin [makeDirectory silent_shell_bin]
+    set script [file join $bin sh]
+    ::irvex::write_file $script "#!/bin/sh\nexit 0\n"
+    file attributes $script -permissions 0755
+    set folder [makeDirectory silent_shell]
+    set path $::env(PATH)
+    set ::env(PATH) $bin:$path
+    try {
+        set status [::irvex::pool::run [list $folder] 1]
+    } finally {
+        set ::env(PATH) $path
+    }
+    dict get $status $folder status
+} -result -1
+
 # With two workers the short jobs all end on one worker while the long one runs on the other. A pool
 # that waits for the long job before it notices any later end ranks it ahead of the short jobs after it.
 test pool-3.1 {short jobs after a long one are noticed as they end} -body {

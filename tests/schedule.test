@@ -82,6 +82,11 @@ test schedule-2.6 {a capacitance deck is never split} -body {
     summary [::irvex::schedule::plan [list [deck cap capacitance 1 100] [deck tiny arc 2 2]] 4 0.07]
 } -result {{cap 0 0 100} {tiny 0 1 2}}
 
+# The capacitance deck of two rows holds four times the share and the arc deck beside it has two rows too.
+test schedule-2.6b {a capacitance deck of two rows stays whole past the share} -body {
+    summary [::irvex::schedule::plan [list [deck cap capacitance 2 100] [deck tiny arc 2 2]] 4 0.07]
+} -result {{cap 0 1 100} {tiny 0 1 2}}
+
 test schedule-2.7 {a deck is never split finer than its slew rows} -body {
     summary [::irvex::schedule::plan [list [deck wide arc 2 1000] [deck small arc 1 10]] 8 0.07]
 } -result {{wide 0 0 500} {wide 1 1 500} {small 0 0 10}}
@@ -274,6 +279,20 @@ test schedule-5.3 {a missing, garbled or unmeasured benchmark fails} -body {
 test schedule-5.4 {a limit that is not a positive number is refused} -body {
     ::irvex::schedule::judge_benchmark [benchmark limit 130] 0
 } -returnCodes error -result {irvex: scheduling limit '0' is not a positive number}
+
+# The limit is read from the benchmark step that make check runs for each kit, so a raised Makefile value shows.
+# The flags of a calling make are dropped, since this suite itself runs under make check. A wall of 141.75 s
+# against the ideal 105 s is a ratio of 1.35.
+test schedule-5.5 {the limit of make check fails a ratio of 1.35} -body {
+    lmap kit {sky130A ihp-sg13g2} {
+        set command [exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -s -n -C [file join $here ..] benchmark KIT=$kit]
+        if {![regexp {\sbenchmark -kit \S+ -limit (\S+)\s*$} $command -> limit]} {
+            error "no -limit in the benchmark step of make check: $command"
+        }
+        list [catch {::irvex::schedule::judge_benchmark [benchmark make_limit_$kit 141.75] $limit} message] \
+            [string match "*, over the limit" $message]
+    }
+} -result {{1 1} {1 1}}
 
 # TIME FIGURES
 

@@ -104,6 +104,8 @@ signoff/pending lists every part of the requirements that is not built yet and e
 
 `make check` runs the pending check once for each kit. A left-out cell or fit of a cell that another kit's netlist holds stands in that run, because the other kit's run judges it, and a cell that no kit's netlist holds fails.
 
+The tcltest step runs every file of tests/ through `tclsh tests/all.tcl`, and `tclsh tests/all.tcl -file NAME.test` runs the files named alone, with the same summary and the same treatment of listed misses. A failing case of ours that is listed in signoff/pending as test:FILE:NAME is printed as a listed miss and does not fail the step, and a listed case that now passes does.
+
 A tcltest case that implements a gate carries `-constraints gate`, and its file sets `testConstraint gate 1`. A cell of the CI sample whose model misses goes into `LEFT_OUT_KIT` in the Makefile and onto the list as irvex:left-out:CELL/CORNER with its error. `make side` still characterises it under build/side and runs `signoff run --only arcs` on it there, and the pending check prints that fresh error beside its row.
 
 ## Documents
