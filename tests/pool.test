@@ -4,6 +4,28 @@ source [file join [file dirname [file normalize [info script]]] .. lib irvex irv
 configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irvex-tests-[pid]]
 file mkdir [temporaryDirectory]
 
+# STAND-IN TOOLS
+
+# Executable script in a folder of its own
+proc tool {folder name text} {
+    set bin [makeDirectory $folder]
+    set script [file join $bin $name]
+    ::irvex::write_file $script $text
+    file attributes $script -permissions 0755
+    return $bin
+}
+
+# Script run with a folder first on PATH
+proc first_on_path {bin script} {
+    set path $::env(PATH)
+    set ::env(PATH) $bin:$path
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $path
+    }
+}
+
 # RUNS
 
 test pool-1.1 {each run's exit status comes back by folder} -body {
@@ -26,11 +48,7 @@ test pool-1.2 {more workers than runs still ends} -body {
 # A stand-in ngspice on PATH sleeps for the seconds written in its deck and exits with the status after
 # them, so the lengths and statuses are known.
 proc stand_in {} {
-    set bin [makeDirectory stand_in_bin]
-    set script [file join $bin ngspice]
-    ::irvex::write_file $script "#!/bin/sh\nread seconds status < \"\$2\"\nsleep \"\$seconds\"\necho \"slept in \$PWD\"\nexit \"\${status:-0}\"\n"
-    file attributes $script -permissions 0755
-    return $bin
+    tool stand_in_bin ngspice "#!/bin/sh\nread seconds status < \"\$2\"\nsleep \"\$seconds\"\necho \"slept in \$PWD\"\nexit \"\${status:-0}\"\n"
 }
 
 proc timed_jobs {prefix lengths} {
@@ -46,13 +64,9 @@ proc timed_jobs {prefix lengths} {
 
 # Ranks of the noticed ends, in the order of the jobs
 proc ranks {lengths} {
-    set path $::env(PATH)
-    set ::env(PATH) [stand_in]:$path
-    try {
+    first_on_path [stand_in] {
         set folders [timed_jobs job[incr ::batch]_ $lengths]
         set status [::irvex::pool::run $folders 2]
-    } finally {
-        set ::env(PATH) $path
     }
     lmap folder $folders {dict get $status $folder rank}
 }
@@ -60,17 +74,13 @@ proc ranks {lengths} {
 # PROGRESS
 
 test pool-1.3 {the reporter hears every deck once, in the order they end, with its status} -body {
-    set path $::env(PATH)
-    set ::env(PATH) [stand_in]:$path
     set ::heard {}
-    try {
+    first_on_path [stand_in] {
         set folders [timed_jobs heard_ {0.6 0.1 0.3}]
         ::irvex::write_file [file join [lindex $folders 1] deck.sp] "0.1 3\n"
         ::irvex::pool::run $folders 3 [list apply {{done total seconds folder code} {
             lappend ::heard [list $done $total [file tail $folder] $code]
         }}]
-    } finally {
-        set ::env(PATH) $path
     }
     set ::heard
 } -result {{1 3 heard_2 3} {2 3 heard_3 0} {3 3 heard_1 0}}
@@ -82,13 +92,9 @@ test pool-1.4 {a reporter that fails stops the pool with its error} -body {
 } -returnCodes error -result {reporter broke}
 
 test pool-3.4 {each deck's own exit status comes back, also when the shell's is 0} -body {
-    set path $::env(PATH)
-    set ::env(PATH) [stand_in]:$path
-    try {
+    first_on_path [stand_in] {
         set folders [timed_jobs status_ {{0.1 3} {0.1 0}}]
         set status [::irvex::pool::run $folders 2]
-    } finally {
-        set ::env(PATH) $path
     }
     lmap folder $folders {dict get $status $folder status}
 } -result {3 0}
@@ -96,17 +102,9 @@ test pool-3.4 {each deck's own exit status comes back, also when the shell's is 
 # A stand-in sh first on PATH exits 0 without starting ngspice or printing its status line. The pool must not
 # read that silence as a deck that ran.
 test pool-3.5 {a shell that exits 0 without a status line gives status -1} -body {
-    set bin [makeDirectory silent_shell_bin]
-    set script [file join $bin sh]
-    ::irvex::write_file $script "#!/bin/sh\nexit 0\n"
-    file attributes $script -permissions 0755
     set folder [makeDirectory silent_shell]
-    set path $::env(PATH)
-    set ::env(PATH) $bin:$path
-    try {
+    first_on_path [tool silent_shell_bin sh "#!/bin/sh\nexit 0\n"] {
         set status [::irvex::pool::run [list $folder] 1]
-    } finally {
-        set ::env(PATH) $path
     }
     dict get $status $folder status
 } -result -1
@@ -122,13 +120,9 @@ test pool-3.2 {a long job between short ones is noticed last} -body {
 } -result {1 4 2 3}
 
 test pool-3.3 {each end is timed from the pool's start} -body {
-    set path $::env(PATH)
-    set ::env(PATH) [stand_in]:$path
-    try {
+    first_on_path [stand_in] {
         set folders [timed_jobs seconds_ {1.0 0.2}]
         set status [::irvex::pool::run $folders 2]
-    } finally {
-        set ::env(PATH) $path
     }
     lmap folder $folders {
         set seconds [dict get $status $folder seconds]
@@ -140,17 +134,9 @@ test pool-3.3 {each end is timed from the pool's start} -body {
 
 # A stand-in ngspice prints the PDK it was started with into the deck's log.
 proc environment_run {environment} {
-    set bin [makeDirectory environment_bin]
-    set script [file join $bin ngspice]
-    ::irvex::write_file $script "#!/bin/sh\necho \"PDK=\${PDK-unset}\"\n"
-    file attributes $script -permissions 0755
     set folder [makeDirectory environment[incr ::batch]]
-    set path $::env(PATH)
-    set ::env(PATH) $bin:$path
-    try {
+    first_on_path [tool environment_bin ngspice "#!/bin/sh\necho \"PDK=\${PDK-unset}\"\n"] {
         ::irvex::pool::run [list $folder] 1 "" $environment
-    } finally {
-        set ::env(PATH) $path
     }
     string trim [::irvex::read_file [file join $folder deck.log]]
 }
