@@ -50,17 +50,20 @@ define CHECK_STEP
 @printf '== %s took %s s\n' '$(1)' $$(( $$(date +%s) - $$(cat $(BUILD)/.step) ))
 endef
 
-.PHONY: lib fit merge side check kit-check test signoff samples map path pending tools packages benchmark alpha-power
+.PHONY: lib fit merge side check kit-check test signoff samples map path noise pending tools packages benchmark alpha-power
 
 lib: tools fit merge
 
 # gnuplot draws the error histograms and is not on the machine image, so the tests install it from Debian, and
-# patch too, which applies the planted faults.
+# patch too, which applies the planted faults. tests/erf.test reads scipy through Debian's interpreter, because the
+# python3 first on PATH may be another one without it.
 packages:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot (Debian package gnuplot-nox)"; exit 1; }
 	@command -v patch >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch >/dev/null; }
 	@command -v patch >/dev/null || { echo "missing tool: patch (Debian package patch)"; exit 1; }
+	@/usr/bin/python3 -c 'import scipy' 2>/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-scipy >/dev/null; }
+	@/usr/bin/python3 -c 'import scipy' 2>/dev/null || { echo "missing package: scipy for /usr/bin/python3 (Debian package python3-scipy)"; exit 1; }
 
 # The machine image carries these; a missing one stops the job here with its name.
 tools:
@@ -89,6 +92,10 @@ map:
 
 path:
 	$(IRVEX) path -kit $(KIT) -netlist tests/cases/parity4.v -corner $(PATH_CORNER_$(KIT)) $(JOBS_OPTION)
+
+# The analytic p of parity4 at the kit's default noise corner, the corner of path above
+noise:
+	$(IRVEX) noise -analytic -kit $(KIT) -path parity4 -sigma {0.15 0.2 0.25} -tn 10p
 
 # Left-out cells are still characterised apart from the library, and signoff's arcs check judges them there.
 # That run fails while they miss, so only its report counts. A configuration error (exit 2) stops the step.
@@ -130,6 +137,7 @@ kit-check:
 	$(call CHECK_STEP,alpha-power fit $(KIT),alpha-power)
 	$(call CHECK_STEP,yosys map $(KIT),map)
 	$(call CHECK_STEP,irvex path $(KIT),path)
+	$(call CHECK_STEP,irvex noise $(KIT),noise)
 	$(call CHECK_STEP,pending $(KIT),pending)
 	$(call CHECK_STEP,signoff $(KIT),signoff)
 

@@ -24,7 +24,11 @@ That review read the code, ran the tcltest files it touched, ran short arc decks
 first load interval and judged made-up pending rows. Rows 84 to 88 come from the review of the design of irvex path
 (the path playback note) before it was built. That review ran OpenSTA 3.1.0 and ngspice on parity4 mapped by hand
 onto both kits, with our hot_1v0 and hot_1v2 libraries and decks that write_path_spice wrote, and read OpenSTA's
-SDF writer and reader.
+SDF writer and reader. Row 89 was found while the analytic noise command was built, and rows 90 to 93 come from the
+review of its fix, the kit's fit load, in its first built version before it was committed. That review read the
+change, the IHP fit it wrote and the noise command's report, reran the earlier IHP fit at 125 C in a scratch folder,
+and ran ngspice at 125 C and 1.0 V on sg13g2_xor2_1 and sg13g2_inv_1 at the loads that the noise model reads, where
+the fitted T_s came within +2.4 and -1.9 % with the same faster edge.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
 that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
@@ -61,7 +65,7 @@ signoff/pending row that keeps it open.
      - At the default noise corners 1 - p is 0.0004 to 0.02, so a deck with no noise passes the 0.03 bound.
      - serious
      - Mark only discriminating cases, add sigma 0.4 and a low-supply case.
-     - not covered yet, not built: irvex:noise:command
+     - not covered yet, not built: irvex:noise:playback
    * - 5
      - A non_unate group with no ``when`` held no state, and STA timed IHP xor2_1 with the 139 ps default arc against
        the 86 ps state that the deck plays.
@@ -90,7 +94,7 @@ signoff/pending row that keeps it open.
      - At -tn 50p on IHP cold_1v2, equation (3) amplified the noise by sqrt(50/18).
      - moderate
      - sigma_eq = sigma sqrt(min(1, T_n / T_s)).
-     - not covered yet, not built: irvex:noise:propagator
+     - tests/noise_model.test (equation3-1.2 and equation3-1.3, T_n / T_s just either side of 1 and T_n = 2 T_s)
    * - 10
      - Yosys cannot read parity4.v, which instantiates the kit-neutral XOR2 and INV.
      - moderate
@@ -100,7 +104,7 @@ signoff/pending row that keeps it open.
      - A noise period of 178.5 T_n read the output between samples, at 1/sqrt(2) of the noise RMS.
      - moderate
      - The period is a whole number of T_n and the output is read at a sample time.
-     - not covered yet, not built: irvex:noise:command
+     - not covered yet, not built: irvex:noise:playback
    * - 12
      - ``option temp`` followed by ``reset`` in a ``.control`` loop left the 27 C delays at every temperature.
      - moderate
@@ -482,8 +486,10 @@ signoff/pending row that keeps it open.
      - The fit takes the slowest side state at each point, which makes T_s and so the filtered noise larger than the
        state the path plays, and the maximum over states can bend where two states cross.
      - moderate
-     - None in this release. It matches our Liberty tables, and the noise model that reads T_s is not built yet.
-     - not covered yet, irvex:noise:command
+     - None in this release. It matches our Liberty tables, and the analytic noise model reads the slowest state from
+       the fit and from the table alike.
+     - tests/noise_model.test (table-1.3) holds the slowest state. Its effect on p is measured only by the playback,
+       which is not built yet: irvex:noise:playback
    * - 71
      - The fitter had no tests of its limits, its worst picks or its inputs.
      - serious
@@ -518,7 +524,7 @@ signoff/pending row that keeps it open.
    * - 76
      - A whole arc is taken out when only some of its loads are negative.
      - moderate
-     - None. T_s is read between neighbouring loads from the smallest up to the path load, so an arc with a gap in its
+     - None. T_s is read between neighbouring loads from the smallest up to the fit load, so an arc with a gap in its
        loads could not be read there. The note says so.
      - doc/fit.rst, section "Design"
    * - 77
@@ -610,3 +616,38 @@ signoff/pending row that keeps it open.
      - minor
      - The ramp may differ by 0.05 % at most.
      - tests/path.test (path-5.1) and make check, step "irvex path sky130A"
+   * - 89
+     - On ihp-sg13g2 the tables' slews start at 18.6 ps, so every T_s at T_n = 10 ps must come from the fit. In
+       parity4 an XOR output drives the next XOR's A pin, 5.70 fF at hot_1v0, past the last fitted load of 4.486 fF
+       (the first index load at or above the 4 fF path load), and ``irvex noise -analytic -kit ihp-sg13g2`` failed.
+     - serious
+     - The fit runs to the first index load at or above the kit's fit load, 6 fF on ihp-sg13g2 (to 7.398 fF) and 4 fF
+       on sky130A. The path load stays the output load of irvex path.
+     - tests/propagate.test (kit-1.1) and make check, step "irvex noise ihp-sg13g2"
+   * - 90
+     - On ihp-sg13g2 the analytic p runs only where a fit covers the corner. At typ_1p20V_25C there is no 25 C fit,
+       and at cold_0v6 no 0.6 V fit of inv_1, so both fail by name.
+     - moderate
+     - None in this release. The noise note says so, and the error names the table's range and the uncovered point.
+     - tests/propagate.test (command-1.5)
+   * - 91
+     - A netlist whose fan-out loads a cell past its last fitted load fails with a message that gives the point but
+       not the fitted range or the kit key that sets it.
+     - minor
+     - None. The fit does not know the netlist, so the reach stays a kit constant, and the message says that no
+       passing fit covers the point.
+     - tests/noise_model.test (settling-1.3)
+   * - 92
+     - The kit-wide reach fits inv_1 out to 7.398 fF, though parity4 loads it to 4.0 fF at most. Its left-out parts
+       miss by more (1.06, 1.57 and 1.15 of the bound before, 1.32, 1.98 and 1.51 after), and the planned transients
+       grow by 28 %.
+     - minor
+     - None now. At the points the noise model reads, T_s moved by 0.2 % at most. The left-out rows carry the new
+       figures.
+     - make alpha-power KIT=ihp-sg13g2 (doc/fit.rst, section "Results")
+   * - 93
+     - No test held parity4's instance loads within the fitted loads, so a change of the fit load or the index would
+       be caught only by the noise step of make check.
+     - minor
+     - A test reads parity4's loads from the committed libraries against each kit's fit plan.
+     - tests/propagate.test (kit-1.1)

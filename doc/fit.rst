@@ -22,8 +22,11 @@ loads at one temperature therefore form one fit, with one pair of constants for 
 - **Slews.** The fit uses 1, 2, 3 and 4 T_n. t_in is the input slew as the kit's Liberty measures it (20 to 80 % on
   sky130A, with its derate), the same convention as our tables.
 - **Loads.** Every point of the cell's own load index (the kit's index, split as for its Liberty) up to and
-  including the first at or above the path load. The path load is 4 fF in the kit file, since the largest net of
-  parity4 is an XOR output driving the next XOR's A pin, 3.84 fF in our tt_025C_1v80 library.
+  including the first at or above the kit's fit load. The largest net of parity4 is an XOR output driving the next
+  XOR's A pin, 3.84 fF in our sky130A tt_025C_1v80 library and 5.70 fF in our ihp-sg13g2 hot_1v0 library. The fit
+  load is therefore 4 fF on sky130A, equal to its path load, and 6 fF on ihp-sg13g2, whose fit then runs to the
+  index load of 7.4 fF. On ihp-sg13g2 the noise model can read no T_s at T_n = 10 ps from the table, whose slews
+  start at 18.6 ps, so every instance load of parity4 must lie within the fitted loads.
 - **Supplies.** Those of the temperature that lie above the pull-up threshold, from the requirements' grid and the
   kit's fit-only supplies (section "Fit-only supplies").
 - **Delay.** A point's delay is that of the slowest side state, as in our Liberty tables.
@@ -68,7 +71,7 @@ cell out, as it did for fa_1 and mux2_1 in the make fit-grid run on commit 5ced9
   a path through the cell needs, at the cost of low supplies for all of the cell's arcs. An arc that was negative
   only on more supplies is then written on the supplies that remain.
 - **Whole arcs.** An arc goes with all of its loads, even where only one load is negative. The unseen judgement, and
-  the noise model after it, read T_s between neighbouring loads from the smallest up to the path load, so an arc
+  the noise model after it, read T_s between neighbouring loads from the smallest up to the fit load, so an arc
   with a gap in its loads could not be read there.
 - **Report.** The left-out arc stands on signoff/pending with its own negative constants and its training error in
   the fit that took it out. The per-temperature summary line names the arcs that its Vth and alpha were fitted

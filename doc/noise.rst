@@ -1,8 +1,11 @@
 irvex noise
 ===========
 
-The noise command is not built in this release. This note gives its design and the rules that the full-adder
-study must keep when it is built.
+The noise command predicts the probability p that a short path computes correctly with Gaussian noise on its
+evaluation nodes. Its analytic half is built in this release and runs as ``irvex noise -analytic``. The playback in
+ngspice that checks it is not built yet (signoff/pending row irvex:noise:playback), and without -analytic the
+command stops with an error that names that row. This note gives the design, the analytic model as built with its
+results, and the rules that the full-adder study must keep when it is built.
 
 Design
 ------
@@ -28,6 +31,145 @@ nodes, and plays the same path back in ngspice with that noise.
 
 On a path, every node carries its own source, so the output is read on the load side of its source at a noise
 sample time, where the noise has its full RMS value.
+
+Analytic model
+--------------
+
+::
+
+   irvex noise -analytic (-path NAME | -netlist FILE) -sigma {VOLTS ...} -tn SECONDS [-kit KIT [-corner CORNER]] [-build DIR]
+
+Without -kit the command runs both kits, each at the default noise corner of its kit file (sky130A hot_1v2,
+ihp-sg13g2 hot_1v0). -corner needs -kit, because corner names differ between kits. -samples and -seed belong to the
+playback, and with -analytic they are refused.
+
+Inputs
+~~~~~~
+
+================ ==================================================================================================
+input            what is read
+================ ==================================================================================================
+``-path NAME``   tests/cases/NAME.v through the kit's cell map. parity4 is the first document's parity circuit of
+                 three XORs followed by its chain of five inverters.
+``-netlist``     a structural netlist of kit-neutral cells or of the library's own cells
+library          build/lib/KIT/CORNER/irvex_KIT_CORNER.lib. A missing one is an error that names the ``irvex fit``
+                 and ``irvex merge`` commands that build it.
+fits             build/fit/KIT/CELL.tsv of ``make alpha-power`` for each cell of the netlist, where present. The
+                 report names each file read and each cell that has none.
+================ ==================================================================================================
+
+We do not read the netlist that ``irvex map`` writes, because Yosys removes the inverter pairs of the chain, and what
+is left is not the circuit of the first document.
+
+Method
+~~~~~~
+
+- **Equation (1).** p = 0.5 + 0.5 erf(V_dd / (2 sqrt(2) sigma)) and its inverse, with erf, erfc and their inverses in
+  Tcl (lib/irvex/erf.tcl). 1 - p is taken from erfc, so that it keeps its digits in the tail. tests/erf.test holds all
+  four to scipy within 1e-12 relative, down to 1 - p = 1e-12 and beyond. An incoming p of 0.5 or less, a p above 1,
+  a sigma of 0 or below and a value that is not a number are named errors. A p of exactly 1 is a node without noise.
+- **T_s.** For each gate input we read T_s at t_in = T_n and at the instance's load, which is the sum of its readers'
+  pin capacitances, or the kit's path load of 4 fF on a primary output. Each output edge is read from a passing fit
+  where one covers the temperature, the supply, t_in (T_n to 4 T_n) and the load (between two fitted loads, linear in
+  the load), and else from the library table with OpenSTA's bilinear interpolation. A point outside the table's index
+  and a missing table are named errors. Both the fit and the table hold the slowest side state of the arc.
+- **Edge.** Of the two output edges we take the faster, because it passes more of the noise. The report row names
+  the edge and its source, "fit" or "table".
+- **Equation (3).** sigma_eq = sigma sqrt(min(1, T_n / T_s)), where sigma is the incoming p turned back into an RMS
+  value by the inverse of equation (1). A gate filters only noise faster than itself, so it never amplifies noise.
+- **Truth tables.** A cell is one stage built from its Liberty function, with one node for each input pin and one for
+  the output. lib/irvex/truth.tcl enumerates every pattern of flipped nodes and returns, for each input vector, the
+  probability of a correct output as a polynomial with integer coefficients. It takes any stage graph, so the XOR of
+  the first document's Fig. 1 (two inverters and one complex stage, p3 = p4 = p5) is derived the same way.
+- **Propagation.** lib/irvex/propagate.tcl orders the gates topologically and visits each once. A gate's p is its
+  polynomial at the p_eq of its inputs and the node p of its own output, averaged over equally likely input vectors.
+  Every node carries the same sigma, so its own p comes from equation (1) directly. A cycle, an unknown cell, an
+  unconnected input and a net with two drivers are named errors.
+
+Report
+~~~~~~
+
+For each kit, corner and sigma the command prints one row per reader of each evaluation node and one row per
+primary output, then the path's p at each output.
+
+=============== =====================================================================================================
+column          meaning
+=============== =====================================================================================================
+node            the evaluation node, a primary input or a cell output net
+driver          ``input`` or the cell that drives the node
+reader          the gate input that the row filters into, or ``output``
+load fF         the reader's output load at which T_s is read, or the primary output's load
+edge            the faster output edge of the reader, whose T_s is used
+T_s ps          the settling time of that input and edge
+source          ``fit`` or ``table``
+sigma V         the node's RMS value, from its p by the inverse of equation (1)
+sigma_eq V      the filtered RMS value at the reader's input, equation (3)
+1 - p_eq        the reader input's error probability after filtering
+p               the node's own p
+=============== =====================================================================================================
+
+The command closes with the first document's average differences between analytic and simulated p, 0.5 % for its
+parity circuit and 0.54 % for its inverter chain. They are information only and never a pass mark.
+
+Hand calculations
+~~~~~~~~~~~~~~~~~
+
+Each kind of figure that the report prints is held to a hand calculation in the tests. The made-up library
+tests/cases/noise.lib gives the gate cases their T_s.
+
+===================================================== ================ ============================================
+case                                                  value            test
+===================================================== ================ ============================================
+p at 1.2 V and sigma 0.2 V                            0.998650         noise_model.test equation1-1.1
+sigma_eq at sigma 0.2 V, T_n 10 ps, T_s 100 ps        0.0632456 V      noise_model.test equation3-1.1
+table T_s at 30 ps and 10 fF, last interval            28.75 ps         noise_model.test table-1.1
+fit T_s half way between two fitted loads             80.467 ps        noise_model.test fit-1.1
+three inverters, 1.2 V, sigma 0.5 V, T_s 100 ps       0.884873223      propagate.test chain-1.1
+one XOR with T_s of 100 ps and 25 ps on its inputs    0.862635614      propagate.test gate-1.1
+Fig. 1 XOR averaged over its four input vectors       equation (2)     truth.test, term by term
+===================================================== ================ ============================================
+
+The inverter chain is worked stage by stage in the comment of its test. An inverter output is correct when neither or
+both of its input and its own node flip, so p = p_eq p0 + (1 - p_eq)(1 - p0) at each stage.
+
+Results
+~~~~~~~
+
+``make noise`` runs ``irvex noise -analytic -kit KIT -path parity4 -sigma {0.15 0.2 0.25} -tn 10p`` in make check,
+after ``make alpha-power`` and ``irvex path``. The figures below come from that command on the tree of commit @RUN@,
+on libraries of xor2_1 and inv_1 at each corner and the fits of ``make alpha-power`` of the same tree.
+
+======================= ========= =========== =========== ===========================================
+kit and corner          sigma (V) node p      path p      T_s source
+======================= ========= =========== =========== ===========================================
+sky130A hot_1v2         0.15      0.999968    0.999968    table, every input
+sky130A hot_1v2         0.20      0.998650    0.998650    table, every input
+sky130A hot_1v2         0.25      0.991802    0.991802    table, every input
+ihp-sg13g2 hot_1v0      0.15      0.999571    0.999571    fit, every input
+ihp-sg13g2 hot_1v0      0.20      0.993790    0.993786    fit, every input
+ihp-sg13g2 hot_1v0      0.25      0.977250    0.977056    fit, every input
+======================= ========= =========== =========== ===========================================
+
+- At these corners the XOR stages settle in 120 to 260 ps and filter the noise of their inputs almost completely, so
+  the path's p is close to the p of the output node's own noise. The inverters settle in about 30 ps and pass the
+  most, up to 1 - p_eq = 2.6e-4 at ihp-sg13g2 and sigma 0.25 V.
+- On sky130A the CI fit at 125 C drops 1.2 V for both cells (doc/fit.rst), so every T_s at hot_1v2 comes from the
+  table. T_n = 10 ps is the table's first slew there.
+- On ihp-sg13g2 the table's slews start at 18.6 ps, so every T_s comes from the fit. Its loads reach 7.4 fF, past
+  the 5.70 fF of an XOR A pin, for that reason (the kit's fit load, doc/fit.rst).
+
+Limits
+~~~~~~
+
+- These are analytic figures only. Nothing here has been held to a simulation of the noisy path, which the playback
+  will do.
+- T_s is that of the slowest side state (design review, row 70), which filters more noise than a faster state
+  would. Its effect on p is measured only by the playback.
+- On ihp-sg13g2 the command runs only where a fit covers the corner, because the tables' slews start at 18.6 ps.
+  The CI fit covers -40 and 125 C, so typ_1p20V_25C fails by name, and so does cold_0v6, where inv_1 has no fit at
+  0.6 V.
+- The method treats the nodes as independent. parity4 has no reconvergent fan-out, but a netlist with it would give a
+  gate two correlated inputs.
 
 Full-adder study
 ----------------

@@ -35,7 +35,8 @@ instantiates the kit-neutral cells XOR2 (A B X) and INV (A Y). Each kit file map
      - 4 fF
 
 The input transition is a slew of the kit's own index (``path_slew``), and the output load is the kit's
-``path_load``, which covers the largest net of parity4. The command works in build/path/KIT/CORNER/ and runs these
+``path_load``, 4 fF on both kits. On sky130A it covers the largest net of parity4 (3.84 fF at tt_025C_1v80), and on
+ihp-sg13g2 it does not (5.70 fF at hot_1v0). The command works in build/path/KIT/CORNER/ and runs these
 steps.
 
 1. It reads the structural Verilog, maps each instance through the cell map and writes the mapped netlist. A

@@ -62,6 +62,10 @@ dict set kit threshold_deck [file join $::irvex::root tests cases ihp_threshold.
 dict set kit threshold_device pfet
 dict set kit path_load 4e-15
 
+# The noise model reads T_s at each instance's load. In parity4 an XOR output drives the next XOR's A pin, 5.70 fF
+# in our hot_1v0 library, so the fit runs past the 4 fF path load to the index load of 7.4 fF.
+dict set kit fit_load 6e-15
+
 # PATHS
 # Kit-neutral cells of tests/cases/parity4.v, with their pins unchanged
 dict set kit cell_map {
@@ -71,3 +75,7 @@ dict set kit cell_map {
 
 # The second input slew of the kit's index
 dict set kit path_slew 9.66e-11
+
+# NOISE
+# Default corner of irvex noise, the corner of parity4's playback in make check
+dict set kit noise_corner hot_1v0

@@ -73,7 +73,9 @@ dict set kit threshold_deck [file join $::irvex::root tests cases sky130_thresho
 dict set kit threshold_device pfet
 
 # The largest net of parity4 is an XOR output driving the next XOR's A pin, 3.84 fF in our tt_025C_1v80 library.
+# The fit runs up to the first index load at or above it, which covers every instance load that the noise model reads.
 dict set kit path_load 4e-15
+dict set kit fit_load 4e-15
 
 # PATHS
 # Kit-neutral cells of tests/cases/parity4.v, with their pins unchanged
@@ -84,3 +86,7 @@ dict set kit cell_map {
 
 # The fourth input slew of the kit's index for xor2_1 and inv_1
 dict set kit path_slew 1.224745e-10
+
+# NOISE
+# Default corner of irvex noise, the corner of parity4's playback in make check
+dict set kit noise_corner hot_1v2

@@ -117,13 +117,13 @@ test fit-3.2 {an unseen supply lies strictly between fitted ones and is none of 
 
 # POINTS
 
-test fit-4.1 {fit loads run up to the first at or above the path load} -body {
+test fit-4.1 {fit loads run up to the first at or above the fit load} -body {
     list [::irvex::fit::loads {1e-15 5e-16 4e-15 8e-15} 4e-15] [::irvex::fit::loads {5e-16 1e-15 3e-15 5e-15 8e-15} 4e-15]
 } -result {{5e-16 1e-15 4e-15} {5e-16 1e-15 3e-15 5e-15}}
 
-test fit-4.2 {an index short of the path load fails} -body {
+test fit-4.2 {an index short of the fit load fails} -body {
     ::irvex::fit::loads {5e-16 1e-15 3e-15} 4e-15
-} -returnCodes error -errorCode {IRVEX ARC} -result {irvex: the load index ends at 3e-15 F, short of the path load of 4e-15 F}
+} -returnCodes error -errorCode {IRVEX ARC} -result {irvex: the load index ends at 3e-15 F, short of the fit load of 4e-15 F}
 
 # MEASURES
 

@@ -113,11 +113,11 @@ cells = [
 # ROWS
 
 test pending-1.1 {rows are keys and reasons, comments and blank lines aside} -body {
-    ::irvex::pending::parse "# open items\n\nirvex:noise:command  not built yet\nsky130-ci:liberty:inv_2/hot_1v2/present  12 % off\n" pending
-} -result {{irvex:noise:command {not built yet} 3} {sky130-ci:liberty:inv_2/hot_1v2/present {12 % off} 4}}
+    ::irvex::pending::parse "# open items\n\nirvex:noise:playback  not built yet\nsky130-ci:liberty:inv_2/hot_1v2/present  12 % off\n" pending
+} -result {{irvex:noise:playback {not built yet} 3} {sky130-ci:liberty:inv_2/hot_1v2/present {12 % off} 4}}
 
 test pending-1.2 {a row with no reason is refused} -body {
-    ::irvex::pending::parse "irvex:noise:command\n" pending
+    ::irvex::pending::parse "irvex:noise:playback\n" pending
 } -returnCodes error -match glob -result {irvex: pending:1: a row is a key and a reason*}
 
 test pending-1.3 {a key with no check is refused} -body {
@@ -187,7 +187,7 @@ test pending-2.11 {a listed noise case fails only when it is a gate case} -body 
 } -result {fail ok}
 
 test pending-2.12 {irvex noise stands as not built until noise.test holds a gate case} -body {
-    set row "irvex:noise:command  irvex noise is not built yet\n"
+    set row "irvex:noise:playback  irvex noise is not built yet\n"
     list [judge $row [context]] [judge $row [context {noise.test noise-3.1}]]
 } -result {ok fail}
 

@@ -15,7 +15,7 @@ namespace eval ::irvex::fit {
 
 proc ::irvex::fit::settings {kit} {
     set name [dict get $kit name]
-    foreach key {fit_supplies unseen_supplies path_load threshold_deck threshold_device} {
+    foreach key {fit_supplies unseen_supplies fit_load threshold_deck threshold_device} {
         if {![dict exists $kit $key]} {
             ::irvex::fail KIT "kit $name sets no $key, which the alpha-power fit needs"
         }
@@ -27,9 +27,9 @@ proc ::irvex::fit::settings {kit} {
             }
         }
     }
-    set load [dict get $kit path_load]
+    set load [dict get $kit fit_load]
     if {![::irvex::table::finite $load] || $load <= 0.0} {
-        ::irvex::fail KIT "kit $name: path_load '$load' is not a positive capacitance"
+        ::irvex::fail KIT "kit $name: fit_load '$load' is not a positive capacitance"
     }
     if {![file readable [dict get $kit threshold_deck]]} {
         ::irvex::fail KIT "kit $name: cannot read its threshold deck [dict get $kit threshold_deck]"
@@ -123,16 +123,16 @@ proc ::irvex::fit::slews {multiples} {
     lmap multiple $multiples {expr {$multiple * $period}}
 }
 
-# Index loads up to the first at or above the path load
-proc ::irvex::fit::loads {index path_load} {
+# Index loads up to the first at or above the fit load
+proc ::irvex::fit::loads {index fit_load} {
     set result {}
     foreach load [lsort -real $index] {
         lappend result $load
-        if {$load >= $path_load} {
+        if {$load >= $fit_load} {
             return $result
         }
     }
-    ::irvex::fail ARC "the load index ends at [::irvex::deck::number [lindex $result end]] F, short of the path load of [::irvex::deck::number $path_load] F"
+    ::irvex::fail ARC "the load index ends at [::irvex::deck::number [lindex $result end]] F, short of the fit load of [::irvex::deck::number $fit_load] F"
 }
 
 proc ::irvex::fit::midpoints {values} {
@@ -144,9 +144,9 @@ proc ::irvex::fit::cell_plan {kit cell} {
     set plan [::irvex::characterise::prepare $kit $cell]
     set outputs [dict create]
     dict for {output index} [dict get $plan output_loads] {
-        set fitted [loads $index [dict get $kit path_load]]
+        set fitted [loads $index [dict get $kit fit_load]]
         if {[llength $fitted] < 2} {
-            ::irvex::fail ARC "$cell output $output has [llength $fitted] load below the path load, and the fit between loads takes two"
+            ::irvex::fail ARC "$cell output $output has [llength $fitted] load below the fit load, and the fit between loads takes two"
         }
         dict set outputs $output [dict create fit $fitted unseen [lsort -real [concat $fitted [midpoints $fitted]]]]
     }
@@ -662,7 +662,7 @@ proc ::irvex::fit::run {build kit cells temps supplies workers} {
             [join [dict get $level fitted] ", "] \
             [expr {[llength [dict get $level unseen]] ? "[join [dict get $level unseen] {, }] V" : "none"}]]
     }
-    puts [format "fit loads up to the path load of %.3g fF" [expr {[dict get $kit path_load] * 1e15}]]
+    puts [format "fit loads up to the fit load of %.3g fF" [expr {[dict get $kit fit_load] * 1e15}]]
 
     # Decks
     set decks {}

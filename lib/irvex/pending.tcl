@@ -28,7 +28,7 @@ namespace eval ::irvex::pending {
         }
         noise-p {
             about "analytic against simulated p, 0.03 absolute"
-            tests noise.test row irvex:noise:command
+            tests noise.test row irvex:noise:playback
         }
     }
 

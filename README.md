@@ -1,6 +1,6 @@
 # irvex
 
-irvex characterises standard cells of sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell) side by side in ngspice 45 at drooped supplies and high temperature, and writes NLDM Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 package with one command, `bin/irvex`. It also times a short path with OpenSTA on our own Liberty and plays it back in ngspice. A later release adds the probability that a short path computes correctly with noise on its nodes.
+irvex characterises standard cells of sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell) side by side in ngspice 45 at drooped supplies and high temperature, and writes NLDM Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 package with one command, `bin/irvex`. It also times a short path with OpenSTA on our own Liberty and plays it back in ngspice, and predicts by the first document's method the probability that a short path computes correctly with noise on its nodes (`irvex noise -analytic`). The playback of that noise in ngspice comes in a later release.
 
 Every table value and capacitance comes from our own ngspice runs. From the kit's Liberty we read only the header (units, thresholds, derate, templates), each cell's index, pins, functions and arc split.
 
@@ -9,7 +9,7 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 | command | what it does |
 |---|---|
 | `make lib KIT=sky130A` | the main job: characterises the CI sample of a kit (`KIT=ihp-sg13g2` for the other) and merges one library per corner into build/lib/KIT/CORNER/ |
-| `make check` | the tests: tcltest, then for each kit in turn a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, the alpha-power fit of the path cells, a Yosys map of tests/cases/parity4.v onto every library written, `irvex path` on parity4, the pending check and `signoff run` |
+| `make check` | the tests: tcltest, then for each kit in turn a fresh characterisation with its scheduling benchmark, the side build of any left-out cell, the alpha-power fit of the path cells, a Yosys map of tests/cases/parity4.v onto every library written, `irvex path` and `irvex noise -analytic` on parity4, the pending check and `signoff run` |
 
 ## Kits
 
@@ -20,7 +20,7 @@ Every table value and capacitance comes from our own ngspice runs. From the kit'
 
 The cells above are each kit's CI sample. buf_1 and nand2_1 are there for the Yosys map, and inv_1 for the paths. sg13g2_stdcell has no nor3_4, so nor3_2 stands in for it, and it has no full adder, so the full-adder study runs on sky130A alone. The IHP decks load the kit's PSP models through its own .spiceinit, which each deck folder gets a copy of, and ngspice runs with PDK=ihp-sg13g2 whatever the shell sets. lib/samples/ holds the typical library of each kit (tt_025C_1v80 and typ_1p20V_25C), which `make samples KIT=...` rebuilds and signoff compares with every fresh build.
 
-Both run as they are on a fresh machine of this project's kind, whose image carries every tool below but gnuplot, and both stop with the tool's name when one is missing. `make check` installs Debian's gnuplot-nox first when gnuplot is not on PATH, because its tests draw a histogram, and Debian's patch when it is missing, because the tests apply their planted faults with it. `bash .ci/run` also installs the Debian packages (tcl, tcllib, make, patch and gnuplot-nox) and then runs `make check`.
+Both run as they are on a fresh machine of this project's kind, whose image carries every tool below but gnuplot and scipy, and both stop with the tool's name when one is missing. `make check` installs Debian's gnuplot-nox first when gnuplot is not on PATH, because its tests draw a histogram, Debian's patch when it is missing, because the tests apply their planted faults with it, and Debian's python3-scipy when /usr/bin/python3 cannot import scipy, because tests/erf.test compares our erf with it. `bash .ci/run` also installs the Debian packages (tcl, tcllib, make, patch, gnuplot-nox and python3-scipy) and then runs `make check`.
 
 `irvex fit` takes the kit, the cells and either named corners or a grid of temperatures and supplies:
 
@@ -80,13 +80,20 @@ a0 fall to y rise
 every arc delay read back from the SDF within 0.1 %
 ```
 
+`irvex noise -analytic` gives the probability p that a netlist computes correctly with Gaussian noise of RMS sigma on each evaluation node, for each sigma of `-sigma` and the noise sample period `-tn`. It filters each gate input's noise with equation (3) of the first document, using T_s from a passing alpha-power fit where one covers the point and else from the corner's library, derives each cell's probabilistic truth table from its Liberty function, and propagates p over the gates in topological order. Without `-kit` it runs both kits at their default noise corners (sky130A hot_1v2, ihp-sg13g2 hot_1v0). It needs the corner's library under build/lib, and reads build/fit/KIT when `make alpha-power` has written it. Without `-analytic` it stops with an error naming the pending row of the ngspice playback, which is not built yet. The noise note (doc/noise.rst) gives the method, the report's columns, the hand calculations the tests hold it to, and the figures of both kits:
+
+```
+bin/irvex noise -analytic -path parity4 -sigma {0.15 0.2 0.25} -tn 10p
+bin/irvex noise -analytic -kit ihp-sg13g2 -corner hot_1v0 -netlist tests/cases/shuffled.v -sigma 0.2 -tn 10p
+```
+
 Three studies run outside `make check`. `make index-study` characterises the CI sample on an index split once more than the written one (`irvex fit -refine 1`) and runs `irvex index`, which interpolates the written index at the new points against the arcs bound. `make hold-study` runs `irvex hold`, which plays one point of nor3_4, xor2_1, a21oi_2 and fa_1 per corner from the DC point and after holds of 1, 10 and 100 ns, beside the written library. `make history-study` runs `irvex history` on the sign-off bench's decks that the last `make check` left, and fails unless every edge there starts from the DC point as ours do. Their figures are in the characterisation note (sections "Index" and "History before each edge").
 
 Grid corners are named by temperature (cold for -40 C, room for 27 C, hot for 125 C, hot150 for 150 C) and supply, such as hot_1v2. A corner beyond the models' qualified range is marked as model extrapolation in its library.
 
 ## Tools
 
-The project needs these tools of the machine image: tclsh 8.6 with tcltest and tcllib (json), ngspice 45, OpenSTA (`sta`), Yosys, the process kits under `$PDK_ROOT`, and `signoff`. The histograms are drawn with gnuplot (Debian's gnuplot-nox).
+The project needs these tools of the machine image: tclsh 8.6 with tcltest and tcllib (json), ngspice 45, OpenSTA (`sta`), Yosys, the process kits under `$PDK_ROOT`, and `signoff`. The histograms are drawn with gnuplot (Debian's gnuplot-nox), and tests/erf.test reads scipy through /usr/bin/python3 (Debian's python3-scipy).
 
 `signoff` is the project's sign-off. `make check` runs `signoff run signoff/sky130-ci.toml` and `signoff run signoff/ihp-sg13g2-ci.toml` on the libraries it has just built, and only a last line of SIGNOFF PASS is signed off. The limits in signoff/*.limits.toml are the specification's locked limits, copied unchanged.
 
@@ -113,5 +120,5 @@ A tcltest case that implements a gate carries `-constraints gate`, and its file 
 - doc/characterisation.rst: decks, windows, index and the measured results
 - doc/design_review.rst: the review findings with their fixes and covering tests
 - doc/fit.rst: the alpha-power fit, its supplies and its measured results
-- doc/noise.rst: the design of the noise model, not built yet
+- doc/noise.rst: the noise model, its analytic half as built with its results, and the design of the playback and the full-adder study
 - doc/path.rst: the playback of OpenSTA's paths in ngspice, its checks and its results
