@@ -212,21 +212,23 @@ xor2_1 -40       1.054   1.439   1.35 to 1.8    3 of 4       +3.59 % (0.72), B-X
 xor2_1 125       0.767   1.571   1.35 to 1.8    4 of 4       -3.58 % (0.72), B-X rise, 1.8 V, 10 ps, 0.664 fF
 ====== ========= ======= ======= ============== ============ =================================================
 
-The IHP fit was run with ``make alpha-power KIT=ihp-sg13g2 JOBS=2`` on commit c27e490, beside the IHP grid run. It
-ran 66 decks in 461.4 s of wall time on 2 workers, with 921.0 s of ngspice time summed over the decks. The IHP
-pull-up thresholds it measured lie between 0.29 and 0.46 V, so every grid supply is fitted.
+The IHP fit was run with ``make alpha-power KIT=ihp-sg13g2 JOBS=4`` on commit 2b28787, with the fit load of 6 fF
+(section "Design"). It ran 66 decks in 215.0 s of wall time on 4 workers, with 857.7 s of ngspice time summed over the
+decks. The IHP pull-up thresholds it measured lie between 0.29 and 0.46 V, so every grid supply is fitted.
 
 ============= ========= ======= ======= ============== ============ ===============================================
 cell          temp (C)  Vth (V) alpha   supplies (V)   arcs written worst unseen error
 ============= ========= ======= ======= ============== ============ ===============================================
-inv_1         -40       0.416   2.358   0.8 to 1.2     1 of 2       +3.56 % (0.71), A-Y fall, 0.9 V, 10 ps, 3.60 fF
-inv_1         125       0.321   2.191   0.8 to 1.2     2 of 2       -5.36 % (0.65), A-Y rise, 1.2 V, 10 ps, 3.60 fF
-xor2_1        -40       0.448   2.169   0.6 to 1.2     4 of 4       +4.44 % (0.89), A-X rise, 1.0 V, 10 ps, 1.32 fF
-xor2_1        125       0.354   2.041   0.6 to 1.2     4 of 4       -3.11 % (0.62), B-X rise, 1.2 V, 10 ps, 3.60 fF
+inv_1         -40       0.450   2.183   0.8 to 1.2     1 of 2       +3.93 % (0.75), A-Y fall, 1.0 V, 10 ps, 5.94 fF
+inv_1         125       0.362   2.023   0.8 to 1.2     2 of 2       -4.98 % (0.77), A-Y rise, 1.2 V, 10 ps, 5.94 fF
+xor2_1        -40       0.449   2.162   0.6 to 1.2     4 of 4       +4.65 % (0.93), A-X rise, 1.0 V, 10 ps, 1.32 fF
+xor2_1        125       0.354   2.034   0.6 to 1.2     4 of 4       -3.38 % (0.68), B-X rise, 1.2 V, 10 ps, 5.94 fF
 ============= ========= ======= ======= ============== ============ ===============================================
 
 xor2_1 keeps every supply down to 0.6 V at both temperatures. inv_1 drops 0.6 V at both, and its rise at -40 C
-misses by 8.37 % at 1.2 V and 10 ps, where the bound is the 2 ps floor. The three parts stand on signoff/pending.
+misses by 7.95 % at 1.2 V and 10 ps, where the bound is the 2 ps floor. The three parts stand on signoff/pending.
+The earlier run with loads to 4.486 fF (commit c27e490) left out the same three parts with smaller misses, 1.06, 1.57
+and 1.15 of the bound against 1.32, 1.98 and 1.51 now (design review, row 92).
 
 The six cells of the requirements were fitted with ``make fit-grid JOBS=8`` on commit 6c97caa, at -40, 27 and 125 C.
 It ran 594 decks in 1889 s of wall time on 8 workers, with 14195 s of ngspice time summed over the decks. Its own

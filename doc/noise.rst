@@ -136,8 +136,9 @@ Results
 ~~~~~~~
 
 ``make noise`` runs ``irvex noise -analytic -kit KIT -path parity4 -sigma {0.15 0.2 0.25} -tn 10p`` in make check,
-after ``make alpha-power`` and ``irvex path``. The figures below come from that command on the tree of commit @RUN@,
-on libraries of xor2_1 and inv_1 at each corner and the fits of ``make alpha-power`` of the same tree.
+after ``make alpha-power`` and ``irvex path``. The figures below come from ``irvex noise -analytic -path parity4 -sigma {0.15 0.2 0.25} -tn 10p``
+on commit 2b28787, with libraries of xor2_1 and inv_1 that ``irvex fit`` and ``irvex merge`` wrote at each corner, and
+with the fits of ``make alpha-power JOBS=4`` on the same commit for each kit.
 
 ======================= ========= =========== =========== ===========================================
 kit and corner          sigma (V) node p      path p      T_s source

@@ -101,6 +101,18 @@ test gate-1.1 {each input is filtered with its own T_s, in both orders} -body {
     }
 } -result {{ok ok ok ok} {ok ok ok ok}}
 
+# noise_near has T_s 10.01 ps on A and 9.99 ps on B, noise_near_swapped the reverse. At T_n 10 ps the 10.01 ps input
+# is filtered to 0.5 sqrt(10 / 10.01) = 0.4997502 V and the 9.99 ps input keeps its 0.5 V.
+test gate-1.4 {T_n / T_s just below and just above 1 on one gate, in both orders} -body {
+    lmap cell {noise_near noise_near_swapped} {
+        set result [::irvex::propagate::run [design noise_gate [list XOR2 $cell]] $library {} 1.2 125 0.5 10e-12 4e-15]
+        lmap pin {A B} {
+            set sigma_eq [dict get [lindex [reader $result u_xor/$pin] 0] sigma_eq]
+            expr {abs($sigma_eq - 0.5) < 1e-12 ? "unfiltered" : [near $sigma_eq 0.4997502 1e-7]}
+        }
+    }
+} -result {{ok unfiltered} {unfiltered ok}}
+
 test gate-1.2 {loads count the reader pins of each net} -body {
     set result [::irvex::propagate::run [design parity4] $library {} 1.2 125 0.2 10e-12 4e-15]
     list [near [dict get [lindex [reader $result u_xor2/A] 0] load] 2e-15 1e-27] \

@@ -338,4 +338,178 @@ library (noise_lib) {
             }
         }
     }
+    cell (noise_near) {
+        area : 1;
+        pin (A) {
+            direction : input;
+            capacitance : 2;
+        }
+        pin (B) {
+            direction : input;
+            capacitance : 3;
+        }
+        pin (X) {
+            direction : output;
+            function : "(A&!B) | (!A&B)";
+            timing () {
+                related_pin : "A";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                when : "B";
+                cell_rise (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("10.01, 10.01", \
+                            "10.01, 10.01");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("10.01, 10.01", \
+                            "10.01, 10.01");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                when : "!B";
+                cell_rise (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("10.01, 10.01", \
+                            "10.01, 10.01");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("10.01, 10.01", \
+                            "10.01, 10.01");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                when : "A";
+                cell_rise (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("9.99, 9.99", \
+                            "9.99, 9.99");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("9.99, 9.99", \
+                            "9.99, 9.99");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                when : "!A";
+                cell_rise (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("9.99, 9.99", \
+                            "9.99, 9.99");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("9.99, 9.99", \
+                            "9.99, 9.99");
+                }
+            }
+        }
+    }
+    cell (noise_near_swapped) {
+        area : 1;
+        pin (A) {
+            direction : input;
+            capacitance : 2;
+        }
+        pin (B) {
+            direction : input;
+            capacitance : 3;
+        }
+        pin (X) {
+            direction : output;
+            function : "(A&!B) | (!A&B)";
+            timing () {
+                related_pin : "A";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                when : "B";
+                cell_rise (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("9.99, 9.99", \
+                            "9.99, 9.99");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("9.99, 9.99", \
+                            "9.99, 9.99");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                when : "!B";
+                cell_rise (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("9.99, 9.99", \
+                            "9.99, 9.99");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("9.99, 9.99", \
+                            "9.99, 9.99");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                when : "A";
+                cell_rise (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("10.01, 10.01", \
+                            "10.01, 10.01");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("10.01, 10.01", \
+                            "10.01, 10.01");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                when : "!A";
+                cell_rise (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("10.01, 10.01", \
+                            "10.01, 10.01");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("5, 40");
+                    index_2 ("1, 16");
+                    values ("10.01, 10.01", \
+                            "10.01, 10.01");
+                }
+            }
+        }
+    }
 }
