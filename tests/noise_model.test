@@ -76,13 +76,13 @@ test equation3-1.4 {T_n and T_s that are not positive are named errors} -body {
 # p_eq at 1.2 V of p 0.998650 through T_n 10 ps and T_s 40 ps, sigma_eq = 0.2 / 2 = 0.1 V, erf argument 4.24264,
 # so 1 - p_eq = erfc(4.24264) / 2 = 9.8659e-10.
 test equation3-1.5 {p_eq of an incoming p} -body {
-    lassign [::irvex::noise::equivalent 1.2 [::irvex::noise::probability 1.2 0.2] 10e-12 40e-12] sigma_eq p_eq
-    list [near $sigma_eq 0.1 1e-12] [near [expr {1.0 - $p_eq}] 9.8659e-10 1e-14]
-} -result {ok ok}
+    lassign [::irvex::noise::equivalent 1.2 [::irvex::noise::probability 1.2 0.2] 10e-12 40e-12] sigma sigma_eq p_eq
+    list [near $sigma 0.2 1e-12] [near $sigma_eq 0.1 1e-12] [near [expr {1.0 - $p_eq}] 9.8659e-10 1e-14]
+} -result {ok ok ok}
 
 test equation3-1.6 {an incoming p of 1 stays 1} -body {
     ::irvex::noise::equivalent 1.2 1.0 10e-12 40e-12
-} -result {0.0 1.0}
+} -result {0.0 0.0 1.0}
 
 # TABLE
 

@@ -219,7 +219,7 @@ test kit-1.1 {the fit loads of each kit cover every instance load of parity4} -b
         set kit [::irvex::kit::load $name]
         set liberty [file join $::irvex::root lib samples $sample]
         set design [::irvex::propagate::design [file join $here cases parity4.v] [dict get $kit cell_map] $liberty]
-        set loads [lindex [::irvex::propagate::loads $design $liberty [dict get $kit path_load]] 1]
+        set loads [::irvex::propagate::loads $design $liberty [dict get $kit path_load]]
         set short {}
         foreach instance [dict get $design instances] {
             set cell [dict get $instance type]

@@ -79,13 +79,14 @@ proc ::irvex::noise::filtered {sigma tn ts} {
     expr {$sigma * sqrt(min(1.0, $tn / $ts))}
 }
 
-# p_eq of a gate input from the incoming p
+# sigma, sigma_eq and p_eq of a gate input from the incoming p
 proc ::irvex::noise::equivalent {vdd p tn ts} {
-    set sigma_eq [filtered [sigma $vdd $p] $tn $ts]
+    set sigma [sigma $vdd $p]
+    set sigma_eq [filtered $sigma $tn $ts]
     if {$sigma_eq == 0.0} {
-        return [list 0.0 1.0]
+        return [list $sigma 0.0 1.0]
     }
-    list $sigma_eq [probability $vdd $sigma_eq]
+    list $sigma $sigma_eq [probability $vdd $sigma_eq]
 }
 
 # LIBRARY

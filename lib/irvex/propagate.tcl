@@ -22,30 +22,25 @@ proc ::irvex::propagate::design {netlist cell_map liberty} {
     return $design
 }
 
-# Readers of each net and their load in farads, with the output load on every primary output
+# Load of each net in farads, its readers' pins with the output load on every primary output
 proc ::irvex::propagate::loads {design liberty output_load} {
-    set readers [dict create]
     set loads [dict create]
     foreach net [concat [dict get $design inputs] [dict get $design outputs] [dict get $design wires]] {
-        dict set readers $net {}
         dict set loads $net 0.0
     }
     foreach net [dict get $design outputs] {
-        dict lappend readers $net output
         dict set loads $net [expr {[dict get $loads $net] + $output_load}]
     }
     foreach instance [dict get $design instances] {
         set cell [dict get $instance type]
         set directions [::irvex::path::directions $liberty $cell]
         dict for {pin net} [dict get $instance pins] {
-            if {[dict get $directions $pin] ne "input"} {
-                continue
+            if {[dict get $directions $pin] eq "input"} {
+                dict set loads $net [expr {[dict get $loads $net] + [::irvex::noise::capacitance $liberty $cell $pin]}]
             }
-            dict lappend readers $net [dict get $instance name]/$pin
-            dict set loads $net [expr {[dict get $loads $net] + [::irvex::noise::capacitance $liberty $cell $pin]}]
         }
     }
-    list $readers $loads
+    return $loads
 }
 
 proc ::irvex::propagate::table {liberty cell output} {
@@ -66,7 +61,7 @@ proc ::irvex::propagate::run {design liberty fits vdd temp sigma tn output_load}
     set sigma [::irvex::noise::positive "noise RMS" $sigma]
     set tn [::irvex::noise::positive "T_n" $tn]
     set node_p [::irvex::noise::probability $vdd $sigma]
-    lassign [loads $design $liberty $output_load] readers loads
+    set loads [loads $design $liberty $output_load]
 
     set instances [dict create]
     foreach instance [dict get $design instances] {
@@ -100,10 +95,10 @@ proc ::irvex::propagate::run {design liberty fits vdd temp sigma tn output_load}
                 set source [dict get $pins $pin]
                 set settling [::irvex::noise::settling $liberty $fits $cell $pin $output $temp $vdd $tn $load]
                 set incoming [dict get $p $source]
-                lassign [::irvex::noise::equivalent $vdd $incoming $tn [dict get $settling ts]] sigma_eq p_eq
+                lassign [::irvex::noise::equivalent $vdd $incoming $tn [dict get $settling ts]] sigma_in sigma_eq p_eq
                 dict set values $pin $p_eq
                 dict lappend inputs $source [dict merge $settling [dict create reader $name/$pin output $output load $load \
-                    sigma_in [::irvex::noise::sigma $vdd $incoming] sigma_eq $sigma_eq p_eq $p_eq]]
+                    sigma_in $sigma_in sigma_eq $sigma_eq p_eq $p_eq]]
             }
             dict set p $net [::irvex::truth::probability $table $values]
             dict set drivers $net [list $name $output $cell]
