@@ -95,6 +95,18 @@ proc ::irvex::library::table_values {label body time capacitance} {
     list $index_1 $index_2 $values
 }
 
+# Bodies of a pin's timing groups with one related pin
+proc ::irvex::library::timing_groups {pin_body related} {
+    set bodies {}
+    foreach group [groups $pin_body timing] {
+        set body [dict get $group body]
+        if {[attribute $body related_pin] eq $related} {
+            lappend bodies $body
+        }
+    }
+    return $bodies
+}
+
 # Table value as OpenSTA interpolates
 proc ::irvex::library::lookup {file cell pin related sense table slew load} {
     set slew [::irvex::spice_number $slew]
@@ -108,24 +120,16 @@ proc ::irvex::library::lookup {file cell pin related sense table slew load} {
     set cell_group [find_group [dict get $library body] cell $cell]
     set pin_group [find_group [dict get $cell_group body] pin $pin]
     set matches {}
-    foreach statement [dict get $pin_group body] {
-        if {[dict get $statement type] ne "group" || [dict get $statement name] ne "timing"} {
-            continue
+    foreach body [timing_groups [dict get $pin_group body] $related] {
+        if {$sense eq "" || [attribute $body timing_sense] eq $sense} {
+            lappend matches $body
         }
-        set body [dict get $statement body]
-        if {[attribute $body related_pin] ne $related} {
-            continue
-        }
-        if {$sense ne "" && [attribute $body timing_sense] ne $sense} {
-            continue
-        }
-        lappend matches $statement
     }
     if {[llength $matches] > 1} {
         ::irvex::fail ARGS "$cell pin $pin has [llength $matches] timing groups related to $related; name the timing sense"
     }
-    foreach statement $matches {
-        foreach entry [dict get $statement body] {
+    foreach body $matches {
+        foreach entry $body {
             if {[dict get $entry type] eq "group" && [dict get $entry name] eq $table} {
                 lassign [table_values "$cell pin $pin $table" [dict get $entry body] [dict get $header time_unit] \
                     [dict get $header capacitance_unit]] index_1 index_2 rows

@@ -126,14 +126,7 @@ proc ::irvex::noise::table_delay {path cell pin output edge slew load} {
     set name cell_$edge
     set label "$cell $pin to $output $name"
     set delays {}
-    foreach statement [dict get [pin_group $path $cell $output] body] {
-        if {[dict get $statement type] ne "group" || [dict get $statement name] ne "timing"} {
-            continue
-        }
-        set body [dict get $statement body]
-        if {[::irvex::library::attribute $body related_pin] ne $pin} {
-            continue
-        }
+    foreach body [::irvex::library::timing_groups [dict get [pin_group $path $cell $output] body] $pin] {
         set table [lindex [::irvex::library::groups $body $name] 0]
         if {$table eq ""} {
             continue
