@@ -24,6 +24,10 @@ proc write_point {name cell case slew load} {
 
 proc write_points {name cell case slews loads} {
     global kit header corner
+    write_deck $name $kit $corner $header $cell $case $slews $loads
+}
+
+proc write_deck {name kit corner header cell case slews loads} {
     set cell_data [::irvex::liberty::read_cell [dict get $kit liberty] $cell]
     set folder [makeDirectory $name]
     ::irvex::write_file [file join $folder deck.sp] \
@@ -32,8 +36,8 @@ proc write_points {name cell case slews loads} {
     return $folder
 }
 
-proc run_decks {folders} {
-    set status [::irvex::pool::run $folders 3]
+proc run_decks {folders {environment {}}} {
+    set status [::irvex::pool::run $folders 3 "" $environment]
     lmap folder $folders {
         if {[dict get $status $folder status] != 0} {
             error "ngspice exited [dict get $status $folder status] in $folder"
@@ -266,6 +270,85 @@ test limits-4.1 {halving the step moves no delay or slew of inv_1 or xor2_1 by m
         }
     }
     set moves
+} -cleanup {
+    restore_settings $saved
+} -result {}
+
+# LAST WRITTEN SLEW
+
+# Last input slew and first load of a pin's tables in a committed sample, in seconds and farads
+proc sample_point {file cell pin related} {
+    set library [lindex [::irvex::liberty::parse [::irvex::read_file $file]] 0]
+    set header [::irvex::liberty::read_header $file]
+    set cell_group [::irvex::library::find_group [dict get $library body] cell $cell]
+    set pin_group [::irvex::library::find_group [dict get $cell_group body] pin $pin]
+    foreach entry [lindex [::irvex::library::timing_groups [dict get $pin_group body] $related] 0] {
+        if {[dict get $entry type] eq "group" && [dict get $entry name] eq "cell_rise"} {
+            lassign [::irvex::library::table_values "$cell $pin" [dict get $entry body] [dict get $header time_unit] \
+                [dict get $header capacitance_unit]] slews loads
+            return [list [lindex $slews end] [lindex $loads 0]]
+        }
+    }
+    error "$file: $cell pin $pin has no cell_rise table related to $related"
+}
+
+# The arc deck of one state at the sample's last slew and first load, at the written step and a tenth of it.
+# Each value of the deck and of the sample's tables must hold the arcs bound of 5 % or 2 ps against the finer run.
+proc step_misses {kit_name corner_name cell case} {
+    set kit [::irvex::kit::load $kit_name]
+    set header [::irvex::liberty::read_header [dict get $kit liberty]]
+    set corner [::irvex::kit::corner $kit $corner_name]
+    set sample [file join $::irvex::root lib samples irvex_${kit_name}_$corner_name.lib]
+    set related [dict get $case related]
+    set output [dict get $case output]
+    lassign [sample_point $sample $cell $output $related] slew load
+
+    set written $::irvex::deck::steps
+    set folders [list [write_deck last_slew_$kit_name $kit $corner $header $cell $case $slew $load]]
+    set ::irvex::deck::steps [expr {10 * $written}]
+    lappend folders [write_deck last_slew_${kit_name}_fine $kit $corner $header $cell $case $slew $load]
+    lassign [lmap log [run_decks $folders [::irvex::kit::environment $kit]] {
+        dict get [parse_point $log $slew $load] 0 0 0
+    }] coarse fine
+
+    # The up window raises the related input, so a negative_unate arc's output falls in it.
+    if {[dict get $case sense] eq "negative_unate"} {
+        set tables {delay_up cell_fall slew_up fall_transition delay_down cell_rise slew_down rise_transition}
+    } else {
+        set tables {delay_up cell_rise slew_up rise_transition delay_down cell_fall slew_down fall_transition}
+    }
+    set misses {}
+    foreach {name table} $tables {
+        set reference [dict get $fine $name]
+        set bound [expr {max(0.05 * abs($reference), 2e-12)}]
+        set library [::irvex::library::lookup $sample $cell $output $related [dict get $case sense] $table $slew $load]
+        foreach source {deck sample} value [list [dict get $coarse $name] $library] {
+            puts [format "%s %s %s at %.5g s and %.4g F: %s %.5g s, a tenth of the step %.5g s, %.2f of the bound" \
+                $cell $name $table $slew $load $source $value $reference [expr {abs($value - $reference) / $bound}]]
+            if {abs($value - $reference) > $bound} {
+                lappend misses "$source $table [format %+.2f [expr {($value - $reference) / $reference * 100}]] %"
+            }
+        }
+    }
+    return $misses
+}
+
+# At the last extended slew and the first load the window is almost all input ramp, while mux2_1 drives X through
+# its own output stage in about 20 ps. Its output edge therefore spans the fewest steps of the CI sample.
+test limits-5.1 {sky130A mux2_1 S to X with A0 high at the last written slew holds the arcs bound against a tenth of the step} -setup {
+    set saved [save_settings]
+} -body {
+    step_misses sky130A tt_025C_1v80 sky130_fd_sc_hd__mux2_1 \
+        [dict create related S output X side {A0 1 A1 0} sense negative_unate]
+} -cleanup {
+    restore_settings $saved
+} -result {}
+
+test limits-5.2 {ihp-sg13g2 mux2_1 S to X with A0 high at the last written slew holds the arcs bound against a tenth of the step} -setup {
+    set saved [save_settings]
+} -body {
+    step_misses ihp-sg13g2 typ_1p20V_25C sg13g2_mux2_1 \
+        [dict create related S output X side {A0 1 A1 0} sense negative_unate]
 } -cleanup {
     restore_settings $saved
 } -result {}
