@@ -36,4 +36,5 @@
   end
   set floor_@EDGE@ = "$window"
 @MEASURES@
+@REFINE@
   destroy all

@@ -43,12 +43,12 @@ test deck-2.2 {the side input is held at the rail its state names} -body {
         [regexp {CASE 1: A to X, B=1\nalterparam from_B = 1.2\nalterparam to_B = 1.2\n} $text]
 } -result {1 1}
 
-test deck-2.2b {each edge starts from the DC point of the level before it} -body {
+test deck-2.2b {each edge and its second transient start from the DC point of the level before it} -body {
     set text [::irvex::deck::arc $kit $corner $header $cell $cell_data [lrange $cases 0 0] {1e-11} {5e-16}]
     list [regexp {UP EDGE FROM THE DC OPERATING POINT\n  alterparam from_A = 0\n  alterparam to_A = 1.2\n} $text] \
         [regexp {DOWN EDGE FROM THE DC OPERATING POINT\n  alterparam from_A = 1.2\n  alterparam to_A = 0\n} $text] \
-        [regexp -all {\n   tran } $text]
-} -result {1 1 2}
+        [regexp -all {\n   reset\n   let step = \$window/800\n} $text] [regexp -all {\n   reset\n   tran \$step \$finish\n} $text]
+} -result {1 1 2 2}
 
 test deck-2.3 {the output edges follow the sense} -body {
     set text [::irvex::deck::arc $kit $corner $header $cell $cell_data $cases {1e-11} {5e-16}]
@@ -96,6 +96,36 @@ test deck-2.10 {every case of a two-output cell loads both outputs with the poin
     set text [::irvex::deck::arc $kit $corner $header $adder $adder_data [list $cout $sum] {1e-11} {5e-16}]
     regexp -all {\n  alterparam slew = \$s\n  alterparam load_COUT = \$c\n  alterparam load_SUM = \$c\n} $text
 } -result 2
+
+test deck-2.11 {an edge of fewer than 10 steps across its slew runs again at its slew over 20 and measures again} -body {
+    set text [::irvex::deck::arc $kit $corner $header $cell $cell_data [lrange $cases 1 1] {1e-11} {5e-16}]
+    set result {}
+    foreach edge {up down} input {rise fall} output {fall rise} far {0.24 0.96} {
+        lappend result [regexp [join [list \
+            "  set slew_$edge = \"\\\$&slew_$edge\"" \
+            "  \\* SECOND TRANSIENT ACROSS A FAST OUTPUT EDGE" \
+            "  let spanned = \\\$slew_$edge/\\\$step" \
+            "  if spanned < 10" \
+            "   meas tran input_time when v\\(A\\)=0.6 $input=1" \
+            "   meas tran output_time when v\\(X\\)=$far $output=1" \
+            "\[^\n\]*" "\[^\n\]*" "\[^\n\]*" "\[^\n\]*" \
+            "   let finish = last \\+ \\\$slew_$edge \\+ 2\\*\\\$step" \
+            "   let step = \\\$slew_$edge/20" \
+            "\[^\n\]*" "\[^\n\]*" \
+            "   reset" \
+            "   tran \\\$step \\\$finish" \
+            "   echo irvex_refine 0 $edge \\\$s \\\$c \\\$step \\\$finish" \
+            "  meas tran delay_$edge " ] \n] $text]
+    }
+    set result
+} -result {1 1}
+
+test deck-2.12 {a capacitance deck and an arc deck with a hold run no second transient} -body {
+    set capacitance [::irvex::deck::capacitance $kit $corner $header $cell $cell_data [lrange $cases 0 0] 1e-11 5e-16]
+    set held [::irvex::deck::arc $kit $corner $header $cell $cell_data [lrange $cases 0 0] {1e-11} {5e-16} 1e-9]
+    set plain [::irvex::deck::arc $kit $corner $header $cell $cell_data [lrange $cases 0 0] {1e-11} {5e-16} 0]
+    lmap text [list $capacitance $held $plain] {regexp -all {irvex_refine} $text}
+} -result {0 0 2}
 
 # TEMPLATES
 

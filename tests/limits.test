@@ -60,12 +60,22 @@ proc windows {log} {
     return $result
 }
 
+# Each edge's second transients, as {step end}
+proc refines {log} {
+    set result [dict create]
+    foreach {line edge step finish} \
+            [regexp -all -inline -line {^irvex_refine 0 (up|down) \S+ \S+ (\S+) (\S+)$} $log] {
+        dict lappend result $edge [list $step $finish]
+    }
+    return $result
+}
+
 proc save_settings {} {
-    list [dict get $::kit window_factor] $::irvex::deck::retries $::irvex::deck::steps
+    list [dict get $::kit window_factor] $::irvex::deck::retries $::irvex::deck::steps $::irvex::deck::least_edge_steps
 }
 
 proc restore_settings {saved} {
-    lassign $saved factor ::irvex::deck::retries ::irvex::deck::steps
+    lassign $saved factor ::irvex::deck::retries ::irvex::deck::steps ::irvex::deck::least_edge_steps
     dict set ::kit window_factor $factor
 }
 
@@ -273,6 +283,59 @@ test limits-4.1 {halving the step moves no delay or slew of inv_1 or xor2_1 by m
 } -cleanup {
     restore_settings $saved
 } -result {}
+
+# SECOND TRANSIENT
+
+# The first transient's span of the rising output is read from a deck with no second transients. The least count is
+# then set a thousandth above and below it.
+test limits-4.2 {a rising edge just under the least step count runs again at its slew over 20, and one just over it does not} -setup {
+    set saved [save_settings]
+} -body {
+    set slow 1.5e-9
+    set small 5e-16
+    set ::irvex::deck::least_edge_steps 0
+    set log [lindex [run_decks [list [write_point span $inverter $inverter_case $slow $small]]] 0]
+    set slew [dict get [parse_point $log $slow $small] 0 0 0 slew_down]
+    set step [lindex [dict get [windows $log] down] end 1]
+    set span [expr {$slew / $step}]
+    set ::irvex::deck::least_edge_steps [format %.6g [expr {$span * 1.001}]]
+    set under [write_point span_under $inverter $inverter_case $slow $small]
+    set ::irvex::deck::least_edge_steps [format %.6g [expr {$span * 0.999}]]
+    set over [write_point span_over $inverter $inverter_case $slow $small]
+    lassign [run_decks [list $under $over]] under_log over_log
+    puts [format "inv_1 rising output at %.4g s and %.4g F: slew %.5g s over a step of %.5g s, %.4g steps" \
+        $slow $small $slew $step $span]
+    set result {}
+    foreach refined [list [refines $under_log] [refines $over_log]] {
+        if {![dict exists $refined down]} {
+            lappend result none
+            continue
+        }
+        lassign [lindex [dict get $refined down] 0] second
+        lappend result [expr {abs($second / ($slew / 20) - 1) < 2e-5 ? "slew over 20" : "step $second for slew $slew"}]
+    }
+    set result
+} -cleanup {
+    restore_settings $saved
+} -result {{slew over 20} none}
+
+# The second transient's end is set to 10 ps in the written deck, before either edge, so its measures must fail.
+test limits-4.3 {a second transient that ends before its edge fails the run} -setup {
+    set saved [save_settings]
+} -body {
+    set slow 1.5e-9
+    set small 5e-16
+    set ::irvex::deck::least_edge_steps 1000
+    set folder [write_point early_second $inverter $inverter_case $slow $small]
+    set deck [file join $folder deck.sp]
+    set text [::irvex::read_file $deck]
+    set count [regsub -all {\n   let finish = last [^\n]*\n} $text "\n   let finish = 1e-11\n" text]
+    ::irvex::write_file $deck $text
+    set log [lindex [run_decks [list $folder]] 0]
+    list $count [catch {parse_point $log $slow $small} message] [string match {*measure*delay_up*} $message]
+} -cleanup {
+    restore_settings $saved
+} -result {2 1 1}
 
 # LAST WRITTEN SLEW
 

@@ -1,5 +1,9 @@
 namespace eval ::irvex::deck {
     variable steps 800
+    # A window of two long ramps can leave a fast output edge a step or two. An edge of fewer than least_edge_steps
+    # steps between its slew thresholds runs again at a step of its measured slew over edge_steps.
+    variable least_edge_steps 10
+    variable edge_steps 20
     # At cold_0v6 the falling output of xor2_1 waits on an inner node that a PMOS must lift, which the output's own
     # drive does not show, and settled only after six doublings. The next load of a slew row starts from no less than
     # the window that the last load settled in, since that inner delay does not shrink with the load. Each slew row
@@ -132,7 +136,7 @@ proc ::irvex::deck::netlist_fields {kit corner header cell cell_data {hold 0}} {
 
 # Each edge runs in its own transient from the DC operating point of the state before it, so that no table
 # point depends on how long a previous state was held.
-proc ::irvex::deck::case_block {index case kit corner header inputs outputs slews loads measures report {hold 0}} {
+proc ::irvex::deck::case_block {index case kit corner header inputs outputs slews loads measures report {hold 0} {refine 0}} {
     set vdd [dict get $corner vdd]
     set related [dict get $case related]
     set output [dict get $case output]
@@ -157,8 +161,10 @@ proc ::irvex::deck::case_block {index case kit corner header inputs outputs slew
         set state "no side inputs"
     }
     set rising [expr {[dict get $case sense] eq "positive_unate"}]
-    set up [edge_block up 0 $vdd [expr {$rising ? $vdd : 0}] $index $case $kit $corner $header [dict get $measures up] $hold]
-    set down [edge_block down $vdd 0 [expr {$rising ? 0 : $vdd}] $index $case $kit $corner $header [dict get $measures down] $hold]
+    set up [edge_block up 0 $vdd [expr {$rising ? $vdd : 0}] $index $case $kit $corner $header [dict get $measures up] \
+        $hold $refine]
+    set down [edge_block down $vdd 0 [expr {$rising ? 0 : $vdd}] $index $case $kit $corner $header [dict get $measures down] \
+        $hold $refine]
 
     # Every output takes the point's load, as on the sign-off bench. A load set only on the measured output
     # would stay on another output from the case before and move fa_1's SUM delay by 5 %.
@@ -181,7 +187,7 @@ proc ::irvex::deck::edge_start {header hold} {
 }
 
 # With a hold, the related input starts at the edge's final level, toggles to the previous one and holds it.
-proc ::irvex::deck::edge_block {edge from to level index case kit corner header measures {hold 0}} {
+proc ::irvex::deck::edge_block {edge from to level index case kit corner header measures {hold 0} {refine 0}} {
     variable steps
     variable retries
     variable settle_fraction
@@ -198,13 +204,36 @@ proc ::irvex::deck::edge_block {edge from to level index case kit corner header 
         set history "FROM THE DC OPERATING POINT"
     }
     lappend levels "  alterparam from_$related = [number $from]" "  alterparam to_$related = [number $to]"
+    set second ""
+    if {$refine} {
+        set second [refine_block $edge $from $to $level $index $case $header $vdd $measures]
+    }
     fill edge.sp [dict create \
         EDGE $edge LABEL [string toupper $edge] HISTORY $history CASE $index OUTPUT [dict get $case output] \
         LEVELS [join $levels \n] START [edge_start $header $hold] MARGIN $margin LEVEL [number $level] VDD [number $vdd] \
         RAMP [number [ramp_factor $header]] WINDOW [number [dict get $kit window_factor]] \
         SELF [number [dict get $kit self_capacitance]] \
-        STEPS $steps SETTLE [number [expr {$settle_fraction * $vdd}]] \
-        RETRIES $retries MEASURES $measures]
+        STEPS $steps SETTLE [number [expr {$settle_fraction * $vdd}]] RETRIES $retries MEASURES $measures REFINE $second]
+}
+
+# The second transient ends once the input has crossed its threshold and the output has passed the threshold nearest
+# its final level, with a margin of one slew and two first steps. Its measures then see the whole edge, and the
+# settling that the first transient has already shown is not run again.
+proc ::irvex::deck::refine_block {edge from to level index case header vdd measures} {
+    variable least_edge_steps
+    variable edge_steps
+    set input_edge [expr {$to > $from ? "rise" : "fall"}]
+    set output_edge [expr {$level > 0 ? "rise" : "fall"}]
+    set thresholds [dict get $header thresholds]
+    if {$output_edge eq "rise"} {
+        set far [expr {max([dict get $thresholds output_threshold_pct_rise], [dict get $thresholds slew_upper_threshold_pct_rise])}]
+    } else {
+        set far [expr {min([dict get $thresholds output_threshold_pct_fall], [dict get $thresholds slew_lower_threshold_pct_fall])}]
+    }
+    fill refine.sp [dict create EDGE $edge CASE $index RELATED [dict get $case related] OUTPUT [dict get $case output] \
+        INPUT_LEVEL [threshold $header input_threshold_pct_$input_edge $vdd] INPUT_EDGE $input_edge \
+        FAR_LEVEL [number [expr {$far / 100.0 * $vdd}]] OUTPUT_EDGE $output_edge \
+        LEAST $least_edge_steps STEPS $edge_steps MEASURES $measures]
 }
 
 proc ::irvex::deck::threshold {header name vdd} {
@@ -284,10 +313,13 @@ proc ::irvex::deck::pins {cell_data direction} {
 }
 
 # Arc deck of one related pin
+# After a hold the measures may print an edge as unsettled, which has no slew to size a second transient, so a deck
+# with a hold keeps the first transient of each edge.
 proc ::irvex::deck::arc {kit corner header cell cell_data cases slews loads {hold ""}} {
     if {$hold eq ""} {
         set hold $::irvex::deck::hold
     }
+    set refine [expr {$hold == 0}]
     set fields [netlist_fields $kit $corner $header $cell $cell_data $hold]
     dict set kit self_capacitance [::irvex::kit::self_capacitance $kit $cell]
     set inputs [pins $cell_data input]
@@ -298,7 +330,8 @@ proc ::irvex::deck::arc {kit corner header cell cell_data cases slews loads {hol
         set index [llength $blocks]
         lappend related [dict get $case related]
         lassign [arc_measures $index $case $corner $header $hold] measures report
-        lappend blocks [case_block $index $case $kit $corner $header $inputs $outputs $slews $loads $measures $report $hold]
+        lappend blocks [case_block $index $case $kit $corner $header $inputs $outputs $slews $loads $measures $report \
+            $hold $refine]
     }
     if {[llength [lsort -unique $related]] != 1} {
         ::irvex::fail DECK "an arc deck takes one related pin, not [lsort -unique $related]"

@@ -39,7 +39,7 @@ proc ::irvex::measure::parse {text log kind names cases slews loads {unmeasured 
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] eq "irvex_window"} {
+        if {[lindex $fields 0] in {irvex_window irvex_refine}} {
             continue
         }
         if {[lindex $fields 0] ne "irvex_$kind"} {
