@@ -202,7 +202,7 @@ GRID_TEMPS_ihp-sg13g2 := -40 27 125
 GRID_SUPPLIES_ihp-sg13g2 := 0.6 0.8 1.0 1.2
 GRID_CORNERS_ihp-sg13g2 := hot150_1v2 typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 GRID_SIGNOFF_ihp-sg13g2 := signoff/ihp-sg13g2.toml
-GRID_LEFT_OUT_ihp-sg13g2 := sg13g2_mux2_1/slow_1p08V_125C
+GRID_LEFT_OUT_ihp-sg13g2 :=
 # The grid of ihp-sg13g2 builds Liberty alone. Its alpha-power fit over the grid is not run yet (signoff/pending).
 GRID_MODELS_ihp-sg13g2 := -models liberty
 GRID_BUILD := $(BUILD)/grid

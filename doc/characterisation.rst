@@ -53,7 +53,8 @@ For each case (one side state and one output) the deck works as follows.
    operating point of the state before the edge (see "History before each edge"). The input moves at 10 ps along a straight ramp whose time between
    the slew thresholds, derated, equals the index slew.
 3. The window is two ramps plus k C V_dd / I_on, with C the load plus a self capacitance, and the time step is at
-   most the window over 800. The kit file sets k and the self capacitance (``window_factor`` and
+   most the window over 800. An output edge that spans fewer than 10 such steps runs again at a finer step
+   (section "Time step"). The kit file sets k and the self capacitance (``window_factor`` and
    ``self_capacitance``), 6 and 2 fF for sky130A. fa_1 takes 10 fF (``cell_self_capacitance``), because SUM
    switches through two inner stages that the output's drive current does not see.
 4. When the output is not within 1 % of V_dd of its rail at the end of the window, the window doubles and the
@@ -76,7 +77,9 @@ how far it was from settling. tests/limits.test holds these limits to their valu
 settles on its fourth doubling and fails with three allowed, one that settles just inside the 1 % and one just past
 it, one window against its formula, a next load that starts from the last settled window and one whose own window
 is longer, a next load after an unsettled point, two rows that start afresh, and a
-halved step at one point of inv_1 and xor2_1 at cold_1v2, which moves no delay or slew by more than 0.25 %.
+halved step at one point of inv_1 and xor2_1 at cold_1v2, which moves no delay or slew by more than 0.25 %. For the
+second transient of section "Time step" it runs an inv_1 edge whose span lies a thousandth under the least step count
+and one a thousandth over it, and a second transient whose settle bound is set to zero, which must fail the run.
 
 Below the pull-up threshold the drive current of the output stage can say little about the edge. At cold_0v6 the
 falling output of xor2_1 waits for an inner node that a PMOS must lift. The output's own pull-up gives 54 pA there,
@@ -101,6 +104,71 @@ side state in which it toggles an output. For each input of fa_1 that state has 
 input toggles COUT and SUM both. The rise and fall values come from the two transients, and
 ``capacitance`` is their mean. ngspice gives the source's charge as negative on a rising input and positive on a
 falling one, and a charge of any other sign fails the run, because it means a swapped edge or a broken integral.
+
+Time step
+---------
+
+A window that holds two ramps of a slow input can leave a fast output edge only a step or two. At tt_025C_1v80 a
+falling S of mux2_1 at the last extended slew of 3.458 ns switches X high through its output stage in 20 ps, and the
+window over 800 is a step of 14.5 ps. That rise slew came out 23.78 ps, against 20.05 ps with a tenth of the step.
+
+Each edge therefore checks its own span after the first transient. When its slew covers fewer than 10 steps, a second
+transient runs from the same DC point at a step of the slew over 20 and measures the delay and slew again.
+
+- The second transient ends a slew plus two first steps after the later of the input's threshold crossing and the
+  output's crossing of the threshold nearest its final level. It does not run the settling part of the window again,
+  because the first transient has shown that the output settles. At 3.458 ns this ends the mux2_1 run at 3.0 ns
+  instead of 11.6 ns.
+- Each second transient logs an ``irvex_refine`` line with its step and end. A measure that the shorter run cannot
+  finish fails the deck, as any failed measure does.
+- A deck with a hold keeps one transient per edge, because an edge that it prints as unsettled has no slew to size
+  the step. Only the hold study writes such decks.
+
+The step error of a slew falls roughly as the square of the steps across it. Before the change the slews at the
+last extended input slew were 18.8 % high at 1.6 steps and 3.6 % high at 4 steps, so an edge of 10 steps is
+expected within about 0.5 % and one of 20 steps within about 0.1 %.
+
+Results of the second transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``make lib`` for both kits on commit 5c0f02b, and on commit ad056dd, whose decks are those from before the change,
+into a scratch folder. The table compares the two sets of libraries entry by entry against the arcs bound of 5 % or
+2 ps, with the new value as the reference. A second check ran every arc case of each CI cell at its corner library's
+last input slew and first two loads, with the decks of 5c0f02b at the written step and at a tenth of it, and gives the
+worst share of the bound over all delays and slews. That check was a one-off script and is not in the repository.
+
+=========== ============== ====== ======== ========= ================================================ ============
+kit         corner         edges  run      entries   worst entry before (share of the bound)          worst after
+                                  again    past the                                                    at a tenth
+                                           bound                                                       of the step
+=========== ============== ====== ======== ========= ================================================ ============
+sky130A     tt_025C_1v80   18110  1383     23        fa_1 A to SUM rise slew, 3.458 ns and 0.5 fF,     0.06
+                                                     35.36 ps against 31.34 ps (2.01)
+sky130A     hot_1v2        20538  1371     27        fa_1 CIN to SUM rise slew, 7.97 ns and 0.5 fF,    0.02
+                                                     75.24 ps against 65.27 ps (3.06)
+sky130A     cold_1v2       22966  2152     33        fa_1 A to SUM rise slew, 18.37 ns and 0.5 fF,     0.06
+                                                     115.2 ps against 93.09 ps (4.75)
+ihp-sg13g2  typ_1p20V_25C  11730  485      24        mux2_1 S to X rise slew, 4.978 ns and 1.649 fF,   0.03
+                                                     37.55 ps against 31.14 ps (3.21)
+ihp-sg13g2  hot_1v0        13294  574      44        mux2_1 S to X rise slew, 9.882 ns and 1 fF,       0.06
+                                                     61.94 ps against 52.00 ps (3.82)
+ihp-sg13g2  cold_0v6       17986  683      25        mux2_1 S to X rise slew, 77.33 ns and 1 fF,       0.03
+                                                     388.1 ps against 296.3 ps (6.20)
+=========== ============== ====== ======== ========= ================================================ ============
+
+Every entry that moved past the bound is a rise or fall slew at an input slew past the kit's index. No delay entry
+moved by more than 0.10 of the bound, and that one, fa_1 A to COUT rise at cold_1v2, 10 ps and 0.5 fF, moved by
+0.5 %. An IHP entry of a ``non_unate`` group repeats the entry of one of its states, so the IHP counts hold some
+entries twice.
+
+The second transients add 10.0 % to the time points that ngspice solved for the sky130A sample (51.0 million before,
+56.2 million after) and 4.5 % for the IHP sample (35.4 and 37.0 million). Time points are our measure of cost here
+because the wall times of these runs moved by more than that with the load on the machine.
+
+tests/limits.test holds two such points to the arcs bound against a tenth of the step, mux2_1 S to X with A0 high
+and A1 low at the committed sample's last slew and first load, on sky130A (limits-5.1) and on ihp-sg13g2
+(limits-5.2). Both cases compare the deck and the committed sample, so a sample written by the old deck
+fails them.
 
 Scheduling
 ----------
@@ -411,8 +479,12 @@ nor3_4    cold_0v6  slew +9.0 % between grid points, and input capacitances 49 t
 inv_8     cold_0v9  fall slew -7.4 % on the grid at 518.6 ns
 ========= ========= ================================================================================
 
-The slew misses lie at input ramps of 0.3 to 1 ms, where the window holds two such ramps and the step is a few
-microseconds against output slews of 50 to 100 us, the weakness that irvex:fit:edge-steps keeps open. The
+The slew misses lie at input ramps of 0.3 to 1 ms, and all but one are not step errors. We fitted these six cells
+again at cold_0v6 and cold_0v9 with commit 5c0f02b, outside ``make grid``, and ``signoff run --only arcs`` on those
+libraries failed 16 items. Every figure that signoff/pending gives for these cells came out the same, but mux2_1's
+S to X negative fall slew between grid points at 817.9 us and 7.854 fF, which now passes at 2.742 us against 2.809 us.
+At 952.8 us and 0.5 fF our deck gives xor2_1's A to X fall slew as 80.65 us at the written step and 80.69 us at a
+tenth of it, against signoff's 52.05 us. We have not found the cause of those misses yet. The
 capacitance misses come with the slow charge of stack nodes at 0.6 V. Our charge runs to the end of a window that
 lasts hundreds of microseconds, so it takes in nodes that only leakage moves, and signoff's charge over swing is
 smaller. In a one-off trial on a21oi_2 and nor3_4 at cold_0v6 with the deck writer of commit c20b980, a charge that
@@ -552,10 +624,14 @@ xor2_1    25.72   26.36         A and B non_unate transitions
 The shares are the worst point off the written index as a share of 5 % or 2 ps. Every table that misses belongs to a
 group of several side states, but one. Such a group's slew entry is the output slew of the state with the slowest
 delay, so it jumps where that state changes between two grid points, and no index interpolates a jump. xor2_1's
-non_unate group holds a state of each sense, whose output slews differ by up to a factor of two. The one table of a
-single state that misses is mux2_1 S to X negative_unate rise_transition at hot_1v0, 1.46 times the bound at
-6204 ps and 1.649 fF, in the extended slews. Both stand on signoff/pending as irvex:index:state-slews. signoff's
-arcs check, which compares the slew of the state whose delay it found slowest, passes these tables.
+non_unate group holds a state of each sense, whose output slews differ by up to a factor of two. These group tables
+stand on signoff/pending as irvex:index:state-slews. signoff's arcs check, which compares the slew of the state whose
+delay it found slowest, passes them.
+
+The one table of a single state that missed, mux2_1 S to X negative_unate rise_transition at hot_1v0 (1.46 times the
+bound at 6204 ps and 1.649 fF, in the extended slews), was the step error of section "Time step". There the library
+of ``make lib`` on commit 5c0f02b gives 47.31 ps and our deck at a tenth of the step 47.38 ps, where the library of
+commit ad056dd gave 53.97 ps.
 
 Results of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -583,7 +659,8 @@ mux2_1    typ_1p20V_25C S to X fall slew with A0 high and    0.98  35.53      33
 ========= ================================================== ===== ========== ============ =========
 
 The a21oi_2 and mux2_1 items lie within the 2 ps floor. The mux2_1 item is the same one-state table that the index
-study found 1.46 times the bound between grid points at hot_1v0.
+study found 1.46 times the bound between grid points at hot_1v0, and a slew at an extended input slew of the kind
+that section "Time step" mends.
 
 Droop grid of ihp-sg13g2
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -608,9 +685,13 @@ scheduling ratio                1.00             1.02
 Both fits ran two rounds, one extension of the slews each, and no point failed to settle. The first judgement failed
 one item of 3354, mux2_1 S to X rise slew with A0 high and A1 low at slow_1p08V_125C, between grid points at 4360 ps
 and 1.325 fF, 44.02 ps against 40.87 ps (+7.7 %, 1.54 of the bound). It is the one-state table that the index study
-found short of the bound at hot_1v0. We left mux2_1 out of that corner with ``GRID_LEFT_OUT_ihp-sg13g2``, and it stands
-on signoff/pending with that error. The second judgement ended in SIGNOFF OPEN with the left-out row its only open
-item, and passed 3311 of 3311 arcs items.
+found short of the bound at hot_1v0. We left mux2_1 out of that corner, and the second judgement ended in SIGNOFF OPEN
+with that left-out row its only open item, and passed 3311 of 3311 arcs items.
+
+That miss was the step error of section "Time step". We fitted mux2_1 again at slow_1p08V_125C with commit 5c0f02b,
+outside ``make grid``. Its table gives 40.12 ps at that point, against 40.36 ps from our deck at a tenth of the step,
+and ``signoff run --only arcs`` on that library alone passed 43 of 43 items. mux2_1 is therefore back in that corner's
+library, and its row has left signoff/pending. The grid as a whole has not been run again with that commit.
 
 ================ ===== ===== ================================================ ========== ========== =======
 corner           items share worst item                                       table      ngspice    error

@@ -393,8 +393,8 @@ signoff/pending row that keeps it open.
      - A window sized from the output's drive can be far too long for a multi-stage edge. fa_1 SUM rise at cold_0v6
        drew 142 pA at the probe and got 266 us for a 2.68 us delay, a 0.333 us step across a 2.86 us slew.
      - moderate
-     - Not fixed. A second transient at a step taken from the measured slew would bound the steps across every edge.
-     - not covered yet: irvex:fit:edge-steps
+     - An edge whose slew spans fewer than 10 steps runs a second transient at its slew over 20 (row 94).
+     - tests/limits.test (limits-4.2, 4.3)
    * - 56
      - An unsettled point doubled its window once more after its last try, and with the carried factor the loads
        after it grew without bound.
@@ -651,3 +651,8 @@ signoff/pending row that keeps it open.
      - minor
      - A test reads parity4's loads from the committed libraries against each kit's fit plan.
      - tests/propagate.test (kit-1.1)
+   * - 94
+     - mux2_1 S to X rise slew at 3.458 ns and 0.5 fF was 23.78 ps against 20.05 ps at a tenth of the step.
+     - serious
+     - An edge under 10 steps runs again at its slew over 20.
+     - tests/limits.test (limits-5.1, 5.2)
