@@ -79,6 +79,11 @@ The same check covers the stimulus.
 - write_path_spice puts no capacitor for the output load, so our deck adds one of ``path_load`` at the path's end.
 - Our library declares no wire load and the design has no parasitics yet, so STA loads each net with the pin
   capacitances of its cells and the deck with the cells themselves.
+- write_path_spice writes each pin of a net that is off the path as a load cell in the stage that drives the net,
+  with its own supply sources. Each load cell's supplies must be at their levels, and an input that it holds must be
+  at a rail.
+- write_path_spice joins the pins of a net by 0.1 mOhm, and a load pin has no other path at DC. With several load pins
+  on one net the operating point fails, so decks/path.sp gives every node a shunt of 1 TOhm, which draws picoamperes.
 
 decks/path.sp then adds the corner's models, temperature and supply, replaces the transient with a 1 ps maximum
 step and a stop time of three STA arrivals plus the ramp, and writes the stage nodes with ``wrdata``. Before

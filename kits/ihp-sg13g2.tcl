@@ -67,10 +67,13 @@ dict set kit path_load 4e-15
 dict set kit fit_load 6e-15
 
 # PATHS
-# Kit-neutral cells of tests/cases/parity4.v, with their pins unchanged
+# Kit-neutral cells of tests/cases/parity4.v and nand2_fanout.v, with their pins unchanged
 dict set kit cell_map {
     XOR2 sg13g2_xor2_1
     INV sg13g2_inv_1
+    NAND2 sg13g2_nand2_1
+    BUF sg13g2_buf_1
+    INV8 sg13g2_inv_8
 }
 
 # The second input slew of the kit's index

@@ -78,10 +78,13 @@ dict set kit path_load 4e-15
 dict set kit fit_load 4e-15
 
 # PATHS
-# Kit-neutral cells of tests/cases/parity4.v, with their pins unchanged
+# Kit-neutral cells of tests/cases/parity4.v and nand2_fanout.v, with their pins unchanged
 dict set kit cell_map {
     XOR2 sky130_fd_sc_hd__xor2_1
     INV sky130_fd_sc_hd__inv_1
+    NAND2 sky130_fd_sc_hd__nand2_1
+    BUF sky130_fd_sc_hd__buf_1
+    INV8 sky130_fd_sc_hd__inv_8
 }
 
 # The fourth input slew of the kit's index for xor2_1 and inv_1

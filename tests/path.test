@@ -408,8 +408,44 @@ test path-6.10 {a garbled or unfinished written deck fails} -body {
         [failure {::irvex::path::parse_deck [string map {"+)" ""} $written] deck}] \
         [failure {::irvex::path::parse_deck [string range $written 0 end-4] deck}] \
         [failure {::irvex::path::parse_deck [string map {"v2 u_inv1/VSS 0 0.000" "e1 u_inv1/VSS 0 a0 0 1"} $written] deck}] \
-        [failure {::irvex::path::parse_deck [string map {"v2 u_inv1/VSS" "xu_load y u_load/VDD sg13g2_inv_1\nv2 u_inv1/VSS"} $written] deck}]
-} -result {{irvex: deck:13: '+8.320e-10' inside the input source} {irvex: deck:14: '' inside the input source} {irvex: deck: no input source section, or no .end} {irvex: deck:26: unparsed deck line 'e1 u_inv1/VSS 0 a0 0 1'} {irvex: deck:26: instance xu_load is no gate of the path, and a load cell off the path is not supported}}
+        [failure {::irvex::path::parse_deck [string map {"xu_inv1" "xu_load u_load/Y y u_load/VDD u_load/VSS sg13g2_inv_1\nxu_inv1"} $written] deck}]
+} -result {{irvex: deck:13: '+8.320e-10' inside the input source} {irvex: deck:14: '' inside the input source} {irvex: deck: no input source section, or no .end} {irvex: deck:26: unparsed deck line 'e1 u_inv1/VSS 0 a0 0 1'} {irvex: deck:24: instance xu_load comes before the gate of its stage}}
+
+# The deck above with an inv_1 load pin on y, as write_path_spice writes one for a net of several pins
+set loaded [string map {"v2 u_inv1/VSS 0 0.000\n" "v2 u_inv1/VSS 0 0.000\n\n* Load pins\nxu_load u_load/Y y u_load/VDD u_load/VSS sg13g2_inv_1\nv3 u_load/VDD 0 1.200\nv4 u_load/VSS 0 0.000\n"} $written]
+
+test path-6.11 {a load cell after the gate is kept with its nodes and its supplies} -body {
+    set stage [lindex [dict get [::irvex::path::parse_deck $loaded deck] stages] 0]
+    list [dict get $stage gate instance] [dict get $stage loads] [dict get $stage sources u_load/VDD value] \
+        [::irvex::path::check_loads $stage $ihp 1.2 deck]
+} -result {u_inv1 {{instance u_load nodes {u_load/Y y u_load/VDD u_load/VSS} cell sg13g2_inv_1}} 1.2 {}}
+
+test path-6.12 {a load cell with a supply off its level, without a supply source or short of a node fails} -body {
+    set stage [lindex [dict get [::irvex::path::parse_deck $loaded deck] stages] 0]
+    set off $stage
+    dict set off sources u_load/VDD value 1.1
+    set unsourced $stage
+    dict unset unsourced sources u_load/VSS
+    set short $stage
+    dict set short loads [list [dict create instance u_load nodes {u_load/Y y u_load/VDD} cell sg13g2_inv_1]]
+    list [failure {::irvex::path::check_loads $off $ihp 1.2 deck}] \
+        [failure {::irvex::path::check_loads $unsourced $ihp 1.2 deck}] \
+        [failure {::irvex::path::check_loads $short $ihp 1.2 deck}]
+} -result {{irvex: deck: supply u_load/VDD is at 1.1 V, not at 1.2 V} {irvex: deck: supply u_load/VSS (u_load/VSS) has no source} {irvex: deck: load u_load has 3 nodes for the 4 ports of sg13g2_inv_1}}
+
+test path-6.13 {a held input of a load cell passes at either rail and fails between them} -body {
+    set stage [lindex [dict get [::irvex::path::parse_deck $loaded deck] stages] 0]
+    dict set stage loads [list [dict create instance u_nand nodes {u_nand/Y y u_nand/B u_nand/VDD u_nand/VSS} \
+        cell sg13g2_nand2_1]]
+    dict set stage sources u_nand/VDD [dict create value 1.2 index 0]
+    dict set stage sources u_nand/VSS [dict create value 0.0 index 0]
+    set result {}
+    foreach level {0.0 1.2 0.6} {
+        dict set stage sources u_nand/B [dict create value $level index 0]
+        lappend result [failure {::irvex::path::check_loads $stage $ihp 1.2 deck}]
+    }
+    set result
+} -result {{no failure} {no failure} {irvex: deck: input u_nand/B is held at 0.6 V, neither rail}}
 
 # FINISHED DECK
 
@@ -488,7 +524,7 @@ test path-7.8 {a deck template without the output load fails its check} -body {
 test path-8.1 {a corner without our library asks for irvex fit first} -body {
     set build [makeDirectory path_empty_build]
     failure {::irvex::path::library $build $ihp [::irvex::kit::corner $ihp hot_1v0]}
-} -match glob -result {irvex: no library of ihp-sg13g2 at hot_1v0 (*): run `irvex fit -kit ihp-sg13g2 -cells {sg13g2_inv_1 sg13g2_xor2_1} -corners {hot_1v0}` and `irvex merge -kit ihp-sg13g2 -corners {hot_1v0}` first}
+} -match glob -result {irvex: no library of ihp-sg13g2 at hot_1v0 (*): run `irvex fit -kit ihp-sg13g2 -cells {sg13g2_buf_1 sg13g2_inv_1 sg13g2_inv_8 sg13g2_nand2_1 sg13g2_xor2_1} -corners {hot_1v0}` and `irvex merge -kit ihp-sg13g2 -corners {hot_1v0}` first}
 
 test path-8.2 {an unknown corner exits non-zero with its name} -body {
     irvex path -kit ihp-sg13g2 -netlist $parity4 -corner warm_1v0 -build [makeDirectory path_cli_build]
@@ -601,5 +637,61 @@ test path-9.4 {an arrival 0.11 % off after read_sdf fails and 0.09 % passes} -bo
 test path-9.5 {a measured arrival of zero is no pass} -body {
     failure {::irvex::path::report [gate_result 100.0 0.0]}
 } -result {irvex: cannot compare 1e-10 with 0}
+
+# HEAVILY LOADED NET
+
+# nand2_1 drives eight inv_8 inputs and the inv_1 at the path's end. On sky130A at tt_025C_1v80 that is 80 % of its
+# max_capacitance, and on ihp-sg13g2 at typ_1p20V_25C 66 %. Each kit's run takes its committed sample as the library.
+set fanout [file join $here cases nand2_fanout.v]
+set fanout_corners {sky130A tt_025C_1v80 ihp-sg13g2 typ_1p20V_25C}
+
+proc fanout_run {name} {
+    global fanout_runs
+    if {![info exists fanout_runs($name)]} {
+        set kit [::irvex::kit::load $name]
+        set corner [dict get $::fanout_corners $name]
+        set build [makeDirectory path_fanout_$name]
+        set folder [file join $build lib $name $corner]
+        file mkdir $folder
+        file copy -force [file join $::irvex::root lib samples irvex_${name}_$corner.lib] $folder
+        set fanout_runs($name) [::irvex::path::run $build $kit [::irvex::kit::corner $kit $corner] $::fanout nand2_fanout 4]
+    }
+    return $fanout_runs($name)
+}
+
+# STA against SPICE at one instance's output on each edge, as pass or the error past the bound
+proc arrival_verdicts {result instance} {
+    set unit [dict get $result time_unit]
+    set verdicts {}
+    foreach edge {rise fall} {
+        set spice [dict get $result decks $edge spice]
+        set position 2
+        foreach stage [dict get $result paths $edge stages] {
+            if {[dict get $stage instance] eq $instance} {
+                lassign [::irvex::path::within [expr {[dict get $stage arrival] * $unit}] [lindex $spice $position] \
+                    $::irvex::path::whole_path_bound] error verdict
+                lappend verdicts $edge [expr {$verdict eq "pass" ? "pass" : [format "%+.1f %%" [expr {100.0 * $error}]]}]
+            }
+            incr position 2
+        }
+    }
+    return $verdicts
+}
+
+test path-10.1 {sky130A: the arrival at the net of eight inv_8 inputs is within the whole-path bound on both edges} -body {
+    arrival_verdicts [fanout_run sky130A] u_nand
+} -result {rise pass fall pass}
+
+test path-10.2 {sky130A: the arrival at the inv_1 output past that net is within the whole-path bound on both edges} -body {
+    arrival_verdicts [fanout_run sky130A] u_end
+} -result {rise pass fall pass}
+
+test path-10.3 {ihp-sg13g2: the arrival at the net of eight inv_8 inputs is within the whole-path bound on both edges} -body {
+    arrival_verdicts [fanout_run ihp-sg13g2] u_nand
+} -result {rise pass fall pass}
+
+test path-10.4 {ihp-sg13g2: the arrival at the inv_1 output past that net is within the whole-path bound on both edges} -body {
+    arrival_verdicts [fanout_run ihp-sg13g2] u_end
+} -result {rise pass fall pass}
 
 cleanupTests

@@ -394,7 +394,7 @@ proc ::irvex::path::parse_deck {text label} {
             continue
         }
         if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
-            set stage [dict create name $name ports [regexp -all -inline {\S+} $ports] gate {} sources {}]
+            set stage [dict create name $name ports [regexp -all -inline {\S+} $ports] gate {} loads {} sources {}]
             continue
         }
         if {$line eq ".ends"} {
@@ -420,7 +420,11 @@ proc ::irvex::path::parse_deck {text label} {
                 dict set stage gate cell [lindex $words end]
                 continue
             }
-            ::irvex::fail PARSE "$where: instance x$name is no gate of the path, and a load cell off the path is not supported"
+            if {![dict exists $stage gate cell]} {
+                ::irvex::fail PARSE "$where: instance x$name comes before the gate of its stage"
+            }
+            dict lappend stage loads [dict create instance $name nodes [lrange $words 0 end-1] cell [lindex $words end]]
+            continue
         }
         if {[regexp -nocase {^v\S*\s+(\S+)\s+0\s+(\S+)$} $line -> node value]} {
             dict set stage sources $node [dict create value [number $value $where] index $index]
@@ -488,6 +492,38 @@ proc ::irvex::path::sense {tree input sides} {
     expr {$high ? "positive" : "negative"}
 }
 
+# Supplies and held inputs of the load cells off the path
+proc ::irvex::path::check_loads {stage kit vdd label} {
+    variable level_tolerance
+    set supplies [dict get $kit supplies]
+    foreach load [dict get $stage loads] {
+        set instance [dict get $load instance]
+        set cell [dict get $load cell]
+        set ports [::irvex::kit::ports $kit $cell]
+        if {[llength $ports] != [llength [dict get $load nodes]]} {
+            ::irvex::fail DECK "$label: load $instance has [llength [dict get $load nodes]] nodes for the [llength $ports] ports of $cell"
+        }
+        foreach port $ports node [dict get $load nodes] {
+            set sourced [dict exists $stage sources $node]
+            if {[dict exists $supplies $port]} {
+                if {!$sourced} {
+                    ::irvex::fail DECK "$label: supply $instance/$port ($node) has no source"
+                }
+                set level [::irvex::kit::supply_level $kit $port $vdd]
+                set value [dict get $stage sources $node value]
+                if {abs($value - $level) > $level_tolerance * $vdd} {
+                    ::irvex::fail DECK "$label: supply $instance/$port is at $value V, not at $level V"
+                }
+            } elseif {$sourced} {
+                set value [dict get $stage sources $node value]
+                if {abs($value) > $level_tolerance * $vdd && abs($value - $vdd) > $level_tolerance * $vdd} {
+                    ::irvex::fail DECK "$label: input $instance/$port is held at $value V, neither rail"
+                }
+            }
+        }
+    }
+}
+
 # Check every stage against the report, and set side inputs that give the reported edges
 proc ::irvex::path::check_stages {deck path kit corner liberty label} {
     variable level_tolerance
@@ -548,6 +584,8 @@ proc ::irvex::path::check_stages {deck path kit corner liberty label} {
                 ::irvex::fail DECK "$label: side input $instance/$port is at $value V, neither rail"
             }
         }
+
+        check_loads $stage $kit $vdd $label
 
         # Sense against the report
         set functions [functions $liberty $cell]
