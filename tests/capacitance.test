@@ -45,7 +45,7 @@ proc admittance_curve {kit corner plan case} {
     set vdd [dict get $corner vdd]
     set cell [dict get $plan cell]
     set related [dict get $case related]
-    set load [::irvex::deck::number [::irvex::characterise::middle [dict get $plan loads]]]
+    set load [::irvex::deck::number [dict get $plan capacitance_load]]
 
     set sides {}
     dict for {pin level} [dict get $case side] {
@@ -94,13 +94,15 @@ proc admittance_curve {kit corner plan case} {
     return $curve
 }
 
-proc integrate {curve vdd} {
+# Admittance integrated from one bias step to another, per volt moved
+proc integrate {curve vdd {first 0} {last end}} {
     global steps
+    set points [lrange $curve $first $last]
     set integral 0.0
-    foreach low [lrange $curve 0 end-1] high [lrange $curve 1 end] {
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
         set integral [expr {$integral + ($low + $high) / 2.0 * $vdd / $steps}]
     }
-    expr {$integral / $vdd}
+    expr {$integral / ($vdd * ([llength $points] - 1) / $steps)}
 }
 
 proc agreement {value reference} {
@@ -111,6 +113,7 @@ proc agreement {value reference} {
 
 set plans [dict create]
 set measured [dict create]
+set threshold [dict create]
 set curves [dict create]
 set small_signal [dict create]
 
@@ -121,17 +124,21 @@ foreach {cell compared} {sky130_fd_sc_hd__inv_1 A sky130_fd_sc_hd__nand2_1 {A B}
     dict set plans $cell $plan
     foreach case [::irvex::characterise::capacitance_cases $plan] {
         set pin [dict get $case related]
-        dict set measured $cell $pin [dict get $capacitances $pin]
+        dict set measured $cell $pin [dict get $capacitances $pin swing]
+        dict set threshold $cell $pin [dict get $capacitances $pin threshold]
         if {$pin ni $compared} {
             puts [format "%s %s charge over swing: %.6g rise, %.6g fall" $cell $pin \
-                [dict get $capacitances $pin rise] [dict get $capacitances $pin fall]]
+                [dict get $capacitances $pin swing rise] [dict get $capacitances $pin swing fall]]
             continue
         }
         set curve [admittance_curve $kit $corner $plan $case]
         dict set curves $cell $pin $curve
         dict set small_signal $cell $pin [integrate $curve $vdd]
         puts [format "%s %s charge over swing: %.6g rise, %.6g fall; integrated admittance: %.6g" $cell $pin \
-            [dict get $capacitances $pin rise] [dict get $capacitances $pin fall] [dict get $small_signal $cell $pin]]
+            [dict get $capacitances $pin swing rise] [dict get $capacitances $pin swing fall] [dict get $small_signal $cell $pin]]
+        puts [format "%s %s charge to the delay threshold: %.6g rise, %.6g fall; integrated admittance: %.6g, %.6g" \
+            $cell $pin [dict get $capacitances $pin threshold rise] [dict get $capacitances $pin threshold fall] \
+            [integrate $curve $vdd 0 [expr {$steps / 2}]] [integrate $curve $vdd [expr {$steps / 2}] end]]
     }
 }
 
@@ -143,11 +150,11 @@ test capacitance-1.1 {every admittance deck ran at every bias} -body {
     }
 } -result [lrepeat 4 [expr {$steps + 1}]]
 
-test capacitance-1.2 {inv_1 rise capacitance agrees with the integrated admittance} -body {
+test capacitance-1.2 {inv_1 rise charge over the swing agrees with the integrated admittance} -body {
     agreement [dict get $measured sky130_fd_sc_hd__inv_1 A rise] [dict get $small_signal sky130_fd_sc_hd__inv_1 A]
 } -result agrees
 
-test capacitance-1.3 {inv_1 fall capacitance agrees with the integrated admittance} -body {
+test capacitance-1.3 {inv_1 fall charge over the swing agrees with the integrated admittance} -body {
     agreement [dict get $measured sky130_fd_sc_hd__inv_1 A fall] [dict get $small_signal sky130_fd_sc_hd__inv_1 A]
 } -result agrees
 
@@ -158,21 +165,21 @@ test capacitance-1.4 {the value is that of a 0.15 um inverter gate, in farads} -
 
 # NAND2_1
 
-test capacitance-2.1 {nand2_1 A rise capacitance agrees with its integrated admittance, B high} -body {
+test capacitance-2.1 {nand2_1 A rise charge over the swing agrees with its integrated admittance, B high} -body {
     agreement [dict get $measured sky130_fd_sc_hd__nand2_1 A rise] [dict get $small_signal sky130_fd_sc_hd__nand2_1 A]
 } -result agrees
 
-test capacitance-2.2 {nand2_1 A fall capacitance agrees with its integrated admittance, B high} -body {
+test capacitance-2.2 {nand2_1 A fall charge over the swing agrees with its integrated admittance, B high} -body {
     agreement [dict get $measured sky130_fd_sc_hd__nand2_1 A fall] [dict get $small_signal sky130_fd_sc_hd__nand2_1 A]
 } -result agrees
 
-test capacitance-2.3 {nand2_1 B rise capacitance agrees with its integrated admittance, A high} -body {
+test capacitance-2.3 {nand2_1 B rise charge over the swing agrees with its integrated admittance, A high} -body {
     agreement [dict get $measured sky130_fd_sc_hd__nand2_1 B rise] [dict get $small_signal sky130_fd_sc_hd__nand2_1 B]
 } -result agrees
 
 # B falls with A high, and leakage alone lifts the stack node between the two NMOS. The deck stops once Y has
-# settled, with that node at 1.15 V against 1.41 V at DC, so the charge drawn falls short of the DC-to-DC value.
-test capacitance-2.4 {nand2_1 B fall capacitance agrees with its integrated admittance, A high} -body {
+# settled, with that node at 1.18 V against 1.41 V at DC, so the charge drawn falls short of the DC-to-DC value.
+test capacitance-2.4 {nand2_1 B fall charge over the swing agrees with its integrated admittance, A high} -body {
     agreement [dict get $measured sky130_fd_sc_hd__nand2_1 B fall] [dict get $small_signal sky130_fd_sc_hd__nand2_1 B]
 } -result agrees
 
@@ -192,34 +199,68 @@ test capacitance-2.5 {each nand2_1 pin set against the other's admittance is off
 set written [makeDirectory written_build]
 set inverter [::irvex::characterise::prepare $kit sky130_fd_sc_hd__inv_1]
 
-# One charge line as the capacitance deck echoes it, at the deck's middle slew and load
-proc written_log {up down} {
+# One charge line as the capacitance deck echoes it, at the deck's slew and load
+proc written_log {up down threshold_up threshold_down} {
     global written kit corner inverter
     set folder [file join $written sky130_fd_sc_hd__inv_1 capacitance]
-    set slew [::irvex::deck::number [::irvex::characterise::middle [dict get $inverter slews]]]
-    set load [::irvex::deck::number [::irvex::characterise::middle [dict get $inverter loads]]]
-    ::irvex::write_file [file join $folder deck.log] "irvex_charge 0 $slew $load $up $down 0\n"
+    set slew [::irvex::deck::number [dict get $inverter capacitance_slew]]
+    set load [::irvex::deck::number [dict get $inverter capacitance_load]]
+    ::irvex::write_file [file join $folder deck.log] "irvex_charge 0 $slew $load $up $down $threshold_up $threshold_down 0\n"
     ::irvex::model::capacitances $inverter $folder [dict get $corner vdd]
 }
 
-test capacitance-3.1 {a negative charge up and a positive charge down give the charge over V_dd} -body {
-    set result [written_log -3.7e-15 3.6e-15]
-    list [format %.4g [dict get $result A rise]] [format %.4g [dict get $result A fall]]
-} -result {2.056e-15 2e-15}
+proc written_values {result} {
+    lmap key {rise fall {swing rise} {swing fall} {threshold rise} {threshold fall}} {
+        format %.4g [dict get $result A {*}$key]
+    }
+}
 
-test capacitance-3.2 {a positive charge on the rising edge fails} -body {
-    written_log 3.7e-15 3.6e-15
+# At 1.8 V with the kit's thresholds at 50 %, the charge over the swing is divided by 1.8 V and the charge up to
+# the threshold by 0.9 V.
+test capacitance-3.1 {where the charge over the swing is the larger on both edges, it is written} -body {
+    written_values [written_log -3.7e-15 3.6e-15 -1.0e-15 0.9e-15]
+} -result {2.056e-15 2e-15 2.056e-15 2e-15 1.111e-15 1e-15}
+
+test capacitance-3.2 {where the charge up to the delay threshold is the larger on both edges, it is written} -body {
+    written_values [written_log -3.7e-15 3.6e-15 -2.0e-15 1.9e-15]
+} -result {2.222e-15 2.111e-15 2.056e-15 2e-15 2.222e-15 2.111e-15}
+
+test capacitance-3.3 {a positive charge on the rising edge fails} -body {
+    written_log 3.7e-15 3.6e-15 -1.0e-15 0.9e-15
 } -returnCodes error -errorCode {IRVEX MEASURE} -match glob \
-    -result {irvex: */sky130_fd_sc_hd__inv_1/capacitance/deck.log: input A drew 3.7e-15 C on its rise edge, where the charge must be negative}
+    -result {irvex: */sky130_fd_sc_hd__inv_1/capacitance/deck.log: input A drew 3.7e-15 C over its rise edge, where the charge must be negative}
 
-test capacitance-3.3 {a negative charge on the falling edge fails} -body {
-    written_log -3.7e-15 -3.6e-15
+test capacitance-3.4 {a negative charge on the falling edge fails} -body {
+    written_log -3.7e-15 -3.6e-15 -1.0e-15 0.9e-15
 } -returnCodes error -errorCode {IRVEX MEASURE} -match glob \
-    -result {irvex: */sky130_fd_sc_hd__inv_1/capacitance/deck.log: input A drew -3.6e-15 C on its fall edge, where the charge must be positive}
+    -result {irvex: */sky130_fd_sc_hd__inv_1/capacitance/deck.log: input A drew -3.6e-15 C over its fall edge, where the charge must be positive}
 
-test capacitance-3.4 {no charge on an edge fails} -body {
-    written_log -3.7e-15 0
-} -returnCodes error -errorCode {IRVEX MEASURE} -match glob -result {irvex: *: input A drew 0.0 C on its fall edge, *}
+test capacitance-3.5 {no charge on an edge fails} -body {
+    written_log -3.7e-15 0 -1.0e-15 0.9e-15
+} -returnCodes error -errorCode {IRVEX MEASURE} -match glob -result {irvex: *: input A drew 0.0 C over its fall edge, *}
+
+test capacitance-3.6 {a charge up to the threshold of the wrong sign fails on either edge} -body {
+    list [catch {written_log -3.7e-15 3.6e-15 1.0e-15 0.9e-15} rise] $rise \
+        [catch {written_log -3.7e-15 3.6e-15 -1.0e-15 -0.9e-15} fall] $fall
+} -match glob -result {1 {irvex: *: input A drew 1e-15 C up to the delay threshold of its rise edge, where the charge must be negative} 1 {irvex: *: input A drew -9e-16 C up to the delay threshold of its fall edge, where the charge must be positive}}
+
+test capacitance-3.7 {a charge line without the charges up to the threshold fails} -body {
+    set folder [file join $written sky130_fd_sc_hd__inv_1 capacitance]
+    set slew [::irvex::deck::number [dict get $inverter capacitance_slew]]
+    set load [::irvex::deck::number [dict get $inverter capacitance_load]]
+    ::irvex::write_file [file join $folder deck.log] "irvex_charge 0 $slew $load -3.7e-15 3.6e-15 0\n"
+    ::irvex::model::capacitances $inverter $folder [dict get $corner vdd]
+} -returnCodes error -errorCode {IRVEX MEASURE} -match glob -result {irvex: *deck.log:1: *}
+
+test capacitance-3.8 {the charge up to the threshold is divided by the voltage moved by then, from either rail} -setup {
+    set saved $inverter
+    dict set inverter header thresholds input_threshold_pct_rise 40
+    dict set inverter header thresholds input_threshold_pct_fall 70
+} -body {
+    lrange [written_values [written_log -3.7e-15 3.6e-15 -1.8e-15 1.08e-15]] 4 5
+} -cleanup {
+    set inverter $saved
+} -result {2.5e-15 2e-15}
 
 # FA_1
 
@@ -249,33 +290,62 @@ test capacitance-4.2 {every fa_1 input has a rise and a fall value of a few femt
     }
 } -result {A {rise 1 fall 1} B {rise 1 fall 1} CIN {rise 1 fall 1}}
 
-test capacitance-4.3 {fa_1 A rise capacitance agrees with its integrated admittance, B low and CIN high} -body {
+test capacitance-4.3 {fa_1 A rise charge over the swing agrees with its integrated admittance, B low and CIN high} -body {
     agreement [dict get $measured sky130_fd_sc_hd__fa_1 A rise] [dict get $small_signal sky130_fd_sc_hd__fa_1 A]
 } -result agrees
 
 # A falls with B low and CIN high. The window ends once COUT has settled, while three stack nodes beside the NMOS
-# gates of A still move by leakage alone. a_382_47# is then at 1.10 V against 1.36 V at DC, and a_208_47# and
-# a_1163_47# are at -0.23 V against 0 V, so the charge drawn falls short of the DC-to-DC value.
-test capacitance-4.4 {fa_1 A fall capacitance agrees with its integrated admittance, B low and CIN high} -body {
+# gates of A still move by leakage alone. a_382_47# is then at 1.15 V against 1.36 V at DC, and a_208_47# and
+# a_1163_47# are at -0.21 V against 0 V, so the charge drawn falls short of the DC-to-DC value.
+test capacitance-4.4 {fa_1 A fall charge over the swing agrees with its integrated admittance, B low and CIN high} -body {
     agreement [dict get $measured sky130_fd_sc_hd__fa_1 A fall] [dict get $small_signal sky130_fd_sc_hd__fa_1 A]
 } -result agrees
+
+# CHARGE UP TO THE DELAY THRESHOLD
+
+# Moved slowly, the input draws the admittance integrated from its first rail to the threshold. A falling input of
+# inv_1 at tt_025C_1v80 draws the output's Miller charge after the threshold, and its charge agreed within 0.3 %. A
+# rising one draws it before the threshold, where the kit's last slew of 1.5 ns leaves the output behind its DC curve,
+# and its charge came 3.4 % short.
+proc threshold_agreement {value reference bound} {
+    set error [expr {$value / $reference - 1.0}]
+    expr {abs($error) < $bound ? "agrees" : [format "%.5g against %.5g, %+.2f %%" $value $reference [expr {100.0 * $error}]]}
+}
+
+set inverter_curve [dict get $curves sky130_fd_sc_hd__inv_1 A]
+set early_rise [integrate $inverter_curve $vdd 0 [expr {$steps / 2}]]
+set late_fall [integrate $inverter_curve $vdd [expr {$steps / 2}] end]
+
+test capacitance-6.1 {inv_1 fall charge up to the delay threshold agrees with the admittance above it within 1 %} -body {
+    threshold_agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A fall] $late_fall 0.01
+} -result agrees
+
+test capacitance-6.2 {inv_1 rise charge up to the delay threshold comes within 5 % of the admittance below it} -body {
+    threshold_agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A rise] $early_rise 0.05
+} -result agrees
+
+test capacitance-6.3 {the inv_1 edges set against each other's admittance are off by more than 5 %} -body {
+    list [threshold_agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A rise] $late_fall 0.05] \
+        [threshold_agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A fall] $early_rise 0.05]
+} -match glob -result {{* +42.* %} {* -32.* %}}
 
 # IHP INV_1
 
 set ihp [::irvex::kit::load ihp-sg13g2]
 set typical [::irvex::kit::corner $ihp typ_1p20V_25C]
-lassign [charge_over_swing $ihp $typical sg13g2_inv_1] ihp_plan ihp_measured
+lassign [charge_over_swing $ihp $typical sg13g2_inv_1] ihp_plan ihp_capacitances
+set ihp_measured [dict get $ihp_capacitances A swing]
 set ihp_curve [admittance_curve $ihp $typical $ihp_plan [lindex [::irvex::characterise::capacitance_cases $ihp_plan] 0]]
 set ihp_integral [integrate $ihp_curve [dict get $typical vdd]]
 puts [format "sg13g2_inv_1 A charge over swing: %.6g rise, %.6g fall; integrated admittance: %.6g" \
-    [dict get $ihp_measured A rise] [dict get $ihp_measured A fall] $ihp_integral]
+    [dict get $ihp_measured rise] [dict get $ihp_measured fall] $ihp_integral]
 
-test capacitance-5.1 {IHP inv_1 rise capacitance agrees with the integrated admittance} -body {
-    agreement [dict get $ihp_measured A rise] $ihp_integral
+test capacitance-5.1 {IHP inv_1 rise charge over the swing agrees with the integrated admittance} -body {
+    agreement [dict get $ihp_measured rise] $ihp_integral
 } -result agrees
 
-test capacitance-5.2 {IHP inv_1 fall capacitance agrees with the integrated admittance} -body {
-    agreement [dict get $ihp_measured A fall] $ihp_integral
+test capacitance-5.2 {IHP inv_1 fall charge over the swing agrees with the integrated admittance} -body {
+    agreement [dict get $ihp_measured fall] $ihp_integral
 } -result agrees
 
 test capacitance-5.3 {the IHP value is that of a 0.13 um inverter gate, in farads} -body {

@@ -67,22 +67,6 @@ test characterise-1.6 {a sub-table keeps rows as slews and columns as loads} -bo
     ::irvex::model::submatrix {{a b c} {d e f} {g h i}} {0 2} {1 2}
 } -result {{b c} {h i}}
 
-test characterise-1.7 {the middle of an odd index is its centre point} -body {
-    ::irvex::characterise::middle {1e-11 5e-11 1e-10 5e-10 1.5e-9}
-} -result 1e-10
-
-test characterise-1.8 {the middle of an even index is the upper of its two centre points} -body {
-    ::irvex::characterise::middle {1e-15 2e-15 4e-15 8e-15}
-} -result 4e-15
-
-test characterise-1.9 {a one-point index is its own middle} -body {
-    ::irvex::characterise::middle {5e-10}
-} -result 5e-10
-
-test characterise-1.10 {an empty index has no middle} -body {
-    ::irvex::characterise::middle {}
-} -returnCodes error -errorCode {IRVEX ARC} -result {irvex: an empty index has no middle point}
-
 # PLAN
 
 test characterise-2.1 {xor2_1 has two cases for each input} -body {
@@ -141,10 +125,17 @@ proc flat_edges {plan} {
 }
 
 test characterise-2.6 {each fa_1 output is limited by its own last load} -body {
-    set capacitances [dict create A {rise 1e-15 fall 1e-15} B {rise 1e-15 fall 1e-15} CIN {rise 1e-15 fall 1e-15}]
+    set capacitances [dict create A {rise 1e-15 fall 1e-15 swing {rise 1e-15 fall 1e-15}} B {rise 1e-15 fall 1e-15 swing {rise 1e-15 fall 1e-15}} CIN {rise 1e-15 fall 1e-15 swing {rise 1e-15 fall 1e-15}}]
     set model [::irvex::model::cell $kit $fa [flat_edges $fa] $capacitances]
     lmap output {COUT SUM} {format %.6g [dict get $model pins $output max_capacitance]}
 } -result {1.56565e-13 1.5565e-13}
+
+test characterise-2.7 {an input writes its charge over the swing as capacitance and the chosen loads as rise and fall} -body {
+    set capacitances [dict create A {rise 2.2e-15 fall 1.4e-15 swing {rise 1.6e-15 fall 1.4e-15}} \
+        B {rise 1e-15 fall 1e-15 swing {rise 1e-15 fall 1e-15}} CIN {rise 1e-15 fall 1e-15 swing {rise 1e-15 fall 1e-15}}]
+    set model [::irvex::model::cell $kit $fa [flat_edges $fa] $capacitances]
+    lmap key {capacitance rise_capacitance fall_capacitance} {format %.6g [dict get $model pins A $key]}
+} -result {1.5e-15 2.2e-15 1.4e-15}
 
 # SLEW EXTENSION
 
@@ -211,12 +202,12 @@ test characterise-4.8 {extension decks cover the new rows only, under names of t
     }
 } -result {{arc_A_extension1 13 2} {arc_B_extension1 13 2}}
 
-test characterise-4.9 {the capacitance point stays on the kit's index} -body {
+test characterise-4.9 {the capacitance point is the last slew of the kit's index and the first load, past any extension} -body {
     set plan [::irvex::characterise::prepare $kit sky130_fd_sc_hd__nand2_1]
-    set before [dict get $plan capacitance_slew]
     set plan [::irvex::characterise::extend $plan [::irvex::characterise::extension $plan 3e-9]]
-    list [expr {[dict get $plan capacitance_slew] == $before}] [expr {$before == [::irvex::characterise::middle [lrange [dict get $plan slews] 0 12]]}]
-} -result {1 1}
+    list [::irvex::deck::number [dict get $plan capacitance_slew]] [::irvex::deck::number [lindex [dict get $plan slews] end]] \
+        [::irvex::deck::number [dict get $plan capacitance_load]] [::irvex::deck::number [lindex [dict get $plan loads] 0]]
+} -result {1.5e-09 3.45759e-09 5e-16 5e-16}
 
 # inv_1 on the kit's own 7 by 7 index at tt_025C_1v80, where its output slews pass the last input slew of 1.5 ns
 proc coarse_run {name extensions} {

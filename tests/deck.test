@@ -127,6 +127,15 @@ test deck-2.12 {a capacitance deck and an arc deck with a hold run no second tra
     lmap text [list $capacitance $held $plain] {regexp -all {irvex_refine} $text}
 } -result {0 0 2}
 
+test deck-2.13 {a capacitance deck integrates each edge to its input's delay threshold, at the kit's levels} -body {
+    set thresholds $header
+    dict set thresholds thresholds input_threshold_pct_rise 40
+    dict set thresholds thresholds input_threshold_pct_fall 60
+    set text [::irvex::deck::capacitance $kit $corner $thresholds $cell $cell_data [lrange $cases 0 0] 1e-11 5e-16]
+    list [regexp -all -inline -line {^  meas tran crossing_\S+ .*$} $text] \
+        [regexp -all -inline -line {^  meas tran threshold_charge_\S+ .*$} $text]
+} -result {{{  meas tran crossing_up when v(A)=0.48 rise=1} {  meas tran crossing_down when v(A)=0.72 fall=1}} {{  meas tran threshold_charge_up integ i(v_A) from=1e-11 to=crossing_up} {  meas tran threshold_charge_down integ i(v_A) from=1e-11 to=crossing_down}}}
+
 # TEMPLATES
 
 test deck-3.1 {a field left unfilled is refused} -body {

@@ -854,7 +854,7 @@ proc state_edges {plan} {
 proc model_text {kit_name cell} {
     set kit [::irvex::kit::load $kit_name]
     set plan [::irvex::characterise::prepare $kit $cell]
-    set capacitances [dict create A {rise 1e-15 fall 1e-15} B {rise 1e-15 fall 1e-15}]
+    set capacitances [dict create A {rise 1e-15 fall 1e-15 swing {rise 1e-15 fall 1e-15}} B {rise 1e-15 fall 1e-15 swing {rise 1e-15 fall 1e-15}}]
     ::irvex::libwrite::cell [::irvex::model::cell $kit $plan [state_edges $plan] $capacitances]
 }
 

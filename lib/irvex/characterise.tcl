@@ -56,7 +56,7 @@ proc ::irvex::characterise::prepare {kit cell {refine 0}} {
     dict create cell $cell header $header cell_data $cell_data groups $groups \
         slews $slews loads $loads output_loads $output_loads cases $cases \
         kit_slews [lsort -real -unique $kit_slews] halvings [halvings $kit $cell $refine] \
-        capacitance_slew [middle $slews] capacitance_load [middle $loads]
+        capacitance_slew [lindex $kit_slews end] capacitance_load [lindex $loads 0]
 }
 
 # Outputs of a related pin's cases, in kit order
@@ -249,13 +249,6 @@ proc ::irvex::characterise::write_piece {folder kit corner plan piece} {
     }
     ::irvex::write_file [file join $folder deck.sp] $text
     ::irvex::write_file [file join $folder .spiceinit] [::irvex::deck::spiceinit $kit]
-}
-
-proc ::irvex::characterise::middle {values} {
-    if {[llength $values] == 0} {
-        ::irvex::fail ARC "an empty index has no middle point"
-    }
-    lindex $values [expr {[llength $values] / 2}]
 }
 
 # First case of each input

@@ -289,15 +289,22 @@ proc ::irvex::deck::arc_measures {index case corner header {hold 0}} {
     list $measures "  echo irvex_point $index \$s \$c $values \$tries"
 }
 
-proc ::irvex::deck::charge_measures {index case} {
+# Charge over the swing, and up to the input's delay threshold
+proc ::irvex::deck::charge_measures {index case corner header} {
     set related [dict get $case related]
+    set vdd [dict get $corner vdd]
+    set start [number $::irvex::deck::start]
     set measures [dict create]
-    foreach window {up down} {
+    foreach window {up down} edge {rise fall} {
         dict set measures $window [join [list \
-            "  meas tran charge_$window integ i(v_$related) from=[number $::irvex::deck::start] to=\$stop" \
-            "  set charge_$window = \"\$&charge_$window\""] \n]
+            "  meas tran charge_$window integ i(v_$related) from=$start to=\$stop" \
+            "  meas tran crossing_$window when v($related)=[threshold $header input_threshold_pct_$edge $vdd] $edge=1" \
+            "  meas tran threshold_charge_$window integ i(v_$related) from=$start to=crossing_$window" \
+            "  set charge_$window = \"\$&charge_$window\"" \
+            "  set threshold_charge_$window = \"\$&threshold_charge_$window\""] \n]
     }
-    list $measures "  echo irvex_charge $index \$s \$c \$charge_up \$charge_down \$tries"
+    list $measures \
+        "  echo irvex_charge $index \$s \$c \$charge_up \$charge_down \$threshold_charge_up \$threshold_charge_down \$tries"
 }
 
 # DECKS
@@ -350,7 +357,7 @@ proc ::irvex::deck::capacitance {kit corner header cell cell_data cases slew loa
     set blocks {}
     foreach case $cases {
         set index [llength $blocks]
-        lassign [charge_measures $index $case] measures report
+        lassign [charge_measures $index $case $corner $header] measures report
         lappend blocks [case_block $index $case $kit $corner $header $inputs $outputs [list $slew] [list $load] $measures $report]
     }
     dict set fields CASES [join $blocks \n]

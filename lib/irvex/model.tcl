@@ -90,25 +90,34 @@ proc ::irvex::model::case_tables {case points rows columns} {
     return $tables
 }
 
+# Written rise and fall capacitance of each input, with the charge over the swing and up to the delay threshold
+# NLDM carries one load per edge for both the driver's delay and its output slew. The charge up to the threshold sets
+# the delay, and the charge over the swing sets the slew that the receivers see, so we write the larger of the two.
 proc ::irvex::model::capacitances {plan folder vdd} {
     set cases [::irvex::characterise::capacitance_cases $plan]
     set slew [dict get $plan capacitance_slew]
     set load [dict get $plan capacitance_load]
+    set thresholds [dict get $plan header thresholds]
     set log [file join $folder deck.log]
     set points [::irvex::measure::parse [::irvex::read_file $log] $log charge \
-        {charge_up charge_down} [llength $cases] [list $slew] [list $load]]
+        {charge_up charge_down threshold_charge_up threshold_charge_down} [llength $cases] [list $slew] [list $load]]
     set result [dict create]
     set index 0
     foreach case $cases {
         set pin [dict get $case related]
         # ngspice counts a source's current from its plus node through the source, so the source draws a negative
         # charge while it lifts the gate and a positive one while it pulls the gate down. Any other sign is a fault.
-        foreach {edge window sign} {rise up -1 fall down 1} {
-            set charge [dict get $points $index 0 0 charge_$window]
-            if {$sign * $charge <= 0.0} {
-                ::irvex::fail MEASURE "$log: input $pin drew $charge C on its $edge edge, where the charge must be [expr {$sign < 0 ? "negative" : "positive"}]"
+        foreach {edge window sign step} [list \
+                rise up -1 [expr {[dict get $thresholds input_threshold_pct_rise] / 100.0 * $vdd}] \
+                fall down 1 [expr {(1.0 - [dict get $thresholds input_threshold_pct_fall] / 100.0) * $vdd}]] {
+            foreach {kind name divisor} [list swing charge_$window $vdd threshold threshold_charge_$window $step] {
+                set charge [dict get $points $index 0 0 $name]
+                if {$sign * $charge <= 0.0} {
+                    ::irvex::fail MEASURE "$log: input $pin drew $charge C [expr {$kind eq "swing" ? "over" : "up to the delay threshold of"}] its $edge edge, where the charge must be [expr {$sign < 0 ? "negative" : "positive"}]"
+                }
+                dict set result $pin $kind $edge [expr {$sign * $charge / $divisor}]
             }
-            dict set result $pin $edge [expr {$sign * $charge / $vdd}]
+            dict set result $pin $edge [expr {max([dict get $result $pin swing $edge], [dict get $result $pin threshold $edge])}]
         }
         incr index
     }
@@ -175,10 +184,9 @@ proc ::irvex::model::cell {kit plan edges capacitances} {
             related_ground_pin [dict get $data related_ground_pin]]
         switch -- [dict get $data direction] {
             input {
-                set rise [dict get $capacitances $pin rise]
-                set fall [dict get $capacitances $pin fall]
-                dict set pins $pin [dict merge [dict create direction input \
-                    capacitance [expr {($rise + $fall) / 2.0}] rise_capacitance $rise fall_capacitance $fall \
+                set swing [expr {([dict get $capacitances $pin swing rise] + [dict get $capacitances $pin swing fall]) / 2.0}]
+                dict set pins $pin [dict merge [dict create direction input capacitance $swing \
+                    rise_capacitance [dict get $capacitances $pin rise] fall_capacitance [dict get $capacitances $pin fall] \
                     max_transition [lindex $slews end]] $common]
             }
             output {
