@@ -98,12 +98,53 @@ range. A failed run leaves no fragment for its cell and corner but a file CELL.f
 fragments. ``irvex merge`` leaves such a cell out of that corner's library and prints it with the message, and
 ``irvex fit`` exits with status 3 after the other jobs end, printing the run folder.
 
-The input capacitance is the charge drawn from the input source over its swing, divided by V_dd, with the output
-loaded by the middle index load and the input ramp at the middle index slew. Each input is measured in the first
-side state in which it toggles an output. For each input of fa_1 that state has the other two inputs unequal, so the
-input toggles COUT and SUM both. The rise and fall values come from the two transients, and
-``capacitance`` is their mean. ngspice gives the source's charge as negative on a rising input and positive on a
-falling one, and a charge of any other sign fails the run, because it means a swapped edge or a broken integral.
+Input capacitance
+-----------------
+
+decks/capacitance.sp drives each input along the kit's last index slew (1.5 ns on sky130A, 2.507 ns on ihp-sg13g2),
+with every output at the cell's first index load. Each input is measured in the first side state in which it toggles
+an output. For each input of fa_1 that state has the other two inputs unequal, so the input toggles COUT and SUM both.
+Each edge gives two charges drawn from the input source.
+
+- The charge over the swing, to the end of the window, divided by V_dd.
+- The charge up to the moment the input crosses its delay threshold (``input_threshold_pct_rise`` or ``_fall``),
+  divided by the voltage it has moved by then.
+
+``capacitance`` is the mean of the two charges over the swing. ``rise_capacitance`` and ``fall_capacitance``, which
+OpenSTA times with, are the larger of the two charges of their edge.
+
+NLDM carries one load per pin and edge, and that load sets both the driver's delay and its output slew. A receiver
+driven by a slow edge draws its Miller charge where its output switches. On sky130A at tt_025C_1v80 inv_8 switches
+below mid-supply, so a rising input draws that charge before the 50 % point and a falling one after it. In the
+``make lib`` run of commit ef0a9f1, inv_8 A drew 19.54 fF up to the threshold of a rise against 16.45 fF over the
+swing, and 13.25 fF up to the threshold of a fall. A rising net therefore needs the charge up to the threshold, or
+its driver is timed early. A falling net needs 13.25 fF for its driver's delay, but an inv_1 past it waits on the
+slow tail below 50 % and needs at least the charge over the swing for its input slew. With the charges up to the
+threshold written by hand, that inv_1's arrival came 14.3 % early in a one-off run of the path note's bench, so we
+write the larger charge and time the driver into a falling net late. The figures are in the path playback note
+(section "Heavily loaded net").
+
+In that run the charge up to the threshold is the larger on 17 of the 19 rise values at tt_025C_1v80 and on one fall
+value. At hot_1v2 and cold_1v2 it is the larger on two rise values and one fall value, on ihp-sg13g2 on one rise value
+at typ_1p20V_25C and at hot_1v0, and on none at cold_0v6. The largest ratio to the charge over the swing is 1.27, on
+xor2_1 B rising at tt_025C_1v80, inside signoff's factor of 1.35 on ``rise_capacitance`` and ``fall_capacitance``.
+
+The first load leaves the receiver's output free to follow its input, which gives the largest charge before the
+threshold. A loaded receiver switches later, so for it the written rise value is pessimistic. At tt_025C_1v80 inv_8 A
+drew 19.54 fF up to the threshold with 0.5 fF on its output and 17.25 fF with the middle load of 22.75 fF.
+
+The charge up to the threshold depends on more than the charge over the swing does. These figures come from one-off
+runs of the capacitance deck and of the review of this change.
+
+- Slew. inv_1 A at tt_025C_1v80 drew 2.37 fF up to the threshold on a rise at 1.5 ns and 2.07 fF at 0.3 ns.
+- Side state. xor2_1 B drew 4.20 fF on a rise with A low and 3.20 fF with A high, where the charges over the swing
+  differ by under 1 %. We measure the first state only.
+- Lag. Where the receiver's output lags its input, both edges draw part of their Miller charge after the threshold.
+  On ihp-sg13g2 at cold_0v6 inv_1 A drew 2.29 and 2.15 fF up to the threshold against 3.37 fF over the swing, and
+  2.42 and 2.30 fF at a slew of 80 ns. There the charge over the swing is written on both edges.
+
+ngspice gives the source's charge as negative on a rising input and positive on a falling one, and a charge of any
+other sign fails the run, because it means a swapped edge or a broken integral.
 
 Time step
 ---------
@@ -306,7 +347,7 @@ both figures. No corner of the CI run or of the grid run below needed a second e
 reaches the same last slew, though the inverters have twice as many rows on the way, and every pin's max_transition
 is that last slew. The extension follows the cells of the run, so a run of inv_8 alone at tt_025C_1v80, whose output
 slews stay below 1.5 ns, would keep the kit's last slew. The load index and max_capacitance stay the kit's, and the
-capacitance decks keep the middle slew of the kit's index. tests/characterise.test checks the extension points just
+capacitance decks keep the last slew of the kit's index. tests/characterise.test checks the extension points just
 at and just past each step of the ratio, and runs inv_1 on the kit's 7 by 7 index at tt_025C_1v80 with one extension
 allowed and with none.
 
@@ -347,9 +388,10 @@ judges the extended rows too. The median error against the kit's tt_025C_1v80 ta
 bound 25 %), as in the run of df47744 before the extension. hot_1v2 and cold_1v2 are not compared, because the kit
 ships no library at those corners.
 
-tests/capacitance.test compares input capacitances with the small-signal input capacitance integrated along the DC
-transfer curve, from a second ngspice deck (tests/cases/input_ac.sp) with the same side inputs. The input charge of a
-capacitive network depends only on its end states, so the two must agree once every node has reached its DC level.
+tests/capacitance.test compares the charges over the swing with the small-signal input capacitance integrated along
+the DC transfer curve, from a second ngspice deck (tests/cases/input_ac.sp) with the same side inputs. The input
+charge of a capacitive network depends only on its end states, so the two must agree once every node has reached its
+DC level.
 The bound is 0.5 %, under a quarter of the 2.2 % between the two pins of nand2_1, so a swap of A and B is seen.
 
 - The deck probes at 10 Hz. Some stack nodes are held by leakage alone and do not follow a faster probe. At 100 kHz
@@ -362,25 +404,32 @@ The bound is 0.5 %, under a quarter of the 2.2 % between the two pins of nand2_1
 The figures of this list come from one-off ngspice runs at tt_025C_1v80, made while the method was chosen and not kept
 in the repository, except the 0.4 % of nand2_1, which an earlier version of this note reported.
 
-The values at tt_025C_1v80 in the same run are:
+The values of tcltest's capacitance.test at tt_025C_1v80, on the deck of the commit that added the charge up to the
+threshold, are:
 
 ================== ========= ========= ========== ========== ==========
 cell and pin       rise (fF) fall (fF) integrated rise error fall error
 ================== ========= ========= ========== ========== ==========
-inv_1 A            2.05634   2.05597   2.05639    -0.002 %   -0.02 %
-nand2_1 A, B high  2.05629   2.05674   2.05639    -0.005 %   +0.02 %
-nand2_1 B, A high  2.02176   1.99916   2.02164    +0.006 %   -1.11 %
-fa_1 A, B low,     3.91553   3.87366   3.92324    -0.20 %    -1.26 %
+inv_1 A            2.05634   2.05641   2.05639    -0.002 %   +0.001 %
+nand2_1 A, B high  2.05629   2.05643   2.05639    -0.005 %   +0.002 %
+nand2_1 B, A high  2.02159   2.00156   2.02164    -0.002 %   -0.99 %
+fa_1 A, B low,     3.91738   3.88569   3.92324    -0.15 %    -0.96 %
 CIN high
 ================== ========= ========= ========== ========== ==========
 
 nand2_1 B falling and fa_1 A falling miss, and stand on signoff/pending as listed test cases. Both have stack nodes
 that only leakage moves. When B of nand2_1 falls with A high and Y has settled, the node between the two NMOS devices
-is at 1.15 V against 1.41 V at DC. When A of fa_1 falls with B low and CIN high, a_382_47# is at 1.10 V against 1.36 V
-at DC, and a_208_47# and a_1163_47# are at -0.23 V against 0 V. The charge drawn within the window therefore falls
-short of the DC-to-DC value, and the written fall capacitance is the window's value. In a one-off run of the same
-kind, a long transient that counted fa_1's input charge exactly gave the DC-to-DC charge of a sweep at 0.1 mV within
-0.002 % on all three inputs.
+is at 1.18 V against 1.41 V at DC. When A of fa_1 falls with B low and CIN high, a_382_47# is at 1.15 V against 1.36 V
+at DC, and a_208_47# and a_1163_47# are at -0.21 V against 0 V. The charge drawn within the window therefore falls
+short of the DC-to-DC value. The node voltages come from a one-off run of the same decks with the nodes printed at
+the window's end. In a one-off run of the earlier deck at the middle slew, a long transient that counted fa_1's input
+charge exactly gave the DC-to-DC charge of a sweep at 0.1 mV within 0.002 % on all three inputs.
+
+The charge up to the threshold has its own comparison. Moved slowly, the input draws the admittance integrated from its
+first rail to the threshold. inv_1 A drew 1.65611 fF on its falling edge against 1.66078 fF integrated (-0.28 %), held
+to 1 %, and 2.36849 fF on its rising edge against 2.45200 fF (-3.4 %), held to 5 %, because there the Miller charge
+comes before the threshold and the 1.5 ns ramp leaves the output behind its DC curve. Each value set against the other
+edge's integral is off by +42.6 % and -32.5 %, so a swapped edge or a divisor of V_dd instead of V_dd/2 fails.
 
 The scheduling figures of the same run are given below beside those of the clean-clone runs of commits d53ad12 and
 16b03ca. d53ad12 held the pool at each blocking close until its own deck ended. None of the runs split a deck, because

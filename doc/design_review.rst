@@ -28,7 +28,10 @@ SDF writer and reader. Row 89 was found while the analytic noise command was bui
 review of its fix, the kit's fit load, in its first built version before it was committed. That review read the
 change, the IHP fit it wrote and the noise command's report, reran the earlier IHP fit at 125 C in a scratch folder,
 and ran ngspice at 125 C and 1.0 V on sg13g2_xor2_1 and sg13g2_inv_1 at the loads that the noise model reads, where
-the fitted T_s came within +2.4 and -1.9 % with the same faster edge.
+the fitted T_s came within +2.4 and -1.9 % with the same faster edge. Row 95 comes from the review of the change to the
+pin capacitance before it was built, which ran the heavily loaded path of tests/path.test on samples patched by hand
+and capacitance decks at every CI corner. Its other findings are limits of the change, and the characterisation note
+(section "Input capacitance") gives them with their figures.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run
 that covers it. Where nothing covers the case yet, the last column says "not covered yet" and names the
@@ -656,3 +659,9 @@ signoff/pending row that keeps it open.
      - serious
      - An edge under 10 steps runs again at its slew over 20.
      - tests/limits.test (limits-5.1, 5.2)
+   * - 95
+     - Writing only the charge up to the delay threshold put the inv_1 past a falling net of eight inv_8 14 % early on
+       sky130A.
+     - serious
+     - Write the larger of that charge and the charge over the swing.
+     - tests/path.test (path-10.2)

@@ -139,8 +139,8 @@ the delays of all. Each timing group of our Liberty that shares its pins with an
 Results
 -------
 
-``irvex path`` on the libraries that ``make lib`` built at commit 5874f40 for each kit's CI corners, with the command of
-that commit's working tree, gave these arrivals. The figures are in picoseconds.
+``irvex path`` on the libraries that ``make lib`` built at commit ef0a9f1 for each kit's CI corners gave these
+arrivals. The figures are in picoseconds.
 
 .. list-table::
    :header-rows: 1
@@ -154,43 +154,158 @@ that commit's working tree, gave these arrivals. The figures are in picoseconds.
      - after read_sdf
    * - sky130A hot_1v2
      - a0 rise to y fall
-     - 1283.82
+     - 1283.89
      - 1284.36
      - -0.04 %
      - +0.001 %
-     - +0.0000 %
+     - -0.0001 %
    * - sky130A hot_1v2
      - a0 fall to y fall
-     - 1304.59
-     - 1308.70
+     - 1304.67
+     - 1308.72
      - -0.31 %
-     - +0.001 %
+     - -0.001 %
      - +0.0000 %
    * - ihp-sg13g2 hot_1v0
      - a0 rise to y fall
-     - 740.25
+     - 740.29
      - 734.35
-     - +0.80 %
+     - +0.81 %
      - -0.000 %
-     - +0.0000 %
+     - +0.0001 %
    * - ihp-sg13g2 hot_1v0
      - a0 fall to y rise
-     - 728.01
+     - 728.23
      - 685.27
-     - +6.24 %
-     - +0.000 %
+     - +6.27 %
+     - -0.000 %
      - -0.0001 %
 
 - On the falling sky130A path a0 falls and u_xor1/X rises, so u_xor1/B must be high. write_path_spice held it at
   0 V, and the command set it to 1.2 V and said so. No other side level was wrong.
 - The IHP falling path is the widest. STA gives each pin the slowest slew of all arcs into it, so at u_xor1/X it
-  takes 89.8 ps, where the deck's own arc (A falling, B low) gives 53.4 ps. Each next stage then starts from a
+  takes 90.0 ps, where the deck's own arc (A falling, B low) gives 53.4 ps. Each next stage then starts from a
   slower edge than the deck plays, and u_inv1 alone is timed 31.7 % slow.
 - Single inverter stages differ by up to 13.5 % in both kits (u_inv5, at the 4 fF load), in both directions, while
   the whole paths stay within 1 % except the IHP falling one. A stage is timed from a ramp and played from the
   previous gate's curved edge.
 - The whole-netlist deck agrees with the played-back one to 0.001 %, since both hold the same transistors and the
   same side levels.
+- The libraries of commit 21b0aed, before the pin capacitance took the larger of its two charges, gave the same
+  arrivals within 0.05 %.
+
+Heavily loaded net
+------------------
+
+tests/cases/nand2_fanout.v times a net that real gate inputs load heavily. buf_1 drives nand2_1 A with B high, and
+nand2_1's output carries eight inv_8 A pins and the inv_1 at the path's end, whose output carries the path load. The
+inv_8 outputs are left open. The kit files map its cells NAND2, BUF and INV8 beside XOR2 and INV. The net holds 80 % of
+nand2_1's max_capacitance on sky130A at tt_025C_1v80 and 66 % on ihp-sg13g2 at typ_1p20V_25C, by the charge over the
+swing.
+
+tests/path.test runs ``irvex path`` on it with each kit's committed sample. It holds two arrivals of each path to the
+whole-path bound of 10 %, the loaded net's (path-10.1 on sky130A, path-10.3 on ihp-sg13g2) and the path end's (path-10.2
+and path-10.4). A path is named by its input's edge, so on "a rise" the net falls.
+
+We ran the same netlist at every CI corner on the libraries of ``make lib`` at commit 21b0aed and at commit ef0a9f1,
+where rise and fall capacitance became the larger of the charge over the swing and the charge up to the delay threshold
+(characterisation note, section "Input capacitance"). The table gives the STA error of each arrival against ngspice.
+The whole-netlist deck agreed with the played-back one within 0.001 % in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and corner
+     - path
+     - net, 21b0aed
+     - net, ef0a9f1
+     - end, 21b0aed
+     - end, ef0a9f1
+   * - sky130A tt_025C_1v80
+     - a rise, net falls
+     - +20.24 %
+     - +20.66 %
+     - +1.49 %
+     - +1.75 %
+   * - sky130A tt_025C_1v80
+     - a fall, net rises
+     - -15.66 %
+     - -1.67 %
+     - -11.47 %
+     - +1.57 %
+   * - sky130A hot_1v2
+     - a rise, net falls
+     - +17.65 %
+     - +17.66 %
+     - -0.53 %
+     - -0.53 %
+   * - sky130A hot_1v2
+     - a fall, net rises
+     - +2.44 %
+     - +2.43 %
+     - -8.72 %
+     - -8.73 %
+   * - sky130A cold_1v2
+     - a rise, net falls
+     - +16.20 %
+     - +16.21 %
+     - -6.91 %
+     - -6.91 %
+   * - sky130A cold_1v2
+     - a fall, net rises
+     - +20.14 %
+     - +20.14 %
+     - -6.41 %
+     - -6.41 %
+   * - ihp-sg13g2 typ_1p20V_25C
+     - a rise, net falls
+     - +4.53 %
+     - +4.54 %
+     - -3.36 %
+     - -3.36 %
+   * - ihp-sg13g2 typ_1p20V_25C
+     - a fall, net rises
+     - +9.34 %
+     - +9.35 %
+     - -8.10 %
+     - -8.10 %
+   * - ihp-sg13g2 hot_1v0
+     - a rise, net falls
+     - -0.28 %
+     - -0.28 %
+     - -2.82 %
+     - -2.82 %
+   * - ihp-sg13g2 hot_1v0
+     - a fall, net rises
+     - +11.67 %
+     - +11.68 %
+     - -7.05 %
+     - -7.04 %
+   * - ihp-sg13g2 cold_0v6
+     - a rise, net falls
+     - +47.10 %
+     - +46.96 %
+     - -7.17 %
+     - -7.25 %
+   * - ihp-sg13g2 cold_0v6
+     - a fall, net rises
+     - +35.49 %
+     - +35.37 %
+     - -9.47 %
+     - -9.55 %
+
+- On sky130A at tt_025C_1v80 inv_8 draws its Miller charge before the 50 % point of a rising net, and its rise value
+  went from 16.45 to 19.54 fF. The rising net and the end past it came within the bound.
+- The falling net at tt_025C_1v80 stays 20.7 % late, and path-10.1 stands on signoff/pending. Its delay wants the
+  charge up to the threshold, 13.25 fF a pin, while the inv_1 past it waits on the slow tail of the net below 50 % and
+  needs at least the charge over the swing. In a one-off run on the sample with the charges up to the threshold of
+  inv_8 and inv_1 written by hand, the falling net came within 0.2 % and the inv_1 output past it 14.3 % early.
+- At the other corners the charge up to the threshold is below the charge over the swing on nearly every pin, so the
+  written values and the arrivals hardly moved. The nets that miss stay late, by up to 47.0 % at ihp-sg13g2
+  cold_0v6, where inv_8 draws 0.68 and 0.63 of its charge over the swing before the threshold. Every path end stays
+  within the bound. These corners run outside tcltest, because only the typical libraries are committed.
+- OpenSTA sums the rise values on a rising net, so the sky130A bench net holds 95 % of nand2_1's max_capacitance
+  there, against 80 % by the charge over the swing.
 
 Limits
 ------
