@@ -120,8 +120,8 @@ below mid-supply, so a rising input draws that charge before the 50 % point and 
 swing, and 13.25 fF up to the threshold of a fall. A rising net therefore needs the charge up to the threshold, or
 its driver is timed early. A falling net needs 13.25 fF for its driver's delay, but an inv_1 past it waits on the
 slow tail below 50 % and needs at least the charge over the swing for its input slew. With the charges up to the
-threshold written by hand, that inv_1's arrival came 14.3 % early in a one-off run of the path note's bench, so we
-write the larger charge and time the driver into a falling net late. The figures are in the path playback note
+threshold patched into the sample, that inv_1's arrival came 14.3 % early in a one-off run of the path note's bench,
+so we write the larger charge and time the driver into a falling net late. The figures are in the path playback note
 (section "Heavily loaded net").
 
 In that run the charge up to the threshold is the larger on 17 of the 19 rise values at tt_025C_1v80 and on one fall

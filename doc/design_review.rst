@@ -29,8 +29,8 @@ review of its fix, the kit's fit load, in its first built version before it was 
 change, the IHP fit it wrote and the noise command's report, reran the earlier IHP fit at 125 C in a scratch folder,
 and ran ngspice at 125 C and 1.0 V on sg13g2_xor2_1 and sg13g2_inv_1 at the loads that the noise model reads, where
 the fitted T_s came within +2.4 and -1.9 % with the same faster edge. Row 95 comes from the review of the change to the
-pin capacitance before it was built, which ran the heavily loaded path of tests/path.test on samples patched by hand
-and capacitance decks at every CI corner. Its other findings are limits of the change, and the characterisation note
+pin capacitance before it was built, with runs of the heavily loaded path of tests/path.test on patched samples and
+of capacitance decks at every CI corner. Its other findings are limits of the change, and the characterisation note
 (section "Input capacitance") gives them with their figures.
 
 The table keeps every finding that held, with its failing case, its fix or the reason for none, and the test or run

@@ -299,7 +299,7 @@ The whole-netlist deck agreed with the played-back one within 0.001 % in every r
 - The falling net at tt_025C_1v80 stays 20.7 % late, and path-10.1 stands on signoff/pending. Its delay wants the
   charge up to the threshold, 13.25 fF a pin, while the inv_1 past it waits on the slow tail of the net below 50 % and
   needs at least the charge over the swing. In a one-off run on the sample with the charges up to the threshold of
-  inv_8 and inv_1 written by hand, the falling net came within 0.2 % and the inv_1 output past it 14.3 % early.
+  inv_8 and inv_1 patched in, the falling net came within 0.2 % and the inv_1 output past it 14.3 % early.
 - At the other corners the charge up to the threshold is below the charge over the swing on nearly every pin, so the
   written values and the arrivals hardly moved. The nets that miss stay late, by up to 47.0 % at ihp-sg13g2
   cold_0v6, where inv_8 draws 0.68 and 0.63 of its charge over the swing before the threshold. Every path end stays

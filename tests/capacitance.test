@@ -105,10 +105,13 @@ proc integrate {curve vdd {first 0} {last end}} {
     expr {$integral / ($vdd * ([llength $points] - 1) / $steps)}
 }
 
-proc agreement {value reference} {
+proc agreement {value reference {limit ""}} {
     global bound
+    if {$limit eq ""} {
+        set limit $bound
+    }
     set error [expr {$value / $reference - 1.0}]
-    expr {abs($error) < $bound ? "agrees" : [format "%.5g against %.5g, %+.2f %%" $value $reference [expr {100.0 * $error}]]}
+    expr {abs($error) < $limit ? "agrees" : [format "%.5g against %.5g, %+.2f %%" $value $reference [expr {100.0 * $error}]]}
 }
 
 set plans [dict create]
@@ -307,26 +310,21 @@ test capacitance-4.4 {fa_1 A fall charge over the swing agrees with its integrat
 # inv_1 at tt_025C_1v80 draws the output's Miller charge after the threshold, and its charge agreed within 0.3 %. A
 # rising one draws it before the threshold, where the kit's last slew of 1.5 ns leaves the output behind its DC curve,
 # and its charge came 3.4 % short.
-proc threshold_agreement {value reference bound} {
-    set error [expr {$value / $reference - 1.0}]
-    expr {abs($error) < $bound ? "agrees" : [format "%.5g against %.5g, %+.2f %%" $value $reference [expr {100.0 * $error}]]}
-}
-
 set inverter_curve [dict get $curves sky130_fd_sc_hd__inv_1 A]
 set early_rise [integrate $inverter_curve $vdd 0 [expr {$steps / 2}]]
 set late_fall [integrate $inverter_curve $vdd [expr {$steps / 2}] end]
 
 test capacitance-6.1 {inv_1 fall charge up to the delay threshold agrees with the admittance above it within 1 %} -body {
-    threshold_agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A fall] $late_fall 0.01
+    agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A fall] $late_fall 0.01
 } -result agrees
 
 test capacitance-6.2 {inv_1 rise charge up to the delay threshold comes within 5 % of the admittance below it} -body {
-    threshold_agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A rise] $early_rise 0.05
+    agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A rise] $early_rise 0.05
 } -result agrees
 
 test capacitance-6.3 {the inv_1 edges set against each other's admittance are off by more than 5 %} -body {
-    list [threshold_agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A rise] $late_fall 0.05] \
-        [threshold_agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A fall] $early_rise 0.05]
+    list [agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A rise] $late_fall 0.05] \
+        [agreement [dict get $threshold sky130_fd_sc_hd__inv_1 A fall] $early_rise 0.05]
 } -match glob -result {{* +42.* %} {* -32.* %}}
 
 # IHP INV_1

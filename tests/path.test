@@ -542,12 +542,12 @@ test path-8.5 {a kit without a cell map cannot run paths} -body {
     failure {::irvex::path::settings [dict remove $ihp cell_map]}
 } -result {irvex: kit ihp-sg13g2 sets no cell_map, which irvex path needs}
 
-# A build that holds the committed IHP sample as its library of typ_1p20V_25C
-proc sample_build {name} {
+# A build that holds a kit's committed sample as its library of the sample's corner
+proc sample_build {name {kit ihp-sg13g2} {corner typ_1p20V_25C}} {
     set build [makeDirectory path_build_$name]
-    set folder [file join $build lib ihp-sg13g2 typ_1p20V_25C]
+    set folder [file join $build lib $kit $corner]
     file mkdir $folder
-    file copy -force $::sample $folder
+    file copy -force [file join $::irvex::root lib samples irvex_${kit}_$corner.lib] $folder
     return $build
 }
 
@@ -650,10 +650,7 @@ proc fanout_run {name} {
     if {![info exists fanout_runs($name)]} {
         set kit [::irvex::kit::load $name]
         set corner [dict get $::fanout_corners $name]
-        set build [makeDirectory path_fanout_$name]
-        set folder [file join $build lib $name $corner]
-        file mkdir $folder
-        file copy -force [file join $::irvex::root lib samples irvex_${name}_$corner.lib] $folder
+        set build [sample_build fanout_$name $name $corner]
         set fanout_runs($name) [::irvex::path::run $build $kit [::irvex::kit::corner $kit $corner] $::fanout nand2_fanout 4]
     }
     return $fanout_runs($name)

@@ -492,9 +492,29 @@ proc ::irvex::path::sense {tree input sides} {
     expr {$high ? "positive" : "negative"}
 }
 
+# A supply source against its level at the corner
+proc ::irvex::path::check_supply {kit instance port value vdd label} {
+    variable level_tolerance
+    set level [::irvex::kit::supply_level $kit $port $vdd]
+    if {abs($value - $level) > $level_tolerance * $vdd} {
+        ::irvex::fail DECK "$label: supply $instance/$port is at $value V, not at $level V"
+    }
+}
+
+# Logic level of a held input, or nothing between the rails
+proc ::irvex::path::rail {value vdd} {
+    variable level_tolerance
+    if {abs($value) <= $level_tolerance * $vdd} {
+        return 0
+    }
+    if {abs($value - $vdd) <= $level_tolerance * $vdd} {
+        return 1
+    }
+    return ""
+}
+
 # Supplies and held inputs of the load cells off the path
 proc ::irvex::path::check_loads {stage kit vdd label} {
-    variable level_tolerance
     set supplies [dict get $kit supplies]
     foreach load [dict get $stage loads] {
         set instance [dict get $load instance]
@@ -509,16 +529,9 @@ proc ::irvex::path::check_loads {stage kit vdd label} {
                 if {!$sourced} {
                     ::irvex::fail DECK "$label: supply $instance/$port ($node) has no source"
                 }
-                set level [::irvex::kit::supply_level $kit $port $vdd]
-                set value [dict get $stage sources $node value]
-                if {abs($value - $level) > $level_tolerance * $vdd} {
-                    ::irvex::fail DECK "$label: supply $instance/$port is at $value V, not at $level V"
-                }
-            } elseif {$sourced} {
-                set value [dict get $stage sources $node value]
-                if {abs($value) > $level_tolerance * $vdd && abs($value - $vdd) > $level_tolerance * $vdd} {
-                    ::irvex::fail DECK "$label: input $instance/$port is held at $value V, neither rail"
-                }
+                check_supply $kit $instance $port [dict get $stage sources $node value] $vdd $label
+            } elseif {$sourced && [rail [dict get $stage sources $node value] $vdd] eq ""} {
+                ::irvex::fail DECK "$label: input $instance/$port is held at [dict get $stage sources $node value] V, neither rail"
             }
         }
     }
@@ -526,7 +539,6 @@ proc ::irvex::path::check_loads {stage kit vdd label} {
 
 # Check every stage against the report, and set side inputs that give the reported edges
 proc ::irvex::path::check_stages {deck path kit corner liberty label} {
-    variable level_tolerance
     set vdd [dict get $corner vdd]
     set supplies [dict get $kit supplies]
     set gates [lmap stage [dict get $deck stages] {
@@ -570,19 +582,14 @@ proc ::irvex::path::check_stages {deck path kit corner liberty label} {
             }
             set value [dict get $stage sources $node value]
             if {[dict exists $supplies $port]} {
-                set level [::irvex::kit::supply_level $kit $port $vdd]
-                if {abs($value - $level) > $level_tolerance * $vdd} {
-                    ::irvex::fail DECK "$label: supply $instance/$port is at $value V, not at $level V"
-                }
+                check_supply $kit $instance $port $value $vdd $label
                 continue
             }
-            if {abs($value) <= $level_tolerance * $vdd} {
-                dict set sides $port 0
-            } elseif {abs($value - $vdd) <= $level_tolerance * $vdd} {
-                dict set sides $port 1
-            } else {
+            set level [rail $value $vdd]
+            if {$level eq ""} {
                 ::irvex::fail DECK "$label: side input $instance/$port is at $value V, neither rail"
             }
+            dict set sides $port $level
         }
 
         check_loads $stage $kit $vdd $label
@@ -697,7 +704,6 @@ proc ::irvex::path::design_deck {kit corner header design path edge sides stop n
 
 # Temperature, models, rails and load of a finished deck, read back against the corner
 proc ::irvex::path::check_deck {text kit corner output label} {
-    variable level_tolerance
     set vdd [dict get $corner vdd]
     set temps {}
     set libraries {}
@@ -720,7 +726,7 @@ proc ::irvex::path::check_deck {text kit corner output label} {
             {^v} {
                 if {[llength $words] == 4 && [lindex $words 2] eq "0" && [string is double -strict [lindex $words 3]]} {
                     set value [lindex $words 3]
-                    if {abs($value) > $level_tolerance * $vdd && abs($value - $vdd) > $level_tolerance * $vdd} {
+                    if {[rail $value $vdd] eq ""} {
                         ::irvex::fail DECK "$where: source [lindex $words 0] is at $value V, neither rail of $vdd V"
                     }
                 }
