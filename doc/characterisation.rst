@@ -404,8 +404,7 @@ The bound is 0.5 %, under a quarter of the 2.2 % between the two pins of nand2_1
 The figures of this list come from one-off ngspice runs at tt_025C_1v80, made while the method was chosen and not kept
 in the repository, except the 0.4 % of nand2_1, which an earlier version of this note reported.
 
-The values of tcltest's capacitance.test at tt_025C_1v80, on the deck of the commit that added the charge up to the
-threshold, are:
+The values of tcltest's capacitance.test at tt_025C_1v80, in a run on commit ef0a9f1, are:
 
 ================== ========= ========= ========== ========== ==========
 cell and pin       rise (fF) fall (fF) integrated rise error fall error
