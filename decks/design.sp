@@ -13,6 +13,9 @@
 * INSTANCES
 @INSTANCES@
 
+* NET LOADS
+@NET_LOADS@
+
 * OUTPUT LOAD
 cload @OUTPUT@ 0 @LOAD@
 

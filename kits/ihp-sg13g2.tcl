@@ -55,6 +55,11 @@ dict set kit index_halvings {
 # ratio, 1.65 on the cells of drive 1.
 dict set kit first_load_points 4
 
+# INPUT CAPACITANCE
+# Cells whose inputs load a net heavily, eight to a driver in the path note's bench. Their rise and fall capacitance
+# lean toward the charge up to the delay threshold (characterisation note, section "Input capacitance").
+dict set kit heavy_input_cells {sg13g2_inv_8}
+
 # ALPHA-POWER FIT
 dict set kit fit_supplies {}
 dict set kit unseen_supplies {0.7 0.9 1.1}

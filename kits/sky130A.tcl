@@ -64,6 +64,11 @@ dict set kit index_halvings {
     sky130_fd_sc_hd__inv_8 2
 }
 
+# INPUT CAPACITANCE
+# Cells whose inputs load a net heavily, eight to a driver in the path note's bench. Their rise and fall capacitance
+# lean toward the charge up to the delay threshold (characterisation note, section "Input capacitance").
+dict set kit heavy_input_cells {sky130_fd_sc_hd__inv_8}
+
 # ALPHA-POWER FIT
 # -40 C keeps only 1.2 and 1.8 V of the requirements' grid above the pull-up threshold, so the fit adds two supplies
 # at every temperature. Neither is a Liberty corner.
@@ -78,13 +83,14 @@ dict set kit path_load 4e-15
 dict set kit fit_load 4e-15
 
 # PATHS
-# Kit-neutral cells of tests/cases/parity4.v and nand2_fanout.v, with their pins unchanged
+# Kit-neutral cells of the path netlists in tests/cases, with their pins unchanged
 dict set kit cell_map {
     XOR2 sky130_fd_sc_hd__xor2_1
     INV sky130_fd_sc_hd__inv_1
     NAND2 sky130_fd_sc_hd__nand2_1
     BUF sky130_fd_sc_hd__buf_1
     INV8 sky130_fd_sc_hd__inv_8
+    NOR3 sky130_fd_sc_hd__nor3_4
 }
 
 # The fourth input slew of the kit's index for xor2_1 and inv_1

@@ -12,12 +12,20 @@ set_input_delay 0 -clock virtual [all_inputs]
 set_output_delay 0 -clock virtual [all_outputs]
 set_input_transition $slew [all_inputs]
 set_load $load [all_outputs]
+foreach {net value} $net_loads {
+    set_load $value [get_nets $net]
+}
 
 # REPORTS
+proc path_args {start edge} {
+    global through
+    concat -${edge}_from $start [expr {[dict exists $through $edge] ? [dict get $through $edge] : {}}] -path_delay max
+}
+
 proc report_paths {start} {
     foreach edge {rise fall} {
         puts "irvex_report $edge"
-        report_checks -${edge}_from $start -path_delay max -format full -fields {slew capacitance input_pin} -digits 6
+        report_checks {*}[path_args $start $edge] -format full -fields {slew capacitance input_pin} -digits 6
         puts "irvex_end"
     }
 }

@@ -11,7 +11,7 @@ puts "irvex_start $start"
 # PATHS
 report_paths $start
 foreach edge {rise fall} {
-    write_path_spice -path_args [list -${edge}_from $start -path_delay max] -spice_file [file join $folder $edge] \
+    write_path_spice -path_args [path_args $start $edge] -spice_file [file join $folder $edge] \
         -lib_subckt_file $subcircuits -model_file $models -power $power -ground $ground -simulator ngspice
 }
 

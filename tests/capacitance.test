@@ -219,14 +219,46 @@ proc written_values {result} {
 }
 
 # At 1.8 V with the kit's thresholds at 50 %, the charge over the swing is divided by 1.8 V and the charge up to
-# the threshold by 0.9 V.
-test capacitance-3.1 {where the charge over the swing is the larger on both edges, it is written} -body {
-    written_values [written_log -3.7e-15 3.6e-15 -1.0e-15 0.9e-15]
-} -result {2.056e-15 2e-15 2.056e-15 2e-15 1.111e-15 1e-15}
+# the threshold by 0.9 V. A heavy input moves 0.6 of the step, as 2.056 + 0.6 * (2.222 - 2.056) = 2.156 fF on the
+# rise of capacitance-3.2.
+test capacitance-3.1 {an input of any other cell is written with its charge over the swing, whichever charge is larger} -body {
+    list [lrange [written_values [written_log -3.7e-15 3.6e-15 -1.0e-15 0.9e-15]] 0 1] \
+        [lrange [written_values [written_log -3.7e-15 3.6e-15 -2.0e-15 1.9e-15]] 0 1]
+} -result {{2.056e-15 2e-15} {2.056e-15 2e-15}}
 
-test capacitance-3.2 {where the charge up to the delay threshold is the larger on both edges, it is written} -body {
+test capacitance-3.2 {a heavy input's rise value moves up toward a larger charge up to the threshold, and its fall value stays} -setup {
+    dict set inverter heavy_input 1
+} -body {
     written_values [written_log -3.7e-15 3.6e-15 -2.0e-15 1.9e-15]
-} -result {2.222e-15 2.111e-15 2.056e-15 2e-15 2.222e-15 2.111e-15}
+} -cleanup {
+    dict set inverter heavy_input 0
+} -result {2.156e-15 2e-15 2.056e-15 2e-15 2.222e-15 2.111e-15}
+
+test capacitance-3.9 {a heavy input's fall value moves down toward a smaller charge up to the threshold, and its rise value stays} -setup {
+    dict set inverter heavy_input 1
+} -body {
+    written_values [written_log -3.7e-15 3.6e-15 -1.62e-15 1.44e-15]
+} -cleanup {
+    dict set inverter heavy_input 0
+} -result {2.056e-15 1.76e-15 2.056e-15 2e-15 1.8e-15 1.6e-15}
+
+# 1.0 fF up to the threshold against 1.35 fF over the swing is just within the factor of 1.35, and 0.99 fF just past it.
+test capacitance-3.11 {a heavy input whose charge up to the threshold lies past the lag factor keeps the swing's, in both orders} -setup {
+    dict set inverter heavy_input 1
+} -body {
+    list [lrange [written_values [written_log -2.43e-15 2.43e-15 -0.9e-15 0.9e-15]] 0 1] \
+        [lrange [written_values [written_log -2.43e-15 2.43e-15 -0.891e-15 0.891e-15]] 0 1] \
+        [lrange [written_values [written_log -1.8e-15 1.8e-15 -1.215e-15 1.215e-15]] 0 1] \
+        [lrange [written_values [written_log -1.8e-15 1.8e-15 -1.2285e-15 1.2285e-15]] 0 1]
+} -cleanup {
+    dict set inverter heavy_input 0
+} -result {{1.35e-15 1.14e-15} {1.35e-15 1.35e-15} {1.21e-15 1e-15} {1e-15 1e-15}}
+
+test capacitance-3.10 {inv_8 is a heavy input cell of both kits and inv_1 of neither} -body {
+    list [dict get [::irvex::characterise::prepare $kit sky130_fd_sc_hd__inv_8] heavy_input] \
+        [dict get $inverter heavy_input] \
+        [dict get [::irvex::characterise::prepare [::irvex::kit::load ihp-sg13g2] sg13g2_inv_8] heavy_input]
+} -result {1 0 1}
 
 test capacitance-3.3 {a positive charge on the rising edge fails} -body {
     written_log 3.7e-15 3.6e-15 -1.0e-15 0.9e-15

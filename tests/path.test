@@ -313,15 +313,19 @@ test path-6.4 {a mux from a data input has two side states of one sense} -body {
 } -result 2
 
 # Decks that OpenSTA writes for a path through the given pin edges, with the committed IHP sample at its corner
-proc sample_deck {name launch through} {
+proc sample_deck {name launch through {netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist $::parity4
+    }
     set folder [makeDirectory path_$name]
-    set design [::irvex::path::design $::ihp $::sample $::parity4 ""]
-    ::irvex::netlist::write $design [file join $folder parity4.v]
+    set design [::irvex::path::design $::ihp $::sample $netlist ""]
+    set top [dict get $design module]
+    ::irvex::netlist::write $design [file join $folder $top.v]
     ::irvex::write_file [file join $folder cells.subckt] "[::irvex::path::subcircuits $::ihp $design]\n"
     ::irvex::write_file [file join $folder models.sp] "* models\n"
     set script [file join $folder $name.tcl]
     ::irvex::write_file $script [join [list \
-        [list read_liberty $::sample] [list read_verilog [file join $folder parity4.v]] "link_design parity4" \
+        [list read_liberty $::sample] [list read_verilog [file join $folder $top.v]] "link_design $top" \
         "set sta_cond_default_arcs_enabled 0" "create_clock -name virtual -period 1000" \
         "set_input_delay 0 -clock virtual \[all_inputs\]" "set_output_delay 0 -clock virtual \[all_outputs\]" \
         "set_input_transition 0.0966 \[all_inputs\]" "set_load 0.004 \[all_outputs\]" \
@@ -418,7 +422,7 @@ test path-6.11 {a load cell after the gate is kept with its nodes and its suppli
     set stage [lindex [dict get [::irvex::path::parse_deck $loaded deck] stages] 0]
     list [dict get $stage gate instance] [dict get $stage loads] [dict get $stage sources u_load/VDD value] \
         [::irvex::path::check_loads $stage $ihp 1.2 deck]
-} -result {u_inv1 {{instance u_load nodes {u_load/Y y u_load/VDD u_load/VSS} cell sg13g2_inv_1}} 1.2 {}}
+} -result {u_inv1 {{instance u_load nodes {u_load/Y y u_load/VDD u_load/VSS} cell sg13g2_inv_1 index 23}} 1.2 {}}
 
 test path-6.12 {a load cell with a supply off its level, without a supply source or short of a node fails} -body {
     set stage [lindex [dict get [::irvex::path::parse_deck $loaded deck] stages] 0]
@@ -447,6 +451,20 @@ test path-6.13 {a held input of a load cell passes at either rail and fails betw
     set result
 } -result {{no failure} {no failure} {irvex: deck: input u_nand/B is held at 0.6 V, neither rail}}
 
+test path-6.14 {a join below 1 mOhm is played as 1 Ohm, and one at 1 mOhm, a capacitor or another line stays} -body {
+    ::irvex::path::widen_joins {
+        "R1 u_inv1/Y u_load/A 1.000e-04"
+        "r2 u_inv1/Y u_end/A 9.99e-04"
+        "R3 u_inv1/Y n7 1.000e-03"
+        "C1 u_inv1/Y 0 1.000e-18"
+        "xu_load u_load/Y y u_load/VDD u_load/VSS sg13g2_inv_1"
+    } deck
+} -result {{R1 u_inv1/Y u_load/A 1} {r2 u_inv1/Y u_end/A 1} {R3 u_inv1/Y n7 1.000e-03} {C1 u_inv1/Y 0 1.000e-18} {xu_load u_load/Y y u_load/VDD u_load/VSS sg13g2_inv_1}}
+
+test path-6.15 {a resistor with a garbled value fails} -body {
+    failure {::irvex::path::widen_joins {"R1 u_inv1/Y u_load/A 0.1m"} deck}
+} -result {irvex: deck: R1: '0.1m' is not a number}
+
 # FINISHED DECK
 
 proc finished_deck {kit corner args} {
@@ -463,27 +481,37 @@ proc finished_deck {kit corner args} {
 }
 
 test path-7.1 {a deck at the corner passes} -body {
-    failure {::irvex::path::check_deck [finished_deck $ihp $typical] $ihp $typical y deck}
+    failure {::irvex::path::check_deck [finished_deck $ihp $typical] $ihp $typical y {} deck}
 } -result {no failure}
 
 test path-7.2 {a deck at another temperature fails} -body {
-    failure {::irvex::path::check_deck [finished_deck $ihp $typical ".temp 25" ".temp 27"] $ihp $typical y deck}
+    failure {::irvex::path::check_deck [finished_deck $ihp $typical ".temp 25" ".temp 27"] $ihp $typical y {} deck}
 } -result {irvex: deck: .temp 27 is not the corner's 25 C}
 
 test path-7.3 {a deck without its output load, or with another, fails} -body {
-    list [failure {::irvex::path::check_deck [finished_deck $ihp $typical "cload y 0 4e-15" ""] $ihp $typical y deck}] \
-        [failure {::irvex::path::check_deck [finished_deck $ihp $typical "cload y 0 4e-15" "cload y 0 8e-15"] $ihp $typical y deck}] \
-        [failure {::irvex::path::check_deck [finished_deck $ihp $typical] $ihp $typical n4 deck}]
+    list [failure {::irvex::path::check_deck [finished_deck $ihp $typical "cload y 0 4e-15" ""] $ihp $typical y {} deck}] \
+        [failure {::irvex::path::check_deck [finished_deck $ihp $typical "cload y 0 4e-15" "cload y 0 8e-15"] $ihp $typical y {} deck}] \
+        [failure {::irvex::path::check_deck [finished_deck $ihp $typical] $ihp $typical n4 {} deck}]
 } -result {{irvex: deck: 0 output load capacitors, not one} {irvex: deck: the output load is 'y 0 8e-15', not 4e-15 F at y as STA has it} {irvex: deck: the output load is 'y 0 4e-15', not 4e-15 F at n4 as STA has it}}
 
 test path-7.4 {a deck with another process's models fails} -body {
     set slow [::irvex::kit::corner $ihp slow_1p08V_125C]
-    failure {::irvex::path::check_deck [finished_deck $ihp $typical] $ihp [dict merge $typical [dict create process ss]] y deck}
+    failure {::irvex::path::check_deck [finished_deck $ihp $typical] $ihp [dict merge $typical [dict create process ss]] y {} deck}
 } -match glob -result {irvex: deck: the model lines * are not those of process ss}
 
 test path-7.5 {a source between the rails fails} -body {
-    failure {::irvex::path::check_deck [finished_deck $ihp $typical "v2 n2 0 0" "v2 n2 0 0.6"] $ihp $typical y deck}
+    failure {::irvex::path::check_deck [finished_deck $ihp $typical "v2 n2 0 0" "v2 n2 0 0.6"] $ihp $typical y {} deck}
 } -result {irvex: deck:5: source v2 is at 0.6 V, neither rail of 1.2 V}
+
+test path-7.9 {a net load at its value passes, and one 0.1 % off, missing, doubled or on another node fails} -body {
+    set loaded [finished_deck $ihp $typical "v2 n2 0 0" "v2 n2 0 0\ncnet1 n3 0 6.000e-14"]
+    set result [list [failure {::irvex::path::check_deck $loaded $ihp $typical y {n3 6e-14} deck}]]
+    foreach {from to} [list "cnet1 n3 0 6.000e-14" "cnet1 n3 0 6.006e-14" "cnet1 n3 0 6.000e-14" "" \
+            "cnet1 n3 0 6.000e-14" "cnet1 n3 0 6.000e-14\ncnet2 n3 0 6.000e-14" "cnet1 n3 0 6.000e-14" "cnet1 n4 0 6.000e-14"] {
+        lappend result [failure {::irvex::path::check_deck [string map [list $from $to] $loaded] $ihp $typical y {n3 6e-14} deck}]
+    }
+    set result
+} -result {{no failure} {irvex: deck: net load on n3 is 6.006e-14 F, not 6e-14 F as the run sets it} {irvex: deck: net loads on no node, not on n3 as the run sets them} {irvex: deck:7: net load 'cnet2 n3 0 6.000e-14' is not one capacitor from its node to ground} {irvex: deck: net loads on n4, not on n3 as the run sets them}}
 
 # A played-back deck from a copy of decks/, patched with a planted fault when one is named
 proc planted_deck {fault} {
@@ -504,7 +532,7 @@ proc planted_deck {fault} {
     } finally {
         set ::irvex::root $saved
     }
-    failure {::irvex::path::check_deck $text $::ihp $::typical y deck}
+    failure {::irvex::path::check_deck $text $::ihp $::typical y {} deck}
 }
 
 test path-7.6 {the played-back deck of the product passes its check} -body {
@@ -586,6 +614,51 @@ test path-8.11 {a -top that the netlist does not hold fails} -body {
     failure {::irvex::path::design $ihp $sample $parity4 parity8}
 } -match glob -result {irvex: *parity4.v holds module parity4, not parity8}
 
+test path-8.12 {net loads and through options that do not fit the netlist fail} -body {
+    set design [::irvex::path::design $ihp $sample $parity4 ""]
+    set result {}
+    foreach constraints {
+        {net_loads {x1 6e-14} through {rise {-fall_through u_xor1/X}}}
+        {net_loads {x1}}
+        {net_loads {y 6e-14}}
+        {net_loads {x9 6e-14}}
+        {net_loads {x1 0}}
+        {net_loads {x1 6e-14x}}
+        {through {up {-fall_through u_xor1/X}}}
+        {through {rise {-through u_xor1/X}}}
+        {through {rise {-fall_through u_xor9/X}}}
+        {through {rise {}}}
+        {loads {x1 6e-14}}
+    } {
+        lappend result [failure {::irvex::path::check_constraints $design $constraints}]
+    }
+    join $result \n
+} -result {no failure
+irvex: net loads 'x1' are not pairs of net and farads
+irvex: net load on port y, where only the kit's path load applies
+irvex: net load on x9, which no instance of parity4 connects
+irvex: net load '0' on x1 is not a positive number of farads
+irvex: net load '6e-14x' on x1 is not a positive number of farads
+irvex: through names the input edge 'up', neither rise nor fall
+irvex: through of the rise path: '-through' is neither -rise_through nor -fall_through
+irvex: through of the rise path: u_xor9/X is no connected pin of parity4
+irvex: through of the rise path '' is not pairs of option and pin
+irvex: unknown path constraint 'loads', not net_loads or through}
+
+test path-8.13 {a net load on the timed path fails} -body {
+    lassign [sample_deck on_path "-rise_from a0" "-fall_through u_xor1/X"] path deck
+    set design [::irvex::path::design $ihp $sample $parity4 ""]
+    failure {::irvex::path::hang_net_loads $deck $design $ihp $sample $path {x1 6e-14} deck}
+} -result {irvex: deck: net load on x1, which lies on the timed path}
+
+test path-8.14 {a net load hangs on a load cell's output, and one on its held input or beyond it stays out of the deck} -body {
+    set netlist [file join $here cases side_loads.v]
+    lassign [sample_deck side_loads "-rise_from a" "" $netlist] path deck
+    set design [::irvex::path::design $ihp $sample $netlist ""]
+    set deck [::irvex::path::hang_net_loads $deck $design $ihp $sample $path {held 6e-14 loaded 5e-14 beyond 4e-14} deck]
+    list [dict get $deck net_loads] [dict get $deck unplayed] [lsearch -all -inline -regexp [dict get $deck lines] {^cnet}]
+} -result {{u_load/Y 5e-14} {held beyond} {{cnet1 u_load/Y 0 5e-14}}}
+
 # WHOLE-PATH GATE
 
 # A run whose falling path has the given STA and SPICE arrivals in ps
@@ -643,30 +716,47 @@ test path-9.5 {a measured arrival of zero is no pass} -body {
 # nand2_1 drives eight inv_8 inputs and the inv_1 at the path's end. On sky130A at tt_025C_1v80 that is 80 % of its
 # max_capacitance, and on ihp-sg13g2 at typ_1p20V_25C 66 %. Each kit's run takes its committed sample as the library.
 set fanout [file join $here cases nand2_fanout.v]
-set fanout_corners {sky130A tt_025C_1v80 ihp-sg13g2 typ_1p20V_25C}
+set sample_corners {sky130A tt_025C_1v80 ihp-sg13g2 typ_1p20V_25C}
 
-proc fanout_run {name} {
-    global fanout_runs
-    if {![info exists fanout_runs($name)]} {
+# One run of a netlist on a kit's sample, kept for the cases after it
+proc sample_run {name top {constraints {}}} {
+    global sample_runs
+    set key [list $name $top $constraints]
+    if {![info exists sample_runs($key)]} {
         set kit [::irvex::kit::load $name]
-        set corner [dict get $::fanout_corners $name]
-        set build [sample_build fanout_$name $name $corner]
-        set fanout_runs($name) [::irvex::path::run $build $kit [::irvex::kit::corner $kit $corner] $::fanout nand2_fanout 4]
+        set corner [dict get $::sample_corners $name]
+        set build [sample_build ${top}_[array size sample_runs]_$name $name $corner]
+        set sample_runs($key) [::irvex::path::run $build $kit [::irvex::kit::corner $kit $corner] \
+            [file join $::here cases $top.v] $top 4 $constraints]
     }
-    return $fanout_runs($name)
+    return $sample_runs($key)
 }
 
-# STA against SPICE at one instance's output on each edge, as pass or the error past the bound
-proc arrival_verdicts {result instance} {
+# The bench with each inv_8 output open or carrying the given load
+proc fanout_run {name {load 0}} {
+    set net_loads {}
+    if {$load > 0} {
+        foreach index {1 2 3 4 5 6 7 8} {
+            lappend net_loads open$index $load
+        }
+    }
+    sample_run $name nand2_fanout [dict create net_loads $net_loads]
+}
+
+# STA against SPICE at one instance's output on each path, as pass or the error past the bound
+proc arrival_verdicts {result instance {edges {rise fall}} {bound ""}} {
+    if {$bound eq ""} {
+        set bound $::irvex::path::whole_path_bound
+    }
     set unit [dict get $result time_unit]
     set verdicts {}
-    foreach edge {rise fall} {
+    foreach edge $edges {
         set spice [dict get $result decks $edge spice]
         set position 2
         foreach stage [dict get $result paths $edge stages] {
             if {[dict get $stage instance] eq $instance} {
                 lassign [::irvex::path::within [expr {[dict get $stage arrival] * $unit}] [lindex $spice $position] \
-                    $::irvex::path::whole_path_bound] error verdict
+                    $bound] error verdict
                 lappend verdicts $edge [expr {$verdict eq "pass" ? "pass" : [format "%+.1f %%" [expr {100.0 * $error}]]}]
             }
             incr position 2
@@ -675,20 +765,119 @@ proc arrival_verdicts {result instance} {
     return $verdicts
 }
 
-test path-10.1 {sky130A: the arrival at the net of eight inv_8 inputs is within the whole-path bound on both edges} -body {
+test path-10.1 {sky130A: the arrival at the net of eight inv_8 inputs is within the whole-path bound on both edges} -constraints gate -body {
     arrival_verdicts [fanout_run sky130A] u_nand
 } -result {rise pass fall pass}
 
-test path-10.2 {sky130A: the arrival at the inv_1 output past that net is within the whole-path bound on both edges} -body {
+test path-10.2 {sky130A: the arrival at the inv_1 output past that net is within the whole-path bound on both edges} -constraints gate -body {
     arrival_verdicts [fanout_run sky130A] u_end
 } -result {rise pass fall pass}
 
-test path-10.3 {ihp-sg13g2: the arrival at the net of eight inv_8 inputs is within the whole-path bound on both edges} -body {
+test path-10.3 {ihp-sg13g2: the arrival at the net of eight inv_8 inputs is within the whole-path bound on both edges} -constraints gate -body {
     arrival_verdicts [fanout_run ihp-sg13g2] u_nand
 } -result {rise pass fall pass}
 
-test path-10.4 {ihp-sg13g2: the arrival at the inv_1 output past that net is within the whole-path bound on both edges} -body {
+test path-10.4 {ihp-sg13g2: the arrival at the inv_1 output past that net is within the whole-path bound on both edges} -constraints gate -body {
     arrival_verdicts [fanout_run ihp-sg13g2] u_end
 } -result {rise pass fall pass}
+
+test path-10.5 {sky130A: with 60 fF on each inv_8 output, the arrival at the net is within the whole-path bound on both edges} -constraints gate -body {
+    arrival_verdicts [fanout_run sky130A 60e-15] u_nand
+} -result {rise pass fall pass}
+
+test path-10.6 {sky130A: with 60 fF on each inv_8 output, the arrival at the inv_1 output is within the whole-path bound on both edges} -constraints gate -body {
+    arrival_verdicts [fanout_run sky130A 60e-15] u_end
+} -result {rise pass fall pass}
+
+test path-10.7 {ihp-sg13g2: with 60 fF on each inv_8 output, the arrival at the net is within the loaded-net bound on both edges} -constraints gate -body {
+    arrival_verdicts [fanout_run ihp-sg13g2 60e-15] u_nand {rise fall} $::irvex::path::loaded_net_bound
+} -result {rise pass fall pass}
+
+test path-10.8 {ihp-sg13g2: with 60 fF on each inv_8 output, the arrival at the inv_1 output is within the loaded-net bound on both edges} -constraints gate -body {
+    arrival_verdicts [fanout_run ihp-sg13g2 60e-15] u_end {rise fall} $::irvex::path::loaded_net_bound
+} -result {rise pass fall pass}
+
+test path-10.9 {the 60 fF stand on each inv_8 output in both decks, and STA is told of them} -body {
+    set result [fanout_run sky130A 60e-15]
+    set playback [::irvex::read_file [file join [dict get $result decks rise playback] deck.sp]]
+    set whole [::irvex::read_file [file join [dict get $result decks rise whole] deck.sp]]
+    set script [::irvex::read_file [file join [file dirname [dict get $result decks rise playback]] path.run.tcl]]
+    list [regexp -all -line {^cnet\d+ u_load\d/Y 0 6e-14$} $playback] [regexp -all -line {^cnet\d+ open\d 0 6e-14$} $whole] \
+        [regexp -- {set net_loads \{open1 0\.06 } $script]
+} -result {8 8 1}
+
+# The measured reason of the loaded-net bound. The kit's own library, timed by the same run on the same bench, misses
+# the whole-path bound at the net and at the inv_1 past it on both edges.
+proc kit_run {name {load 0}} {
+    global kit_runs
+    if {![info exists kit_runs($name,$load)]} {
+        set kit [::irvex::kit::load $name]
+        set corner [dict get $::sample_corners $name]
+        set build [makeDirectory kit_library_${name}_[array size kit_runs]]
+        set folder [file join $build lib $name $corner]
+        file mkdir $folder
+        file copy [dict get $kit liberty] [file join $folder irvex_${name}_$corner.lib]
+        set net_loads {}
+        if {$load > 0} {
+            foreach index {1 2 3 4 5 6 7 8} {
+                lappend net_loads open$index $load
+            }
+        }
+        set kit_runs($name,$load) [::irvex::path::run $build $kit [::irvex::kit::corner $kit $corner] $::fanout \
+            nand2_fanout 4 [dict create net_loads $net_loads]]
+    }
+    return $kit_runs($name,$load)
+}
+
+test path-10.10 {ihp-sg13g2: the kit's typ_1p20V_25C library misses the whole-path bound with 60 fF on each inv_8 output} -body {
+    set result [kit_run ihp-sg13g2 60e-15]
+    list [lmap {edge verdict} [arrival_verdicts $result u_nand] {expr {$verdict eq "pass" ? "pass" : "miss"}}] \
+        [lmap {edge verdict} [arrival_verdicts $result u_end] {expr {$verdict eq "pass" ? "pass" : "miss"}}]
+} -result {{miss miss} {miss miss}}
+
+test path-10.11 {the loaded-net bound passes 19.99 % and fails 20.01 %, on either side} -body {
+    lmap value {119.99 120.01 80.01 79.99} {lindex [::irvex::path::within $value 100.0 $::irvex::path::loaded_net_bound] 1}
+} -result {pass FAIL pass FAIL}
+
+# SINGLE FANOUT
+
+# buf_1 drives one input of the cell, and an inv_1 follows it, on the sky130A sample. Each cell is timed on a rising
+# input in its slowest side state. For xor2_1 B that is A high, which STA does not take on its own.
+proc single_run {top} {
+    set through [dict create \
+        buf_xor2 {rise {-fall_through u_cell/X} fall {-rise_through u_cell/X}} buf_inv8 {} buf_nor3 {}]
+    sample_run sky130A $top [expr {[dict get $through $top] eq "" ? {} : [dict create through [dict get $through $top]]}]
+}
+
+test path-11.1 {sky130A: buf_1 into xor2_1 B with A high, the arrival at the net is within the whole-path bound} -constraints gate -body {
+    arrival_verdicts [single_run buf_xor2] u_cell rise
+} -result {rise pass}
+
+test path-11.2 {sky130A: buf_1 into xor2_1 B with A high, the arrival at the inv_1 output is within the whole-path bound} -constraints gate -body {
+    arrival_verdicts [single_run buf_xor2] u_end rise
+} -result {rise pass}
+
+test path-11.3 {sky130A: buf_1 into inv_8 A, the arrival at the net is within the whole-path bound} -constraints gate -body {
+    arrival_verdicts [single_run buf_inv8] u_cell rise
+} -result {rise pass}
+
+test path-11.4 {sky130A: buf_1 into inv_8 A, the arrival at the inv_1 output is within the whole-path bound} -constraints gate -body {
+    arrival_verdicts [single_run buf_inv8] u_end rise
+} -result {rise pass}
+
+test path-11.5 {sky130A: buf_1 into nor3_4 C with A and B low, the arrival at the net is within the whole-path bound} -constraints gate -body {
+    arrival_verdicts [single_run buf_nor3] u_cell rise
+} -result {rise pass}
+
+test path-11.6 {sky130A: buf_1 into nor3_4 C with A and B low, the arrival at the inv_1 output is within the whole-path bound} -constraints gate -body {
+    arrival_verdicts [single_run buf_nor3] u_end rise
+} -result {rise pass}
+
+test path-11.7 {the xor2_1 path passes X falling with A held high, as through asks} -body {
+    set result [single_run buf_xor2]
+    set stage [lindex [dict get $result paths rise stages] 1]
+    list [dict get $stage instance] [dict get $stage input_edge] [dict get $stage output_edge] \
+        [llength [dict get $result decks rise corrections]] [dict get $result decks rise sides inputs s]
+} -result {u_cell rise fall 1 1}
 
 cleanupTests

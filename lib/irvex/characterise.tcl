@@ -56,7 +56,8 @@ proc ::irvex::characterise::prepare {kit cell {refine 0}} {
     dict create cell $cell header $header cell_data $cell_data groups $groups \
         slews $slews loads $loads output_loads $output_loads cases $cases \
         kit_slews [lsort -real -unique $kit_slews] halvings [halvings $kit $cell $refine] \
-        capacitance_slew [lindex $kit_slews end] capacitance_load [lindex $loads 0]
+        capacitance_slew [lindex $kit_slews end] capacitance_load [lindex $loads 0] \
+        heavy_input [expr {[dict exists $kit heavy_input_cells] && $cell in [dict get $kit heavy_input_cells]}]
 }
 
 # Outputs of a related pin's cases, in kit order

@@ -1,4 +1,12 @@
-namespace eval ::irvex::model {}
+namespace eval ::irvex::model {
+    # Share of the step from the charge over the swing to the charge up to the delay threshold that a heavy input's
+    # rise or fall capacitance takes (characterisation note, section "Input capacitance")
+    variable threshold_share 0.6
+
+    # A charge up to the threshold further than this factor from the charge over the swing comes from a receiver whose
+    # output lags its input, and is not taken
+    variable lag_factor 1.35
+}
 
 proc ::irvex::model::state_key {output side} {
     return $output|$side
@@ -92,8 +100,13 @@ proc ::irvex::model::case_tables {case points rows columns} {
 
 # Written rise and fall capacitance of each input, with the charge over the swing and up to the delay threshold
 # NLDM carries one load per edge for both the driver's delay and its output slew. The charge up to the threshold sets
-# the delay, and the charge over the swing sets the slew that the receivers see, so we write the larger of the two.
+# the delay and the charge over the swing the slew that the receivers see. An input of a heavy input cell moves part
+# of the way toward the first, a rise value only upward and a fall value only downward, unless its receiver lags.
+# Any other input is written with its charge over the swing.
 proc ::irvex::model::capacitances {plan folder vdd} {
+    variable threshold_share
+    variable lag_factor
+    set share [expr {[dict get $plan heavy_input] ? $threshold_share : 0.0}]
     set cases [::irvex::characterise::capacitance_cases $plan]
     set slew [dict get $plan capacitance_slew]
     set load [dict get $plan capacitance_load]
@@ -117,7 +130,14 @@ proc ::irvex::model::capacitances {plan folder vdd} {
                 }
                 dict set result $pin $kind $edge [expr {$sign * $charge / $divisor}]
             }
-            dict set result $pin $edge [expr {max([dict get $result $pin swing $edge], [dict get $result $pin threshold $edge])}]
+            set swing [dict get $result $pin swing $edge]
+            set threshold [dict get $result $pin threshold $edge]
+            set step [expr {$threshold - $swing}]
+            set step [expr {$edge eq "rise" ? max($step, 0.0) : min($step, 0.0)}]
+            if {$threshold > $lag_factor * $swing || $threshold * $lag_factor < $swing} {
+                set step 0.0
+            }
+            dict set result $pin $edge [expr {$swing + $share * $step}]
         }
         incr index
     }

@@ -1,6 +1,11 @@
 namespace eval ::irvex::path {
     # Bounds
     variable whole_path_bound 0.10
+
+    # Class of arcs into a net of switching gate inputs that loads its driver over half its max_capacitance, and of
+    # the stage past that net. The kit's own library misses the whole-path bound there too (path playback note,
+    # section "Heavily loaded net").
+    variable loaded_net_bound 0.20
     variable second_deck_bound 0.01
     variable sdf_bound 0.001
 
@@ -15,6 +20,11 @@ namespace eval ::irvex::path {
 
     # Virtual clock period in library time units, far beyond any path of the cell map
     variable period 1000
+
+    # Play write_path_spice's joins of 0.1 mOhm as 1 Ohm, because with them the operating point fails on some paths
+    # (path playback note, section "write_path_spice").
+    variable short_limit 1e-3
+    variable join_resistance 1.0
 }
 
 # INPUTS
@@ -423,7 +433,8 @@ proc ::irvex::path::parse_deck {text label} {
             if {![dict exists $stage gate cell]} {
                 ::irvex::fail PARSE "$where: instance x$name comes before the gate of its stage"
             }
-            dict lappend stage loads [dict create instance $name nodes [lrange $words 0 end-1] cell [lindex $words end]]
+            dict lappend stage loads [dict create instance $name nodes [lrange $words 0 end-1] cell [lindex $words end] \
+                index $index]
             continue
         }
         if {[regexp -nocase {^v\S*\s+(\S+)\s+0\s+(\S+)$} $line -> node value]} {
@@ -635,6 +646,117 @@ proc ::irvex::path::check_stages {deck path kit corner liberty label} {
     return $deck
 }
 
+# Net loads and through options of a run
+proc ::irvex::path::check_constraints {design constraints} {
+    if {[catch {dict size $constraints}]} {
+        ::irvex::fail ARGS "path constraints '$constraints' are not pairs of name and value"
+    }
+    dict for {name value} $constraints {
+        if {$name ni {net_loads through}} {
+            ::irvex::fail ARGS "unknown path constraint '$name', not net_loads or through"
+        }
+    }
+    set net_loads [expr {[dict exists $constraints net_loads] ? [dict get $constraints net_loads] : {}}]
+    set through [expr {[dict exists $constraints through] ? [dict get $constraints through] : {}}]
+    check_net_loads $design $net_loads
+    check_through $design $through
+    list $net_loads $through
+}
+
+# Pins that STA's path of each input edge passes, with their edges
+proc ::irvex::path::check_through {design through} {
+    if {[catch {dict size $through}]} {
+        ::irvex::fail ARGS "through '$through' is not pairs of input edge and options"
+    }
+    set pins {}
+    foreach instance [dict get $design instances] {
+        foreach pin [dict keys [dict get $instance pins]] {
+            lappend pins [dict get $instance name]/$pin
+        }
+    }
+    dict for {edge options} $through {
+        if {$edge ni {rise fall}} {
+            ::irvex::fail ARGS "through names the input edge '$edge', neither rise nor fall"
+        }
+        if {[llength $options] == 0 || [llength $options] % 2} {
+            ::irvex::fail ARGS "through of the $edge path '$options' is not pairs of option and pin"
+        }
+        foreach {option pin} $options {
+            if {$option ni {-rise_through -fall_through}} {
+                ::irvex::fail ARGS "through of the $edge path: '$option' is neither -rise_through nor -fall_through"
+            }
+            if {$pin ni $pins} {
+                ::irvex::fail ARGS "through of the $edge path: $pin is no connected pin of [dict get $design module]"
+            }
+        }
+    }
+}
+
+# Capacitors on nets off the timed paths, as pairs of net and farads
+proc ::irvex::path::check_net_loads {design net_loads} {
+    if {[catch {dict size $net_loads}]} {
+        ::irvex::fail ARGS "net loads '$net_loads' are not pairs of net and farads"
+    }
+    set nets {}
+    foreach instance [dict get $design instances] {
+        lappend nets {*}[dict values [dict get $instance pins]]
+    }
+    set ports [concat [dict get $design inputs] [dict get $design outputs]]
+    dict for {net value} $net_loads {
+        if {$net in $ports} {
+            ::irvex::fail ARGS "net load on port $net, where only the kit's path load applies"
+        }
+        if {$net ni $nets} {
+            ::irvex::fail ARGS "net load on $net, which no instance of [dict get $design module] connects"
+        }
+        if {![::irvex::table::finite $value] || $value <= 0.0} {
+            ::irvex::fail ARGS "net load '$value' on $net is not a positive number of farads"
+        }
+    }
+}
+
+# A capacitor after each load cell output on a loaded net, and the loaded nets that no load cell of the deck drives
+# The nodes of write_path_spice's load cells are local to their stage, so each capacitor goes inside the stage.
+proc ::irvex::path::hang_net_loads {deck design kit liberty path net_loads label} {
+    set path_nets [lmap point [stage_points $path] {net $design [lindex $point 0]}]
+    foreach net [dict keys $net_loads] {
+        if {$net in $path_nets} {
+            ::irvex::fail ARGS "$label: net load on $net, which lies on the timed path"
+        }
+    }
+    set lines [dict get $deck lines]
+    set inserts {}
+    set hung [dict create]
+    set played {}
+    foreach stage [dict get $deck stages] {
+        foreach load [dict get $stage loads] {
+            set instance [dict get $load instance]
+            set directions [directions $liberty [dict get $load cell]]
+            foreach port [::irvex::kit::ports $kit [dict get $load cell]] node [dict get $load nodes] {
+                if {![dict exists $directions $port] || [dict get $directions $port] ne "output"} {
+                    continue
+                }
+                set net [net $design $instance/$port]
+                if {![dict exists $net_loads $net] || [dict exists $hung $node]} {
+                    continue
+                }
+                set value [dict get $net_loads $net]
+                dict set hung $node $value
+                lappend played $net
+                lappend inserts [list [dict get $load index] "cnet[dict size $hung] $node 0 [::irvex::deck::number $value]"]
+            }
+        }
+    }
+    foreach insert [lsort -integer -decreasing -index 0 $inserts] {
+        lassign $insert index line
+        set lines [linsert $lines [expr {$index + 1}] $line]
+    }
+    dict set deck lines $lines
+    dict set deck net_loads $hung
+    dict set deck unplayed [lmap net [dict keys $net_loads] {expr {$net in $played ? [continue] : $net}}]
+    return $deck
+}
+
 # DECKS
 
 proc ::irvex::path::control {stop nodes waves} {
@@ -664,12 +786,27 @@ proc ::irvex::path::pwl {edge ramp vdd stop} {
 # Played-back deck of write_path_spice's stages
 proc ::irvex::path::playback_deck {kit corner design path deck edge stop nodes} {
     set fields [common_fields $kit $corner $design $path $edge [dict get $path end] $stop $nodes]
-    dict set fields STAGES [join [dict get $deck lines] \n]
+    dict set fields STAGES [join [widen_joins [dict get $deck lines] "$edge path stages"] \n]
     ::irvex::deck::fill path.sp $fields
 }
 
+# Resistors below the short limit, played as the join resistance
+proc ::irvex::path::widen_joins {lines label} {
+    variable short_limit
+    variable join_resistance
+    set out {}
+    foreach line $lines {
+        if {[regexp -nocase {^(r\S*)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> name from to value]
+                && [number $value "$label: $name"] < $short_limit} {
+            set line "$name $from $to [::irvex::deck::number $join_resistance]"
+        }
+        lappend out $line
+    }
+    return $out
+}
+
 # Deck of the whole mapped netlist, with side inputs from the logic simulation
-proc ::irvex::path::design_deck {kit corner header design path edge sides stop nodes} {
+proc ::irvex::path::design_deck {kit corner header design path edge sides stop nodes net_loads} {
     set vdd [dict get $corner vdd]
     set fields [common_fields $kit $corner $design $path $edge [dict get $path end] $stop $nodes]
     set supplies {}
@@ -696,18 +833,24 @@ proc ::irvex::path::design_deck {kit corner header design path edge sides stop n
         }
         lappend instances "x[dict get $instance name] [join $nodes] [dict get $instance type]"
     }
+    set loads {}
+    dict for {net value} $net_loads {
+        lappend loads "cnet[expr {[llength $loads] + 1}] $net 0 [::irvex::deck::number $value]"
+    }
     dict set fields SUPPLIES [join $supplies \n]
     dict set fields INPUTS [join $inputs \n]
     dict set fields INSTANCES [join $instances \n]
+    dict set fields NET_LOADS [join $loads \n]
     ::irvex::deck::fill design.sp $fields
 }
 
 # Temperature, models, rails and load of a finished deck, read back against the corner
-proc ::irvex::path::check_deck {text kit corner output label} {
+proc ::irvex::path::check_deck {text kit corner output net_loads label} {
     set vdd [dict get $corner vdd]
     set temps {}
     set libraries {}
     set loads {}
+    set hung [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -722,6 +865,13 @@ proc ::irvex::path::check_deck {text kit corner output label} {
             }
             {^cload$} {
                 lappend loads [lrange $words 1 end]
+            }
+            {^cnet} {
+                lassign [lrange $words 1 end] node ground value
+                if {[llength $words] != 4 || $ground ne "0" || [dict exists $hung $node]} {
+                    ::irvex::fail DECK "$where: net load '$line' is not one capacitor from its node to ground"
+                }
+                dict set hung $node $value
             }
             {^v} {
                 if {[llength $words] == 4 && [lindex $words 2] eq "0" && [string is double -strict [lindex $words 3]]} {
@@ -747,6 +897,19 @@ proc ::irvex::path::check_deck {text kit corner output label} {
     if {$node ne $output || $ground ne "0" || ![string is double -strict $value] || abs($value - $load) > 1e-6 * $load} {
         ::irvex::fail DECK "$label: the output load is '[join [lindex $loads 0]]', not [::irvex::deck::number $load] F at $output as STA has it"
     }
+    if {[lsort [dict keys $hung]] ne [lsort [dict keys $net_loads]]} {
+        ::irvex::fail DECK "$label: net loads on [nodes_or_none [dict keys $hung]], not on [nodes_or_none [dict keys $net_loads]] as the run sets them"
+    }
+    dict for {node value} $net_loads {
+        set written [dict get $hung $node]
+        if {![string is double -strict $written] || abs($written - $value) > 1e-6 * $value} {
+            ::irvex::fail DECK "$label: net load on $node is $written F, not [::irvex::deck::number $value] F as the run sets it"
+        }
+    }
+}
+
+proc ::irvex::path::nodes_or_none {nodes} {
+    expr {[llength $nodes] == 0 ? "no node" : [join [lsort $nodes] {, }]}
 }
 
 # WAVEFORMS
@@ -899,7 +1062,9 @@ proc ::irvex::path::net {design pin} {
     ::irvex::fail NETLIST "no instance holds pin $pin"
 }
 
-proc ::irvex::path::run {build kit corner netlist top workers} {
+# Constraints beyond the kit's path load and slew: net_loads, pairs of net and farads, and through, per input edge the
+# -rise_through or -fall_through options that pick STA's path
+proc ::irvex::path::run {build kit corner netlist top workers {constraints {}}} {
     variable period
     variable stop_factor
     settings $kit
@@ -907,6 +1072,7 @@ proc ::irvex::path::run {build kit corner netlist top workers} {
     set header [::irvex::liberty::read_header $liberty]
     set time_unit [dict get $header time_unit]
     set design [design $kit $liberty $netlist $top]
+    lassign [check_constraints $design $constraints] net_loads through
     set name [dict get $design module]
     set folder [file join $build path [dict get $kit name] [dict get $corner name]]
     file delete -force $folder
@@ -923,7 +1089,9 @@ proc ::irvex::path::run {build kit corner netlist top workers} {
     set sdf [file join $folder $name.sdf]
     set common [dict create liberty $liberty netlist $mapped top $name period $period \
         slew [expr {[dict get $kit path_slew] / $time_unit}] \
-        load [expr {[dict get $kit path_load] / [dict get $header capacitance_unit]}] sdf $sdf]
+        load [expr {[dict get $kit path_load] / [dict get $header capacitance_unit]}] sdf $sdf \
+        net_loads [dict map {net value} $net_loads {expr {$value / [dict get $header capacitance_unit]}}] \
+        through $through]
     set variables [dict merge $common [dict create folder $folder subcircuits $subcircuits models $models \
         power $power ground $ground]]
     set log [file join $folder path.log]
@@ -950,19 +1118,20 @@ proc ::irvex::path::run {build kit corner netlist top workers} {
         set deck [parse_deck [::irvex::read_file $written] $written]
         check_source $deck $start $edge $ramp $vdd $label
         set deck [check_stages $deck $path $kit $corner $liberty $label]
+        set deck [hang_net_loads $deck $design $kit $liberty $path $net_loads $label]
         set stop [expr {$ramp + $stop_factor * [dict get $path arrival] * $time_unit}]
 
         set points [stage_points $path]
         set playback [file join $folder $edge]
         set text [playback_deck $kit $corner $design $path $deck $edge $stop [lmap point $points {lindex $point 0}]]
-        check_deck $text $kit $corner [dict get $path end] "$playback/deck.sp"
+        check_deck $text $kit $corner [dict get $path end] [dict get $deck net_loads] "$playback/deck.sp"
         ::irvex::write_file [file join $playback deck.sp] $text
 
         set sides [::irvex::netlist::sensitise $design [list ::irvex::path::functions $liberty] $start [path_edges $path]]
         set whole [file join $folder ${edge}_design]
         set ends [list [list [net $design $start] input $edge] [list [net $design [dict get $path end]] output [dict get $path end_edge]]]
-        set text [design_deck $kit $corner $header $design $path $edge $sides $stop [lmap point $ends {lindex $point 0}]]
-        check_deck $text $kit $corner [net $design [dict get $path end]] "$whole/deck.sp"
+        set text [design_deck $kit $corner $header $design $path $edge $sides $stop [lmap point $ends {lindex $point 0}] $net_loads]
+        check_deck $text $kit $corner [net $design [dict get $path end]] $net_loads "$whole/deck.sp"
         ::irvex::write_file [file join $whole deck.sp] $text
 
         foreach run [list $playback $whole] {
@@ -970,7 +1139,7 @@ proc ::irvex::path::run {build kit corner netlist top workers} {
             lappend folders $run
         }
         dict set decks $edge [dict create playback $playback whole $whole points $points ends $ends \
-            corrections [dict get $deck corrections] sides $sides]
+            corrections [dict get $deck corrections] sides $sides unplayed [dict get $deck unplayed]]
     }
 
     # NGSPICE
@@ -1002,7 +1171,8 @@ proc ::irvex::path::run {build kit corner netlist top workers} {
         [parse_arcs [dict get $second arcs] "$log (arcs)"] $::irvex::path::sdf_bound]
 
     dict create design $name kit [dict get $kit name] corner [dict get $corner name] start $start \
-        slew [dict get $kit path_slew] load [dict get $kit path_load] time_unit $time_unit \
+        slew [dict get $kit path_slew] load [dict get $kit path_load] net_loads $net_loads through $through \
+        time_unit $time_unit \
         paths $paths decks $decks again $again arcs $arcs \
         extrapolated [dict get $corner extrapolated]
 }
@@ -1035,13 +1205,22 @@ proc ::irvex::path::report {result} {
         [dict get $result design] [dict get $result kit] [dict get $result corner] \
         [expr {[dict get $result extrapolated] ? " (model extrapolation)" : ""}] \
         [expr {[dict get $result slew] * 1e12}] [expr {[dict get $result load] * 1e15}]]
+    if {[dict exists $result net_loads] && [dict size [dict get $result net_loads]] > 0} {
+        lappend lines "net loads [join [lmap {net value} [dict get $result net_loads] {format "%s %.4g fF" $net [expr {$value * 1e15}]}] {, }]"
+    }
     foreach edge {rise fall} {
         set path [dict get $result paths $edge]
         set data [dict get $result decks $edge]
         set spice [dict get $data spice]
         lappend lines "" [format "%s %s to %s %s" [dict get $path start] $edge [dict get $path end] [dict get $path end_edge]]
+        if {[dict exists $result through $edge]} {
+            lappend lines "  through [dict get $result through $edge]"
+        }
         foreach correction [dict get $data corrections] {
             lappend lines "  corrected $correction (OpenSTA issue 474)"
+        }
+        if {[dict exists $data unplayed] && [llength [dict get $data unplayed]] > 0} {
+            lappend lines "  net loads beyond the load cells of the played-back deck, in the whole netlist only: [join [dict get $data unplayed] {, }]"
         }
         lappend lines [format "  %-14s %-7s %-6s %9s %9s %8s %11s %11s %8s" stage cell edge "STA ps" "SPICE ps" error \
             "STA arr ps" "SPICE arr ps" error]
