@@ -111,37 +111,104 @@ Each edge gives two charges drawn from the input source.
   divided by the voltage it has moved by then.
 
 ``capacitance`` is the mean of the two charges over the swing. ``rise_capacitance`` and ``fall_capacitance``, which
-OpenSTA times with, are the larger of the two charges of their edge.
+OpenSTA times with, are the charge over the swing of their edge, except on the inputs of the kit's heavy input cells
+(``heavy_input_cells``, inv_8 on both kits).
 
 NLDM carries one load per pin and edge, and that load sets both the driver's delay and its output slew. A receiver
 driven by a slow edge draws its Miller charge where its output switches. On sky130A at tt_025C_1v80 inv_8 switches
-below mid-supply, so a rising input draws that charge before the 50 % point and a falling one after it. In the
-``make lib`` run of commit ef0a9f1, inv_8 A drew 19.54 fF up to the threshold of a rise against 16.45 fF over the
-swing, and 13.25 fF up to the threshold of a fall. A rising net therefore needs the charge up to the threshold, or
-its driver is timed early. A falling net needs 13.25 fF for its driver's delay, but an inv_1 past it waits on the
-slow tail below 50 % and needs at least the charge over the swing for its input slew. With the charges up to the
-threshold patched into the sample, that inv_1's arrival came 14.3 % early in a one-off run of the path note's bench,
-so we write the larger charge and time the driver into a falling net late. The figures are in the path playback note
-(section "Heavily loaded net").
+below mid-supply, so a rising input draws that charge before the 50 % point and a falling one after it. The driver's
+delay then wants the charge up to the threshold, while the stage past the net waits on the net's slow tail and
+wants at least the charge over the swing. For a single pin of a few femtofarads this hardly matters. Eight inv_8 on
+one nand2_1 are another case (path playback note, section "Heavily loaded net").
 
-In that run the charge up to the threshold is the larger on 17 of the 19 rise values at tt_025C_1v80 and on one fall
-value. At hot_1v2 and cold_1v2 it is the larger on two rise values and one fall value, on ihp-sg13g2 on one rise value
-at typ_1p20V_25C and at hot_1v0, and on none at cold_0v6. The largest ratio to the charge over the swing is 1.27, on
-xor2_1 B rising at tt_025C_1v80, inside signoff's factor of 1.35 on ``rise_capacitance`` and ``fall_capacitance``.
+A heavy input's value therefore moves from the charge over the swing toward the charge up to the threshold, by 0.6
+of the step between them.
+
+- A rise value only moves up and a fall value only moves down. On both kits the stage past a rising net came early
+  with the charge over the swing, and a falling net came late, so a step the other way would widen the larger error.
+- A charge up to the threshold more than a factor of 1.35 from the charge over the swing is not taken. There the
+  receiver's output lags its input (below), and the charge over the swing is written.
+
+We chose the rule in one-off runs that timed the benches of the path playback note with OpenSTA on libraries whose
+inv_8 A values were patched, against the ngspice arrivals of their played-back decks. So it was tuned on three corners.
+
+- The share of 0.6 was the least worst of 0.5, 0.55, 0.6, 0.65 and 0.7 on sky130A at tt_025C_1v80, with worst
+  arrival errors of 10.5, 9.5, 8.5, 9.1 and 9.9 %.
+- The one-sided moves come from ihp-sg13g2 typ_1p20V_25C. With the share taken both ways on every input, the rise
+  value fell to 22.93 fF and the inv_1 past the rising net with open inv_8 outputs came 12.9 % early.
+- The lag factor comes from ihp-sg13g2 cold_0v6. There the fall value would have dropped from 21.51 to 16.74 fF, and
+  the inv_1 past the falling net would have gone from 7.3 % to 24.8 % early while the net stayed over 17 % late.
+
+sky130A hot_1v2 and cold_1v2 and ihp-sg13g2 hot_1v0 were never tuned on.
+
+This is what ``make lib`` at commit 944234f wrote for inv_8 A at each CI corner, in fF. The charges come from a one-off
+run of the same capacitance decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and corner
+     - over the swing
+     - up to the threshold, rise
+     - up to the threshold, fall
+     - rise_capacitance
+     - fall_capacitance
+   * - sky130A tt_025C_1v80
+     - 16.45
+     - 19.54
+     - 13.25
+     - 18.30
+     - 14.53
+   * - sky130A hot_1v2
+     - 15.59
+     - 14.62
+     - 12.76
+     - 15.59
+     - 13.89
+   * - sky130A cold_1v2
+     - 13.82
+     - 11.15
+     - 11.52
+     - 13.82
+     - 12.44
+   * - ihp-sg13g2 typ_1p20V_25C
+     - 24.54
+     - 21.86
+     - 21.99
+     - 24.54
+     - 23.01
+   * - ihp-sg13g2 hot_1v0
+     - 23.96
+     - 20.83
+     - 21.84
+     - 23.96
+     - 22.69
+   * - ihp-sg13g2 cold_0v6
+     - 21.51
+     - 14.72
+     - 13.56
+     - 21.51
+     - 21.51
+
+Every other input is written with its charge over the swing, as at commit 21b0aed. Commit ef0a9f1 wrote the larger of
+the two charges on every input, and that timed buf_1 into xor2_1 B, inv_8 A and nor3_4 C over 10 % late at the net on
+sky130A at tt_025C_1v80 (path playback note). signoff holds each pin capacitance within a factor of 1.35 of its charge
+over the swing, and the largest step written, inv_8 A's rise at tt_025C_1v80, is 1.11 times it.
 
 The first load leaves the receiver's output free to follow its input, which gives the largest charge before the
-threshold. A loaded receiver switches later, so for it the written rise value is pessimistic. At tt_025C_1v80 inv_8 A
-drew 19.54 fF up to the threshold with 0.5 fF on its output and 17.25 fF with the middle load of 22.75 fF.
+threshold. A loaded receiver switches later and draws less of it. At tt_025C_1v80 inv_8 A drew 19.54 fF up to the
+threshold of a rise with 0.5 fF on its output and 17.25 fF with the middle load of 22.75 fF.
 
 The charge up to the threshold depends on more than the charge over the swing does. These figures come from one-off
-runs of the capacitance deck and of the review of this change.
+runs of the capacitance deck and of the review of commit ef0a9f1.
 
 - Slew. inv_1 A at tt_025C_1v80 drew 2.37 fF up to the threshold on a rise at 1.5 ns and 2.07 fF at 0.3 ns.
 - Side state. xor2_1 B drew 4.20 fF on a rise with A low and 3.20 fF with A high, where the charges over the swing
   differ by under 1 %. We measure the first state only.
 - Lag. Where the receiver's output lags its input, both edges draw part of their Miller charge after the threshold.
   On ihp-sg13g2 at cold_0v6 inv_1 A drew 2.29 and 2.15 fF up to the threshold against 3.37 fF over the swing, and
-  2.42 and 2.30 fF at a slew of 80 ns. There the charge over the swing is written on both edges.
+  2.42 and 2.30 fF at a slew of 80 ns. A heavy input in that state keeps its charge over the swing by the lag
+  factor.
 
 ngspice gives the source's charge as negative on a rising input and positive on a falling one, and a charge of any
 other sign fails the run, because it means a swapped edge or a broken integral.

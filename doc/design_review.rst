@@ -665,3 +665,8 @@ signoff/pending row that keeps it open.
      - serious
      - Write the larger of that charge and the charge over the swing.
      - tests/path.test (path-10.2)
+   * - 96
+     - The larger charge timed buf_1 into xor2_1 B, inv_8 A and nor3_4 C over 10 % late.
+     - serious
+     - Swing charge, inv_8 moving 0.6 toward the threshold charge, one way per edge.
+     - tests/path.test (path-10.5 to 11.6)

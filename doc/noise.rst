@@ -69,9 +69,9 @@ Method
   four to scipy within 1e-12 relative, down to 1 - p = 1e-12 and beyond. An incoming p of 0.5 or less, a p above 1,
   a sigma of 0 or below and a value that is not a number are named errors. A p of exactly 1 is a node without noise.
 - **T_s.** For each gate input we read T_s at t_in = T_n and at the instance's load, which is the sum of its readers'
-  ``capacitance``, or the kit's path load of 4 fF on a primary output. That attribute is the charge over the swing, so
-  the load can be lighter than the one STA times with, which takes the larger of that charge and the charge up to the
-  delay threshold (characterisation note, section "Input capacitance"). Each output edge is read from a passing fit
+  ``capacitance``, or the kit's path load of 4 fF on a primary output. That attribute is the charge over the swing. STA
+  times an inv_8 input with values that lean toward the charge up to the delay threshold (characterisation note,
+  section "Input capacitance"), and every other input with the charge over the swing. Each output edge is read from a passing fit
   where one covers the temperature, the supply, t_in (T_n to 4 T_n) and the load (between two fitted loads, linear in
   the load), and else from the library table with OpenSTA's bilinear interpolation. A point outside the table's index
   and a missing table are named errors. Both the fit and the table hold the slowest side state of the arc.

@@ -53,6 +53,15 @@ steps.
 4. We check and complete each written deck (below) and run it in ngspice.
 5. sta/read_check.tcl reads the SDF into a fresh OpenSTA with the same constraints and reports the two paths again.
 
+tests/path.test hands ``::irvex::path::run`` two more constraints, which the command line does not take.
+
+- Net loads are capacitors on nets off the timed paths. STA takes each with ``set_load`` on its net. The played-back
+  deck hangs it on the output of the load cell that drives the net, inside that cell's stage, and the whole-netlist
+  deck on the net itself. A net load on a port or on a timed path fails. The report names any loaded net that no load
+  cell of the played-back deck drives, since only the whole-netlist deck carries it.
+- Through options give, for each input edge, the ``-rise_through`` or ``-fall_through`` pins that report_checks and
+  write_path_spice take, so that a run can time a side state that STA would not pick on its own.
+
 write_path_spice
 ----------------
 
@@ -82,14 +91,15 @@ The same check covers the stimulus.
 - write_path_spice writes each pin of a net that is off the path as a load cell in the stage that drives the net,
   with its own supply sources. Each load cell's supplies must be at their levels, and an input that it holds must be
   at a rail.
-- write_path_spice joins the pins of a net by 0.1 mOhm, and a load pin has no other path at DC. With several load pins
-  on one net the operating point fails, so decks/path.sp gives every node a shunt of 1 TOhm, which draws picoamperes.
+- write_path_spice joins the pins of a net by 0.1 mOhm. The operating point then fails on a net with several load
+  pins, and ngspice's ``rshunt`` of 1 TOhm, which served before, fails it on buf_1 into inv_8 on sky130A at
+  tt_025C_1v80. It converges with joins of 1 Ohm, so we play every resistor below 1 mOhm as 1 Ohm.
 
 decks/path.sp then adds the corner's models, temperature and supply, replaces the transient with a 1 ps maximum
 step and a stop time of three STA arrivals plus the ramp, and writes the stage nodes with ``wrdata``. Before
-ngspice runs, the command reads back from the finished deck its ``.temp``, its model lines, every supply source
-and the load capacitor, and fails with that line when one differs from the corner or from the load that STA was
-given.
+ngspice runs, the command reads back from the finished deck its ``.temp``, its model lines, every supply source,
+the load capacitor and the net loads, and fails with that line when one differs from the corner or from the loads
+that STA was given.
 
 Measures
 --------
@@ -139,7 +149,7 @@ the delays of all. Each timing group of our Liberty that shares its pins with an
 Results
 -------
 
-``irvex path`` on the libraries that ``make lib`` built at commit ef0a9f1 for each kit's CI corners gave these
+``irvex path`` on the libraries that ``make lib`` built at commit 944234f for each kit's CI corners gave these
 arrivals. The figures are in picoseconds.
 
 .. list-table::
@@ -155,30 +165,30 @@ arrivals. The figures are in picoseconds.
    * - sky130A hot_1v2
      - a0 rise to y fall
      - 1283.89
-     - 1284.36
+     - 1284.38
      - -0.04 %
-     - +0.001 %
+     - -0.001 %
      - -0.0001 %
    * - sky130A hot_1v2
      - a0 fall to y fall
      - 1304.67
-     - 1308.72
+     - 1308.71
      - -0.31 %
      - -0.001 %
      - +0.0000 %
    * - ihp-sg13g2 hot_1v0
      - a0 rise to y fall
      - 740.29
-     - 734.35
-     - +0.81 %
-     - -0.000 %
+     - 734.38
+     - +0.80 %
+     - -0.004 %
      - +0.0001 %
    * - ihp-sg13g2 hot_1v0
      - a0 fall to y rise
      - 728.23
-     - 685.27
-     - +6.27 %
-     - -0.000 %
+     - 685.30
+     - +6.26 %
+     - -0.004 %
      - -0.0001 %
 
 - On the falling sky130A path a0 falls and u_xor1/X rises, so u_xor1/B must be high. write_path_spice held it at
@@ -189,123 +199,355 @@ arrivals. The figures are in picoseconds.
 - Single inverter stages differ by up to 13.5 % in both kits (u_inv5, at the 4 fF load), in both directions, while
   the whole paths stay within 1 % except the IHP falling one. A stage is timed from a ramp and played from the
   previous gate's curved edge.
-- The whole-netlist deck agrees with the played-back one to 0.001 %, since both hold the same transistors and the
-  same side levels.
-- The libraries of commit 21b0aed, before the pin capacitance took the larger of its two charges, gave the same
-  arrivals within 0.05 %.
+- The whole-netlist deck agrees with the played-back one to 0.004 %, since both hold the same transistors and the
+  same side levels. What differs comes from the played-back deck's joins of 1 Ohm.
+- The libraries of commit ef0a9f1 gave the same STA arrivals, and the played-back decks with joins of 0.1 mOhm
+  differed by at most 0.03 ps.
 
 Heavily loaded net
 ------------------
 
 tests/cases/nand2_fanout.v times a net that real gate inputs load heavily. buf_1 drives nand2_1 A with B high, and
 nand2_1's output carries eight inv_8 A pins and the inv_1 at the path's end, whose output carries the path load. The
-inv_8 outputs are left open. The kit files map its cells NAND2, BUF and INV8 beside XOR2 and INV. The net holds 80 % of
-nand2_1's max_capacitance on sky130A at tt_025C_1v80 and 66 % on ihp-sg13g2 at typ_1p20V_25C, by the charge over the
-swing.
+kit files map its cells NAND2, BUF and INV8 beside XOR2 and INV. The net holds 80 % of nand2_1's max_capacitance on
+sky130A at tt_025C_1v80 and 66 % on ihp-sg13g2 at typ_1p20V_25C, by the charge over the swing. OpenSTA sums the rise
+values on a rising net, so the sky130A net holds 89 % there. Each inv_8 output is left open, or carries as a net load
+the middle load of inv_8's index (22.75 fF on sky130A, 37.92 fF on ihp-sg13g2) or 60 fF.
 
-tests/path.test runs ``irvex path`` on it with each kit's committed sample. It holds two arrivals of each path to the
-whole-path bound of 10 %, the loaded net's (path-10.1 on sky130A, path-10.3 on ihp-sg13g2) and the path end's (path-10.2
-and path-10.4). A path is named by its input's edge, so on "a rise" the net falls.
+Three more netlists time a single fanout on sky130A. buf_1 drives one input of a cell from the path's input ramp, and
+an inv_1 follows the cell.
 
-We ran the same netlist at every CI corner on the libraries of ``make lib`` at commit 21b0aed and at commit ef0a9f1,
-where rise and fall capacitance became the larger of the charge over the swing and the charge up to the delay threshold
-(characterisation note, section "Input capacitance"). The table gives the STA error of each arrival against ngspice.
-The whole-netlist deck agreed with the played-back one within 0.001 % in every run.
+- tests/cases/buf_xor2.v, xor2_1 B with A high. STA takes A low on its own, so the run passes u_cell/X falling on the
+  rising input as a through option.
+- tests/cases/buf_inv8.v, inv_8 A.
+- tests/cases/buf_nor3.v, nor3_4 C with A and B low. NOR3 maps to nor3_4 on sky130A alone.
+
+A path is named by its input's edge, so on "a rise" the nand2_1 net falls. tests/path.test holds these arrivals on each
+kit's committed sample, as gate cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cases
+     - kit
+     - bench
+     - arrivals
+     - bound
+   * - path-10.1, 10.2
+     - sky130A
+     - inv_8 outputs open
+     - net, end, both paths
+     - 10 %
+   * - path-10.3, 10.4
+     - ihp-sg13g2
+     - inv_8 outputs open
+     - net, end, both paths
+     - 10 %
+   * - path-10.5, 10.6
+     - sky130A
+     - 60 fF on each inv_8 output
+     - net, end, both paths
+     - 10 %
+   * - path-10.7, 10.8
+     - ihp-sg13g2
+     - 60 fF on each inv_8 output
+     - net, end, both paths
+     - 20 %
+   * - path-11.1 to 11.6
+     - sky130A
+     - buf_1 into xor2_1 B, inv_8 A, nor3_4 C
+     - net, end, a rise
+     - 10 %
+
+path-10.12 also holds the loaded runs' whole-netlist decks within 1 % of the played-back ones and their SDF read-back,
+which checks that both decks carry the net loads.
+
+Loaded-net bound
+~~~~~~~~~~~~~~~~
+
+The requirements allow one wider bound for a class of arcs on a measured reason. Our class is the arc into a net of
+switching gate inputs that loads its driver over half its max_capacitance, with the stage past that net. Its bound is
+20 % (``loaded_net_bound``).
+
+- NLDM gives a pin one capacitance whatever its cell drives. An inv_8 with an open output draws its Miller charge
+  while the net moves, and one with a load draws less of it, later. At ihp-sg13g2 typ_1p20V_25C we found no pair of
+  inv_8 A values that held the open and the loaded benches within 10 %. A one-off scan of the rise value from 0.8 to
+  1.2 and the fall value from 0.7 to 1.1 of the charge over the swing, in steps of 0.05, left at least 14.95 % on
+  some arrival.
+- The kit's own sg13g2_stdcell library of that corner, timed by the same command on the same netlists, misses by up
+  to +34.1 % at the net and +21.2 % at the end (table below). path-10.10 holds that it misses on the 60 fF bench.
+
+So path-10.7 and 10.8 run under it. Every other case keeps the 10 % bound. The kit ships no library at the other
+IHP corners, nor at sky130A hot_1v2 and cold_1v2, so no measured reason widens the bound there.
+
+Results at every CI corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the benches at every CI corner on the libraries of ``make lib`` at commit 944234f, in a one-off script that
+calls ``::irvex::path::run`` as tests/path.test does. The tables give the STA error of each arrival against ngspice.
 
 .. list-table::
    :header-rows: 1
 
    * - kit and corner
-     - path
-     - net, 21b0aed
-     - net, ef0a9f1
-     - end, 21b0aed
-     - end, ef0a9f1
+     - inv_8 outputs
+     - a rise, net
+     - a rise, end
+     - a fall, net
+     - a fall, end
    * - sky130A tt_025C_1v80
-     - a rise, net falls
-     - +20.24 %
-     - +20.66 %
-     - +1.49 %
-     - +1.75 %
+     - open
+     - +8.15 %
+     - -7.80 %
+     - -7.37 %
+     - -3.72 %
    * - sky130A tt_025C_1v80
-     - a fall, net rises
-     - -15.66 %
-     - -1.67 %
-     - -11.47 %
-     - +1.57 %
+     - 22.75 fF
+     - +8.34 %
+     - +0.09 %
+     - -0.03 %
+     - +4.39 %
+   * - sky130A tt_025C_1v80
+     - 60 fF
+     - +8.48 %
+     - +2.92 %
+     - +8.26 %
+     - +8.32 %
    * - sky130A hot_1v2
-     - a rise, net falls
-     - +17.65 %
-     - +17.66 %
-     - -0.53 %
-     - -0.53 %
-   * - sky130A hot_1v2
-     - a fall, net rises
-     - +2.44 %
+     - open
+     - +6.43 %
+     - -9.06 %
      - +2.43 %
-     - -8.72 %
      - -8.73 %
+   * - sky130A hot_1v2
+     - 22.75 fF
+     - +7.98 %
+     - +0.63 %
+     - +6.14 %
+     - +0.38 %
+   * - sky130A hot_1v2
+     - 60 fF
+     - +8.42 %
+     - +3.91 %
+     - +7.22 %
+     - +4.28 %
    * - sky130A cold_1v2
-     - a rise, net falls
-     - +16.20 %
-     - +16.21 %
-     - -6.91 %
-     - -6.91 %
-   * - sky130A cold_1v2
-     - a fall, net rises
-     - +20.14 %
+     - open
+     - +7.12 %
+     - -14.35 %
      - +20.14 %
      - -6.41 %
-     - -6.41 %
+   * - sky130A cold_1v2
+     - 22.75 fF
+     - +5.88 %
+     - -6.29 %
+     - +15.85 %
+     - +5.89 %
+   * - sky130A cold_1v2
+     - 60 fF
+     - +5.61 %
+     - -3.02 %
+     - +15.16 %
+     - +11.69 %
    * - ihp-sg13g2 typ_1p20V_25C
-     - a rise, net falls
-     - +4.53 %
-     - +4.54 %
-     - -3.36 %
-     - -3.36 %
+     - open
+     - -1.06 %
+     - -8.09 %
+     - +9.36 %
+     - -8.09 %
    * - ihp-sg13g2 typ_1p20V_25C
-     - a fall, net rises
-     - +9.34 %
-     - +9.35 %
-     - -8.10 %
-     - -8.10 %
+     - 37.92 fF
+     - +15.76 %
+     - +5.92 %
+     - +18.55 %
+     - +6.89 %
+   * - ihp-sg13g2 typ_1p20V_25C
+     - 60 fF
+     - +17.77 %
+     - +10.00 %
+     - +19.87 %
+     - +10.83 %
    * - ihp-sg13g2 hot_1v0
-     - a rise, net falls
-     - -0.28 %
-     - -0.28 %
-     - -2.82 %
-     - -2.82 %
-   * - ihp-sg13g2 hot_1v0
-     - a fall, net rises
-     - +11.67 %
+     - open
+     - -4.90 %
+     - -6.94 %
      - +11.68 %
-     - -7.05 %
      - -7.04 %
+   * - ihp-sg13g2 hot_1v0
+     - 37.92 fF
+     - +13.77 %
+     - +6.18 %
+     - +18.74 %
+     - +7.21 %
+   * - ihp-sg13g2 hot_1v0
+     - 60 fF
+     - +16.99 %
+     - +10.36 %
+     - +20.02 %
+     - +11.01 %
    * - ihp-sg13g2 cold_0v6
-     - a rise, net falls
-     - +47.10 %
+     - open
      - +46.96 %
-     - -7.17 %
      - -7.25 %
-   * - ihp-sg13g2 cold_0v6
-     - a fall, net rises
-     - +35.49 %
      - +35.37 %
-     - -9.47 %
      - -9.55 %
+   * - ihp-sg13g2 cold_0v6
+     - 37.92 fF
+     - +42.12 %
+     - +17.71 %
+     - +30.77 %
+     - +10.96 %
+   * - ihp-sg13g2 cold_0v6
+     - 60 fF
+     - +41.50 %
+     - +23.50 %
+     - +30.18 %
+     - +15.76 %
 
-- On sky130A at tt_025C_1v80 inv_8 draws its Miller charge before the 50 % point of a rising net, and its rise value
-  went from 16.45 to 19.54 fF. The rising net and the end past it came within the bound.
-- The falling net at tt_025C_1v80 stays 20.7 % late, and path-10.1 stands on signoff/pending. Its delay wants the
-  charge up to the threshold, 13.25 fF a pin, while the inv_1 past it waits on the slow tail of the net below 50 % and
-  needs at least the charge over the swing. In a one-off run on the sample with the charges up to the threshold of
-  inv_8 and inv_1 patched in, the falling net came within 0.2 % and the inv_1 output past it 14.3 % early.
-- At the other corners the charge up to the threshold is below the charge over the swing on nearly every pin, so the
-  written values and the arrivals hardly moved. The nets that miss stay late, by up to 47.0 % at ihp-sg13g2
-  cold_0v6, where inv_8 draws 0.68 and 0.63 of its charge over the swing before the threshold. Every path end stays
-  within the bound. These corners run outside tcltest, because only the typical libraries are committed.
-- OpenSTA sums the rise values on a rising net, so the sky130A bench net holds 95 % of nand2_1's max_capacitance
-  there, against 80 % by the charge over the swing.
+- sky130A holds every arrival within 10 % at tt_025C_1v80 and hot_1v2. On the libraries of commit ef0a9f1 its
+  falling net came +20.7 % and +17.7 % late there with open outputs.
+- ihp-sg13g2 typ_1p20V_25C holds the open bench within 10 % and the loaded ones within the loaded-net bound. The
+  rising net with 60 fF, +19.87 %, is timed with inv_8 A's charge over the swing, which the rule keeps on a rise
+  there, so it is the figure of commit ef0a9f1 too.
+- The other corners miss, as given below.
+
+The kits' own libraries, timed on the same netlists against the same ngspice runs, gave these errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and corner
+     - inv_8 outputs
+     - a rise, net
+     - a rise, end
+     - a fall, net
+     - a fall, end
+   * - sky130A tt_025C_1v80
+     - open
+     - +20.76 %
+     - -4.64 %
+     - -18.27 %
+     - -9.48 %
+   * - sky130A tt_025C_1v80
+     - 22.75 fF
+     - +20.97 %
+     - +3.52 %
+     - -11.80 %
+     - -1.86 %
+   * - sky130A tt_025C_1v80
+     - 60 fF
+     - +21.13 %
+     - +6.44 %
+     - -4.48 %
+     - +1.84 %
+   * - ihp-sg13g2 typ_1p20V_25C
+     - open
+     - +12.65 %
+     - +1.29 %
+     - +16.41 %
+     - -5.52 %
+   * - ihp-sg13g2 typ_1p20V_25C
+     - 37.92 fF
+     - +31.80 %
+     - +16.74 %
+     - +26.19 %
+     - +9.88 %
+   * - ihp-sg13g2 typ_1p20V_25C
+     - 60 fF
+     - +34.09 %
+     - +21.24 %
+     - +27.60 %
+     - +13.93 %
+
+Single fanout, on a rising input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and corner
+     - cell
+     - net
+     - end
+   * - sky130A tt_025C_1v80
+     - xor2_1 B, A high
+     - +2.34 %
+     - +1.23 %
+   * - sky130A tt_025C_1v80
+     - inv_8 A
+     - +6.73 %
+     - +3.77 %
+   * - sky130A tt_025C_1v80
+     - nor3_4 C, A and B low
+     - +2.50 %
+     - +1.79 %
+   * - sky130A hot_1v2
+     - xor2_1 B, A high
+     - +0.12 %
+     - -2.79 %
+   * - sky130A hot_1v2
+     - inv_8 A
+     - +3.42 %
+     - +0.36 %
+   * - sky130A hot_1v2
+     - nor3_4 C, A and B low
+     - +3.66 %
+     - +0.45 %
+   * - sky130A cold_1v2
+     - xor2_1 B, A high
+     - +0.98 %
+     - -0.22 %
+   * - sky130A cold_1v2
+     - inv_8 A
+     - +8.60 %
+     - +0.49 %
+   * - sky130A cold_1v2
+     - nor3_4 C, A and B low
+     - +7.56 %
+     - +0.96 %
+
+The kit's sky130_fd_sc_hd tt_025C_1v80 library gave these on the same three netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and corner
+     - cell
+     - net
+     - end
+   * - sky130A tt_025C_1v80
+     - xor2_1 B, A high
+     - +30.13 %
+     - +20.36 %
+   * - sky130A tt_025C_1v80
+     - inv_8 A
+     - +8.88 %
+     - +4.64 %
+   * - sky130A tt_025C_1v80
+     - nor3_4 C, A and B low
+     - +17.69 %
+     - +13.32 %
+
+Misses that remain
+~~~~~~~~~~~~~~~~~~
+
+Three CI corners miss the whole-path bound on the heavily loaded net. The kits ship no library there, so no measured
+reason widens the bound, and only the typical libraries are committed, so tcltest does not run them.
+
+- sky130A cold_1v2. The rising net comes +20.14 % late with open outputs and +15.85 and +15.16 % late with loads,
+  the end past the falling net -14.35 % early with open outputs and the end past the rising net +11.69 % late with
+  60 fF. The rule brought the falling nets within 10 %, from +16.21 % with open outputs on the libraries of commit
+  ef0a9f1 and +14.86 and +14.57 % with loads in a one-off run of that commit's rule. It cost the open end past the
+  falling net, which was -6.91 %. Three rows gained against one lost, so the rule stays at this corner too.
+- ihp-sg13g2 hot_1v0. The rising net comes +11.68 % late with open outputs and up to +20.02 % late with loads, the
+  falling net up to +16.99 %, and the ends with 60 fF +10.36 and +11.01 %.
+- ihp-sg13g2 cold_0v6. The nets come +30.18 to +46.96 % late and the ends up to +23.50 %. The lag factor keeps inv_8
+  A's charge over the swing there, the value of commit ef0a9f1.
+
+The same scan as at typ_1p20V_25C left at least 14.47 % at cold_1v2 and 14.00 % at hot_1v0, so no single pair of
+values holds those corners either. These misses stay open. inv_8 is not left out of those libraries. signoff judges
+every cell of its configuration at every corner, and in a trial on the IHP build of commit f689588 with sg13g2_inv_8
+merged out of cold_0v6 its verdict was SIGNOFF OPEN, which fails make check. inv_8's own arcs pass signoff at every
+corner. What misses is the one pin value that NLDM gives a receiver for both an open and a loaded output.
 
 Limits
 ------

@@ -56,8 +56,8 @@ dict set kit index_halvings {
 dict set kit first_load_points 4
 
 # INPUT CAPACITANCE
-# Cells whose inputs load a net heavily, eight to a driver in the path note's bench. Their rise and fall capacitance
-# lean toward the charge up to the delay threshold (characterisation note, section "Input capacitance").
+# Cells whose inputs load a net heavily, eight to a driver in the path playback note's bench. Their rise and fall
+# capacitance lean toward the charge up to the delay threshold (characterisation note, section "Input capacitance").
 dict set kit heavy_input_cells {sg13g2_inv_8}
 
 # ALPHA-POWER FIT

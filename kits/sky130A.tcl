@@ -65,8 +65,8 @@ dict set kit index_halvings {
 }
 
 # INPUT CAPACITANCE
-# Cells whose inputs load a net heavily, eight to a driver in the path note's bench. Their rise and fall capacitance
-# lean toward the charge up to the delay threshold (characterisation note, section "Input capacitance").
+# Cells whose inputs load a net heavily, eight to a driver in the path playback note's bench. Their rise and fall
+# capacitance lean toward the charge up to the delay threshold (characterisation note, section "Input capacitance").
 dict set kit heavy_input_cells {sky130_fd_sc_hd__inv_8}
 
 # ALPHA-POWER FIT

@@ -503,15 +503,16 @@ test path-7.5 {a source between the rails fails} -body {
     failure {::irvex::path::check_deck [finished_deck $ihp $typical "v2 n2 0 0" "v2 n2 0 0.6"] $ihp $typical y {} deck}
 } -result {irvex: deck:5: source v2 is at 0.6 V, neither rail of 1.2 V}
 
-test path-7.9 {a net load at its value passes, and one 0.1 % off, missing, doubled or on another node fails} -body {
+test path-7.9 {a net load within 1 ppm passes, and one 1.2 ppm off, missing, doubled or on another node fails} -body {
     set loaded [finished_deck $ihp $typical "v2 n2 0 0" "v2 n2 0 0\ncnet1 n3 0 6.000e-14"]
-    set result [list [failure {::irvex::path::check_deck $loaded $ihp $typical y {n3 6e-14} deck}]]
-    foreach {from to} [list "cnet1 n3 0 6.000e-14" "cnet1 n3 0 6.006e-14" "cnet1 n3 0 6.000e-14" "" \
+    set result [list [failure {::irvex::path::check_deck $loaded $ihp $typical y {n3 6e-14} deck}] \
+        [failure {::irvex::path::check_deck [string map {6.000e-14 6.000005e-14} $loaded] $ihp $typical y {n3 6e-14} deck}]]
+    foreach {from to} [list "cnet1 n3 0 6.000e-14" "cnet1 n3 0 6.0000072e-14" "cnet1 n3 0 6.000e-14" "" \
             "cnet1 n3 0 6.000e-14" "cnet1 n3 0 6.000e-14\ncnet2 n3 0 6.000e-14" "cnet1 n3 0 6.000e-14" "cnet1 n4 0 6.000e-14"] {
         lappend result [failure {::irvex::path::check_deck [string map [list $from $to] $loaded] $ihp $typical y {n3 6e-14} deck}]
     }
     set result
-} -result {{no failure} {irvex: deck: net load on n3 is 6.006e-14 F, not 6e-14 F as the run sets it} {irvex: deck: net loads on no node, not on n3 as the run sets them} {irvex: deck:7: net load 'cnet2 n3 0 6.000e-14' is not one capacitor from its node to ground} {irvex: deck: net loads on n4, not on n3 as the run sets them}}
+} -result {{no failure} {no failure} {irvex: deck: net load on n3 is 6.0000072e-14 F, not 6e-14 F as the run sets it} {irvex: deck: net loads on no node, not on n3 as the run sets them} {irvex: deck:7: net load 'cnet2 n3 0 6.000e-14' is not one capacitor from its node to ground} {irvex: deck: net loads on n4, not on n3 as the run sets them}}
 
 # A played-back deck from a copy of decks/, patched with a planted fault when one is named
 proc planted_deck {fault} {
@@ -732,15 +733,19 @@ proc sample_run {name top {constraints {}}} {
     return $sample_runs($key)
 }
 
-# The bench with each inv_8 output open or carrying the given load
-proc fanout_run {name {load 0}} {
+# Net loads of the bench, each inv_8 output open or carrying the given load
+proc receiver_loads {load} {
     set net_loads {}
     if {$load > 0} {
         foreach index {1 2 3 4 5 6 7 8} {
             lappend net_loads open$index $load
         }
     }
-    sample_run $name nand2_fanout [dict create net_loads $net_loads]
+    dict create net_loads $net_loads
+}
+
+proc fanout_run {name {load 0}} {
+    sample_run $name nand2_fanout [receiver_loads $load]
 }
 
 # STA against SPICE at one instance's output on each path, as pass or the error past the bound
@@ -817,14 +822,8 @@ proc kit_run {name {load 0}} {
         set folder [file join $build lib $name $corner]
         file mkdir $folder
         file copy [dict get $kit liberty] [file join $folder irvex_${name}_$corner.lib]
-        set net_loads {}
-        if {$load > 0} {
-            foreach index {1 2 3 4 5 6 7 8} {
-                lappend net_loads open$index $load
-            }
-        }
         set kit_runs($name,$load) [::irvex::path::run $build $kit [::irvex::kit::corner $kit $corner] $::fanout \
-            nand2_fanout 4 [dict create net_loads $net_loads]]
+            nand2_fanout 4 [receiver_loads $load]]
     }
     return $kit_runs($name,$load)
 }
@@ -838,6 +837,16 @@ test path-10.10 {ihp-sg13g2: the kit's typ_1p20V_25C library misses the whole-pa
 test path-10.11 {the loaded-net bound passes 19.99 % and fails 20.01 %, on either side} -body {
     lmap value {119.99 120.01 80.01 79.99} {lindex [::irvex::path::within $value 100.0 $::irvex::path::loaded_net_bound] 1}
 } -result {pass FAIL pass FAIL}
+
+test path-10.12 {with 60 fF on each inv_8 output, the played-back deck agrees with the whole netlist and the SDF reads back, on both kits} -body {
+    set result {}
+    foreach name {sky130A ihp-sg13g2} {
+        lassign [::irvex::path::report [fanout_run $name 60e-15]] lines failures
+        lappend result [llength [lsearch -all -regexp $lines {^net loads open1 60 fF, .*open8 60 fF$}]] \
+            [lsearch -all -inline -not -regexp $failures {: STA .* against SPICE .*, beyond 10 %$}]
+    }
+    set result
+} -result {1 {} 1 {}}
 
 # SINGLE FANOUT
 

@@ -1,4 +1,5 @@
-// nand2 driving eight 8x inverter inputs and the inverter at the path's end. The 8x outputs are left open.
+// nand2 driving eight 8x inverter inputs and the inverter at the path's end. The 8x outputs drive nothing here,
+// and a run may load them.
 module nand2_fanout (
     input  wire a,
     input  wire b,

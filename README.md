@@ -43,7 +43,7 @@ With `-temps` and `-vdd` the command also fits the alpha-power delay of equation
 
 `make grid` (sky130A unless `KIT=ihp-sg13g2` is given) runs the requirements' first command, the six required cells (xor2_1, a21oi_2, mux2_1, fa_1, nor3_4 and inv_8) over the droop grid of -40, 27 and 125 C by 0.6, 0.9, 1.2 and 1.8 V, then the same cells at hot150_1v8 (model extrapolation), tt_025C_1v80 and ff_n40C_1v95, all under build/grid. That command fits the alpha-power delay of those cells too, into build/grid/fit. It merges the libraries, runs `signoff run signoff/sky130.toml`, which judges every corner of the full specification, and writes the error histograms of doc/ with `irvex histogram`. A cell that fails its fit is left out of that corner's library and printed. ss_100C_1v60 is left out of that configuration while its median error against the kit's tables misses the bound (characterisation note, section "Droop grid"). The target takes hours and runs outside `make check`. `make grid KIT=ihp-sg13g2` runs sg13g2_xor2_1, a21oi_2, mux2_1, nor3_2 and inv_8 over -40, 27 and 125 C by 0.6, 0.8, 1.0 and 1.2 V, then at hot150_1v2 (model extrapolation), typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and judges them by signoff/ihp-sg13g2.toml. It builds Liberty only, because the alpha-power fit of that kit is not built yet.
 
-`irvex path` maps a kit-neutral netlist onto the kit's cells, times it with OpenSTA on our own library of one corner, writes each of the two worst paths from the chain's input with write_path_spice and plays them back in ngspice. It also plays a deck of the whole mapped netlist and reads the SDF back into a fresh OpenSTA. It needs the corner's library under build/lib and names the `irvex fit` and `irvex merge` commands that build it when it is missing. Each check has its bound in the path playback note, and the command exits non-zero when one misses. `make check` runs it on sky130A at hot_1v2 and on ihp-sg13g2 at hot_1v0. This is what the IHP run printed on the libraries of `make lib` at commit ef0a9f1 (the path playback note has both kits):
+`irvex path` maps a kit-neutral netlist onto the kit's cells, times it with OpenSTA on our own library of one corner, writes each of the two worst paths from the chain's input with write_path_spice and plays them back in ngspice. It also plays a deck of the whole mapped netlist and reads the SDF back into a fresh OpenSTA. It needs the corner's library under build/lib and names the `irvex fit` and `irvex merge` commands that build it when it is missing. Each check has its bound in the path playback note, and the command exits non-zero when one misses. `make check` runs it on sky130A at hot_1v2 and on ihp-sg13g2 at hot_1v0. This is what the IHP run printed on the libraries of `make lib` at commit 944234f (the path playback note has both kits):
 
 ```
 $ bin/irvex path -kit ihp-sg13g2 -netlist tests/cases/parity4.v -corner hot_1v0
@@ -51,30 +51,30 @@ parity4 on ihp-sg13g2 at hot_1v0, input transition 96.6 ps, output load 4 fF
 
 a0 rise to y fall
   stage          cell    edge      STA ps  SPICE ps    error  STA arr ps SPICE arr ps    error
-  u_xor1/X       xor2_1  rise      175.18    168.14   +4.18%      175.18      168.14   +4.18%
+  u_xor1/X       xor2_1  rise      175.18    168.14   +4.19%      175.18      168.15   +4.18%
   u_xor2/X       xor2_1  rise      180.69    181.83   -0.63%      355.87      349.98   +1.68%
-  u_xor3/X       xor2_1  rise      163.29    162.36   +0.57%      519.16      512.34   +1.33%
-  u_inv1/Y       inv_1   fall       61.54     55.79  +10.30%      580.70      568.13   +2.21%
-  u_inv2/Y       inv_1   rise       42.40     42.37   +0.08%      623.10      610.50   +2.06%
-  u_inv3/Y       inv_1   fall       38.81     39.71   -2.28%      661.91      650.21   +1.80%
-  u_inv4/Y       inv_1   rise       38.73     38.51   +0.57%      700.64      688.72   +1.73%
-  u_inv5/Y       inv_1   fall       39.65     45.63  -13.11%      740.29      734.35   +0.81%
-  whole path: STA 740.29 ps, SPICE 734.35 ps, error +0.81 % (bound 10 %): pass
-  whole mapped netlist: SPICE 734.35 ps, -0.000 % from the played-back deck (bound 1 %): pass
+  u_xor3/X       xor2_1  rise      163.29    162.36   +0.57%      519.16      512.35   +1.33%
+  u_inv1/Y       inv_1   fall       61.54     55.79  +10.30%      580.70      568.15   +2.21%
+  u_inv2/Y       inv_1   rise       42.40     42.37   +0.08%      623.10      610.52   +2.06%
+  u_inv3/Y       inv_1   fall       38.81     39.71   -2.28%      661.91      650.23   +1.80%
+  u_inv4/Y       inv_1   rise       38.73     38.51   +0.57%      700.64      688.75   +1.73%
+  u_inv5/Y       inv_1   fall       39.65     45.64  -13.11%      740.29      734.38   +0.80%
+  whole path: STA 740.29 ps, SPICE 734.38 ps, error +0.80 % (bound 10 %): pass
+  whole mapped netlist: SPICE 734.35 ps, -0.004 % from the played-back deck (bound 1 %): pass
   after read_sdf: STA 740.295 ps, +0.0001 % (bound 0.1 %): pass
 
 a0 fall to y rise
   stage          cell    edge      STA ps  SPICE ps    error  STA arr ps SPICE arr ps    error
-  u_xor1/X       xor2_1  fall      175.25    170.82   +2.59%      175.25      170.82   +2.59%
-  u_xor2/X       xor2_1  fall      172.98    159.54   +8.43%      348.23      330.36   +5.41%
-  u_xor3/X       xor2_1  fall      163.60    148.66  +10.05%      511.83      479.02   +6.85%
-  u_inv1/Y       inv_1   rise       57.65     43.76  +31.74%      569.49      522.78   +8.93%
-  u_inv2/Y       inv_1   fall       41.27     39.82   +3.65%      610.76      562.60   +8.56%
-  u_inv3/Y       inv_1   rise       38.92     38.40   +1.36%      649.68      600.99   +8.10%
-  u_inv4/Y       inv_1   fall       38.51     39.44   -2.36%      688.19      640.44   +7.46%
-  u_inv5/Y       inv_1   rise       40.04     44.83  -10.70%      728.23      685.27   +6.27%
-  whole path: STA 728.23 ps, SPICE 685.27 ps, error +6.27 % (bound 10 %): pass
-  whole mapped netlist: SPICE 685.27 ps, -0.000 % from the played-back deck (bound 1 %): pass
+  u_xor1/X       xor2_1  fall      175.25    170.81   +2.60%      175.25      170.82   +2.59%
+  u_xor2/X       xor2_1  fall      172.98    159.54   +8.43%      348.23      330.37   +5.41%
+  u_xor3/X       xor2_1  fall      163.60    148.66  +10.05%      511.83      479.03   +6.85%
+  u_inv1/Y       inv_1   rise       57.65     43.76  +31.74%      569.49      522.80   +8.93%
+  u_inv2/Y       inv_1   fall       41.27     39.82   +3.65%      610.76      562.62   +8.56%
+  u_inv3/Y       inv_1   rise       38.92     38.40   +1.36%      649.68      601.02   +8.10%
+  u_inv4/Y       inv_1   fall       38.51     39.44   -2.36%      688.19      640.46   +7.45%
+  u_inv5/Y       inv_1   rise       40.04     44.83  -10.70%      728.23      685.30   +6.26%
+  whole path: STA 728.23 ps, SPICE 685.30 ps, error +6.26 % (bound 10 %): pass
+  whole mapped netlist: SPICE 685.27 ps, -0.004 % from the played-back deck (bound 1 %): pass
   after read_sdf: STA 728.224 ps, -0.0001 % (bound 0.1 %): pass
 
 every arc delay read back from the SDF within 0.1 %
