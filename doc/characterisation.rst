@@ -139,7 +139,9 @@ inv_8 A values were patched, against the ngspice arrivals of their played-back d
 - The lag factor comes from ihp-sg13g2 cold_0v6. There the fall value would have dropped from 21.51 to 16.74 fF, and
   the inv_1 past the falling net would have gone from 7.3 % to 24.8 % early while the net stayed over 17 % late.
 
-sky130A hot_1v2 and cold_1v2 and ihp-sg13g2 hot_1v0 were never tuned on.
+sky130A hot_1v2 was run before the rule was settled, and it favoured the one-sided moves as well. With the share
+taken both ways, the inv_1 past its open rising net came 11.5 % early. sky130A cold_1v2 and ihp-sg13g2 hot_1v0 played
+no part in the choice.
 
 This is what ``make lib`` at commit 944234f wrote for inv_8 A at each CI corner, in fF. The charges come from a one-off
 run of the same capacitance decks.

@@ -571,12 +571,15 @@ test path-8.5 {a kit without a cell map cannot run paths} -body {
     failure {::irvex::path::settings [dict remove $ihp cell_map]}
 } -result {irvex: kit ihp-sg13g2 sets no cell_map, which irvex path needs}
 
-# A build that holds a kit's committed sample as its library of the sample's corner
-proc sample_build {name {kit ihp-sg13g2} {corner typ_1p20V_25C}} {
+# A build that holds a kit's committed sample, or another library, as its library of the sample's corner
+proc sample_build {name {kit ihp-sg13g2} {corner typ_1p20V_25C} {library ""}} {
+    if {$library eq ""} {
+        set library [file join $::irvex::root lib samples irvex_${kit}_$corner.lib]
+    }
     set build [makeDirectory path_build_$name]
     set folder [file join $build lib $kit $corner]
     file mkdir $folder
-    file copy -force [file join $::irvex::root lib samples irvex_${kit}_$corner.lib] $folder
+    file copy -force $library [file join $folder irvex_${kit}_$corner.lib]
     return $build
 }
 
@@ -720,13 +723,13 @@ set fanout [file join $here cases nand2_fanout.v]
 set sample_corners {sky130A tt_025C_1v80 ihp-sg13g2 typ_1p20V_25C}
 
 # One run of a netlist on a kit's sample, kept for the cases after it
-proc sample_run {name top {constraints {}}} {
+proc sample_run {name top {constraints {}} {library ""}} {
     global sample_runs
-    set key [list $name $top $constraints]
+    set key [list $name $top $constraints $library]
     if {![info exists sample_runs($key)]} {
         set kit [::irvex::kit::load $name]
         set corner [dict get $::sample_corners $name]
-        set build [sample_build ${top}_[array size sample_runs]_$name $name $corner]
+        set build [sample_build ${top}_[array size sample_runs]_$name $name $corner $library]
         set sample_runs($key) [::irvex::path::run $build $kit [::irvex::kit::corner $kit $corner] \
             [file join $::here cases $top.v] $top 4 $constraints]
     }
@@ -744,8 +747,8 @@ proc receiver_loads {load} {
     dict create net_loads $net_loads
 }
 
-proc fanout_run {name {load 0}} {
-    sample_run $name nand2_fanout [receiver_loads $load]
+proc fanout_run {name {load 0} {library ""}} {
+    sample_run $name nand2_fanout [receiver_loads $load] $library
 }
 
 # STA against SPICE at one instance's output on each path, as pass or the error past the bound
@@ -813,23 +816,9 @@ test path-10.9 {the 60 fF stand on each inv_8 output in both decks, and STA is t
 
 # The measured reason of the loaded-net bound. The kit's own library, timed by the same run on the same bench, misses
 # the whole-path bound at the net and at the inv_1 past it on both edges.
-proc kit_run {name {load 0}} {
-    global kit_runs
-    if {![info exists kit_runs($name,$load)]} {
-        set kit [::irvex::kit::load $name]
-        set corner [dict get $::sample_corners $name]
-        set build [makeDirectory kit_library_${name}_[array size kit_runs]]
-        set folder [file join $build lib $name $corner]
-        file mkdir $folder
-        file copy [dict get $kit liberty] [file join $folder irvex_${name}_$corner.lib]
-        set kit_runs($name,$load) [::irvex::path::run $build $kit [::irvex::kit::corner $kit $corner] $::fanout \
-            nand2_fanout 4 [receiver_loads $load]]
-    }
-    return $kit_runs($name,$load)
-}
 
 test path-10.10 {ihp-sg13g2: the kit's typ_1p20V_25C library misses the whole-path bound with 60 fF on each inv_8 output} -body {
-    set result [kit_run ihp-sg13g2 60e-15]
+    set result [fanout_run ihp-sg13g2 60e-15 [dict get $ihp liberty]]
     list [lmap {edge verdict} [arrival_verdicts $result u_nand] {expr {$verdict eq "pass" ? "pass" : "miss"}}] \
         [lmap {edge verdict} [arrival_verdicts $result u_end] {expr {$verdict eq "pass" ? "pass" : "miss"}}]
 } -result {{miss miss} {miss miss}}
